@@ -1,0 +1,51 @@
+# surebridge build, sign-off and tests
+
+PYTHON_SYS ?= /usr/bin/python3
+VENV ?= $(or $(XDG_CACHE_HOME),$(HOME)/.cache)/surebridge-venv
+PY := $(VENV)/bin/python
+CONFIGS ?= primitives
+
+.PHONY: all venv cells netlists symbols views update-symbols signoff test clean print-configs
+
+all: signoff
+
+# Dependencies only; the package runs from this tree so that copies of it
+# (planted faults) import their own sources.
+$(VENV)/.done: pyproject.toml
+	$(PYTHON_SYS) -m venv $(VENV)
+	$(PY) -m pip install -q --disable-pip-version-check numpy scipy klayout jinja2 pytest
+	touch $@
+
+venv: $(VENV)/.done
+
+cells: venv
+	$(PY) -m surebridge.build --gds
+
+netlists: venv
+	$(PY) -m surebridge.build --netlist
+
+symbols: venv
+	$(PY) -m surebridge.build --symbols
+
+views: venv
+	$(PY) -m surebridge.build
+
+# Copy the built symbols over the committed ones after a generator change
+update-symbols: symbols
+	mkdir -p xschem
+	cp build/xschem/*.sym xschem/
+
+signoff: views
+	@status=0; for config in $(CONFIGS); do \
+	  echo "== signoff run signoff/$$config.toml"; \
+	  signoff run signoff/$$config.toml || status=1; \
+	done; exit $$status
+
+test: venv
+	$(PY) -m pytest
+
+clean:
+	rm -rf build
+
+print-configs:
+	@echo $(CONFIGS)

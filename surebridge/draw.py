@@ -1,0 +1,111 @@
+"""Drawing helpers on klayout.db"""
+
+import klayout.db as db
+
+from .tech import GRID, LAYERS, PIN_LAYER, RULES
+
+
+class GridError(ValueError):
+    pass
+
+
+def um(value, name="value"):
+    """Convert um to nm on the 5 nm grid, refusing values off the grid."""
+    nm = round(value * 1000)
+    if abs(value * 1000 - nm) > 1e-6 or nm % GRID:
+        raise GridError(f"{name} = {value} um is off the {GRID} nm grid")
+    return nm
+
+
+class Drawing:
+    """One top cell and its layers."""
+
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.name = name
+        self.ports = []
+        self._layers = {}
+
+    def layer(self, name):
+        if name not in self._layers:
+            number, datatype = LAYERS[name]
+            self._layers[name] = self.layout.layer(number, datatype)
+        return self._layers[name]
+
+    def rect(self, layer, x1, y1, x2, y2):
+        for v in (x1, y1, x2, y2):
+            if v % GRID:
+                raise GridError(f"{layer} edge at {v} nm is off the grid")
+        box = db.Box(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))
+        self.cell.shapes(self.layer(layer)).insert(box)
+        return box
+
+    def polygon(self, layer, region):
+        self.cell.shapes(self.layer(layer)).insert(region)
+
+    def label(self, layer, text, x1, y1, x2, y2):
+        """A port: pin shape and text on the pin purpose of a metal."""
+        pin = PIN_LAYER[layer]
+        self.rect(pin, x1, y1, x2, y2)
+        x = (x1 + x2) // 2 // GRID * GRID
+        y = (y1 + y2) // 2 // GRID * GRID
+        self.cell.shapes(self.layer(pin)).insert(db.Text(text, db.Trans(x, y)))
+        if text not in self.ports:
+            self.ports.append(text)
+
+    def region(self, layer):
+        return db.Region(self.cell.begin_shapes_rec(self.layer(layer)))
+
+    def bbox(self):
+        return self.cell.bbox()
+
+    def merge(self):
+        """Merge the shapes of every drawing layer."""
+        for name, index in self._layers.items():
+            if name.endswith("_pin"):
+                continue
+            shapes = self.cell.shapes(index)
+            merged = db.Region(shapes)
+            merged.merge()
+            shapes.clear()
+            shapes.insert(merged)
+
+    def write(self, path):
+        self.merge()
+        self.layout.write(str(path))
+
+
+def cut_row(start, stop, size, space, margin):
+    """Positions of cuts of one size along [start, stop], centred."""
+    room = stop - start - 2 * margin
+    if room < size:
+        return []
+    count = (room - size) // (size + space) + 1
+    used = count * size + (count - 1) * space
+    first = start + margin + (room - used) // 2 // GRID * GRID
+    return [first + i * (size + space) for i in range(count)]
+
+
+def cuts(drawing, layer, box, size, space, margin_x, margin_y):
+    """Fill a box with square cuts; returns how many."""
+    x1, y1, x2, y2 = box
+    xs = cut_row(x1, x2, size, space, margin_x)
+    ys = cut_row(y1, y2, size, space, margin_y)
+    for x in xs:
+        for y in ys:
+            drawing.rect(layer, x, y, x + size, y + size)
+    return len(xs) * len(ys)
+
+
+def licons(drawing, box, margin_x=0, margin_y=0):
+    return cuts(drawing, "licon", box, RULES["licon.1"], RULES["licon.2"], margin_x, margin_y)
+
+
+def mcons(drawing, box, margin_x=0, margin_y=0):
+    return cuts(drawing, "mcon", box, RULES["ct.1"], RULES["ct.2"], margin_x, margin_y)
+
+
+def vias(drawing, box, margin_x=0, margin_y=0):
+    return cuts(drawing, "via", box, RULES["via.1a"], RULES["via.2"], margin_x, margin_y)

@@ -1,0 +1,3 @@
+"""Primitive generators"""
+
+from .base import ParameterError, Primitive, Device  # noqa: F401

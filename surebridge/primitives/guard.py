@@ -1,0 +1,100 @@
+"""Guard rings"""
+
+import klayout.db as db
+
+from ..draw import Drawing, licons, mcons
+from ..tech import DEVICES, RULES, check_kit
+from . import mos as mos_module
+from .base import ParameterError, Primitive, fmt_um, length_nm
+
+R = RULES
+
+RING_MIN = R["licon.1"] + 2 * R["licon.5c"]
+CLEARANCE = 270
+# a contact of a side row keeps its spacing to the corner row
+SIDE_END = 130
+
+
+def ring_bands(inner, width):
+    """The four sides of a ring around an inner box: bottom, top, left, right."""
+    x1, y1, x2, y2 = inner
+    return [
+        (x1 - width, y1 - width, x2 + width, y1),
+        (x1 - width, y2, x2 + width, y2 + width),
+        (x1 - width, y1, x1, y2),
+        (x2, y1, x2 + width, y2),
+    ]
+
+
+def draw_ring(d, kind, inner, width, net):
+    """A tap ring of kind 'p' (substrate) or 'n' (n-well) around inner."""
+    x1, y1, x2, y2 = inner
+    outer = (x1 - width, y1 - width, x2 + width, y2 + width)
+    bands = ring_bands(inner, width)
+    for band in bands:
+        for layer in ("tap", "li1", "met1"):
+            d.rect(layer, *band)
+    for index, (bx1, by1, bx2, by2) in enumerate(bands):
+        if index < 2:
+            licons(d, (bx1, by1, bx2, by2), R["licon.7"], R["licon.5c"])
+            mcons(d, (bx1, by1, bx2, by2), R["licon.7"], (width - R["ct.1"]) // 2 // 5 * 5)
+        else:
+            licons(d, (bx1, by1, bx2, by2), R["licon.5c"], SIDE_END)
+            mcons(d, (bx1, by1, bx2, by2), (width - R["ct.1"]) // 2 // 5 * 5, SIDE_END)
+
+    # implant over the ring only, and the well for an n-tap ring
+    enc = R["nsd.5a"]
+    implant = db.Region(db.Box(outer[0] - enc, outer[1] - enc, outer[2] + enc, outer[3] + enc))
+    implant -= db.Region(db.Box(x1 + enc, y1 + enc, x2 - enc, y2 - enc))
+    d.polygon("psdm" if kind == "p" else "nsdm", implant)
+    if kind == "n":
+        encw = R["difftap.10"]
+        d.rect("nwell", outer[0] - encw, outer[1] - encw, outer[2] + encw, outer[3] + encw)
+
+    d.label("met1", net, *bands[0])
+    return {"kind": kind, "net": net, "outer": outer, "inner": inner}
+
+
+def ring_width(width):
+    return length_nm(width, "width", RING_MIN, "licon.7 with licon.5c")
+
+
+def guard(kind, inner_w, inner_h, width=0.29, net="B", name=None, kit="sky130"):
+    """A lone ring around an empty box of inner_w by inner_h um."""
+    check_kit(kit)
+    if kind not in ("p", "n"):
+        raise ParameterError(f"kind {kind!r} must be 'p' (p-tap on substrate) or 'n' (n-tap in n-well)")
+    w_nm = length_nm(inner_w, "inner_w", 2 * CLEARANCE, "guard clearance")
+    h_nm = length_nm(inner_h, "inner_h", 2 * CLEARANCE, "guard clearance")
+    width_nm = ring_width(width)
+    name = name or f"sb_guard_{kind}_{fmt_um(w_nm)}x{fmt_um(h_nm)}"
+    d = Drawing(name)
+    ring = draw_ring(d, kind, (0, 0, w_nm, h_nm), width_nm, net)
+    return Primitive(name=name, family="guard", drawing=d, ports=[net], rings=[ring],
+                     params={"kind": kind, "inner_w": inner_w, "inner_h": inner_h, "width": width})
+
+
+def mos_ring(device, w, l, nf=1, dummies=0, name=None, kit="sky130"):
+    """A fet array inside a guard ring of its body's tap type.
+
+    The ring's bottom side takes the place of the array's tap strip, so the
+    ring is the body terminal B.
+    """
+    check_kit(kit)
+    spec, w_nm, l_nm = mos_module.check_params(device, w, l, nf, dummies)
+    name = name or mos_module.cell_name(device, w_nm, l_nm, nf, dummies, ring=True)
+    d = Drawing(name)
+    (tx1, tx2), devices = mos_module.draw_mos(d, device, w_nm, l_nm, nf, dummies, tap=False)
+
+    # ring clear of the array, its bottom side on the array's tap band
+    content = db.Region()
+    for layer in ("diff", "poly", "li1", "met1", "nsdm", "psdm", "lvtn", "npc"):
+        content += d.region(layer)
+    box = content.bbox()
+    width = mos_module.TAP_H
+    inner = (box.left - CLEARANCE, mos_module.TAP_TOP, box.right + CLEARANCE, box.top + CLEARANCE)
+    kind = "p" if spec["polarity"] == "n" else "n"
+    ring = draw_ring(d, kind, inner, width, "B")
+    return Primitive(name=name, family="mos_ring", drawing=d, ports=["D", "G", "S", "B"],
+                     devices=devices, rings=[ring],
+                     params={"device": device, "w": w, "l": l, "nf": nf, "dummies": dummies})

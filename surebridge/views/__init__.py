@@ -1,0 +1,1 @@
+"""SPICE, xschem and LEF views"""
