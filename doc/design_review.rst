@@ -1,0 +1,206 @@
+=============
+Design review
+=============
+
+The architecture of surebridge went through a design review before any block
+was designed, and a second review of the same plan was later filed as issue 6.
+Each finding changed the plan and names a test or run that must catch the
+failure again. This page tracks where each of those checks will live and
+whether it exists.
+
+At present the repository holds only the primitive library's fet finger
+arrays and guard rings. No block (ota, diffamp or ccia), no bench, no sizing
+code and no measurement code exists yet, so every check below is still open.
+The limits quoted are rows of each design's specification.
+
+Findings R1 to R13
+==================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 27 25 15
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the plan
+     - Test or run
+     - Carried by
+   * - R1
+     - serious
+     - Forty samples of a 20 ms chopped transient need 70 to 230 CPU minutes,
+       while all of ccia has 25 minutes in CI.
+     - CI steps the input common mode to 0.7, 0.9 and 1.1 V and takes the
+       slope of whole-period means. The 50 Hz tone runs outside CI and must
+       agree within 1 dB.
+     - Run time of every ccia bench on the extracted netlist, recorded. Tone
+       against steps on five tt samples.
+     - ccia cmrr bench and bench timings, not built yet
+   * - R2
+     - serious
+     - The folded-cascode branches were missing from the current budget. The
+       19 to 20 uA at tt grows 1.6 times at ff_hot to 30 to 32 uA, over the
+       25 uA supply current row.
+     - At most 15 uA at tt with the branches, from a reference that spreads
+       less than 1.5 times over corners.
+     - Burst bench at ff_hot. Operating point of the reference at ff, 125 C,
+       res low, 1.8 V.
+     - ccia burst bench and sizing code, not built yet
+   * - R3
+     - serious
+     - ngspice 45 ignores the temperature coefficient of the res_xhigh_po
+       body. With the kit's tc1 and tc2 the reference current doubles at
+       ff_hot, about 29 uA in total.
+     - Resistor lengths are scaled by the kit's coefficients. A row that fails
+       this way is listed under a ``tc:`` key.
+     - ``make check-tc`` burst and noise at ff_hot and ss_cold. A pytest of
+       the scale factors against tc1 and tc2.
+     - sizing code and check-tc benches, not built yet
+   * - R4
+     - serious
+     - The input pair reaches a gm/ID of 23 to 25 /V, not 28. At ss_cold the
+       loop time constant is 5.9 us and start-up takes 46 to 52 us before the
+       bias start is counted.
+     - Loop time constant of 4.5 us or less at ss_cold (Cm about 5 pF), a
+       2 us reset, and a one-period mean stamped at the centre of its window.
+     - Burst bench at ss_cold in CI and at ss, 125 C, 1.62 V outside CI. A
+       test of the settling measurement on a known exponential.
+     - ccia burst bench and measurement code, not built yet
+   * - R5
+     - serious
+     - If CH1 chops through the reset, each Cin keeps Cin x (VCMI - INP) and
+       the OTA inputs start about 14 mV apart for 18 mV in. The ripple reaches
+       326 mV peak and the swing 0.45 V per side, over 0.4 V.
+     - During reset CH1 holds both Cin bottom plates at the input common mode
+       with no differential charge. The three choppers start on one edge.
+     - Burst and bridge benches print the whole-period mean of the OTA
+       differential input and the output ripple, each against a limit and
+       against Cin x Ud/Ct.
+     - ccia burst and bridge benches, not built yet
+   * - R6
+     - serious
+     - VCMI came from a divider of about 150 kOhm into 24 pF and stood at
+       0.68 V of its 0.9 V at release, fighting the CMFB.
+     - CH2 is open and each Cfb is shorted onto VCMI during reset. The VCMI
+       source is low-impedance while the reset is asserted.
+     - Burst bench fails when VCMI or an OTA input is more than 20 mV from its
+       settled value at release.
+     - ccia burst bench, not built yet
+   * - R7
+     - serious
+     - The pseudo-resistors pass about 10 fA, below gmin, so the operating
+       point put the OTA inputs at 0.60 V (tt) and 0.09 V (ff_hot). An EN tie
+       to VSS leaked 32 pA at ff_hot.
+     - No tie from an OTA input to VSS while enabled, and the reset is
+       asserted while EN is low. The noise bench adds 1 GOhm from each OTA
+       input to VCMI.
+     - Noise bench at ss_cold and ff_hot fails when an OTA input is more than
+       20 mV from VCMI. A 200 ms hold bench at ff_hot outside CI.
+     - ccia noise bench and hold bench, not built yet
+   * - R8
+     - serious
+     - A fault that opens only the Cfb short, or only the VCMI tie, still
+       passes the start-up row.
+     - The planted fault removes RST from every reset switch. The two
+       single-switch patches stay as probes and are listed as misses if they
+       pass.
+     - ``reset_open`` fault on the start-up row. Both probes through
+       ``signoff sim`` at tt.
+     - ccia reset_open fault and probes, not built yet
+   * - R9
+     - serious
+     - A two-stage OTA with a mirror load gives 63.8 dB (66.2 dB at
+       L = 8 um) against the 80 dB gain row.
+     - Folded-cascode first stage, shared with the CCIA core.
+     - ota ac bench at three corners on the schematic before layout.
+     - ota ac bench, not built yet
+   * - R10
+     - minor
+     - The noise budget was about 40 % low. The pair alone gives
+       30 nV/rtHz and the first stage 41.9 nV/rtHz. With the noise gain of
+       1.22 the amplifier reaches about 53 nV/rtHz at tt and 54 at ff_hot.
+     - Noise budget from .noise on the gm/ID tables, with long loads at low
+       gm/ID.
+     - Noise row at three corners with each device's share, compared once
+       with the hand sum.
+     - ccia noise bench and sizing code, not built yet
+   * - R11
+     - minor
+     - The 0.2 V common-mode tone reaches the OTA inputs as 0.16 V. With VCMI
+       at 0.81 V at ss_cold they drop to 0.65 V, below the 0.70 V the n pair
+       needs.
+     - VCMI about 1.0 V at ss_cold.
+     - CMRR bench prints the lowest common mode at the OTA inputs.
+     - ccia cmrr bench, not built yet
+   * - R12
+     - minor
+     - A 20/0.5 pfet_01v8_lvt with gate at source leaks 1.33 uA at ff, 125 C,
+       1.98 V, which is 27 times the 50 nA power-down row.
+     - pfet_01v8 headers in series with every lvt branch.
+     - Power-down bench at ff_hot.
+     - ccia powerdown bench, not built yet
+   * - R13
+     - minor
+     - The network's H, taken with the OTA input removed, departs from the
+       formula only through voltage coefficients and numerical error. It
+       cannot show where the OTA limits the rejection.
+     - The bench also prints the whole amplifier's H against the formula and
+       marks the samples that the OTA limits.
+     - mc bench prints both figures. A patch that swaps R1 and R2 in the
+       delta computation must fail its pytest.
+     - diffamp mc bench and measurement code, not built yet
+
+Second review, cases S1 to S4
+=============================
+
+The four cases concern the chopper instrumentation amplifier. Its rules are
+given with their numbers in the description of the planned ccia. Because the
+ccia does not exist, none of these cases has been simulated, and each stays
+open under the pending row quoted in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 30 12 25
+
+   * - Id
+     - Failing case
+     - Rule for the part
+     - Status
+     - Pending row
+   * - S1
+     - The residual offset follows the CLK duty cycle. At 51 % duty a 1 mV
+       first-stage offset leaves about 24 uV at the input, over the 20 uV
+       offset row.
+     - The chopping phases come from a divide-by-two of a 200 kHz CLK. The
+       offset bench also runs with a 40 % duty CLK.
+     - not built yet
+     - ``ccia:spec:offset`` second review S1: CLK duty cycle; the
+       divide-by-two clock and the 40 % duty offset run are not built yet
+   * - S2
+     - Only the shortest bench of each block runs at the other corners. With
+       res high at 125 C the noise of 57 nV/rtHz at ff_hot grows to about
+       65 nV/rtHz, over the 60 nV/rtHz noise row.
+     - Before each release every bench of each block runs at the other
+       crossings of process, supply, temperature and passives, outside CI.
+       Each miss is listed.
+     - not built yet
+     - ``crossings:ccia:*`` second review S2: every bench at the other corner
+       crossings before a release is not run yet
+   * - S3
+     - At ss_cold RST falls at 2 us with VCMI at 0.4 V. The n pair is nearly
+       off, the output sits flat at a wrong level, and the start-up row
+       reports a short settling time.
+     - The burst measurement fails unless the mean output at the end of the
+       burst is within 1 % of 32 x Ud.
+     - not built yet
+     - ``ccia:spec:startup`` second review S3 and S4: the burst end-value
+       check and the RST-low burst run are not built yet
+   * - S4
+     - With RST low, raising EN releases the internal reset before bias and
+       VCMI start. The OTA inputs stay near VSS for seconds.
+     - The internal reset is held after EN rises until a detector reports
+       bias and VCMI ready, whatever RST does. A burst run keeps RST low
+       throughout.
+     - not built yet
+     - ``ccia:spec:startup`` second review S3 and S4: the burst end-value
+       check and the RST-low burst run are not built yet
