@@ -76,7 +76,7 @@ EN rises until a power-on detector reports both bias and VCMI ready. The hold
 applies whatever RST does. Without it, raising EN with RST already low
 releases the reset before the bias and VCMI have started, and the
 pseudo-resistors then take seconds to lift the OTA inputs from near VSS.
-The power-on row below is the only change to the states of the architecture
+The power-on row below is added to the states of the architecture
 ("Capacitively coupled chopper instrumentation amplifier, Reset, enable and
 power-down").
 
