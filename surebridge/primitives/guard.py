@@ -3,8 +3,9 @@
 import klayout.db as db
 
 from ..draw import Drawing, licons, mcons
-from ..tech import DEVICES, RULES, check_kit
+from ..tech import RULES, check_kit
 from . import mos as mos_module
+from . import row as row_module
 from .base import ParameterError, Primitive, fmt_um, length_nm
 
 R = RULES
@@ -74,6 +75,17 @@ def guard(kind, inner_w, inner_h, width=0.29, net="B", name=None, kit="sky130"):
                      params={"kind": kind, "inner_w": inner_w, "inner_h": inner_h, "width": width})
 
 
+def surround(d, drawn, kind, net="B"):
+    """A ring around a drawn row, its bottom side on the row's body band."""
+    content = db.Region()
+    for layer in ("diff", "poly", "li1", "met1", "met2", "nsdm", "psdm", "lvtn", "npc"):
+        content += d.region(layer)
+    box = content.bbox()
+    body_bottom, body_top = drawn["body"]
+    inner = (box.left - CLEARANCE, body_top, box.right + CLEARANCE, box.top + CLEARANCE)
+    return draw_ring(d, kind, inner, body_top - body_bottom, net)
+
+
 def mos_ring(device, w, l, nf=1, dummies=0, name=None, kit="sky130"):
     """A fet array inside a guard ring of its body's tap type.
 
@@ -84,17 +96,10 @@ def mos_ring(device, w, l, nf=1, dummies=0, name=None, kit="sky130"):
     spec, w_nm, l_nm = mos_module.check_params(device, w, l, nf, dummies)
     name = name or mos_module.cell_name(device, w_nm, l_nm, nf, dummies, ring=True)
     d = Drawing(name)
-    (tx1, tx2), devices = mos_module.draw_mos(d, device, w_nm, l_nm, nf, dummies, tap=False)
-
-    # ring clear of the array, its bottom side on the array's tap band
-    content = db.Region()
-    for layer in ("diff", "poly", "li1", "met1", "nsdm", "psdm", "lvtn", "npc"):
-        content += d.region(layer)
-    box = content.bbox()
-    width = mos_module.TAP_H
-    inner = (box.left - CLEARANCE, mos_module.TAP_TOP, box.right + CLEARANCE, box.top + CLEARANCE)
-    kind = "p" if spec["polarity"] == "n" else "n"
-    ring = draw_ring(d, kind, inner, width, "B")
+    drawn = row_module.draw_row(d, mos_module.mos_row(device, w_nm, l_nm, nf, dummies))
+    mos_module.label_straps(d, drawn)
+    row_module.implants(d, device, drawn["diff_right"], w_nm, drawn["body"])
+    ring = surround(d, drawn, "p" if spec["polarity"] == "n" else "n")
     return Primitive(name=name, family="mos_ring", drawing=d, ports=["D", "G", "S", "B"],
-                     devices=devices, rings=[ring],
+                     devices=drawn["devices"], rings=[ring],
                      params={"device": device, "w": w, "l": l, "nf": nf, "dummies": dummies})
