@@ -1,0 +1,9 @@
+[[cell]]
+name = "sb_nfet_w0p42_l0p15_nf1"
+generator = "mos"
+params = { device = "nfet_01v8", w = 0.42, l = 0.15, nf = 1 }
+
+[[cell]]
+name = "sb_nfet_w0p42_l0p15_nf1"
+generator = "mos"
+params = { device = "nfet_01v8", w = 0.42, l = 0.15, nf = 1 }

@@ -1,0 +1,3 @@
+[[cell]]
+generator = "mos"
+params = { device = "nfet_01v8", w = 0.42, l = 0.15, nf = 1 }

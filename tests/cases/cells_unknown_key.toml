@@ -1,0 +1,6 @@
+# nf belongs inside params
+[[cell]]
+name = "sb_nfet_w0p42_l0p15_nf2"
+generator = "mos"
+nf = 2
+params = { device = "nfet_01v8", w = 0.42, l = 0.15 }
