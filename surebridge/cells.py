@@ -5,12 +5,16 @@ from pathlib import Path
 
 from .primitives.base import ParameterError
 from .primitives import guard as guard_module
+from .primitives import mirror as mirror_module
 from .primitives import mos as mos_module
+from .primitives import pair as pair_module
 
 GENERATORS = {
     "mos": mos_module.mos,
     "mos_ring": guard_module.mos_ring,
     "guard": guard_module.guard,
+    "pair": pair_module.pair,
+    "mirror": mirror_module.mirror,
 }
 
 

@@ -185,7 +185,7 @@ def draw_row(d, row):
         pad = (cx - 160, bar["y1"] - 45, cx + 160, bar["y2"] + 45)
         d.rect("met1", *pad)
         vias(d, pad, R["via.5a"], R["via.4a"])
-        ties[side] = (cx - 130, pad[1], cx + 130, pad[3])
+        ties[side] = (cx - 130, pad[1] - 40, cx + 130, pad[3] + 40)
         content_x2 = max(content_x2, cx + 160)
 
     # straps, outward from the diffusion

@@ -1,0 +1,82 @@
+"""Interdigitated current mirrors"""
+
+from ..draw import Drawing
+from ..tech import DEVICES, check_kit
+from . import guard
+from .base import ParameterError, Primitive, count, fmt_um, length_nm
+from .mos import KINDS, label_straps
+from .row import Row, draw_row, implants
+
+MIRROR_DEVICES = ("nfet_01v8", "pfet_01v8_lvt")
+
+
+def palindrome(counts):
+    """Spread units of each device evenly over a sequence that reads the same
+    both ways, so that every device's centroid is the middle."""
+    odd = [name for name, n in counts.items() if n % 2]
+    if len(odd) > 1:
+        raise ParameterError(
+            f"unit counts {counts} have more than one odd count; no common centroid")
+    half = {name: n // 2 for name, n in counts.items()}
+    total = sum(half.values())
+    placed = {name: 0 for name in half}
+    left = []
+    for step in range(total):
+        # pick the device furthest behind its share
+        name = max((n for n in half if placed[n] < half[n]),
+                   key=lambda n: (half[n] * (step + 1) / total - placed[n], half[n]))
+        placed[name] += 1
+        left.append(name)
+    middle = odd[:1]
+    return left + middle + left[::-1]
+
+
+def mirror(device, w, l, nf, ratios=(1,), dummies=2, name=None, kit="sky130"):
+    """A 1:N current mirror; the input device has nf fingers and each output
+    leg ratio times as many. Gates join DIN at the end of the gate bar."""
+    check_kit(kit)
+    if device not in MIRROR_DEVICES:
+        raise ParameterError(f"device {device!r} is not one of {', '.join(MIRROR_DEVICES)} (library)")
+    spec = DEVICES[device]
+    w_nm = length_nm(w, "w", spec["min_w"], "difftap.2")
+    l_nm = length_nm(l, "l", spec["min_l"], spec["min_l_rule"])
+    count(nf, "nf", 2, 32)
+    if nf % 2:
+        raise ParameterError(f"nf = {nf} must be even (units of two fingers)")
+    ratios = list(ratios)
+    if not ratios or len(ratios) > 4:
+        raise ParameterError("ratios must list one to four output legs")
+    for ratio in ratios:
+        count(ratio, "ratio", 1, 8)
+    count(dummies, "dummies", 1, 4)
+
+    outputs = ["DOUT"] if len(ratios) == 1 else [f"DOUT{i + 1}" for i in range(len(ratios))]
+    units = {"DIN": nf // 2}
+    units.update({out: nf // 2 * ratio for out, ratio in zip(outputs, ratios)})
+    order = palindrome(units)
+
+    legs = "_".join(str(r) for r in ratios)
+    name = name or f"sb_mirror_{KINDS[device]}_w{fmt_um(w_nm)}_l{fmt_um(l_nm)}_nf{nf}_r{legs}_d{dummies}"
+    d = Drawing(name)
+    regions = ["S"] * (dummies + 1)
+    gates = ["B"] * dummies
+    for unit in order:
+        regions += [unit, "S"]
+        gates += ["DIN", "DIN"]
+    regions += ["S"] * dummies
+    gates += ["B"] * dummies
+    side = {"S": "bottom", "DIN": "top"}
+    side.update({out: "top" for out in outputs})
+    row = Row(device=device, w=w_nm, l=l_nm, regions=regions, gates=gates,
+              region_side=side, gate_side={"DIN": "top", "B": "dummy"},
+              top=[("DIN", "met2")] + [(out, "met2") for out in outputs],
+              bottom=[("S", "met2")], ties={"DIN": "DIN"})
+    drawn = draw_row(d, row)
+    label_straps(d, drawn)
+    implants(d, device, drawn["diff_right"], w_nm, drawn["body"])
+    ring = guard.surround(d, drawn, "p" if spec["polarity"] == "n" else "n")
+    return Primitive(name=name, family="mirror", drawing=d,
+                     ports=["DIN"] + outputs + ["S", "B"],
+                     devices=drawn["devices"], rings=[ring],
+                     params={"device": device, "w": w, "l": l, "nf": nf,
+                             "ratios": ratios, "dummies": dummies, "order": order})
