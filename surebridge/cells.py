@@ -3,7 +3,6 @@
 import tomllib
 from pathlib import Path
 
-from .primitives.base import ParameterError
 from .primitives import guard as guard_module
 from .primitives import mirror as mirror_module
 from .primitives import mos as mos_module
@@ -68,7 +67,7 @@ def build(entry):
         primitive = generator(**entry["params"])
     except TypeError as err:
         raise CellsError(f"{entry['name']}: bad parameters ({err})") from None
-    except ParameterError as err:
+    except ValueError as err:
         raise CellsError(f"{entry['name']}: {err}") from None
     if primitive.name != entry["name"]:
         raise CellsError(f"{entry['name']}: the generator names this cell {primitive.name}")

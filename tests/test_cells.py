@@ -6,10 +6,6 @@ import pytest
 
 from surebridge import build, cells
 
-KIT_BUG = pytest.mark.xfail(
-    strict=True, raises=ValueError,
-    reason="check_kit raises a plain ValueError, which cells.build does not turn into a CellsError")
-
 # case file, stage that refuses it, what the message must name
 CASES = [
     pytest.param("cells_missing.toml", "load", ["cells_missing.toml", "no such file"], id="missing"),
@@ -35,7 +31,7 @@ CASES = [
     pytest.param("cells_unknown_param.toml", "build",
                  ["sb_nfet_w0p42_l0p15_nf2", "bad parameters", "fingers"], id="unknown_param"),
     pytest.param("cells_refused_kit.toml", "build", ["sb_nfet_w0p42_l0p15_nf1", "nokit"],
-                 id="refused_kit", marks=KIT_BUG),
+                 id="refused_kit"),
     pytest.param("cells_name_mismatch.toml", "build",
                  ["sb_nfet_w0p42_l0p15", "names this cell sb_nfet_w0p42_l0p15_nf1"], id="name_mismatch"),
 ]
