@@ -1,0 +1,53 @@
+* pair offset: each common-centroid pair into matched resistor loads
+
+.param vcmn=0.9 vcmp=0.5 itail=10u rload=40k
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* nfet pairs: tail current into the source, loads to VDD
+Vgn gn2 0 {vcmn}
+Vidn gn1 gn2 0
+Xn1 dan1 dbn1 gn1 gn2 sn1 vss sb_pair_nfet_w1_l0p5_nf4_d2
+Itn1 sn1 vss {itail}
+Ran1 vdd dan1 {rload}
+Rbn1 vdd dbn1 {rload}
+Xn2 dan2 dbn2 gn1 gn2 sn2 vss sb_pair_nfet_w5_l1_nf12_d2
+Itn2 sn2 vss {itail}
+Ran2 vdd dan2 {rload}
+Rbn2 vdd dbn2 {rload}
+
+* pfet_01v8_lvt pairs: tail current from VDD, loads to VSS
+Vgp gp2 0 {vcmp}
+Vidp gp1 gp2 0
+Xp1 dap1 dbp1 gp1 gp2 sp1 vdd sb_pair_pfetlvt_w2_l0p5_nf4_d2
+Itp1 vdd sp1 {itail}
+Rap1 dap1 vss {rload}
+Rbp1 dbp1 vss {rload}
+Xp2 dap2 dbp2 gp1 gp2 sp2 vdd sb_pair_pfetlvt_w5_l1_nf12_d2
+Itp2 vdd sp2 {itail}
+Rap2 dap2 vss {rload}
+Rbp2 dbp2 vss {rload}
+
+.control
+* the offset is the G1 - G2 voltage at which both drains are equal
+dc Vidn -5m 5m 10u
+let on1 = v(dan1) - v(dbn1)
+let on2 = v(dan2) - v(dbn2)
+meas dc vn1 when on1=0
+meas dc vn2 when on2=0
+let vos_uv = vn1 * 1e6
+print vos_uv
+let vos_uv = vn2 * 1e6
+print vos_uv
+dc Vidp -5m 5m 10u
+let op1 = v(dap1) - v(dbp1)
+let op2 = v(dap2) - v(dbp2)
+meas dc vp1 when op1=0
+meas dc vp2 when op2=0
+let vos_uv = vp1 * 1e6
+print vos_uv
+let vos_uv = vp2 * 1e6
+print vos_uv
+.endc
+.end

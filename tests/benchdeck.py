@@ -1,0 +1,46 @@
+"""Run a bench deck on the schematic netlists with ngspice"""
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from surebridge import build
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def run(deck_text, cells, tmp_path, corner="tt", vdd=1.8, temp=27):
+    """Simulate deck_text with the kit's models at one corner; returns the
+    printed 'name = value' figures as lists, in order."""
+    ngspice = shutil.which("ngspice")
+    assert ngspice, "ngspice is not on PATH"
+    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    lib = Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
+    assert lib.is_file(), f"no kit models at {lib}"
+
+    out = tmp_path / "build"
+    assert build.main(["--cells", str(ROOT / "cells.toml"), "--out", str(out),
+                       "--netlist", *cells]) == 0
+    title, body = deck_text.split("\n", 1)
+    header = [title, f'.lib "{lib}" {corner}', f".temp {temp}", f".param vdd={vdd}"]
+    header += [f'.include "{out / "netlist" / (cell + ".spice")}"' for cell in cells]
+    deck = tmp_path / "run.sp"
+    deck.write_text("\n".join(header) + "\n" + body)
+    result = subprocess.run([ngspice, "-b", str(deck)], cwd=tmp_path, capture_output=True,
+                            text=True, timeout=600)
+    log = result.stdout + result.stderr
+    assert result.returncode == 0, log[-3000:]
+    assert "Error" not in log, log[-3000:]
+    figures = {}
+    for line in log.splitlines():
+        match = FIGURE.match(line.strip())
+        if match:
+            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    return figures
+
+
+def deck(name):
+    return (ROOT / "benches" / name).read_text()
