@@ -3,6 +3,7 @@
 import tomllib
 from pathlib import Path
 
+from .primitives import chopper as chopper_module
 from .primitives import guard as guard_module
 from .primitives import mirror as mirror_module
 from .primitives import mos as mos_module
@@ -14,6 +15,7 @@ GENERATORS = {
     "guard": guard_module.guard,
     "pair": pair_module.pair,
     "mirror": mirror_module.mirror,
+    "chopper": chopper_module.chopper,
 }
 
 

@@ -55,6 +55,16 @@ class Drawing:
         if text not in self.ports:
             self.ports.append(text)
 
+    def place(self, other, trans):
+        """Copy every shape and label of another drawing, transformed."""
+        for name, index in other._layers.items():
+            target = self.cell.shapes(self.layer(name))
+            for shape in other.cell.shapes(index).each():
+                target.insert(shape, trans)
+        for port in other.ports:
+            if port not in self.ports:
+                self.ports.append(port)
+
     def region(self, layer):
         return db.Region(self.cell.begin_shapes_rec(self.layer(layer)))
 

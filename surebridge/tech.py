@@ -97,6 +97,13 @@ RULES = {
     "m2.4": 55,           # met2 enclosure of via
     "m2.5": 85,           # met2 enclosure of via, one direction
     "m2.6": 67600,        # met2 area
+    "via2.1a": 200,       # via2 size
+    "via2.2": 200,        # via2 spacing
+    "via2.4": 40,         # met2 enclosure of via2
+    "via2.4a": 85,        # met2 enclosure of via2, one direction
+    "m3.1": 300,          # met3 width
+    "m3.2": 300,          # met3 spacing
+    "m3.4": 65,           # met3 enclosure of via2
     "nsd.1": 380,         # implant width and spacing
     "nsd.5a": 125,        # implant enclosure of diffusion and tap
     "lvtn.1a": 380,       # lvtn width

@@ -13,6 +13,7 @@ FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def run(deck_text, cells, tmp_path, corner="tt", vdd=1.8, temp=27):
+    tmp_path.mkdir(parents=True, exist_ok=True)
     """Simulate deck_text with the kit's models at one corner; returns the
     printed 'name = value' figures as lists, in order."""
     ngspice = shutil.which("ngspice")

@@ -50,3 +50,32 @@ def test_mirror_bench_reads_a_planted_ratio_on_a_p_leg(tmp_path):
     figures = run(text, MIRRORS, tmp_path)
     print("ratio_err_pct:", figures["ratio_err_pct"])
     assert figures["ratio_err_pct"][2] == pytest.approx(-1.0, abs=0.01)
+
+
+CHOPPERS = ["sb_chopper_wn2_wp4_l0p35", "sb_chopper_wn4_wp8_l0p35"]
+
+
+def test_chopper_bench_against_device_conductances(tmp_path):
+    # the on switch IP-OP of the first copy is MN1 and MP1 in parallel, so
+    # its resistance at zero drain-source voltage is about 1 / (gds_n + gds_p);
+    # the models' source and drain resistances lie outside gds and add 2 %
+    text = deck("chopper.sp").replace(".endc", """let gn = @m.x1.xmn1.msky130_fd_pr__nfet_01v8[gds]
+let gp = @m.x1.xmp1.msky130_fd_pr__pfet_01v8_lvt[gds]
+let hand_ohm = 1 / (gn + gp)
+print hand_ohm
+.endc""")
+    figures = run(text, CHOPPERS, tmp_path)
+    print("ron_ohm:", figures["ron_ohm"], "hand_ohm:", figures["hand_ohm"])
+    assert len(figures["ron_ohm"]) == 8
+    assert figures["ron_ohm"][0] == pytest.approx(figures["hand_ohm"][0], rel=0.03)
+    # the cell of twice the width has about half the resistance
+    assert figures["ron_ohm"][4] == pytest.approx(figures["ron_ohm"][0] / 2, rel=0.1)
+
+
+def test_chopper_bench_reads_a_planted_series_resistor(tmp_path):
+    # 1 kOhm in series with the OP sense of the first copy adds 1 kOhm
+    plain = run(deck("chopper.sp"), CHOPPERS, tmp_path / "plain")
+    text = deck("chopper.sp").replace("Vs1 hi s1 0", "Vs1 hi s1x 0\nRplant s1x s1 1k")
+    planted = run(text, CHOPPERS, tmp_path / "planted")
+    print("plain:", plain["ron_ohm"][0], "planted:", planted["ron_ohm"][0])
+    assert planted["ron_ohm"][0] - plain["ron_ohm"][0] == pytest.approx(1000, rel=0.01)

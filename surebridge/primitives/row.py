@@ -16,6 +16,7 @@ SD_OUTER = R["licon.11"] + R["licon.1"] + R["licon.5c"]
 BAR_GAP = 340               # end-cap (poly.8) plus poly.2 to a bar
 BAR_H = R["licon.1"] + 2 * R["licon.8"]
 BAR_MIN_LEN = R["licon.1"] + 2 * R["li.5"] + 10
+ISLAND_GAP = 2 * R["poly.2"]
 NPC_EDGE = R["licon.15"]
 
 # Straps: met1 columns 260 wide carry a via with via.4a
@@ -50,18 +51,34 @@ class Row:
     bottom: list
     ties: dict = field(default_factory=dict)
     body: str = "B"
+    full_bars: bool = False
 
 
 def layout_x(row):
-    """x extents of every region and gate."""
-    regions = []
-    x = 0
+    """x extents of every region, gate and diffusion island.
+
+    A gate of None is a break: the diffusion stops and a new island starts.
+    """
+    regions, gates, islands = [], [], []
+    x = start = 0
+    last = len(row.regions) - 1
     for index in range(len(row.regions)):
-        width = SD_OUTER if index in (0, len(row.regions) - 1) else SD_INNER
+        outer = index in (0, last) or row.gates[index - 1] is None or row.gates[index] is None
+        width = SD_OUTER if outer else SD_INNER
         regions.append((x, x + width))
-        x += width + row.l
-    gates = [(regions[i][1], regions[i][1] + row.l) for i in range(len(row.gates))]
-    return regions, gates
+        x += width
+        if index == last:
+            break
+        if row.gates[index] is None:
+            islands.append((start, x))
+            gates.append(None)
+            x += ISLAND_GAP
+            start = x
+        else:
+            gates.append((x, x + row.l))
+            x += row.l
+    islands.append((start, x))
+    return regions, gates, islands
 
 
 def _bar_span(spans, minimum=BAR_MIN_LEN):
@@ -81,9 +98,12 @@ def draw_row(d, row):
     """
     spec = DEVICES[row.device]
     w = row.w
-    regions, gates = layout_x(row)
+    if row.full_bars and "dummy" in row.gate_side.values():
+        raise ValueError("full-width bars leave no room for dummy pads")
+    regions, gates, islands = layout_x(row)
     diff_right = regions[-1][1]
-    d.rect("diff", 0, 0, diff_right, w)
+    for x1, x2 in islands:
+        d.rect("diff", x1, 0, x2, w)
 
     # region contacts with li1 and met1 columns
     columns = []
@@ -109,10 +129,14 @@ def draw_row(d, row):
     # gate fingers
     by_side = {"top": [], "bottom": [], "dummy": []}
     for span, net in zip(gates, row.gates):
-        by_side[row.gate_side[net]].append((span, net))
+        if net is not None:
+            by_side[row.gate_side[net]].append((span, net))
     top_bar = (w + BAR_GAP, w + BAR_GAP + BAR_H)
     bottom_bar = (-BAR_GAP - BAR_H, -BAR_GAP)
-    for (x1, x2), net in zip(gates, row.gates):
+    for span, net in zip(gates, row.gates):
+        if net is None:
+            continue
+        x1, x2 = span
         side = row.gate_side[net]
         if side == "top":
             d.rect("poly", x1, -R["poly.8"], x2, top_bar[1])
@@ -130,7 +154,10 @@ def draw_row(d, row):
             raise ValueError(f"one gate net a side: {nets} on the {side}")
         if not nets:
             continue
-        gx1, gx2 = _bar_span([span for span, _ in by_side[side]])
+        spans = [span for span, _ in by_side[side]]
+        if row.full_bars:
+            spans = [span for span in gates if span is not None]
+        gx1, gx2 = _bar_span(spans)
         d.rect("poly", gx1, y1, gx2, y2)
         cy1, cy2 = y1 + R["licon.8"], y2 - R["licon.8"]
         licons(d, (gx1, cy1, gx2, cy2), R["li.5"], 0)
@@ -239,6 +266,8 @@ def draw_row(d, row):
     # devices, one a finger
     devices = []
     for index, net in enumerate(row.gates):
+        if net is None:
+            continue
         left, right = row.regions[index], row.regions[index + 1]
         drain, source = (right, left) if left == "S" else (left, right)
         devices.append(Device(f"M{index + 1}", spec["model"], (drain, net, source, row.body),
@@ -246,7 +275,8 @@ def draw_row(d, row):
 
     return {"x": (content_x1, content_x2), "diff_right": diff_right,
             "body": (body_top - BODY_H, body_top), "top": w + extents["top"],
-            "devices": devices, "straps": strap_boxes, "bars": bars}
+            "devices": devices, "straps": strap_boxes, "bars": bars,
+            "columns": [(c["x1"] + c["x2"]) // 2 for c in columns]}
 
 
 def implants(d, device, diff_right, w, body=None):
