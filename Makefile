@@ -49,3 +49,18 @@ clean:
 
 print-configs:
 	@echo $(CONFIGS)
+
+# Layout checks of the built cells: guard rings and matched structures
+.PHONY: checks checks-rings checks-symmetry
+
+checks: views
+	@status=0; \
+	$(PY) -m surebridge.checks.rings --cells cells.toml --build build || status=1; \
+	$(PY) -m surebridge.checks.symmetry --cells cells.toml --build build || status=1; \
+	exit $$status
+
+checks-rings: views
+	$(PY) -m surebridge.checks.rings --cells cells.toml --build build
+
+checks-symmetry: views
+	$(PY) -m surebridge.checks.symmetry --cells cells.toml --build build

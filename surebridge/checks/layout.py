@@ -1,0 +1,235 @@
+"""Layout check helpers"""
+
+import argparse
+from dataclasses import dataclass
+from pathlib import Path
+
+import klayout.db as db
+
+from .. import cells
+from ..tech import LAYERS
+
+KIT_PREFIX = "sky130_fd_pr__"
+
+
+class CheckError(Exception):
+    """A file, cell or structure that a check cannot read or identify."""
+
+
+@dataclass
+class Line:
+    passed: bool
+    text: str
+
+
+@dataclass
+class Instance:
+    name: str
+    nets: list
+    model: str
+
+
+@dataclass
+class Subckt:
+    name: str
+    ports: list
+    instances: list
+
+
+def um(nm, digits=3):
+    return f"{float(nm) / 1000:.{digits}f}"
+
+
+def point_um(x, y):
+    return f"({um(x)}, {um(y)})"
+
+
+def read_gds(path):
+    """The top cell of a GDS file, flattened."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no such file")
+    layout = db.Layout()
+    try:
+        layout.read(str(path))
+    except (RuntimeError, OSError) as err:
+        raise CheckError(f"{path}: unreadable layout ({err})") from None
+    tops = layout.top_cells()
+    if not tops:
+        raise CheckError(f"{path}: empty layout (no cells)")
+    if len(tops) > 1:
+        names = ", ".join(cell.name for cell in tops)
+        raise CheckError(f"{path}: {len(tops)} top cells ({names}), expected one")
+    top = tops[0]
+    top.flatten(-1, True)
+    if top.bbox().empty():
+        raise CheckError(f"{path}: empty layout (no shapes in {top.name})")
+    return layout, top
+
+
+def region(layout, cell, name):
+    """The merged shapes of one layer of LAYERS."""
+    index = layout.find_layer(*LAYERS[name])
+    if index is None:
+        return db.Region()
+    shapes = db.Region(cell.begin_shapes_rec(index))
+    shapes.merge()
+    return shapes
+
+
+def texts(layout, cell, name):
+    """Text strings and positions on one layer of LAYERS."""
+    index = layout.find_layer(*LAYERS[name])
+    if index is None:
+        return []
+    found = []
+    for shape in cell.shapes(index).each():
+        if shape.is_text():
+            found.append((shape.text_string, shape.text_pos))
+    return found
+
+
+def _lines(path):
+    """Numbered lines with SPICE continuations joined."""
+    try:
+        text = Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as err:
+        raise CheckError(f"{path}: unreadable netlist ({err})") from None
+    joined = []
+    for number, raw in enumerate(text.splitlines(), 1):
+        line = raw.strip()
+        if line.startswith("+"):
+            if not joined:
+                raise CheckError(f"{path}:{number}: continuation with no line before it")
+            joined[-1] = (joined[-1][0], f"{joined[-1][1]} {line[1:]}")
+        else:
+            joined.append((number, line))
+    return joined
+
+
+def read_netlist(path, name):
+    """The subcircuit called name from a SPICE file; any other card is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise CheckError(f"{path}: no such file")
+    found = {}
+    current = None
+    for number, line in _lines(path):
+        if not line or line.startswith("*"):
+            continue
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt" and current is None and len(words) > 1:
+            current = Subckt(words[1], words[2:], [])
+        elif head == ".ends" and current is not None and words[1:] in ([], [current.name]):
+            found[current.name] = current
+            current = None
+        elif head.startswith("x") and current is not None:
+            current.instances.append(_instance(path, number, words))
+        else:
+            raise CheckError(f"{path}:{number}: unparsed line {line!r}")
+    if current is not None:
+        raise CheckError(f"{path}: subcircuit {current.name} has no .ends line")
+    if name not in found:
+        listed = ", ".join(found) or "none"
+        raise CheckError(f"{path}: no subcircuit {name} (found: {listed})")
+    return found[name]
+
+
+def _instance(path, number, words):
+    positional = []
+    for word in words:
+        if "=" in word:
+            break
+        positional.append(word)
+    if any("=" not in word for word in words[len(positional):]):
+        raise CheckError(f"{path}:{number}: unparsed line {' '.join(words)!r}")
+    if len(positional) < 3:
+        raise CheckError(f"{path}:{number}: instance with no nets or model")
+    return Instance(positional[0], positional[1:-1], positional[-1])
+
+
+def kit_devices(subckt):
+    """The subcircuit's X lines, each a four-terminal kit device."""
+    if not subckt.instances:
+        raise CheckError(f"subcircuit {subckt.name} has no devices")
+    for instance in subckt.instances:
+        if not instance.model.startswith(KIT_PREFIX):
+            raise CheckError(f"{instance.name} of {subckt.name} is {instance.model}, not a kit device")
+        if len(instance.nets) != 4:
+            raise CheckError(f"{instance.name} of {subckt.name} has {len(instance.nets)} terminals, not 4")
+    return subckt.instances
+
+
+def body_net(subckt):
+    """The one body net (4th terminal) of every device."""
+    bodies = sorted({instance.nets[3] for instance in kit_devices(subckt)})
+    if len(bodies) != 1:
+        raise CheckError(f"devices of {subckt.name} sit on {len(bodies)} body nets ({', '.join(bodies)})")
+    return bodies[0]
+
+
+def report(lines):
+    """Print PASS and FAIL lines; 1 on any failure or on nothing checked."""
+    if not lines:
+        print("FAIL: nothing was checked", flush=True)
+        return 1
+    for line in lines:
+        print(f"{'PASS' if line.passed else 'FAIL'} {line.text}", flush=True)
+    return 0 if all(line.passed for line in lines) else 1
+
+
+def run_cell(check, label, gds, netlist, **options):
+    """One cell's lines; a check that cannot run gives a FAIL line."""
+    try:
+        return check(gds, netlist, **options)
+    except CheckError as err:
+        return [Line(False, f"{label}: {err}")]
+    # report a crash as a failure so that the other cells still run
+    except Exception as err:
+        return [Line(False, f"{label}: check crashed ({type(err).__name__}: {err})")]
+
+
+def main(argv, prog, check, generators, options=None):
+    """Command line shared by the checks: --cells and --build, or GDS NETLIST.
+
+    generators maps each generator the check applies to onto the keyword
+    arguments that its cells are checked with.
+    """
+    parser = argparse.ArgumentParser(prog=prog)
+    parser.add_argument("files", nargs="*", metavar="GDS NETLIST", help="one cell's layout and netlist")
+    parser.add_argument("--cells", help="cell list, every cell of a listed generator is checked")
+    parser.add_argument("--build", default="build", help="folder with gds/ and netlist/ views")
+    for flag, help_text in (options or {}).items():
+        parser.add_argument(flag, help=help_text)
+    args = parser.parse_args(argv)
+    extra = {flag.lstrip("-"): getattr(args, flag.lstrip("-")) for flag in (options or {})}
+    extra = {key: value for key, value in extra.items() if value is not None}
+
+    # check one cell
+    if not args.cells:
+        if len(args.files) != 2:
+            parser.error("give GDS NETLIST, or --cells with --build")
+        gds, netlist = args.files
+        return report(run_cell(check, Path(gds).stem, gds, netlist, **extra))
+
+    # check every listed cell of the check's generators
+    if args.files:
+        parser.error("give either GDS NETLIST or --cells, not both")
+    try:
+        entries = cells.load(args.cells)
+    except cells.CellsError as err:
+        return report([Line(False, str(err))])
+    chosen = [entry for entry in entries if entry["generator"] in generators]
+    if not chosen:
+        listed = ", ".join(generators)
+        return report([Line(False, f"{args.cells}: no cell uses the generators {listed}")])
+    build = Path(args.build)
+    status = 0
+    for entry in chosen:
+        name = entry["name"]
+        keywords = dict(generators[entry["generator"]], **extra)
+        lines = run_cell(check, name, build / "gds" / f"{name}.gds",
+                         build / "netlist" / f"{name}.spice", **keywords)
+        status |= report(lines)
+    return status
