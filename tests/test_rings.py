@@ -1,0 +1,190 @@
+"""Guard ring check"""
+
+import importlib.util
+import random
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from surebridge import build, cells
+from surebridge.checks import rings
+
+ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
+
+
+def case_module(name):
+    spec = importlib.util.spec_from_file_location(name, CASES / f"{name}.py")
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    return module
+
+
+ring_cases = case_module("rings_cases")
+RINGED = [entry for entry in cells.load(ROOT / "cells.toml") if entry["generator"] in rings.RINGED]
+
+
+def run(argv, capsys):
+    status = rings.main([str(arg) for arg in argv])
+    return status, capsys.readouterr().out
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("views")
+    assert build.main(["--cells", str(ROOT / "cells.toml"), "--out", str(folder), "--gds", "--netlist"]) == 0
+    return folder
+
+
+def test_ringed_generators_exist():
+    assert set(rings.RINGED) == {"mos_ring", "pair", "mirror"}
+    assert set(rings.RINGED) <= set(cells.GENERATORS)
+    assert RINGED, "cells.toml lists no ringed cell"
+
+
+def test_closed_ring_passes(tmp_path, capsys):
+    status, out = run(ring_cases.draw(tmp_path, "rings_closed"), capsys)
+    assert status == 0, out
+    assert out.startswith("PASS rings_closed: ring 1 ")
+    assert "FAIL" not in out
+    assert "gates inside: 1" in out
+    assert "labels B, body net B" in out
+
+
+def test_gap_figures(tmp_path, capsys):
+    # cuts of 170 nm start 65 nm into a side and repeat every 500 nm, so
+    # neighbours leave 330 nm; the bottom side runs -300 to 4300 nm, its last
+    # cut (k = 8) ends at -235 + 4000 + 170 = 3935 nm, 365 nm before the end
+    status, out = run(ring_cases.draw(tmp_path, "rings_closed"), capsys)
+    assert status == 0, out
+    assert "licon longest gap um (cuts): bottom 0.365 (9), top 0.365 (9), left 0.330 (6), right 0.330 (6)" in out
+
+    # left side cuts at 65 + 500 k nm; without k = 2 the gap runs 735 to 1565 nm
+    status, out = run(ring_cases.draw(tmp_path, "rings_one_cut_out", drop=[("left", 2)]), capsys)
+    assert status == 0, out
+    assert "left 0.830 (5)" in out
+
+    # without k = 2 and 3 it runs 735 to 2065 nm, over the 1.0 um limit
+    status, out = run(ring_cases.draw(tmp_path, "rings_two_cuts_out", drop=[("left", 2), ("left", 3)]),
+                      capsys)
+    assert status == 1, out
+    assert "left 1.330 (4)" in out
+    assert "licon gap of 1.330 um along the left side" in out
+
+
+@pytest.mark.parametrize("options, words", [
+    pytest.param({"slit": True}, ["no closed tap loop"], id="slit_5nm"),
+    pytest.param({"bare": ["top"]}, ["no licon along the top side", "no mcon along the top side",
+                                     "top 4.600 (0)"], id="no_cuts_top"),
+    pytest.param({"label": "S"}, ["label S is not the body net B", "labels S, body net B"], id="wrong_label"),
+    pytest.param({"drop": [("left", 2), ("left", 3)]}, ["licon gap of 1.330 um along the left side"],
+                 id="sparse_left"),
+])
+def test_faulty_ring_fails(options, words, tmp_path, capsys):
+    status, out = run(ring_cases.draw(tmp_path, "rings_faulty", **options), capsys)
+    assert status == 1, out
+    assert out.startswith("FAIL rings_faulty: ")
+    assert "PASS" not in out
+    for word in words:
+        assert word in out, f"{word!r} missing from {out!r}"
+
+
+def test_gate_outside_ring_fails(tmp_path, capsys):
+    gds, netlist = ring_cases.draw(tmp_path, "rings_outside")
+    layout = db.Layout()
+    layout.read(str(gds))
+    cell = layout.top_cell()
+    cell.shapes(layout.layer(65, 20)).insert(db.Box(5000, 1000, 6000, 2000))
+    cell.shapes(layout.layer(66, 20)).insert(db.Box(5250, 800, 5750, 2200))
+    layout.write(str(gds))
+    status, out = run([gds, netlist], capsys)
+    assert status == 1, out
+    assert "FAIL rings_outside: 1 gates outside every ring" in out
+
+
+def garbage(path, size=4096):
+    path.write_bytes(random.Random(1).randbytes(size))
+    return path
+
+
+def empty_gds(path, cell=True):
+    layout = db.Layout()
+    if cell:
+        layout.create_cell("rings_empty")
+    layout.write(str(path))
+    return path
+
+
+@pytest.mark.parametrize("damage, words", [
+    pytest.param("no_gds", ["no such file"], id="missing_gds"),
+    pytest.param("no_netlist", ["no such file"], id="missing_netlist"),
+    pytest.param("empty_cell", ["empty layout"], id="empty_gds"),
+    pytest.param("no_cells", ["empty layout"], id="empty_gds_no_cell"),
+    pytest.param("garbled_gds", ["unreadable layout"], id="garbled_gds"),
+    pytest.param("garbled_netlist", ["unreadable netlist"], id="garbled_netlist"),
+    pytest.param("other_netlist", ["no subcircuit rings_closed"], id="netlist_of_another_cell"),
+])
+def test_bad_files_fail(damage, words, tmp_path, capsys):
+    gds, netlist = ring_cases.draw(tmp_path, "rings_closed")
+    if damage == "no_gds":
+        gds.unlink()
+    elif damage == "no_netlist":
+        netlist.unlink()
+    elif damage == "empty_cell":
+        empty_gds(gds)
+    elif damage == "no_cells":
+        empty_gds(gds, cell=False)
+    elif damage == "garbled_gds":
+        garbage(gds)
+    elif damage == "garbled_netlist":
+        garbage(netlist)
+    elif damage == "other_netlist":
+        netlist.write_text(netlist.read_text().replace("rings_closed", "rings_other"))
+    status, out = run([gds, netlist], capsys)
+    assert status != 0, out
+    assert out.startswith("FAIL ")
+    assert "PASS" not in out
+    for word in words:
+        assert word in out, f"{word!r} missing from {out!r}"
+
+
+def test_module_exits_non_zero(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "surebridge.checks.rings",
+                             str(tmp_path / "none.gds"), str(tmp_path / "none.spice")],
+                            cwd=ROOT, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 1
+    assert result.stdout.startswith("FAIL none: ")
+    assert "no such file" in result.stdout
+
+
+def test_cell_without_ring_fails(built, capsys):
+    name = next(entry["name"] for entry in cells.load(ROOT / "cells.toml") if entry["generator"] == "mos")
+    status, out = run([built / "gds" / f"{name}.gds", built / "netlist" / f"{name}.spice"], capsys)
+    assert status == 1, out
+    assert f"FAIL {name}: no closed tap loop" in out
+
+
+@pytest.mark.parametrize("name", [entry["name"] for entry in RINGED])
+def test_listed_ring_passes(name, built, capsys):
+    status, out = run([built / "gds" / f"{name}.gds", built / "netlist" / f"{name}.spice"], capsys)
+    assert status == 0, out
+    assert out.startswith(f"PASS {name}: ring 1 ")
+    assert "FAIL" not in out
+
+
+def test_cell_list_passes(built, capsys):
+    status, out = run(["--cells", ROOT / "cells.toml", "--build", built], capsys)
+    assert status == 0, out
+    lines = out.splitlines()
+    assert [line.split(":")[0] for line in lines] == [f"PASS {entry['name']}" for entry in RINGED]
+
+
+def test_cell_list_without_build_fails(tmp_path, capsys):
+    status, out = run(["--cells", ROOT / "cells.toml", "--build", tmp_path], capsys)
+    assert status == 1, out
+    lines = out.splitlines()
+    assert len(lines) == len(RINGED)
+    assert all(line.startswith("FAIL ") and "no such file" in line for line in lines)
