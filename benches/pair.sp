@@ -16,6 +16,10 @@ Xn2 dan2 dbn2 gn1 gn2 sn2 vss sb_pair_nfet_w5_l1_nf12_d2
 Itn2 sn2 vss {itail}
 Ran2 vdd dan2 {rload}
 Rbn2 vdd dbn2 {rload}
+Xn3 dan3 dbn3 gn1 gn2 sn3 vss sb_pair_nfet_w1_l0p5_nf4_d2_x2
+Itn3 sn3 vss {itail}
+Ran3 vdd dan3 {rload}
+Rbn3 vdd dbn3 {rload}
 
 * pfet_01v8_lvt pairs: tail current from VDD, loads to VSS
 Vgp gp2 0 {vcmp}
@@ -28,26 +32,38 @@ Xp2 dap2 dbp2 gp1 gp2 sp2 vdd sb_pair_pfetlvt_w5_l1_nf12_d2
 Itp2 vdd sp2 {itail}
 Rap2 dap2 vss {rload}
 Rbp2 dbp2 vss {rload}
+Xp3 dap3 dbp3 gp1 gp2 sp3 vdd sb_pair_pfetlvt_w5_l1_nf16_d2_x2
+Itp3 vdd sp3 {itail}
+Rap3 dap3 vss {rload}
+Rbp3 dbp3 vss {rload}
 
 .control
 * the offset is the G1 - G2 voltage at which both drains are equal
 dc Vidn -5m 5m 10u
 let on1 = v(dan1) - v(dbn1)
 let on2 = v(dan2) - v(dbn2)
+let on3 = v(dan3) - v(dbn3)
 meas dc vn1 when on1=0
 meas dc vn2 when on2=0
+meas dc vn3 when on3=0
 let vos_uv = vn1 * 1e6
 print vos_uv
 let vos_uv = vn2 * 1e6
 print vos_uv
+let vos_uv = vn3 * 1e6
+print vos_uv
 dc Vidp -5m 5m 10u
 let op1 = v(dap1) - v(dbp1)
 let op2 = v(dap2) - v(dbp2)
+let op3 = v(dap3) - v(dbp3)
 meas dc vp1 when op1=0
 meas dc vp2 when op2=0
+meas dc vp3 when op3=0
 let vos_uv = vp1 * 1e6
 print vos_uv
 let vos_uv = vp2 * 1e6
+print vos_uv
+let vos_uv = vp3 * 1e6
 print vos_uv
 .endc
 .end

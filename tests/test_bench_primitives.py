@@ -7,7 +7,8 @@ import pytest
 from benchdeck import deck, run
 
 PAIRS = ["sb_pair_nfet_w1_l0p5_nf4_d2", "sb_pair_nfet_w5_l1_nf12_d2",
-         "sb_pair_pfetlvt_w2_l0p5_nf4_d2", "sb_pair_pfetlvt_w5_l1_nf12_d2"]
+         "sb_pair_nfet_w1_l0p5_nf4_d2_x2", "sb_pair_pfetlvt_w2_l0p5_nf4_d2",
+         "sb_pair_pfetlvt_w5_l1_nf12_d2", "sb_pair_pfetlvt_w5_l1_nf16_d2_x2"]
 MIRRORS = ["sb_mirror_nfet_w1_l1_nf2_r4_d2", "sb_mirror_nfet_w5_l2_nf12_r1_d2",
            "sb_mirror_pfetlvt_w2_l1_nf4_r1_1_d2", "sb_mirror_pfetlvt_w5_l2_nf12_r1_d2"]
 
@@ -19,7 +20,7 @@ def test_pair_bench_reads_a_planted_offset(tmp_path):
     text = text.replace("Xn2 dan2 dbn2 gn1 gn2", "Vplant gn1 gn1x 100u\nXn2 dan2 dbn2 gn1x gn2")
     figures = run(text, PAIRS, tmp_path)
     print("vos_uv:", figures["vos_uv"])
-    assert len(figures["vos_uv"]) == 4
+    assert len(figures["vos_uv"]) == 6
     assert figures["vos_uv"][1] == pytest.approx(100, abs=1)
     for value in figures["vos_uv"][:1] + figures["vos_uv"][2:]:
         assert abs(value) < 1

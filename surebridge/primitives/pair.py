@@ -1,11 +1,18 @@
 """Common-centroid differential pairs"""
 
-from ..draw import Drawing
-from ..tech import DEVICES, check_kit
+import klayout.db as db
+
+from ..draw import Drawing, cuts
+from ..tech import DEVICES, RULES, check_kit
 from . import guard
 from .base import ParameterError, Primitive, count, fmt_um, length_nm
 from .mos import KINDS, label_straps
-from .row import Row, draw_row, implants
+from .row import BODY_GAP, Row, draw_row, implants, tap_band
+
+R = RULES
+ROW_GAP = 400
+SPINE_W = R["via2.1a"] + 2 * R["m3.4"] + 70
+SPINE_PITCH = SPINE_W + R["m3.2"] + 100
 
 PAIR_DEVICES = ("nfet_01v8", "pfet_01v8_lvt")
 NETS = {"A": ("G1", "DA"), "B": ("G2", "DB")}
@@ -14,6 +21,13 @@ NETS = {"A": ("G1", "DA"), "B": ("G2", "DB")}
 def unit_order(units):
     """ABBA repeated: a palindrome, so both centroids fall on the middle."""
     return list("ABBA" * (units // 2))
+
+
+def cross_orders(units):
+    """Two rows, AB... above BA...: each device has half its units in each
+    row, and the x centroids of the rows cancel."""
+    half = units // 2
+    return list("AB" * half), list("BA" * half)
 
 
 def row_of(order, dummies):
@@ -46,21 +60,92 @@ def pair(device, w, l, nf, dummies=2, rows=1, name=None, kit="sky130"):
     if nf % 4:
         raise ParameterError(f"nf = {nf} must be a multiple of 4 (ABBA units of two fingers)")
     count(dummies, "dummies", 1, 4)
-    count(rows, "rows", 1, 1, "library: the two-row pair is not drawn yet")
+    count(rows, "rows", 1, 2)
     name = name or f"sb_pair_{KINDS[device]}_w{fmt_um(w_nm)}_l{fmt_um(l_nm)}_nf{nf}_d{dummies}"
+    if rows == 2:
+        name += "_x2"
 
     d = Drawing(name)
-    regions, gates = row_of(unit_order(nf // 2), dummies)
-    row = Row(device=device, w=w_nm, l=l_nm, regions=regions, gates=gates,
-              region_side={"S": "both", "DA": "top", "DB": "bottom"},
-              gate_side={"G1": "top", "G2": "bottom", "B": "dummy"},
-              top=[("DA", "met2"), ("S", "met2")], bottom=[("DB", "met2"), ("S", "met2")])
-    drawn = draw_row(d, row)
-    label_straps(d, drawn)
-    implants(d, device, drawn["diff_right"], w_nm, drawn["body"])
-    ring = guard.surround(d, drawn, "p" if spec["polarity"] == "n" else "n")
+    kind = "p" if spec["polarity"] == "n" else "n"
+    if rows == 1:
+        drawn = draw_row(d, pair_row(device, w_nm, l_nm, unit_order(nf // 2), dummies))
+        label_straps(d, drawn)
+        implants(d, device, drawn["diff_right"], w_nm, drawn["body"])
+        devices = drawn["devices"]
+    else:
+        drawn, devices = draw_cross(d, device, w_nm, l_nm, nf, dummies)
+    ring = guard.surround(d, drawn, kind)
     return Primitive(name=name, family="pair", drawing=d,
                      ports=["DA", "DB", "G1", "G2", "S", "B"],
-                     devices=drawn["devices"], rings=[ring],
+                     devices=devices, rings=[ring],
                      params={"device": device, "w": w, "l": l, "nf": nf,
                              "dummies": dummies, "rows": rows})
+
+
+def pair_row(device, w_nm, l_nm, order, dummies, exits=None):
+    regions, gates = row_of(order, dummies)
+    return Row(device=device, w=w_nm, l=l_nm, regions=regions, gates=gates,
+               region_side={"S": "both", "DA": "top", "DB": "bottom"},
+               gate_side={"G1": "top", "G2": "bottom", "B": "dummy"},
+               top=[("DA", "met2"), ("S", "met2")], bottom=[("DB", "met2"), ("S", "met2")],
+               exits=exits or {})
+
+
+def draw_cross(d, device, w_nm, l_nm, nf, dummies):
+    """Two identical rows, the upper one shifted up; DA, S and G1 join on met3
+    spines at the left, DB and G2 at the right, each spine one row pitch long."""
+    lower_order, upper_order = cross_orders(nf // 2)
+    exits = {"G1": "left", "G2": "right"}
+    lower = draw_row(d, pair_row(device, w_nm, l_nm, lower_order, dummies, exits))
+    label_straps(d, lower)
+    implants(d, device, lower["diff_right"], w_nm, lower["body"])
+
+    # upper row with its own tap strip under it
+    kind = "p" if DEVICES[device]["polarity"] == "n" else "n"
+    upper_drawing = Drawing(d.name + "_upper")
+    upper = draw_row(upper_drawing, pair_row(device, w_nm, l_nm, upper_order, dummies, exits))
+    tap_band(upper_drawing, kind, *upper["x"], *upper["body"])
+    implants(upper_drawing, device, upper["diff_right"], w_nm, upper["body"])
+    pitch = lower["top"] + BODY_GAP + ROW_GAP - upper["body"][0]
+    pitch += (-pitch) % 5
+    d.place(upper_drawing, db.Trans(0, pitch))
+
+    def lifted(box):
+        return box[0], box[1] + pitch, box[2], box[3] + pitch
+
+    # spines: (net, side, lower box, upper box)
+    x1 = min(lower["x"][0], upper["x"][0])
+    x2 = max(lower["x"][1], upper["x"][1])
+    joins = [("G1", "left", lower["exits"]["G1"], lifted(upper["exits"]["G1"]))]
+    joins.append(("G2", "right", lower["exits"]["G2"], lifted(upper["exits"]["G2"])))
+    for net, side, lower_pick, upper_pick in (("DA", "left", 0, 0), ("S", "left", 0, 0),
+                                              ("DB", "right", 0, 0)):
+        def strap(drawn, transform=None):
+            boxes = [box for _, where, box in drawn["straps"][net] if where == "top"] \
+                if net == "S" else [box for _, _, box in drawn["straps"][net]]
+            box = boxes[0]
+            return transform(box) if transform else box
+        joins.append((net, side, strap(lower), strap(upper, lifted)))
+    counts = {"left": 0, "right": 0}
+    for net, side, *boxes in joins:
+        counts[side] += 1
+        if side == "left":
+            spine_x = x1 - 300 - SPINE_PITCH * counts[side]
+        else:
+            spine_x = x2 + 300 + SPINE_PITCH * counts[side]
+        sx1, sx2 = spine_x - SPINE_W // 2, spine_x + SPINE_W // 2
+        for bx1, by1, bx2, by2 in boxes:
+            if side == "left":
+                d.rect("met2", sx1, by1, bx1 + 10, by2)
+            else:
+                d.rect("met2", bx2 - 10, by1, sx2, by2)
+            cuts(d, "via2", (sx1, by1, sx2, by2), R["via2.1a"], R["via2.2"],
+                 R["m3.4"] + 35, R["via2.4"] + 20)
+        ys = [box[1] for box in boxes] + [box[3] for box in boxes]
+        d.rect("met3", sx1, min(ys) - 10, sx2, max(ys) + 10)
+
+    devices = lower["devices"]
+    for device_line in upper["devices"]:
+        device_line.name = "MU" + device_line.name[1:]
+        devices.append(device_line)
+    return lower, devices

@@ -23,7 +23,7 @@ NPC_EDGE = R["licon.15"]
 COLUMN_W = R["via.1a"] + 2 * R["via.4a"]
 STRAP_H = R["via.1a"] + 2 * R["m2.5"]
 STRAP_GAP = 200
-STRAP_START = BAR_GAP + BAR_H + 90
+STRAP_START = BAR_GAP + BAR_H + 180       # clears a gate exit's met2 pad
 STRAP_START_NO_BAR = 270
 BODY_GAP = 140
 BODY_H = R["licon.1"] + 2 * R["licon.5c"]
@@ -38,7 +38,8 @@ class Row:
     net to "top" or "bottom", and "dummy" gates are tied to the body band.
     top and bottom list (net, layer) straps from the diffusion outward.
     ties lists gate nets whose bar is joined to the strap of another net:
-    {gate net: strap net}; the strap must be the first on that side.
+    {gate net: strap net}; the strap must be the first on that side. exits
+    brings a gate bar out to a met2 pad past the "left" or "right" end.
     """
     device: str
     w: int
@@ -52,6 +53,7 @@ class Row:
     ties: dict = field(default_factory=dict)
     body: str = "B"
     full_bars: bool = False
+    exits: dict = field(default_factory=dict)
 
 
 def layout_x(row):
@@ -133,6 +135,11 @@ def draw_row(d, row):
             by_side[row.gate_side[net]].append((span, net))
     top_bar = (w + BAR_GAP, w + BAR_GAP + BAR_H)
     bottom_bar = (-BAR_GAP - BAR_H, -BAR_GAP)
+
+    # dummy pads share the bottom bar zone, or sit below a bottom bar
+    pad_zone = bottom_bar
+    if by_side["bottom"]:
+        pad_zone = (bottom_bar[0] - R["poly.2"] - BAR_H, bottom_bar[0] - R["poly.2"])
     for span, net in zip(gates, row.gates):
         if net is None:
             continue
@@ -140,8 +147,10 @@ def draw_row(d, row):
         side = row.gate_side[net]
         if side == "top":
             d.rect("poly", x1, -R["poly.8"], x2, top_bar[1])
-        else:
+        elif side == "bottom":
             d.rect("poly", x1, bottom_bar[0], x2, w + R["poly.8"])
+        else:
+            d.rect("poly", x1, pad_zone[0], x2, w + R["poly.8"])
 
     content_x1, content_x2 = 0, diff_right
     bars = {}
@@ -165,7 +174,7 @@ def draw_row(d, row):
         bars[side] = {"net": nets[0], "x1": gx1, "x2": gx2, "y1": cy1, "y2": cy2}
         content_x1, content_x2 = min(content_x1, gx1), max(content_x2, gx2)
 
-    # dummy pads in the bottom bar zone, tied down to the body band
+    # dummy pads, tied down to the body band
     pads = []
     dummies = [span for span, _ in by_side["dummy"]]
     groups = []
@@ -183,37 +192,50 @@ def draw_row(d, row):
                 px2 = px1 + BAR_MIN_LEN
         px1 -= px1 % 5
         px2 += (-px2) % 5
-        d.rect("poly", px1, bottom_bar[0], px2, bottom_bar[1])
-        cy1, cy2 = bottom_bar[0] + R["licon.8"], bottom_bar[1] - R["licon.8"]
+        d.rect("poly", px1, pad_zone[0], px2, pad_zone[1])
+        cy1, cy2 = pad_zone[0] + R["licon.8"], pad_zone[1] - R["licon.8"]
         licons(d, (px1, cy1, px2, cy2), R["li.5"], 0)
         pads.append((px1, cy1, px2, cy2))
         content_x1, content_x2 = min(content_x1, px1), max(content_x2, px2)
 
     # npc over each used bar zone, whole width
-    for side, (y1, y2) in (("top", top_bar), ("bottom", bottom_bar)):
+    for side, (y1, y2) in (("top", top_bar), ("bottom", (pad_zone[0], bottom_bar[1]))):
         if side in bars or (side == "bottom" and pads):
             d.rect("npc", content_x1 - 20, y1 + R["licon.8"] - NPC_EDGE,
                    content_x2 + 20, y2 - R["licon.8"] + NPC_EDGE)
 
-    # gate ties: bar li1 out past the content to a via stack
-    tie_x = content_x2 + 400
-    ties = {}
+    # gate ties and exits: bar li1 out past the content to a via stack
+    ties, exits = {}, {}
+    right_x = content_x2 + 400
+    left_x = content_x1 - 400 - R["ct.1"]
     for side, bar in bars.items():
-        if bar["net"] not in row.ties:
+        net = bar["net"]
+        if net in row.ties:
+            straps = row.top if side == "top" else row.bottom
+            if straps[0][0] != row.ties[net] or straps[0][1] != "met2":
+                raise ValueError(f"tie of {net} needs {row.ties[net]} first on met2")
+            where = "right"
+        elif net in row.exits:
+            where = row.exits[net]
+        else:
             continue
-        strap_net = row.ties[bar["net"]]
-        straps = row.top if side == "top" else row.bottom
-        if straps[0][0] != strap_net or straps[0][1] != "met2":
-            raise ValueError(f"tie of {bar['net']} needs {strap_net} first on met2")
-        d.rect("li1", bar["x2"] - 10, bar["y1"], tie_x + R["li.1"], bar["y2"])
-        mx1 = tie_x
+        mx1 = right_x if where == "right" else left_x
+        if where == "right":
+            d.rect("li1", bar["x2"] - 10, bar["y1"], mx1 + R["li.1"], bar["y2"])
+        else:
+            d.rect("li1", mx1, bar["y1"], bar["x1"] + 10, bar["y2"])
         mcons(d, (mx1, bar["y1"], mx1 + R["ct.1"], bar["y2"]), 0, 0)
         cx = mx1 + R["ct.1"] // 2
         pad = (cx - 160, bar["y1"] - 45, cx + 160, bar["y2"] + 45)
         d.rect("met1", *pad)
         vias(d, pad, R["via.5a"], R["via.4a"])
-        ties[side] = (cx - 130, pad[1] - 40, cx + 130, pad[3] + 40)
-        content_x2 = max(content_x2, cx + 160)
+        box = (cx - 130, pad[1] - 40, cx + 130, pad[3] + 40)
+        if net in row.ties:
+            ties[side] = box
+        else:
+            d.rect("met2", *box)
+            exits[net] = box
+        content_x1, content_x2 = min(content_x1, cx - 160), max(content_x2, cx + 160)
 
     # straps, outward from the diffusion
     strap_boxes = {}
@@ -258,7 +280,7 @@ def draw_row(d, row):
 
     # body band below the bottom straps and the dummy pads
     bottom_end = -extents["bottom"] if row.bottom else 0
-    body_top = min(bottom_end - BODY_GAP, bottom_bar[1] - BODY_FROM_PAD)
+    body_top = min(bottom_end - BODY_GAP, pad_zone[1] - BODY_FROM_PAD)
     body_top -= body_top % 5
     for px1, cy1, px2, cy2 in pads:
         d.rect("li1", px1, body_top, px2, cy2)
@@ -276,7 +298,7 @@ def draw_row(d, row):
     return {"x": (content_x1, content_x2), "diff_right": diff_right,
             "body": (body_top - BODY_H, body_top), "top": w + extents["top"],
             "devices": devices, "straps": strap_boxes, "bars": bars,
-            "columns": [(c["x1"] + c["x2"]) // 2 for c in columns]}
+            "columns": [(c["x1"] + c["x2"]) // 2 for c in columns], "exits": exits}
 
 
 def implants(d, device, diff_right, w, body=None):
