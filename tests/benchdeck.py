@@ -18,7 +18,8 @@ def run(deck_text, cells, tmp_path, corner="tt", vdd=1.8, temp=27):
     printed 'name = value' figures as lists, in order."""
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = os.environ.get("PDK_ROOT")
+    assert pdk, "PDK_ROOT is not set; it must name the folder that holds sky130A"
     lib = Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
     assert lib.is_file(), f"no kit models at {lib}"
 
