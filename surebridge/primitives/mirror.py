@@ -1,10 +1,10 @@
 """Interdigitated current mirrors"""
 
 from ..draw import Drawing
-from ..tech import DEVICES, check_kit
+from ..tech import check_kit
 from . import guard
-from .base import ParameterError, Primitive, count, fmt_um, length_nm
-from .mos import KINDS, label_straps
+from .base import ParameterError, Primitive, count, fmt_um
+from .mos import KINDS, check_size, label_straps
 from .row import Row, draw_row, implants
 
 MIRROR_DEVICES = ("nfet_01v8", "pfet_01v8_lvt")
@@ -35,11 +35,7 @@ def mirror(device, w, l, nf, ratios=(1,), dummies=2, name=None, kit="sky130"):
     """A 1:N current mirror; the input device has nf fingers and each output
     leg ratio times as many. Gates join DIN at the end of the gate bar."""
     check_kit(kit)
-    if device not in MIRROR_DEVICES:
-        raise ParameterError(f"device {device!r} is not one of {', '.join(MIRROR_DEVICES)} (library)")
-    spec = DEVICES[device]
-    w_nm = length_nm(w, "w", spec["min_w"], "difftap.2")
-    l_nm = length_nm(l, "l", spec["min_l"], spec["min_l_rule"])
+    spec, w_nm, l_nm = check_size(device, w, l, MIRROR_DEVICES)
     count(nf, "nf", 2, 32)
     if nf % 2:
         raise ParameterError(f"nf = {nf} must be even (units of two fingers)")

@@ -10,14 +10,19 @@ MAX_DUMMIES = 4
 KINDS = {"nfet_01v8": "nfet", "pfet_01v8": "pfet", "pfet_01v8_lvt": "pfetlvt"}
 
 
-def check_params(device, w, l, nf, dummies):
-    """Refuse a size that the kit or the library does not allow."""
-    if device not in DEVICES:
-        raise ParameterError(
-            f"device {device!r} is not one of {', '.join(DEVICES)} (library)")
+def check_size(device, w, l, allowed=tuple(DEVICES)):
+    """Refuse a device or a finger size that the kit or the library does not allow."""
+    if device not in allowed:
+        raise ParameterError(f"device {device!r} is not one of {', '.join(allowed)} (library)")
     spec = DEVICES[device]
     w_nm = length_nm(w, "w", spec["min_w"], "difftap.2")
     l_nm = length_nm(l, "l", spec["min_l"], spec["min_l_rule"])
+    return spec, w_nm, l_nm
+
+
+def check_params(device, w, l, nf, dummies):
+    """Refuse a size that the kit or the library does not allow."""
+    spec, w_nm, l_nm = check_size(device, w, l)
     count(nf, "nf", 1, MAX_FINGERS)
     count(dummies, "dummies", 0, MAX_DUMMIES)
     return spec, w_nm, l_nm

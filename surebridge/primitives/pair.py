@@ -5,8 +5,8 @@ import klayout.db as db
 from ..draw import Drawing, cuts
 from ..tech import DEVICES, RULES, check_kit
 from . import guard
-from .base import ParameterError, Primitive, count, fmt_um, length_nm
-from .mos import KINDS, label_straps
+from .base import ParameterError, Primitive, count, fmt_um
+from .mos import KINDS, check_size, label_straps
 from .row import BODY_GAP, Row, draw_row, implants, tap_band
 
 R = RULES
@@ -51,11 +51,7 @@ def pair(device, w, l, nf, dummies=2, rows=1, name=None, kit="sky130"):
     same wiring. G1 is the bar above the row and G2 the bar below it.
     """
     check_kit(kit)
-    if device not in PAIR_DEVICES:
-        raise ParameterError(f"device {device!r} is not one of {', '.join(PAIR_DEVICES)} (library)")
-    spec = DEVICES[device]
-    w_nm = length_nm(w, "w", spec["min_w"], "difftap.2")
-    l_nm = length_nm(l, "l", spec["min_l"], spec["min_l_rule"])
+    spec, w_nm, l_nm = check_size(device, w, l, PAIR_DEVICES)
     count(nf, "nf", 4, 96)
     if nf % 4:
         raise ParameterError(f"nf = {nf} must be a multiple of 4 (ABBA units of two fingers)")
