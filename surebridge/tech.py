@@ -109,6 +109,12 @@ RULES = {
     "lvtn.1a": 380,       # lvtn width
     "lvtn.4b": 180,       # lvtn enclosure of the gate
     "LU.2": 15000,        # diffusion to the nearest tap
+    "poly.9": 480,        # poly resistor to poly, diffusion and tap
+    "licon.1b": 190,      # licon width inside a precision resistor
+    "licon.1c": 2000,     # licon length inside a precision resistor
+    "licon.2c": 510,      # slotted licon spacing
+    "rpm.3": 200,         # urpm enclosure of the precision resistor
+    "rpm.5": 95,          # npc enclosure of the precision resistor
 }
 
 # Kit devices and their smallest legal sizes, in nm
