@@ -8,6 +8,7 @@ from .primitives import guard as guard_module
 from .primitives import mirror as mirror_module
 from .primitives import mos as mos_module
 from .primitives import pair as pair_module
+from .primitives import rstring as rstring_module
 
 GENERATORS = {
     "mos": mos_module.mos,
@@ -16,6 +17,7 @@ GENERATORS = {
     "pair": pair_module.pair,
     "mirror": mirror_module.mirror,
     "chopper": chopper_module.chopper,
+    "rstring": rstring_module.rstring,
 }
 
 

@@ -81,6 +81,11 @@ def test_device_nets_are_ports(primitive):
     assert len(devices) == len(primitive.devices)
     if primitive.family in ("mos", "mos_ring"):
         assert devices, f"{primitive.name} lists no fingers"
+    # a string's series nodes are inner nets, each joining two segments
+    joins = {}
     for device, nets in devices:
-        inner = set(nets) - set(ports)
-        assert not inner, f"{device} connects to inner nets {sorted(inner)}"
+        for net in set(nets) - set(ports):
+            joins.setdefault(net, []).append(device)
+    for net, users in joins.items():
+        assert primitive.family == "rstring", f"{users} connect to inner net {net}"
+        assert len(users) == 2, f"inner net {net} joins {users}"
