@@ -44,5 +44,13 @@ def run(deck_text, cells, tmp_path, corner="tt", vdd=1.8, temp=27):
     return figures
 
 
+def waveform(path):
+    """Time and value columns of an ngspice wrdata file of one vector."""
+    import numpy as np
+    data = np.loadtxt(path)
+    assert data.ndim == 2 and data.shape[1] >= 2, f"{path}: not a wrdata table"
+    return data[:, 0], data[:, 1]
+
+
 def deck(name):
     return (ROOT / "benches" / name).read_text()
