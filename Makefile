@@ -64,3 +64,12 @@ checks-rings: views
 
 checks-symmetry: views
 	$(PY) -m surebridge.checks.symmetry --cells cells.toml --build build
+
+# Every bench at the specification's other corner crossings (outside CI)
+.PHONY: crossings
+crossings: views
+	@status=0; for config in $(CONFIGS); do \
+	  [ -f signoff/$${config}_crossings.toml ] || continue; \
+	  echo "== signoff run signoff/$${config}_crossings.toml"; \
+	  signoff run signoff/$${config}_crossings.toml || status=1; \
+	done; exit $$status
