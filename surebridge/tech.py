@@ -115,6 +115,21 @@ RULES = {
     "licon.2c": 510,      # slotted licon spacing
     "rpm.3": 200,         # urpm enclosure of the precision resistor
     "rpm.5": 95,          # npc enclosure of the precision resistor
+    "capm.1": 1000,       # capm width
+    "capm.2a": 840,       # capm spacing
+    "capm.2b": 1200,      # spacing of met3 bottom plates
+    "capm.3": 140,        # met3 enclosure of capm
+    "capm.4": 140,        # capm enclosure of via3
+    "capm.5": 140,        # capm to via3 outside it
+    "capm.8": 100,        # via2 to capm (Magic)
+    "capm.11": 500,       # capm to met3 that is no bottom plate
+    "via3.1": 200,        # via3 size
+    "via3.2": 200,        # via3 spacing
+    "via3.4": 60,         # met3 enclosure of via3
+    "via3.5": 90,         # met3 enclosure of via3, one direction
+    "m4.1": 300,          # met4 width
+    "m4.2": 300,          # met4 spacing
+    "m4.3": 65,           # met4 enclosure of via3
 }
 
 # Kit devices and their smallest legal sizes, in nm
