@@ -5,6 +5,7 @@ from pathlib import Path
 
 from .primitives import chopper as chopper_module
 from .primitives import guard as guard_module
+from .primitives import mim as mim_module
 from .primitives import mirror as mirror_module
 from .primitives import mos as mos_module
 from .primitives import pair as pair_module
@@ -18,6 +19,7 @@ GENERATORS = {
     "mirror": mirror_module.mirror,
     "chopper": chopper_module.chopper,
     "rstring": rstring_module.rstring,
+    "mim": mim_module.mim,
 }
 
 
