@@ -11,6 +11,13 @@ from ..tech import LAYERS
 
 KIT_PREFIX = "sky130_fd_pr__"
 
+# Model stems of each device kind, its terminal count and its body terminal
+DEVICE_KINDS = {
+    "mos": (("nfet_", "pfet_"), 4, 3),
+    "res": (("res_xhigh_po_",), 3, 2),
+    "mim": (("cap_mim_m3_",), 2, None),
+}
+
 
 class CheckError(Exception):
     """A file, cell or structure that a check cannot read or identify."""
@@ -18,7 +25,8 @@ class CheckError(Exception):
 
 @dataclass
 class Line:
-    passed: bool
+    """A PASS or FAIL line; passed None marks a cell that the check leaves out."""
+    passed: bool | None
     text: str
 
 
@@ -149,34 +157,87 @@ def _instance(path, number, words):
     return Instance(positional[0], positional[1:-1], positional[-1])
 
 
-def kit_devices(subckt):
-    """The subcircuit's X lines, each a four-terminal kit device."""
+def device_kind(instance):
+    """The kind of a kit device from its model name, or None."""
+    if not instance.model.startswith(KIT_PREFIX):
+        return None
+    stem = instance.model[len(KIT_PREFIX):]
+    for kind, (stems, _, _) in DEVICE_KINDS.items():
+        if stem.startswith(stems):
+            return kind
+    return None
+
+
+def kit_devices(subckt, kind=None):
+    """The subcircuit's X lines, kit devices of one kind, each with its kind's terminals."""
     if not subckt.instances:
         raise CheckError(f"subcircuit {subckt.name} has no devices")
+    found = set()
     for instance in subckt.instances:
         if not instance.model.startswith(KIT_PREFIX):
             raise CheckError(f"{instance.name} of {subckt.name} is {instance.model}, not a kit device")
-        if len(instance.nets) != 4:
-            raise CheckError(f"{instance.name} of {subckt.name} has {len(instance.nets)} terminals, not 4")
+        own = device_kind(instance)
+        if own is None:
+            raise CheckError(f"{instance.name} of {subckt.name} is {instance.model}, "
+                             f"of no known kind ({', '.join(DEVICE_KINDS)})")
+        if kind is not None and own != kind:
+            raise CheckError(f"{instance.name} of {subckt.name} is {instance.model}, not a {kind} device")
+        terminals = DEVICE_KINDS[own][1]
+        if len(instance.nets) != terminals:
+            raise CheckError(f"{instance.name} of {subckt.name} has {len(instance.nets)} terminals, "
+                             f"not {terminals}")
+        found.add(own)
+    if len(found) > 1:
+        raise CheckError(f"subcircuit {subckt.name} mixes device kinds {', '.join(sorted(found))}")
     return subckt.instances
 
 
-def body_net(subckt):
-    """The one body net (4th terminal) of every device."""
-    bodies = sorted({instance.nets[3] for instance in kit_devices(subckt)})
+def subckt_kind(subckt):
+    """The one device kind of a subcircuit."""
+    return device_kind(kit_devices(subckt)[0])
+
+
+def body_net(subckt, kind="mos"):
+    """The one body net of every device.
+
+    A kind with no body terminal (a MIM capacitor) takes the one port that no
+    device uses.
+    """
+    devices = kit_devices(subckt, kind)
+    index = DEVICE_KINDS[kind][2]
+    if index is None:
+        used = {net for instance in devices for net in instance.nets}
+        free = [port for port in subckt.ports if port not in used]
+        if len(free) != 1:
+            raise CheckError(f"{subckt.name} has {len(free)} ports that no device uses "
+                             f"({', '.join(free) or 'none'}), not one body net")
+        return free[0]
+    bodies = sorted({instance.nets[index] for instance in devices})
     if len(bodies) != 1:
         raise CheckError(f"devices of {subckt.name} sit on {len(bodies)} body nets ({', '.join(bodies)})")
     return bodies[0]
 
 
+def resistor_bodies(layout, cell):
+    """Poly under the resistor markers poly_res and urpm."""
+    marked = region(layout, cell, "poly") & region(layout, cell, "poly_res")
+    stray = marked - region(layout, cell, "urpm")
+    if not stray.is_empty():
+        box = stray.bbox()
+        raise CheckError(f"poly under poly_res lies outside urpm within "
+                         f"{point_um(box.left, box.bottom)}-{point_um(box.right, box.top)} um")
+    return marked
+
+
 def report(lines):
-    """Print PASS and FAIL lines; 1 on any failure or on nothing checked."""
+    """Print PASS, FAIL and SKIP lines; 1 on any failure or on nothing checked."""
     if not lines:
         print("FAIL: nothing was checked", flush=True)
         return 1
     for line in lines:
-        print(f"{'PASS' if line.passed else 'FAIL'} {line.text}", flush=True)
-    return 0 if all(line.passed for line in lines) else 1
+        word = "SKIP" if line.passed is None else "PASS" if line.passed else "FAIL"
+        print(f"{word} {line.text}", flush=True)
+    return 0 if all(line.passed is not False for line in lines) else 1
 
 
 def run_cell(check, label, gds, netlist, **options):

@@ -4,11 +4,15 @@ import sys
 
 import klayout.db as db
 
-from .layout import CheckError, Line, body_net, point_um, read_gds, read_netlist, region, texts, um
+from .layout import (CheckError, Line, body_net, kit_devices, point_um, read_gds, read_netlist, region,
+                     resistor_bodies, subckt_kind, texts, um)
 from .layout import main as run_main
 
-# Generators whose cells must sit in a guard ring
-RINGED = ("mos_ring", "pair", "mirror")
+# Generators whose cells must sit in a guard ring, and their device kind
+RINGED = {"mos_ring": "mos", "pair": "mos", "mirror": "mos", "rstring": "res"}
+
+# Generators whose cells are checked only where they draw tap
+RING_IF_TAPPED = {"mim": "mim"}
 
 MAX_GAP = 1000
 SIDES = ("bottom", "top", "left", "right")
@@ -49,6 +53,22 @@ def rectangle(points):
     return polygon.bbox() if polygon.is_box() else None
 
 
+def gates(layout, cell):
+    return region(layout, cell, "diff") & region(layout, cell, "poly")
+
+
+def capm_units(layout, cell):
+    return region(layout, cell, "capm")
+
+
+# What a ring guards in each kind: finder, plural name, and what the layout lacks without it
+GUARDED = {
+    "mos": (gates, "gates", "gate (poly over diff)"),
+    "res": (resistor_bodies, "resistor bodies", "resistor body (poly under poly_res and urpm)"),
+    "mim": (capm_units, "capm units", "capm unit"),
+}
+
+
 def find_rings(tap):
     """Tap polygons with exactly one hole; more holes is not one loop."""
     rings = []
@@ -65,7 +85,7 @@ def find_rings(tap):
     return rings
 
 
-def check_ring(number, polygon, layers, body, labels):
+def check_ring(number, polygon, layers, body, labels, plural):
     """Problems and measurements of one ring."""
     problems = []
     outer = rectangle(polygon.each_point_hull())
@@ -76,10 +96,10 @@ def check_ring(number, polygon, layers, body, labels):
     ring = db.Region(polygon)
     hole = db.Region(inner)
 
-    # find the guarded gates
-    inside = layers["gates"].inside(hole)
+    # find the guarded devices
+    inside = layers["guarded"].inside(hole)
     if inside.is_empty():
-        problems.append("no gate inside the ring")
+        problems.append(f"no {plural} inside the ring")
 
     # measure the tap that li1 and met1 leave bare
     cover = []
@@ -116,45 +136,59 @@ def check_ring(number, polygon, layers, body, labels):
 
     measured = (f"ring {number} outer {point_um(outer.left, outer.bottom)}-{point_um(outer.right, outer.top)} um, "
                 f"hole {point_um(inner.left, inner.bottom)}-{point_um(inner.right, inner.top)} um, "
-                f"gates inside: {inside.count()}; {', '.join(cover)}; {'; '.join(gaps)}; "
+                f"{plural} inside: {inside.count()}; {', '.join(cover)}; {'; '.join(gaps)}; "
                 f"labels {', '.join(names) or 'none'}, body net {body}")
     return problems, measured
 
 
-def check(gds, netlist):
-    """One line for each guard ring of a cell."""
+def check(gds, netlist, kind=None, optional=False):
+    """One line for each guard ring of a cell.
+
+    kind defaults to the kind of the netlist's devices. An optional ring is
+    left out, with a SKIP line, where the layout draws no tap at all.
+    """
+    if kind is not None and kind not in GUARDED:
+        raise CheckError(f"unknown device kind {kind!r}; known: {', '.join(GUARDED)}")
     layout, cell = read_gds(gds)
     name = cell.name
-    body = body_net(read_netlist(netlist, name))
+    subckt = read_netlist(netlist, name)
+    kind = kind or subckt_kind(subckt)
+    kit_devices(subckt, kind)
 
-    # read layers and gates
+    # read layers, the body net and the guarded devices
     layers = {layer: region(layout, cell, layer) for layer in ("tap", "li1", "met1", "licon", "mcon")}
-    layers["gates"] = region(layout, cell, "diff") & region(layout, cell, "poly")
-    if layers["gates"].is_empty():
-        raise CheckError("no gate (poly over diff) in the layout")
+    if optional and layers["tap"].is_empty():
+        return [Line(None, f"{name}: no tap drawn, and a {kind} cell needs no ring")]
+    body = body_net(subckt, kind)
+    find, plural, single = GUARDED[kind]
+    layers["guarded"] = find(layout, cell)
+    if layers["guarded"].is_empty():
+        raise CheckError(f"no {single} in the layout")
     labels = texts(layout, cell, "met1_pin")
 
     lines = []
     guarded = db.Region()
     for number, polygon in enumerate(find_rings(layers["tap"]), 1):
-        problems, measured = check_ring(number, polygon, layers, body, labels)
+        problems, measured = check_ring(number, polygon, layers, body, labels, plural)
         parts = problems + ([measured] if measured else [])
         lines.append(Line(not problems, f"{name}: {'; '.join(parts)}"))
         for hole in range(polygon.holes()):
             guarded += db.Region(db.Polygon(list(polygon.each_point_hole(hole))))
 
-    # report gates that no ring guards
-    loose = layers["gates"].not_inside(guarded)
+    # report devices that no ring guards
+    loose = layers["guarded"].not_inside(guarded)
     if not loose.is_empty():
         box = loose.bbox()
-        lines.append(Line(False, f"{name}: {loose.count()} gates outside every ring, "
+        lines.append(Line(False, f"{name}: {loose.count()} {plural} outside every ring, "
                                  f"within {point_um(box.left, box.bottom)}-{point_um(box.right, box.top)} um"))
     return lines
 
 
 def main(argv=None):
-    return run_main(argv, "python -m surebridge.checks.rings", check,
-                    {generator: {} for generator in RINGED})
+    generators = {generator: {"kind": kind} for generator, kind in RINGED.items()}
+    generators.update({generator: {"kind": kind, "optional": True} for generator, kind in RING_IF_TAPPED.items()})
+    return run_main(argv, "python -m surebridge.checks.rings", check, generators,
+                    {"--kind": f"device kind of a single cell: {', '.join(GUARDED)} (default: the netlist's)"})
 
 
 if __name__ == "__main__":

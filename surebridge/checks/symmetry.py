@@ -1,23 +1,27 @@
 """Matched structure check"""
 
+import re
 import sys
 from collections import Counter
+from collections.abc import Callable
 from dataclasses import dataclass
 from fractions import Fraction
 
 import klayout.db as db
 
 from ..tech import GRID, LAYERS
-from .layout import CheckError, Line, body_net, kit_devices, point_um, read_gds, read_netlist, region, um
+from .layout import (CheckError, Line, body_net, kit_devices, point_um, read_gds, read_netlist, region,
+                     resistor_bodies, subckt_kind, um)
 from .layout import main as run_main
 
 # Generators whose cells are matched structures, and the kind of each
-KINDS = {"pair": "mos", "mirror": "mos"}
+KINDS = {"pair": "mos", "mirror": "mos", "rstring": "res", "mim": "mim"}
 
 
 @dataclass
 class Unit:
-    """One finger: its device (None for a dummy), its row and its gate box."""
+    """One finger, segment or capacitor unit: its device (None for a dummy),
+    its row and its box."""
     device: str | None
     row: int
     box: db.Box
@@ -30,26 +34,28 @@ class Net:
     shown: str
 
 
-# MOS fingers
+# Conductors joined through their cuts, where "heads" is poly less the
+# resistor bodies and via3 over capm lands on the top plate, not on met3
 SOURCE = "S"
-CONDUCTORS = ("poly", "licon", "tap", "li1", "mcon", "met1", "via", "met2", "via2", "met3", "via3", "met4")
-STACK = (("poly", "licon"), ("sd", "licon"), ("tap", "licon"), ("licon", "li1"), ("li1", "mcon"),
+DRAWN = ("diff", "poly", "poly_res", "licon", "tap", "li1", "mcon", "met1", "via", "met2", "via2", "met3",
+         "via3", "capm", "met4")
+STACK = (("heads", "licon"), ("sd", "licon"), ("tap", "licon"), ("licon", "li1"), ("li1", "mcon"),
          ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3"),
-         ("met3", "via3"), ("via3", "met4"))
+         ("met3", "via3_metal"), ("via3_metal", "met4"), ("capm", "via3_capm"), ("via3_capm", "met4"))
 METALS = ("li1", "met1", "met2", "met3", "met4")
 
 
-def extract(layout, cell):
-    """Gate fingers and their nets, named by the port labels."""
+def stack(layout, cell):
+    """A netlist extractor with the conductors joined and the metals labelled."""
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    layers = {name: l2n.make_polygon_layer(layout.layer(*LAYERS[name]), name)
-              for name in ("diff",) + CONDUCTORS}
-    gate = layers["diff"] & layers["poly"]
-    layers["sd"] = layers["diff"] - layers["poly"]
-    l2n.register(gate, "gate")
-    l2n.register(layers["sd"], "sd")
-    l2n.extract_devices(db.DeviceExtractorMOS3Transistor("MOS"),
-                        {"SD": layers["sd"], "G": gate, "P": layers["poly"]})
+    layers = {name: l2n.make_polygon_layer(layout.layer(*LAYERS[name]), name) for name in DRAWN}
+    derived = {"heads": layers["poly"] - layers["poly_res"],
+               "sd": layers["diff"] - layers["poly"],
+               "via3_metal": layers["via3"] - layers["capm"],
+               "via3_capm": layers["via3"] & layers["capm"]}
+    for name, shapes in derived.items():
+        l2n.register(shapes, name)
+    layers.update(derived)
 
     # connect the stack and the labels of every metal
     for lower, upper in STACK:
@@ -64,11 +70,63 @@ def extract(layout, cell):
         l2n.connect(shapes, layers[metal])
         l2n.connect(labels, layers[metal])
         l2n.connect(labels, shapes)
-    l2n.extract_netlist()
+    return l2n, layers
 
+
+def top_circuit(l2n):
     circuit = l2n.netlist().top_circuit()
     if circuit is None:
         raise CheckError("extraction found no circuit")
+    return circuit
+
+
+def copy_net(net):
+    # copy the net out, because it dies with l2n
+    return None if net is None else Net(net.cluster_id, net.name, net.expanded_name())
+
+
+def owners(l2n, circuit, layer, pieces):
+    """The net of each piece of one layer, keyed by the piece's box."""
+    found = {}
+    for net in circuit.each_net():
+        shapes = l2n.shapes_of_net(net, layer, True)
+        if shapes.is_empty():
+            continue
+        for piece in pieces.overlapping(shapes).each():
+            found[piece.bbox()] = copy_net(net)
+    return found
+
+
+def boxes_of(shapes, what):
+    """Each polygon of a region as a box; any other shape is an error."""
+    boxes = []
+    for polygon in shapes.each():
+        box = polygon.bbox()
+        if not polygon.is_box():
+            raise CheckError(f"{what} near {point_um(box.left, box.bottom)} um is not one rectangle")
+        boxes.append(box)
+    return sorted(boxes, key=lambda box: (box.bottom, box.left))
+
+
+def row_of(rows, box, what):
+    """Index of the one row polygon that holds a box's centre."""
+    found = [index for index, row in enumerate(rows) if row.inside(box.center())]
+    if len(found) != 1:
+        raise CheckError(f"{what} at {point_um(box.left, box.bottom)} um lies in no one row")
+    return found[0]
+
+
+# MOS fingers
+def extract(layout, cell):
+    """Gate fingers and their nets, named by the port labels."""
+    l2n, layers = stack(layout, cell)
+    gate = layers["diff"] & layers["poly"]
+    l2n.register(gate, "gate")
+    l2n.extract_devices(db.DeviceExtractorMOS3Transistor("MOS"),
+                        {"SD": layers["sd"], "G": gate, "P": layers["heads"]})
+    l2n.extract_netlist()
+
+    circuit = top_circuit(l2n)
     boxes = {}
     for net in circuit.each_net():
         for ref in net.each_terminal():
@@ -84,12 +142,9 @@ def extract(layout, cell):
         box = shapes.bbox()
         if shapes.count() != 1 or not shapes.is_box():
             raise CheckError(f"gate near {point_um(box.left, box.bottom)} um is not one rectangle")
-        # copy the nets out, because they die with l2n
-        nets = []
-        for terminal in (db.DeviceClassMOS3Transistor.TERMINAL_S, db.DeviceClassMOS3Transistor.TERMINAL_G,
-                         db.DeviceClassMOS3Transistor.TERMINAL_D):
-            net = device.net_for_terminal(terminal)
-            nets.append(None if net is None else Net(net.cluster_id, net.name, net.expanded_name()))
+        nets = [copy_net(device.net_for_terminal(terminal))
+                for terminal in (db.DeviceClassMOS3Transistor.TERMINAL_S, db.DeviceClassMOS3Transistor.TERMINAL_G,
+                                 db.DeviceClassMOS3Transistor.TERMINAL_D)]
         fingers.append((box, nets))
     return fingers
 
@@ -115,7 +170,7 @@ def mos_device(box, nets, body):
 def netlist_fingers(subckt, body):
     """Active fingers of each drain net in the netlist."""
     counts = Counter()
-    for instance in kit_devices(subckt):
+    for instance in kit_devices(subckt, "mos"):
         drain, gate, source, _ = instance.nets
         if drain == source or gate == body:
             continue
@@ -127,7 +182,7 @@ def netlist_fingers(subckt, body):
 
 def mos_units(layout, cell, subckt):
     """Fingers of a MOS structure, each under its drain net."""
-    body = body_net(subckt)
+    body = body_net(subckt, "mos")
     rows = sorted(region(layout, cell, "diff").each(), key=lambda row: (row.bbox().bottom, row.bbox().left))
     fingers = extract(layout, cell)
     if not fingers:
@@ -135,10 +190,7 @@ def mos_units(layout, cell, subckt):
     units = []
     for box, nets in fingers:
         device = mos_device(box, nets, body)
-        found = [index for index, row in enumerate(rows) if row.inside(box.center())]
-        if len(found) != 1:
-            raise CheckError(f"finger at {point_um(box.left, box.bottom)} um lies in no one diffusion row")
-        units.append(Unit(device, found[0], box))
+        units.append(Unit(device, row_of(rows, box, "finger"), box))
 
     # compare the fingers with the netlist
     drawn = Counter(unit.device for unit in units if unit.device is not None)
@@ -149,11 +201,174 @@ def mos_units(layout, cell, subckt):
     return units
 
 
-FINDERS = {"mos": mos_units}
+# Resistor segments
+PORT = re.compile(r"(R\d+)(A|B|T\d+)$")
+
+
+def resistors(edges, body, where):
+    """The resistor of each segment, from the ports that its chain reaches.
+
+    edges maps each live segment onto the nets at its two heads, each a
+    (key, name) pair with an empty name for an unlabelled series node.
+    """
+    parent = {}
+
+    def root(key):
+        while parent.setdefault(key, key) != key:
+            key = parent[key]
+        return key
+
+    for first, second in edges.values():
+        parent[root(first[0])] = root(second[0])
+    chains = {}
+    for segment, (first, second) in edges.items():
+        chains.setdefault(root(first[0]), []).append(segment)
+
+    # name each chain by its ports and walk it from end to end
+    owned = {}
+    for members in chains.values():
+        names = {}
+        degree = Counter()
+        for segment in members:
+            for key, name in edges[segment]:
+                names[key] = name
+                degree[key] += 1
+        labelled = sorted({name for name in names.values() if name})
+        what = f"{where}: a chain of {len(members)} segments"
+        if body in labelled:
+            raise CheckError(f"{what} reaches the body net {body}")
+        owners = sorted({PORT.match(name).group(1) for name in labelled if PORT.match(name)})
+        if len(owners) != 1:
+            raise CheckError(f"{what} reaches {', '.join(labelled) or 'no port'}, not the ports of one resistor")
+        resistor = owners[0]
+        ends = {end: [key for key, name in names.items() if name == f"{resistor}{end}"] for end in "AB"}
+        for end, keys in ends.items():
+            if not keys:
+                raise CheckError(f"{what} of {resistor} has no {resistor}{end} end")
+        inner = [key for key in names if key not in ends["A"] + ends["B"]]
+        if (len(members) != len(names) - 1 or any(degree[key] != 1 for key in ends["A"] + ends["B"])
+                or any(degree[key] != 2 for key in inner)):
+            raise CheckError(f"{where}: {resistor} is not one series chain from {resistor}A to {resistor}B")
+        owned.update({segment: resistor for segment in members})
+    return owned
+
+
+def netlist_segments(subckt, body):
+    """Live segments of each resistor in the netlist."""
+    edges = {}
+    for instance in kit_devices(subckt, "res"):
+        first, second, _ = instance.nets
+        if first == second:
+            if first != body:
+                raise CheckError(f"{instance.name} has both ends on {first}, not on the body net {body}")
+            continue
+        edges[instance.name] = ((first, first), (second, second))
+    return Counter(resistors(edges, body, "netlist").values())
+
+
+def resistor_units(layout, cell, subckt):
+    """Segments of a resistor string, each under its resistor R1, R2, ..."""
+    body = body_net(subckt, "res")
+    bodies = boxes_of(resistor_bodies(layout, cell), "resistor body")
+    if not bodies:
+        raise CheckError("no devices found (no poly under poly_res and urpm)")
+    rows = sorted(region(layout, cell, "urpm").each(), key=lambda row: (row.bbox().bottom, row.bbox().left))
+    heads = region(layout, cell, "poly") - region(layout, cell, "poly_res")
+    l2n, layers = stack(layout, cell)
+    l2n.extract_netlist()
+    nets = owners(l2n, top_circuit(l2n), layers["heads"], heads)
+
+    # pair each body with the nets of its two heads
+    units = []
+    edges = {}
+    for index, box in enumerate(bodies):
+        where = f"segment at {point_um(box.left, box.bottom)} um"
+        pieces = list(heads.interacting(db.Region(box)).each())
+        if len(pieces) != 2:
+            raise CheckError(f"{where} has {len(pieces)} poly heads, not 2")
+        ends = [nets.get(piece.bbox()) for piece in pieces]
+        if None in ends:
+            raise CheckError(f"{where} has a head on no net")
+        first, second = ends
+        row = row_of(rows, box, "segment")
+        if first.ident == second.ident or (first.name and first.name == second.name):
+            if first.name != body:
+                raise CheckError(f"{where} has both heads on {first.shown}, not on the body net {body}")
+            units.append(Unit(None, row, box))
+            continue
+        edges[index] = tuple((net.name or f"#{net.ident}", net.name) for net in ends)
+        units.append(Unit(index, row, box))
+    owned = resistors(edges, body, "layout")
+    for unit in units:
+        if unit.device is not None:
+            unit.device = owned[unit.device]
+
+    # compare the segments with the netlist
+    drawn = Counter(unit.device for unit in units if unit.device is not None)
+    listed = netlist_segments(subckt, body)
+    if drawn != listed:
+        raise CheckError(f"layout segments {dict(sorted(drawn.items()))} differ from "
+                         f"netlist segments {dict(sorted(listed.items()))}")
+    return units
+
+
+# MIM capacitor units
+def groups(values, tolerance):
+    """Index of the group of each value, groups apart by more than tolerance."""
+    index = {}
+    group, last = -1, None
+    for value in sorted(set(values)):
+        if last is None or value - last > tolerance:
+            group += 1
+        index[value] = group
+        last = value
+    return index
+
+
+def mim_units(layout, cell, subckt):
+    """Capacitor units of a MIM array, each under its top-plate net."""
+    tops = Counter()
+    dummies = set()
+    for instance in kit_devices(subckt, "mim"):
+        top, bottom = instance.nets
+        if top == bottom:
+            dummies.add(top)
+        else:
+            tops[top] += 1
+    capm = region(layout, cell, "capm")
+    plates = boxes_of(capm, "capm")
+    if not plates:
+        raise CheckError("no devices found (no capm)")
+    l2n, layers = stack(layout, cell)
+    l2n.extract_netlist()
+    nets = owners(l2n, top_circuit(l2n), layers["capm"], capm)
+
+    # name each unit by its top plate's label
+    rows = groups([box.center().y for box in plates], min(box.height() for box in plates) // 2)
+    units = []
+    for box in plates:
+        where = f"capm at {point_um(box.left, box.bottom)} um"
+        net = nets.get(box)
+        if net is None or not net.name:
+            raise CheckError(f"{where} has an unlabelled top plate")
+        if net.name in dummies:
+            device = None
+        elif net.name in tops:
+            device = net.name
+        else:
+            raise CheckError(f"{where} has its top plate on {net.name}, the top of no capacitor in the netlist")
+        units.append(Unit(device, rows[box.center().y], box))
+
+    # compare the units with the netlist
+    drawn = Counter(unit.device for unit in units if unit.device is not None)
+    if drawn != tops:
+        raise CheckError(f"layout units {dict(sorted(drawn.items()))} differ from "
+                         f"netlist units {dict(sorted(tops.items()))}")
+    return units
 
 
 def centroids(units):
-    """Area-weighted gate centre of each device, exact, in nm."""
+    """Area-weighted centre of each device's units, exact, in nm."""
     sums = {}
     for unit in units:
         if unit.device is None:
@@ -176,7 +391,7 @@ def row_order(units):
 
 
 def exposed(units):
-    """Fingers of each device with no gate one pitch away on a side."""
+    """Units of each device with no unit one pitch away on a side."""
     counts = {device: 0 for device in sorted({unit.device for unit in units if unit.device is not None})}
     rows = row_order(units)
     steps = {row: [b.box.left + b.box.right - a.box.left - a.box.right
@@ -208,7 +423,63 @@ def end_dummies(units):
     return ends
 
 
-def judge(units):
+def row_dummies(units, noun):
+    """Equal exposed units for every device, and dummies at both row ends."""
+    problems = []
+    edges = exposed(units)
+    if len(set(edges.values())) > 1:
+        problems.append(f"unequal exposed {noun} " + ", ".join(f"{d} {n}" for d, n in edges.items()))
+    ends = end_dummies(units)
+    for row, (left, right) in ends.items():
+        if left != right:
+            problems.append(f"row {row + 1} has {left} dummies at its left end and {right} at its right")
+    measured = (f"exposed {noun} " + ", ".join(f"{device} {count}" for device, count in edges.items())
+                + "; row end dummies " + ", ".join(f"{left}|{right}" for left, right in ends.values()))
+    return problems, measured
+
+
+def ring_dummies(units, noun):
+    """A full grid whose every edge place holds a dummy."""
+    columns = groups([unit.box.center().x for unit in units], min(unit.box.width() for unit in units) // 2)
+    rows = groups([unit.box.center().y for unit in units], min(unit.box.height() for unit in units) // 2)
+    places = {}
+    for unit in units:
+        places.setdefault((rows[unit.box.center().y], columns[unit.box.center().x]), []).append(unit)
+    last_row, last_column = max(rows.values()), max(columns.values())
+    every = [(row, column) for row in range(last_row + 1) for column in range(last_column + 1)]
+    edge = [(row, column) for row, column in every if row in (0, last_row) or column in (0, last_column)]
+
+    # find empty, crowded and live edge places
+    problems = []
+    empty = [place for place in every if place not in places]
+    crowded = [place for place in every if len(places.get(place, [])) > 1]
+    live = [(place, unit.device) for place in edge for unit in places.get(place, []) if unit.device is not None]
+    for found, what in ((empty, f"no {noun}"), (crowded, f"overlapping {noun}")):
+        if found:
+            problems.append(f"{what} at (row, column) " + ", ".join(f"({r + 1}, {c + 1})" for r, c in found))
+    if live:
+        problems.append("capacitor units on the array edge: "
+                        + ", ".join(f"{device} at ({r + 1}, {c + 1})" for (r, c), device in live))
+    ring = sum(1 for place in edge if len(places.get(place, [])) == 1 and places[place][0].device is None)
+    return problems, f"grid {last_row + 1} x {last_column + 1}; dummy ring {ring} of {len(edge)} edge places"
+
+
+@dataclass(frozen=True)
+class Kind:
+    """How a kind's units are found, named, and ringed with dummies."""
+    find: Callable
+    noun: str
+    dummies: Callable
+
+
+FINDERS = {
+    "mos": Kind(mos_units, "fingers", row_dummies),
+    "res": Kind(resistor_units, "segments", row_dummies),
+    "mim": Kind(mim_units, "units", ring_dummies),
+}
+
+
+def judge(units, kind):
     """Problems and measurements of one structure's units."""
     found = centroids(units)
     if not found:
@@ -224,39 +495,32 @@ def judge(units):
     if dx >= GRID or dy >= GRID:
         problems.append(f"centroids apart by dx {um(dx)} dy {um(dy)} um (limit under {um(GRID)} um)")
 
-    # count exposed fingers
-    edges = exposed(units)
-    if len(set(edges.values())) > 1:
-        problems.append("unequal exposed fingers " + ", ".join(f"{d} {n}" for d, n in edges.items()))
+    # check the dummies of the kind
+    more, dummies = kind.dummies(units, kind.noun)
+    problems += more
 
-    # compare dummies at the row ends
-    ends = end_dummies(units)
-    for row, (left, right) in ends.items():
-        if left != right:
-            problems.append(f"row {row + 1} has {left} dummies at its left end and {right} at its right")
-
-    measured = (f"{len(found)} devices in {len(ends)} row{'s' if len(ends) > 1 else ''}; centroids "
+    rows = len({unit.row for unit in units})
+    measured = (f"{len(found)} devices in {rows} row{'s' if rows > 1 else ''}; centroids "
                 + ", ".join(f"{device} {point_um(x, y)}" for device, (x, y) in found.items())
-                + f" um, spread dx {um(dx)} dy {um(dy)} um; exposed fingers "
-                + ", ".join(f"{device} {count}" for device, count in edges.items())
-                + "; row end dummies " + ", ".join(f"{left}|{right}" for left, right in ends.values()))
+                + f" um, spread dx {um(dx)} dy {um(dy)} um; {dummies}")
     return problems, measured
 
 
-def check(gds, netlist, kind="mos"):
-    """One line for the matched structure of a cell."""
-    if kind not in FINDERS:
+def check(gds, netlist, kind=None):
+    """One line for the matched structure of a cell; kind defaults to the netlist's."""
+    if kind is not None and kind not in FINDERS:
         raise CheckError(f"unknown structure kind {kind!r}; known: {', '.join(FINDERS)}")
     layout, cell = read_gds(gds)
     subckt = read_netlist(netlist, cell.name)
-    problems, measured = judge(FINDERS[kind](layout, cell, subckt))
+    kind = FINDERS[kind or subckt_kind(subckt)]
+    problems, measured = judge(kind.find(layout, cell, subckt), kind)
     return [Line(not problems, f"{cell.name}: {'; '.join(problems + [measured])}")]
 
 
 def main(argv=None):
     return run_main(argv, "python -m surebridge.checks.symmetry", check,
                     {generator: {"kind": kind} for generator, kind in KINDS.items()},
-                    {"--kind": f"structure kind of a single cell: {', '.join(FINDERS)} (default mos)"})
+                    {"--kind": f"structure kind of a single cell: {', '.join(FINDERS)} (default: the netlist's)"})
 
 
 if __name__ == "__main__":
