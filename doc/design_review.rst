@@ -8,10 +8,12 @@ Each finding changed the plan and names a test or run that must catch the
 failure again. This page tracks where each of those checks will live and
 whether it exists.
 
-At present the repository holds only the primitive library's fet finger
-arrays and guard rings. No block (ota, diffamp or ccia), no bench, no sizing
-code and no measurement code exists yet, so every check below is still open.
-The limits quoted are rows of each design's specification.
+At present the repository holds the primitive library (fet arrays, guard
+rings, pairs, mirrors, the chopper, resistor strings and MIM arrays) with the
+benches of its own specification and the project's ring and symmetry checks.
+No block (ota, diffamp or ccia) and no sizing code exists yet, and the
+whole-period average is the only measurement code, so every finding below is
+still open. The limits quoted are rows of each design's specification.
 
 Findings R1 to R13
 ==================
@@ -155,8 +157,8 @@ Second review, cases S1 to S4
 
 The four cases concern the chopper instrumentation amplifier. Its rules are
 given with their numbers in the description of the planned ccia. Because the
-ccia does not exist, none of these cases has been simulated, and each stays
-open under the pending row quoted in the last column.
+ccia does not exist, only S1 could be simulated, on the chopper cell alone;
+each case stays open under the pending row quoted in the last column.
 
 .. list-table::
    :header-rows: 1
@@ -173,7 +175,10 @@ open under the pending row quoted in the last column.
        offset row.
      - The chopping phases come from a divide-by-two of a 200 kHz CLK. The
        offset bench also runs with a 40 % duty CLK.
-     - not built yet
+     - held: the chopper cell sb_chopper_wn2_wp4_l0p35 demodulating 1 mV
+       gives a whole-period mean 20.0 uV higher at 51 % duty than at 50 %
+       (pytest case test_duty_of_51_percent_leaves_20_uV, schematic, tt);
+       the ccia is not built yet
      - ``ccia:spec:offset`` second review S1: CLK duty cycle; the
        divide-by-two clock and the 40 % duty offset run are not built yet
    * - S2
@@ -183,7 +188,8 @@ open under the pending row quoted in the last column.
      - Before each release every bench of each block runs at the other
        crossings of process, supply, temperature and passives, outside CI.
        Each miss is listed.
-     - not built yet
+     - not simulated: the ccia is not built yet; the primitives already run
+       every bench at six more crossings with ``make crossings``
      - ``crossings:ccia:*`` second review S2: every bench at the other corner
        crossings before a release is not run yet
    * - S3

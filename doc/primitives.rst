@@ -1,0 +1,691 @@
+=================
+Primitive library
+=================
+
+The primitive library draws the SKY130 devices that every surebridge block is
+built from: fet finger arrays, guard rings, common-centroid pairs,
+interdigitated current mirrors, a transmission-gate chopper, res_xhigh_po
+resistor strings and MIM capacitor arrays. Each generator is a Python
+function that returns one cell with three views made from the same source:
+the layout (klayout.db), a SPICE subcircuit and an xschem symbol. No shape is
+copied from a kit cell or a kit PCell.
+
+Building the cells
+==================
+
+Every signed-off cell is listed in ``cells.toml`` with its generator and
+parameters. You build all views with::
+
+    make views
+
+which writes ``build/gds/CELL.gds``, ``build/netlist/CELL.spice`` and
+``build/xschem/CELL.sym`` for each listed cell. ``make`` builds the views and
+runs ``signoff run`` on every configuration; ``make checks`` runs the
+project's own ring and symmetry checks on the built layouts. The committed
+symbols under ``xschem/`` are renewed with ``make update-symbols`` after a
+generator change, and sign-off fails while they differ from the built ones.
+
+You can also call a generator directly:
+
+.. code-block:: python
+
+   from surebridge.primitives.pair import pair
+
+   cell = pair("nfet_01v8", w=5.0, l=1.0, nf=12)
+   cell.drawing.write("pair.gds")
+
+A generator refuses a parameter that the kit or the library does not allow
+with a ``ParameterError`` that names the parameter and the rule, and writes
+nothing. An entry of ``cells.toml`` whose generator draws a cell of another
+name is refused as well, so the listed name always describes the drawing.
+
+Drawing conventions
+===================
+
+All coordinates are integers in database units of 1 nm on a 5 nm grid.
+Parameters are given in um and must fall on the grid. The rules that the
+generators use are kept in ``surebridge/tech.py`` under the kit's rule names.
+
+* Devices are wired on li1 and met1 inside a row. Drains, sources and taps
+  leave on met1 or met2 straps, gates on li1 bars.
+* Every port is labelled on the pin purpose of its metal in the top cell.
+* Every cell carries its own substrate or well tie: a tap strip or a guard
+  ring whose net is the body port. Each cell is therefore clean alone in the
+  kit's KLayout deck and in Magic's full rules.
+* Dummy fingers have their gates on the body net and both diffusions on the
+  net of the neighbouring region, so they carry no current.
+
+Fet finger arrays
+=================
+
+``mos(device, w, l, nf=1, dummies=0)`` draws one row of ``nf`` fingers of a
+kit fet with its own tap strip. Sources and drains alternate, the gates are
+joined by a poly bar above the row, the drain strap runs above the gate bar
+and the source strap below the row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 15 50 35
+
+   * - Parameter
+     - Meaning
+     - Limit
+   * - ``device``
+     - ``nfet_01v8``, ``pfet_01v8`` or ``pfet_01v8_lvt``
+     - library
+   * - ``w``
+     - finger width, um
+     - at least 0.42 (difftap.2)
+   * - ``l``
+     - gate length, um
+     - at least 0.15 (poly.1a), 0.35 for ``pfet_01v8_lvt`` (poly.1b)
+   * - ``nf``
+     - active fingers
+     - 1 to 200
+   * - ``dummies``
+     - dummy fingers at each end
+     - 0 to 4
+
+.. list-table:: Ports of a fet array
+   :header-rows: 1
+   :widths: 10 20 70
+
+   * - Port
+     - Layer
+     - Net
+   * - D
+     - met1
+     - drain strap above the gate bar
+   * - G
+     - li1
+     - gate bar
+   * - S
+     - met1
+     - source strap below the row
+   * - B
+     - met1
+     - substrate tap (nfet) or n-well tap (pfets)
+
+``mos_ring`` takes the same parameters and draws the array inside a guard
+ring of its body's tap type: a p-tap ring for an nfet, an n-tap ring in the
+n-well for a pfet. The ring's bottom side takes the place of the tap strip,
+so the ring is the port B.
+
+Guard rings
+===========
+
+``guard.draw_ring`` draws a closed tap loop around a box, covered by li1 and
+met1, with licons and mcons along every side; ``guard.surround`` puts such a
+ring around a drawn row so that its bottom side is the row's body band. Pairs,
+mirrors, resistor strings and the ring arrays use it. A ring alone, with no
+device inside, is not a signed-off cell, because LVS has nothing to compare.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 45 35
+
+   * - Kind
+     - Tap
+     - Port
+   * - ``p``
+     - p-tap on the substrate
+     - the body net, B
+   * - ``n``
+     - n-tap, with the n-well grown 0.18 um past the ring
+     - the body net, B
+
+Common-centroid pairs
+=====================
+
+``pair(device, w, l, nf, dummies=2, rows=1)`` draws a differential pair of
+two devices of ``nf`` fingers each, for ``nfet_01v8`` or ``pfet_01v8_lvt``,
+in a guard ring. Units of two fingers share a drain between two sources.
+
+* With ``rows=1`` the units are placed ABBA, repeated, which reads the same
+  both ways, so both centroids fall on the middle of the row. The drains leave
+  on met2 straps on opposite sides, DA above and DB below, so both see the
+  same wiring; G1 is the gate bar above the row and G2 the one below.
+* With ``rows=2`` the lower row is AB... and the upper row BA..., the
+  classic cross-coupled layout. The rows are identical but for the order, and
+  each net of the upper row joins the lower row's on a met3 spine one row
+  pitch long: DA, S and G1 at the left, DB and G2 at the right.
+
+``nf`` must be a multiple of 4, ``dummies`` 1 to 4 at each row end.
+
+.. list-table:: Ports of a pair
+   :header-rows: 1
+   :widths: 10 20 70
+
+   * - Port
+     - Layer
+     - Net
+   * - DA, DB
+     - met2
+     - drains of devices A and B
+   * - G1, G2
+     - li1
+     - gates of devices A and B
+   * - S
+     - met2
+     - common source
+   * - B
+     - met1
+     - guard ring, the body
+
+Interdigitated mirrors
+======================
+
+``mirror(device, w, l, nf, ratios=(1,), dummies=2)`` draws a current mirror
+whose input device has ``nf`` fingers and whose output legs have ``ratio``
+times as many each, up to four legs of ratio 1 to 8. The units of all devices
+are spread evenly over a sequence that reads the same both ways, so every
+centroid is the middle of the row; at most one device may have an odd unit
+count. The gate bar runs out past the row to a via stack on the DIN strap.
+
+.. list-table:: Ports of a mirror
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - Port
+     - Layer
+     - Net
+   * - DIN
+     - met2
+     - input drain, tied to every gate
+   * - DOUT, or DOUT1 to DOUT4
+     - met2
+     - output drains, one a leg
+   * - S
+     - met2
+     - common source
+   * - B
+     - met1
+     - guard ring, the body
+
+Chopper
+=======
+
+``chopper(wn, wp, l=0.35)`` draws the symmetric transmission-gate chopper of
+the chopper amplifier. In phase 1 it passes IP to OP and IN to ON, in phase 2
+IP to ON and IN to OP. Each switch is an ``nfet_01v8`` of width ``wn`` in
+parallel with a ``pfet_01v8_lvt`` of width ``wp``; both have the length ``l``,
+at least 0.35 um. The lvt device is used because a ``pfet_01v8`` switch is
+nearly off at mid-supply at the slow, cold, low-supply corner.
+
+Each device row holds two diffusion islands that are mirror images of one
+another (OP, IP, ON and ON, IN, OP), so IP and IN see the same diffusion and
+OP and ON the same. Both clock bars run the full width of their row, so every
+signal column crosses the same clock bar. The p row is the n row turned over
+above it: IP and IN are single met1 columns through both rows, and OP and ON
+join their n and p straps on met3 spines at the left and right, each spine
+crossing the same straps.
+
+.. list-table:: Ports of the chopper
+   :header-rows: 1
+   :widths: 20 15 65
+
+   * - Port
+     - Layer
+     - Net
+   * - IP, IN
+     - met1
+     - inputs
+   * - OP, ON
+     - met3
+     - outputs
+   * - PH1, PH2
+     - li1
+     - n gate bars of the two phases
+   * - PH1B, PH2B
+     - li1
+     - p gate bars, the complements
+   * - VDD
+     - met1
+     - n-tap strip of the p row
+   * - VSS
+     - met1
+     - p-tap strip of the n row
+
+Resistor strings
+================
+
+``rstring(w, l, segments, taps=(), dummies=1)`` draws straight res_xhigh_po
+segments of one kit width ``w`` (0.35, 0.69, 1.41, 2.85 or 5.73 um) and body
+length ``l`` side by side in a p-tap ring. ``segments`` gives the segment
+count of each resistor R1, R2, ...; the segments are interleaved over a
+sequence that reads the same both ways, so every resistor has its centroid on
+the middle of the row, and at most one resistor may have an odd count.
+``taps`` lists ``[k, j]`` for a port RkTj between segments j and j + 1 of
+resistor Rk. Segments are joined at their heads on met1 and met2, and
+``dummies`` segments at each end have both heads on B.
+
+A 0.35 by 6.8 um segment is about 49.9 kOhm, so the difference amplifier's
+array ``segments = [2, 20, 2, 20]`` gives R1 = R3 of about 100 kOhm and
+R2 = R4 of about 1 MOhm.
+
+.. list-table:: Ports of a string
+   :header-rows: 1
+   :widths: 25 75
+
+   * - Port
+     - Net
+   * - R1A, R1B, R2A, ...
+     - the two ends of each resistor, in order
+   * - RkTj
+     - the taps, in the order given
+   * - B
+     - guard ring, the body of every segment
+
+MIM capacitor arrays
+====================
+
+``mim(w=8.0, l=8.0, counts=(4, 4), dummies=True)`` draws cap_mim_m3_1 unit
+capacitors of ``w`` by ``l`` um (8 by 8 um is about 133 fF typical) for two to
+four capacitors of ``counts[k]`` units each, up to 256 units in all. The units
+sit on the squarest rows-by-columns grid that holds them, in pairs that are
+point-symmetric about the array's centre, so every capacitor's centroid is the
+centre exactly; at most one capacitor may have an odd count, and it takes the
+centre unit. Within that rule the pairs are swapped to reduce neighbours of
+the same capacitor. With ``dummies`` a ring of dummy units surrounds the
+array.
+
+* Every row carries one met4 strap for each top plate across the full width,
+  so the straps of all capacitors have the same length; the straps of a top
+  plate meet on a met3 spine at the left.
+* Each unit has its own met3 bottom plate, which drops a tab to its
+  capacitor's met2 bus under the row. The via2 keep clear of capm, and no
+  signal runs on met3 under a capm.
+* Plates are 1.2 um apart (capm.2b). Other met3 keeps 1.34 um from capm,
+  which Magic's rules ask for beyond the KLayout deck's 0.5 um (capm.11).
+* Dummy units have both plates on DUM. The array needs no substrate tap in
+  either deck, so it has no body port.
+
+.. list-table:: Ports of a MIM array
+   :header-rows: 1
+   :widths: 25 15 60
+
+   * - Port
+     - Layer
+     - Net
+   * - T1, B1, T2, B2
+     - met3
+     - top and bottom plates of capacitors 1 and 2
+   * - T3, B3, T4, B4
+     - met3
+     - the same for capacitors 3 and 4, when there are four
+   * - DUM
+     - met3
+     - both plates of every dummy unit
+
+The top plates are the ports that face the high-impedance nodes of a block,
+such as the chopper amplifier's OTA inputs. The array ``[64, 2, 64, 2]``
+holds the chopper amplifier's input and feedback capacitors of both sides on
+an 11 by 12 grid; because one side of the grid is odd, a checkerboard cannot
+be point-symmetric, and 13 of its 241 unit neighbours are of the same
+capacitor.
+
+Layout checks
+=============
+
+Two checks of the project's own read the built GDS and netlists. Both print
+one line for each structure, PASS or FAIL with what was measured, and exit
+non-zero on any failure, on a missing, empty or unreadable file and on a
+structure that they cannot identify. You run both with ``make checks``, or one
+cell at a time::
+
+    python -m surebridge.checks.rings build/gds/CELL.gds build/netlist/CELL.spice
+    python -m surebridge.checks.symmetry build/gds/CELL.gds build/netlist/CELL.spice
+
+``surebridge.checks.rings`` confirms, for every cell whose generator draws a
+ring, that the tap forms one closed loop around every guarded device, that
+li1 and met1 cover it, that licons and mcons lie along all four sides with no
+gap longer than 1 um, and that the ring's label is the body net of the
+devices in the netlist.
+
+``surebridge.checks.symmetry`` confirms, for every pair and mirror, that the
+centroids of all devices' gates coincide within one 5 nm grid step, that each
+device has the same number of exposed fingers (a finger without a gate
+neighbour at the finger pitch on either side), and that every row has as many
+dummies at its left end as at its right.
+
+Two planted faults, each a patch under ``tests/faults/``, prove the checks in
+sign-off:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Fault
+     - Patch
+     - Must fail
+   * - ring_segment
+     - the ring generator leaves out one side of every ring
+     - the ring check, "no closed tap loop"
+   * - off_centroid
+     - the pair's first A unit swaps place with its B neighbour in the left
+       half of the row
+     - the symmetry check, "centroids apart"
+
+Characterisation
+================
+
+Each row of the primitives' specification is measured by a bench under
+``benches/`` on the extracted cells at the three corners of CI: tt (1.8 V,
+27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V,
+125 C, passives low). The figures below are from ``signoff run
+signoff/primitives.toml`` at commit ad0bfe7, on 2026-12-23; the table is the
+run's ``spec/table.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 12 10 10 20
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Range over the run
+   * - chopper_ron: on-resistance of one chopper switch with both terminals
+       at 0.9 V
+     - at most 10000
+     - 6439.9
+     - ohm
+     - ss_cold
+     - 742.1 to 6439.9
+   * - pair_offset: systematic input offset of the pair into matched loads,
+       without mismatch
+     - -50 to 50
+     - 4.5e-06
+     - uV
+     - ff_hot
+     - -7.6e-07 to 4.5e-06
+   * - mirror_ratio: output current against the drawn ratio at equal drain
+       voltages, without mismatch
+     - -0.5 to 0.5
+     - -1.1e-09
+     - %
+     - ff_hot
+     - -1.1e-09 to 7.9e-10
+   * - mim_ratio: charge ratio of the two capacitors against the drawn unit
+       ratio
+     - -0.5 to 0.5
+     - -0.047
+     - %
+     - ff_hot
+     - -0.047 to -0.0002
+   * - rstring_ratio: tap ratio of the string against the drawn unit ratio
+     - -0.5 to 0.5
+     - 0.069
+     - %
+     - ff_hot
+     - 0.043 to 0.069
+
+.. list-table:: Figures at each corner, least and greatest over the benched cells
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - chopper ron_ohm, 2/4 um switch
+     - 2690
+     - 6440
+     - 1542
+   * - chopper ron_ohm, 4/8 um switch
+     - 1262
+     - 3140
+     - 742
+   * - pair vos_uv
+     - -7.6e-07 to 3.7e-09
+     - -8.9e-08 to 1.1e-07
+     - -4.3e-07 to 4.5e-06
+   * - mirror ratio_err_pct
+     - -7.3e-11 to 7.9e-10
+     - -1.8e-10 to 1.4e-10
+     - -1.1e-09 to 2.4e-10
+   * - mim ratio_err_pct
+     - -0.041 to -0.0002
+     - -0.036 to -0.0002
+     - -0.047 to -0.0003
+   * - rstring ratio_err_pct
+     - 0.048 to 0.063
+     - 0.043 to 0.056
+     - 0.053 to 0.069
+
+How to read these figures:
+
+* The chopper is worst at ss_cold, where the nfet is weak at mid-supply and
+  the lvt pfet carries most of the current. The four switches of a cell read
+  the same to the fourth digit.
+* Without mismatch the extracted pairs and mirrors are symmetric to the
+  solver's precision, so pair_offset and mirror_ratio show that extraction
+  finds no asymmetry in their wiring. They say nothing about device matching,
+  which only a mismatch run can show.
+* The MIM error is the top-plate wiring's own capacitance to each
+  capacitor's bottom plate: 50.3 fF against 51.2 fF on the 40 by 40 array.
+* ngspice applies no temperature coefficient to the res_xhigh_po body, and a
+  coefficient common to every segment cancels from a ratio anyway. The spread
+  of rstring_ratio between corners comes from the supply acting on the
+  model's voltage terms.
+
+Each kind of figure is compared once with a hand calculation or a second
+simulation in the tests, on the schematic netlists at tt:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 50 30
+
+   * - Figure
+     - Planted in a copy of the bench
+     - Read back
+   * - pair vos_uv
+     - 100 uV in series with G1 of the large nfet pair
+     - +100 uV, within 1 uV
+   * - mirror ratio_err_pct
+     - 0.1 uA beside a 10 uA n output, 0.04 uA off a 4 uA p output
+     - +1.00 % and -1.00 %, within 0.01 %
+   * - chopper ron_ohm
+     - 1 kOhm in series with one output; and 1 / (gds_n + gds_p) of the on
+       devices
+     - +1000 Ohm within 1 %; within 3 %, the models' source and drain
+       resistance lying outside gds
+   * - mim ratio_err_pct
+     - 1 % of capacitor 1 of the 40 by 40 array; 1 % of capacitor 4 of the
+       64/2 array
+     - +1.000 % and -0.990 % (1/1.01 - 1)
+   * - rstring ratio_err_pct
+     - 1 % of R1 ahead of the small string; 1 % of R4 below the array's R4
+     - -0.930 % (hand -0.928 %) and +1.048 % (hand +1.048 %)
+
+The benches also run at the other crossings of the specification's ranges
+with ``make crossings``, outside CI: ss at 125 C and 1.62 V, ff at 125 C and
+1.62 V, ss with low passives, ff with high passives, sf and fs. In the run of
+``signoff run signoff/primitives_crossings.toml --only lock,spec`` at commit
+ad0bfe7, every row held at all nine corners. The chopper stayed worst at
+ss_cold (6440 Ohm; 4058 Ohm at ss, 125 C), the string's worst moved to ff
+with high passives (0.069 %), and the MIM array's stayed at its low-passive
+corners (-0.047 %).
+
+Sign-off report
+===============
+
+``signoff run signoff/primitives.toml`` at commit ad0bfe7, on 2026-12-23,
+ended ``SIGNOFF PASS primitives``: drc, lvs, pex, rebuilt, spec and faults
+passed for all 28 cells, lef and goals had nothing to judge, and the lock was
+compared in CI's layout. The whole run took 14 s on eight cores.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Check
+     - Result
+   * - drc
+     - no violation in the kit's KLayout deck nor in Magic's full rules, for
+       every cell; antenna and density rules are not run
+   * - lvs
+     - every cell matches its schematic in ports, devices and sizes
+   * - pex
+     - every cell extracts, with wiring capacitance only
+   * - rebuilt
+     - the committed symbols equal the built ones
+   * - spec
+     - every row met at tt, ss_cold and ff_hot (table above)
+   * - faults
+     - ring_segment and off_centroid both caught
+
+The time of each check for each cell comes from signing off every cell alone
+with ``--only drc,lvs,pex`` in a clone at commit ad0bfe7. LVS and extraction
+share one Magic run, and signoff reports the same time for both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - Cell
+     - Area, um2
+     - Wiring, fF
+     - DRC, s
+     - LVS and extraction, s
+   * - ``sb_nfet_w0p42_l0p15_nf1``
+     - 2.7
+     - 0.7
+     - pass, 2.8
+     - pass, 0.4
+   * - ``sb_nfet_w1_l0p5_nf2_d1``
+     - 12.2
+     - 2.3
+     - pass, 3.0
+     - pass, 0.5
+   * - ``sb_nfet_w5_l1_nf8_d2``
+     - 116.4
+     - 17.3
+     - pass, 3.2
+     - pass, 0.5
+   * - ``sb_pfet_w0p42_l0p15_nf1``
+     - 3.0
+     - 1.1
+     - pass, 2.8
+     - pass, 0.5
+   * - ``sb_pfet_w1_l0p5_nf2_d1``
+     - 12.7
+     - 3.9
+     - pass, 3.3
+     - pass, 0.5
+   * - ``sb_pfet_w5_l1_nf8_d2``
+     - 118.1
+     - 32.3
+     - pass, 3.2
+     - pass, 0.4
+   * - ``sb_pfetlvt_w0p42_l0p35_nf1``
+     - 3.6
+     - 1.2
+     - pass, 3.2
+     - pass, 0.4
+   * - ``sb_pfetlvt_w2_l0p35_nf4_d1``
+     - 19.4
+     - 6.5
+     - pass, 3.4
+     - pass, 0.6
+   * - ``sb_pfetlvt_w5_l1_nf8_d2``
+     - 118.1
+     - 32.3
+     - pass, 2.9
+     - pass, 0.6
+   * - ``sb_nfet_w2_l0p5_nf4_d1_ring``
+     - 33.0
+     - 5.1
+     - pass, 2.9
+     - pass, 0.4
+   * - ``sb_pfetlvt_w2_l0p5_nf4_d1_ring``
+     - 34.8
+     - 11.1
+     - pass, 3.5
+     - pass, 0.5
+   * - ``sb_pair_nfet_w1_l0p5_nf4_d2``
+     - 62.0
+     - 12.8
+     - pass, 3.4
+     - pass, 0.6
+   * - ``sb_pair_nfet_w5_l1_nf12_d2``
+     - 358.6
+     - 62.6
+     - pass, 3.6
+     - pass, 0.6
+   * - ``sb_pair_pfetlvt_w2_l0p5_nf4_d2``
+     - 75.9
+     - 26.4
+     - pass, 3.1
+     - pass, 0.6
+   * - ``sb_pair_pfetlvt_w5_l1_nf12_d2``
+     - 364.9
+     - 116.7
+     - pass, 3.2
+     - pass, 0.5
+   * - ``sb_pair_nfet_w1_l0p5_nf4_d2_x2``
+     - 152.3
+     - 22.4
+     - pass, 3.1
+     - pass, 0.5
+   * - ``sb_pair_pfetlvt_w5_l1_nf16_d2_x2``
+     - 634.2
+     - 183.4
+     - pass, 3.5
+     - pass, 0.8
+   * - ``sb_mirror_nfet_w1_l1_nf2_r4_d2``
+     - 92.1
+     - 14.4
+     - pass, 3.0
+     - pass, 0.5
+   * - ``sb_mirror_nfet_w5_l2_nf12_r1_d2``
+     - 565.0
+     - 60.8
+     - pass, 3.4
+     - pass, 0.6
+   * - ``sb_mirror_pfetlvt_w2_l1_nf4_r1_1_d2``
+     - 142.0
+     - 42.5
+     - pass, 3.0
+     - pass, 0.4
+   * - ``sb_mirror_pfetlvt_w5_l2_nf12_r1_d2``
+     - 573.7
+     - 142.2
+     - pass, 3.2
+     - pass, 0.5
+   * - ``sb_chopper_wn2_wp4_l0p35``
+     - 64.6
+     - 17.5
+     - pass, 3.0
+     - pass, 0.6
+   * - ``sb_chopper_wn4_wp8_l0p35``
+     - 96.5
+     - 25.8
+     - pass, 3.0
+     - pass, 0.6
+   * - ``sb_rstring_w0p69_l4_s1_2_t2x1_d1``
+     - 87.9
+     - 7.8
+     - pass, 2.9
+     - pass, 0.4
+   * - ``sb_rstring_w0p35_l6p8_s2_20_2_20_d1``
+     - 779.9
+     - 99.2
+     - pass, 2.9
+     - pass, 0.5
+   * - ``sb_mim_8x8_4_4``
+     - 2676.9
+     - 242.6
+     - pass, 2.9
+     - pass, 0.4
+   * - ``sb_mim_8x8_40_40``
+     - 13077.2
+     - 1199.9
+     - pass, 3.1
+     - pass, 0.4
+   * - ``sb_mim_8x8_64_2_64_2``
+     - 22314.0
+     - 2936.0
+     - pass, 2.8
+     - pass, 0.5

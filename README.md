@@ -17,6 +17,11 @@ Two commands do all the set-up, from the repository's root:
 | `make` | creates the Python environment, builds every cell's GDS, SPICE netlist and symbol into `build/`, and runs `signoff run` on every configuration in `signoff/` |
 | `make test` | creates the Python environment and runs the tests |
 
+Other targets: `make views` builds the views alone, `make checks` runs the
+project's own guard-ring and symmetry checks on the built layouts,
+`make crossings` runs every bench at the specification's corner crossings
+that CI leaves out, and `make update-symbols` renews the committed symbols.
+
 The Python environment is a venv under `$HOME/.cache/surebridge-venv` (set
 `VENV` to move it) holding numpy, scipy, klayout, jinja2 and pytest from PyPI.
 The package itself runs from this tree.
@@ -44,8 +49,12 @@ reason; those rows are printed by every run and by CI.
 | `cells.toml` | every signed-off cell with its generator and parameters |
 | `xschem/` | generated symbols, committed; `make update-symbols` renews them |
 | `signoff/` | sign-off configurations, the locked limits, `pending` |
-| `doc/` | user guide and design review |
+| `benches/` | ngspice benches of the specification's rows |
+| `surebridge/checks/` | the guard-ring and symmetry checks |
+| `surebridge/measure/` | figures computed from simulation output |
+| `doc/` | user guide (`doc/index.rst`), the library's datasheet and the design review |
 | `tests/` | pytest; `tests/cases/` own inputs, `tests/faults/` planted-fault patches |
 
 `.ci/run` installs what it uses, runs `make test`, builds every view from
-source, runs `signoff run` on each configuration and prints `signoff/pending`.
+source, runs `make checks` and `signoff run` on each configuration, and prints
+`signoff/pending`.
