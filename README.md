@@ -1,9 +1,9 @@
 # surebridge
 
 surebridge is a Python library of SKY130 analog layout primitives drawn with
-klayout.db: fet finger arrays, guard rings, and (as the library grows)
-common-centroid pairs, interdigitated mirrors, MIM arrays, res_xhigh_po strings
-and a chopper cell. Each cell comes with a SPICE subcircuit and an xschem
+klayout.db: fet finger arrays, guard rings, common-centroid pairs,
+interdigitated mirrors, a transmission-gate chopper, res_xhigh_po strings and
+MIM capacitor arrays. Each cell comes with a SPICE subcircuit and an xschem
 symbol generated from the same source. The primitives are proved by blocks
 built only from them: a two-stage Miller OTA, a difference amplifier, and a
 duty-cycled chopper instrumentation amplifier for resistive bridges.
