@@ -337,16 +337,23 @@ cell at a time::
     python -m surebridge.checks.symmetry build/gds/CELL.gds build/netlist/CELL.spice
 
 ``surebridge.checks.rings`` confirms, for every cell whose generator draws a
-ring, that the tap forms one closed loop around every guarded device, that
-li1 and met1 cover it, that licons and mcons lie along all four sides with no
-gap longer than 1 um, and that the ring's label is the body net of the
-devices in the netlist.
+ring (fet arrays in rings, pairs, mirrors and resistor strings), that the tap
+forms one closed loop around every guarded device or resistor body, that li1
+and met1 cover it, that licons and mcons lie along all four sides with no gap
+longer than 1 um, and that the ring's label is the body net of the devices in
+the netlist (a fet's fourth terminal, a res_xhigh_po's third). A MIM array
+draws no tap, so the check prints a SKIP line for it, which never counts as a
+pass; a MIM array that does draw a tap has its ring checked in full.
 
-``surebridge.checks.symmetry`` confirms, for every pair and mirror, that the
-centroids of all devices' gates coincide within one 5 nm grid step, that each
-device has the same number of exposed fingers (a finger without a gate
-neighbour at the finger pitch on either side), and that every row has as many
-dummies at its left end as at its right.
+``surebridge.checks.symmetry`` confirms, for every pair, mirror, resistor
+string and MIM array, that the centroids of all devices coincide within one
+5 nm grid step. A device is a transistor's gates, a resistor's segments or a
+capacitor's units, each found from the nets that the port labels name, and
+its count must match the netlist. For the rows it also confirms that each
+device has the same number of exposed fingers or segments (without a
+neighbour at the pitch on either side) and that every row has as many dummies
+at its left end as at its right; for a MIM array, that every edge place of
+the grid is a dummy unit.
 
 Two planted faults, each a patch under ``tests/faults/``, prove the checks in
 sign-off:
