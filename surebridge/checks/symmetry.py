@@ -180,6 +180,14 @@ def netlist_fingers(subckt, body):
     return counts
 
 
+def same_counts(units, listed, noun):
+    """Units a device in the layout must equal the netlist's."""
+    drawn = Counter(unit.device for unit in units if unit.device is not None)
+    if drawn != listed:
+        raise CheckError(f"layout {noun} {dict(sorted(drawn.items()))} differ from "
+                         f"netlist {noun} {dict(sorted(listed.items()))}")
+
+
 def mos_units(layout, cell, subckt):
     """Fingers of a MOS structure, each under its drain net."""
     body = body_net(subckt, "mos")
@@ -193,11 +201,7 @@ def mos_units(layout, cell, subckt):
         units.append(Unit(device, row_of(rows, box, "finger"), box))
 
     # compare the fingers with the netlist
-    drawn = Counter(unit.device for unit in units if unit.device is not None)
-    listed = netlist_fingers(subckt, body)
-    if drawn != listed:
-        raise CheckError(f"layout fingers {dict(sorted(drawn.items()))} differ from "
-                         f"netlist fingers {dict(sorted(listed.items()))}")
+    same_counts(units, netlist_fingers(subckt, body), "fingers")
     return units
 
 
@@ -304,11 +308,7 @@ def resistor_units(layout, cell, subckt):
             unit.device = owned[unit.device]
 
     # compare the segments with the netlist
-    drawn = Counter(unit.device for unit in units if unit.device is not None)
-    listed = netlist_segments(subckt, body)
-    if drawn != listed:
-        raise CheckError(f"layout segments {dict(sorted(drawn.items()))} differ from "
-                         f"netlist segments {dict(sorted(listed.items()))}")
+    same_counts(units, netlist_segments(subckt, body), "segments")
     return units
 
 
@@ -360,10 +360,7 @@ def mim_units(layout, cell, subckt):
         units.append(Unit(device, rows[box.center().y], box))
 
     # compare the units with the netlist
-    drawn = Counter(unit.device for unit in units if unit.device is not None)
-    if drawn != tops:
-        raise CheckError(f"layout units {dict(sorted(drawn.items()))} differ from "
-                         f"netlist units {dict(sorted(tops.items()))}")
+    same_counts(units, tops, "units")
     return units
 
 
