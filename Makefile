@@ -35,7 +35,7 @@ update-symbols: symbols
 	mkdir -p xschem
 	cp build/xschem/*.sym xschem/
 
-signoff: views
+signoff: views checks
 	@status=0; for config in $(CONFIGS); do \
 	  echo "== signoff run signoff/$$config.toml"; \
 	  signoff run signoff/$$config.toml || status=1; \

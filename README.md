@@ -14,7 +14,7 @@ Two commands do all the set-up, from the repository's root:
 
 | command | what it does |
 | --- | --- |
-| `make` | creates the Python environment, builds every cell's GDS, SPICE netlist and symbol into `build/`, and runs `signoff run` on every configuration in `signoff/` |
+| `make` | creates the Python environment, builds every cell's GDS, SPICE netlist and symbol into `build/`, runs the project's own layout checks, and runs `signoff run` on every configuration in `signoff/` |
 | `make test` | creates the Python environment and runs the tests |
 
 Other targets: `make views` builds the views alone, `make checks` runs the
