@@ -477,6 +477,39 @@ How to read these figures:
   of rstring_ratio between corners comes from the supply acting on the
   model's voltage terms.
 
+The pair bench also runs with the kit's mismatch, outside the
+specification's rows, with ``signoff sim signoff/primitives.toml pair
+--corner tt --samples 40`` on the bench of commit 5b744be. The standard deviation of the
+input offset over the 40 samples follows the gate area as Pelgrom's law
+expects (about 5 mV um for nfet_01v8 and 14 mV um for pfet_01v8_lvt), and it
+is the figure to size an input pair by:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Pair
+     - Gate area a device, um2
+     - Offset sigma, mV
+   * - ``sb_pair_nfet_w1_l0p5_nf4_d2``
+     - 2
+     - 4.52
+   * - ``sb_pair_nfet_w1_l0p5_nf4_d2_x2``
+     - 2
+     - 4.89
+   * - ``sb_pair_nfet_w5_l1_nf12_d2``
+     - 60
+     - 0.65
+   * - ``sb_pair_pfetlvt_w2_l0p5_nf4_d2``
+     - 4
+     - 6.96
+   * - ``sb_pair_pfetlvt_w5_l1_nf12_d2``
+     - 60
+     - 1.79
+   * - ``sb_pair_pfetlvt_w5_l1_nf16_d2_x2``
+     - 80
+     - 1.52
+
 Each kind of figure is compared once with a hand calculation or a second
 simulation in the tests, on the schematic netlists at tt:
 
