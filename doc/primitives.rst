@@ -479,10 +479,10 @@ How to read these figures:
 
 The pair bench also runs with the kit's mismatch, outside the
 specification's rows, with ``signoff sim signoff/primitives.toml pair
---corner tt --samples 40`` on the bench of commit 5b744be. The standard deviation of the
-input offset over the 40 samples follows the gate area as Pelgrom's law
-expects (about 5 mV um for nfet_01v8 and 14 mV um for pfet_01v8_lvt), and it
-is the figure to size an input pair by:
+--corner tt --samples 40`` on the bench of commit 5b744be. The standard
+deviation of the input offset over the 40 samples follows the gate area as
+Pelgrom's law expects (about 5 mV um for nfet_01v8 and 14 mV um for
+pfet_01v8_lvt), and it is the figure to size an input pair by:
 
 .. list-table::
    :header-rows: 1
