@@ -510,6 +510,35 @@ pfet_01v8_lvt), and it is the figure to size an input pair by:
      - 80
      - 1.52
 
+The mirror bench under the same 40 samples (``signoff sim
+signoff/primitives.toml mirror --corner tt --samples 40``, same commit) gives
+the spread of each output's ratio error, read from each sample's log:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 15 20 20
+
+   * - Mirror, output
+     - Ratio
+     - Gate area of the input, um2
+     - Ratio error sigma, %
+   * - ``sb_mirror_nfet_w1_l1_nf2_r4_d2``, DOUT
+     - 1:4
+     - 2
+     - 5.38
+   * - ``sb_mirror_nfet_w5_l2_nf12_r1_d2``, DOUT
+     - 1:1
+     - 120
+     - 0.89
+   * - ``sb_mirror_pfetlvt_w2_l1_nf4_r1_1_d2``, DOUT1 and DOUT2
+     - 1:1:1
+     - 8
+     - 4.64 and 5.88
+   * - ``sb_mirror_pfetlvt_w5_l2_nf12_r1_d2``, DOUT
+     - 1:1
+     - 120
+     - 1.46
+
 Each kind of figure is compared once with a hand calculation or a second
 simulation in the tests, on the schematic netlists at tt:
 
