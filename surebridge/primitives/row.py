@@ -119,6 +119,7 @@ def draw_row(d, row):
         licons(d, (lx, 0, lx + R["licon.1"], w), 0, R["licon.5c"])
         ly1 = R["licon.5c"] - R["li.5"]
         ly2 = w - R["licon.5c"] + R["li.5"]
+        # lengthen a short column to keep li.6 with room to spare
         if (ly2 - ly1) * R["li.1"] < R["li.6"] + 12000:
             ly1, ly2 = ly1 - 40, ly2 + 40
         d.rect("li1", lx, ly1, lx + R["li.1"], ly2)
