@@ -39,7 +39,7 @@ Rbp3 dbp3 vss {rload}
 
 .control
 * the offset is the G1 - G2 voltage at which both drains are equal
-dc Vidn -50m 50m 10u
+dc Vidn -50m 50m 50u
 let on1 = v(dan1) - v(dbn1)
 let on2 = v(dan2) - v(dbn2)
 let on3 = v(dan3) - v(dbn3)
@@ -52,7 +52,7 @@ let vos_uv = vn2 * 1e6
 print vos_uv
 let vos_uv = vn3 * 1e6
 print vos_uv
-dc Vidp -50m 50m 10u
+dc Vidp -50m 50m 50u
 let op1 = v(dap1) - v(dbp1)
 let op2 = v(dap2) - v(dbp2)
 let op3 = v(dap3) - v(dbp3)
