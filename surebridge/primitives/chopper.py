@@ -2,38 +2,89 @@
 
 import klayout.db as db
 
-from ..draw import Drawing, cuts
+from ..draw import Drawing, cuts, vias
 from ..tech import DEVICES, RULES, check_kit
 from .base import ParameterError, Primitive, fmt_um, length_nm
-from .row import BAR_GAP, BAR_H, Row, draw_row, implants, tap_band
+from .row import BAR_GAP, BAR_H, STRAP_GAP, STRAP_H, STRAP_START, Row, draw_row, implants, tap_band
 
 R = RULES
 
 # gap between the n and p bar zones keeps npc.2
 BAR_ZONE_GAP = 500
-SPINE_W = R["via2.1a"] + 2 * R["m3.4"] + 70
+# the islands stand apart to leave room for the output crossover
+GAP = 1200
+JOG_W = 260
+JOG_CLEAR = JOG_W // 2 + R["m2.2"] + 10
+HOP_W = R["via2.1a"] + 2 * R["m3.4"] + 70
+SPINE_W = HOP_W
 SPINE_OFFSET = 700
 PORTS = ["IP", "IN", "OP", "ON", "PH1", "PH1B", "PH2", "PH2B", "VDD", "VSS"]
+REGIONS = ["OP", "IP", "ON", "OP", "IN", "ON"]
+
+# output strap levels below the row: A nearer, B farther
+LEVEL_A = (-STRAP_START - STRAP_H, -STRAP_START)
+LEVEL_B = (LEVEL_A[0] - STRAP_GAP - STRAP_H, LEVEL_A[0] - STRAP_GAP)
 
 
-def switch_row(device, w_nm, l_nm, phase1, phase2, straps, body):
-    """Two islands of two switches each, mirror images of one another.
+def switch_row(device, w_nm, l_nm, phase1, phase2, body):
+    """Two islands of two switches, OP -1- IP -2- ON and OP -2- IN -1- ON.
 
-    Left island: OP -phase1- IP -phase2- ON; right island: ON -phase1- IN
-    -phase2- OP. IP and IN leave on top, OP and ON on met2 straps below, and
-    both gate bars run the full width so every signal column crosses the
-    same clock bar.
+    The row is its own mirror image with IP and IN, and OP and ON, swapped,
+    while each phase keeps its place: every input and every output sees the
+    same diffusion, the same clock bar and the same wiring as its twin.
     """
-    return Row(device=device, w=w_nm, l=l_nm,
-               regions=["OP", "IP", "ON", "ON", "IN", "OP"],
-               gates=[phase1, phase2, None, phase1, phase2],
+    return Row(device=device, w=w_nm, l=l_nm, regions=list(REGIONS),
+               gates=[phase1, phase2, None, phase2, phase1],
                region_side={"IP": "top", "IN": "top", "OP": "bottom", "ON": "bottom"},
                gate_side={phase1: "top", phase2: "bottom"},
-               top=[], bottom=[(net, "met2") for net in straps], body=body, full_bars=True)
+               top=[], bottom=[], body=body, full_bars=True, island_gap=GAP,
+               reserve={"bottom": 2 * STRAP_H + STRAP_GAP})
 
 
 def via2_stack(d, box):
     cuts(d, "via2", box, R["via2.1a"], R["via2.2"], R["via2.4a"], R["via2.4"] + 20)
+
+
+def outputs(d, drawn, spine_left, spine_right):
+    """OP and ON straps of one row, crossing once at the centre.
+
+    OP takes level A on the left and level B on the right, ON the other way
+    round; OP hops over ON's met2 jog on met3. Returns the level A ends that
+    the spines join.
+    """
+    columns = drawn["columns"]
+    centre = (columns[2] + columns[3]) // 2 // 5 * 5
+    a1, a2 = LEVEL_A
+    b1, b2 = LEVEL_B
+
+    # columns down to their level, with a via onto the strap
+    for index, net in enumerate(REGIONS):
+        if net not in ("OP", "ON"):
+            continue
+        y1, y2 = LEVEL_A if index in (0, 5) else LEVEL_B
+        x = columns[index]
+        d.rect("met1", x - 130, y1, x + 130, 0)
+        vias(d, (x - 130, y1, x + 130, y2), R["via.4a"], R["m2.5"])
+
+    # level A: OP from the left spine, ON to the right spine
+    op_a = (spine_left - SPINE_W // 2, a1, centre - JOG_CLEAR, a2)
+    on_a = (centre - JOG_W // 2, a1, spine_right + SPINE_W // 2, a2)
+    # level B: ON on the left, OP on the right, as long as each other
+    span = columns[5] + 130 - centre
+    on_b = (centre - span, b1, centre + JOG_W // 2, b2)
+    op_b = (centre + JOG_CLEAR, b1, centre + span, b2)
+    for box in (op_a, on_a, on_b, op_b):
+        d.rect("met2", *box)
+
+    # ON jogs from B up to A on met2, OP hops over it on met3
+    d.rect("met2", centre - JOG_W // 2, b1, centre + JOG_W // 2, a2)
+    hop_left = (op_a[2] - HOP_W, a1, op_a[2], a2)
+    hop_right = (op_b[0], b1, op_b[0] + HOP_W, b2)
+    via2_stack(d, hop_left)
+    via2_stack(d, hop_right)
+    d.rect("met3", hop_left[0], b1 - 10, hop_left[2], a2 + 10)
+    d.rect("met3", hop_left[0], b1 - 10, hop_right[2], b2 + 10)
+    return {"OP": op_a, "ON": on_a}
 
 
 def chopper(wn, wp, l=0.35, name=None, kit="sky130"):
@@ -50,55 +101,44 @@ def chopper(wn, wp, l=0.35, name=None, kit="sky130"):
     name = name or f"sb_chopper_wn{fmt_um(wn_nm)}_wp{fmt_um(wp_nm)}_l{fmt_um(l_nm)}"
     d = Drawing(name)
 
-    # n row at the bottom, straps OP then ON below it
-    n_drawn = draw_row(d, switch_row("nfet_01v8", wn_nm, l_nm, "PH1", "PH2",
-                                     ["OP", "ON"], "VSS"))
+    # n row at the bottom
+    n_drawn = draw_row(d, switch_row("nfet_01v8", wn_nm, l_nm, "PH1", "PH2", "VSS"))
     x1, x2 = n_drawn["x"]
+    spine_left, spine_right = x1 - SPINE_OFFSET, x2 + SPINE_OFFSET
+    n_ends = outputs(d, n_drawn, spine_left, spine_right)
     tap_band(d, "p", x1, x2, *n_drawn["body"], "VSS")
     implants(d, "nfet_01v8", n_drawn["diff_right"], wn_nm, n_drawn["body"])
 
-    # p row drawn apart, straps ON then OP, turned over above the n row
+    # p row drawn apart and turned over above the n row
     p = Drawing(name + "_p")
-    p_drawn = draw_row(p, switch_row("pfet_01v8_lvt", wp_nm, l_nm, "PH1B", "PH2B",
-                                     ["ON", "OP"], "VDD"))
+    p_drawn = draw_row(p, switch_row("pfet_01v8_lvt", wp_nm, l_nm, "PH1B", "PH2B", "VDD"))
+    p_ends = outputs(p, p_drawn, spine_left, spine_right)
     tap_band(p, "n", *p_drawn["x"], *p_drawn["body"], "VDD")
     implants(p, "pfet_01v8_lvt", p_drawn["diff_right"], wp_nm, p_drawn["body"])
     shift = wn_nm + wp_nm + 2 * (BAR_GAP + BAR_H) + BAR_ZONE_GAP
-    flip = db.Trans(db.Trans.M0, db.Vector(0, shift))
-    d.place(p, flip)
+    d.place(p, db.Trans(db.Trans.M0, db.Vector(0, shift)))
 
     def flipped(box):
         bx1, by1, bx2, by2 = box
         return bx1, shift - by2, bx2, shift - by1
 
     # IP and IN: one met1 column from the n region to the p region
-    columns = {}
-    for index, net in enumerate(["OP", "IP", "ON", "ON", "IN", "OP"]):
-        if net in ("IP", "IN"):
-            columns[net] = index
-    for net, index in columns.items():
-        cx = _column_x(n_drawn, index)
-        y1 = wn_nm
-        y2 = shift - wp_nm
+    for index, net in enumerate(REGIONS):
+        if net not in ("IP", "IN"):
+            continue
+        cx = n_drawn["columns"][index]
+        y1, y2 = wn_nm, shift - wp_nm
         d.rect("met1", cx - 130, y1, cx + 130, y2)
         mid = (y1 + y2) // 2 // 5 * 5
         d.label("met1", net, cx - 130, mid - 130, cx + 130, mid + 130)
 
-    # OP and ON: met3 spines at the left and right joining n and p straps
-    xs = {"OP": x1 - SPINE_OFFSET, "ON": x2 + SPINE_OFFSET}
-    for net, spine_x in xs.items():
-        n_box = n_drawn["straps"][net][0][2]
-        p_box = flipped(p_drawn["straps"][net][0][2])
-        ends = []
-        for sx1, sy1, sx2, sy2 in (n_box, p_box):
-            if net == "OP":
-                d.rect("met2", spine_x - SPINE_W // 2, sy1, sx1 + 10, sy2)
-            else:
-                d.rect("met2", sx2 - 10, sy1, spine_x + SPINE_W // 2, sy2)
-            via2_stack(d, (spine_x - SPINE_W // 2, sy1, spine_x + SPINE_W // 2, sy2))
-            ends.append((sy1, sy2))
-        y1 = min(e[0] for e in ends) - 10
-        y2 = max(e[1] for e in ends) + 10
+    # OP and ON: met3 spines at the left and right join the level A straps
+    for net, spine_x in (("OP", spine_left), ("ON", spine_right)):
+        boxes = [n_ends[net], flipped(p_ends[net])]
+        for bx1, by1, bx2, by2 in boxes:
+            via2_stack(d, (spine_x - SPINE_W // 2, by1, spine_x + SPINE_W // 2, by2))
+        y1 = min(box[1] for box in boxes) - 10
+        y2 = max(box[3] for box in boxes) + 10
         d.rect("met3", spine_x - SPINE_W // 2, y1, spine_x + SPINE_W // 2, y2)
         mid = (y1 + y2) // 2 // 5 * 5
         d.label("met3", net, spine_x - SPINE_W // 2, mid - 200, spine_x + SPINE_W // 2, mid + 200)
@@ -119,8 +159,3 @@ def chopper(wn, wp, l=0.35, name=None, kit="sky130"):
     return Primitive(name=name, family="chopper", drawing=d, ports=list(PORTS),
                      devices=devices,
                      params={"wn": wn, "wp": wp, "l": l})
-
-
-def _column_x(drawn, index):
-    """Centre x of a region's contact column."""
-    return drawn["columns"][index]

@@ -54,6 +54,8 @@ class Row:
     body: str = "B"
     full_bars: bool = False
     exits: dict = field(default_factory=dict)
+    island_gap: int = ISLAND_GAP
+    reserve: dict = field(default_factory=dict)
 
 
 def layout_x(row):
@@ -74,7 +76,7 @@ def layout_x(row):
         if row.gates[index] is None:
             islands.append((start, x))
             gates.append(None)
-            x += ISLAND_GAP
+            x += row.island_gap
             start = x
         else:
             gates.append((x, x + row.l))
@@ -263,6 +265,8 @@ def draw_row(d, row):
             strap_boxes.setdefault(net, []).append((layer, side, (sx1, y1, x2, y2)))
             offset += STRAP_H + STRAP_GAP
         extents[side] = offset - STRAP_GAP if straps else start
+        if row.reserve.get(side):
+            extents[side] = max(extents[side], start + row.reserve[side])
 
     # columns up or down to their straps, with vias onto met2
     for column in columns:
@@ -280,7 +284,7 @@ def draw_row(d, row):
         d.rect("met1", column["x1"], y1, column["x2"], y2)
 
     # body band below the bottom straps and the dummy pads
-    bottom_end = -extents["bottom"] if row.bottom else 0
+    bottom_end = -extents["bottom"] if row.bottom or row.reserve.get("bottom") else 0
     body_top = min(bottom_end - BODY_GAP, pad_zone[1] - BODY_FROM_PAD)
     body_top -= body_top % 5
     for px1, cy1, px2, cy2 in pads:
