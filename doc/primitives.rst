@@ -212,13 +212,26 @@ parallel with a ``pfet_01v8_lvt`` of width ``wp``; both have the length ``l``,
 at least 0.35 um. The lvt device is used because a ``pfet_01v8`` switch is
 nearly off at mid-supply at the slow, cold, low-supply corner.
 
-Each device row holds two diffusion islands that are mirror images of one
-another (OP, IP, ON and ON, IN, OP), so IP and IN see the same diffusion and
-OP and ON the same. Both clock bars run the full width of their row, so every
-signal column crosses the same clock bar. The p row is the n row turned over
-above it: IP and IN are single met1 columns through both rows, and OP and ON
-join their n and p straps on met3 spines at the left and right, each spine
-crossing the same straps.
+Each device row holds two diffusion islands, OP -PH1- IP -PH2- ON and
+OP -PH2- IN -PH1- ON, so the row is its own mirror image with IP and IN, and
+OP and ON, swapped while each phase keeps its place. Both clock bars run the
+full width of their row. IP and IN are single met1 columns through both
+rows. OP and ON leave on two met2 levels below the row and cross once at the
+centre (ON jogs between the levels on met2, OP hops over it on met3), so each
+output has one near and one far strap of nearly the same length. The p row is
+the n row turned over above it, and the OP and ON straps of the two rows meet
+on met3 spines at the left and right.
+
+In the extracted 2/4 um chopper (``signoff run`` at commit 4675d17) the
+wiring capacitance of IP and IN is 2.177 and 2.173 fF and that of OP and ON
+6.83 and 6.70 fF, and each clock couples to OP and ON within 1 % (for example
+PH2B: 0.253 and 0.255 fF). An earlier layout whose output straps were
+stacked, OP always nearer the n row, had 6.10 against 5.27 fF and PH2B
+couplings of 0.189 against 0.297 fF. With both inputs at 0.9 V, a 100 kHz
+clock of 50 % duty and 0.2 pF on each output, the whole-period mean of the
+differential output (``benches/study/chopper_duty.sp`` with ``vos=0`` on the
+extracted netlist, tt) fell from -2.58 uV with the earlier layout (commit
+73e07b3) to -0.016 uV.
 
 .. list-table:: Ports of the chopper
    :header-rows: 1
