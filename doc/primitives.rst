@@ -393,7 +393,7 @@ Each row of the primitives' specification is measured by a bench under
 ``benches/`` on the extracted cells at the three corners of CI: tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V,
 125 C, passives low). The figures below are from ``signoff run
-signoff/primitives.toml`` at commit ad0bfe7, on 2026-12-23; the table is the
+signoff/primitives.toml`` at commit 089b4fc, on 2026-12-23; the table is the
 run's ``spec/table.md``.
 
 .. list-table::
@@ -585,7 +585,7 @@ The benches also run at the other crossings of the specification's ranges
 with ``make crossings``, outside CI: ss at 125 C and 1.62 V, ff at 125 C and
 1.62 V, ss with low passives, ff with high passives, sf and fs. In the run of
 ``signoff run signoff/primitives_crossings.toml --only lock,spec`` at commit
-ad0bfe7, every row held at all nine corners. The chopper stayed worst at
+089b4fc, every row held at all nine corners. The chopper stayed worst at
 ss_cold (6440 Ohm; 4058 Ohm at ss, 125 C), the string's worst moved to ff
 with high passives (0.069 %), and the MIM array's stayed at its low-passive
 corners (-0.047 %).
@@ -593,10 +593,12 @@ corners (-0.047 %).
 Sign-off report
 ===============
 
-``signoff run signoff/primitives.toml`` at commit ad0bfe7, on 2026-12-23,
+``signoff run signoff/primitives.toml`` at commit 089b4fc, on 2026-12-23,
 ended ``SIGNOFF PASS primitives``: drc, lvs, pex, rebuilt, spec and faults
-passed for all 28 cells, lef and goals had nothing to judge, and the lock was
-compared in CI's layout. The whole run took 14 s on eight cores.
+passed for all 28 cells and lef and goals had nothing to judge. That run was
+made in a clone with no copy of the locked files beside it, so its lock check
+had nothing to compare; CI's runs compare the lock and pass it. The whole run
+took 27 s on eight cores.
 
 .. list-table::
    :header-rows: 1
@@ -619,7 +621,7 @@ compared in CI's layout. The whole run took 14 s on eight cores.
      - ring_segment and off_centroid both caught
 
 The time of each check for each cell comes from signing off every cell alone
-with ``--only drc,lvs,pex`` in a clone at commit ad0bfe7. LVS and extraction
+with ``--only drc,lvs,pex`` in a clone at commit 089b4fc. LVS and extraction
 share one Magic run, and signoff reports the same time for both.
 
 .. list-table::
@@ -639,68 +641,68 @@ share one Magic run, and signoff reports the same time for both.
    * - ``sb_nfet_w1_l0p5_nf2_d1``
      - 12.2
      - 2.3
-     - pass, 3.0
-     - pass, 0.5
+     - pass, 2.7
+     - pass, 0.4
    * - ``sb_nfet_w5_l1_nf8_d2``
      - 116.4
      - 17.3
-     - pass, 3.2
+     - pass, 2.9
      - pass, 0.5
    * - ``sb_pfet_w0p42_l0p15_nf1``
      - 3.0
      - 1.1
-     - pass, 2.8
-     - pass, 0.5
+     - pass, 2.6
+     - pass, 0.4
    * - ``sb_pfet_w1_l0p5_nf2_d1``
      - 12.7
      - 3.9
-     - pass, 3.3
-     - pass, 0.5
+     - pass, 2.8
+     - pass, 0.4
    * - ``sb_pfet_w5_l1_nf8_d2``
      - 118.1
      - 32.3
-     - pass, 3.2
-     - pass, 0.4
+     - pass, 2.7
+     - pass, 0.5
    * - ``sb_pfetlvt_w0p42_l0p35_nf1``
      - 3.6
      - 1.2
-     - pass, 3.2
+     - pass, 3.1
      - pass, 0.4
    * - ``sb_pfetlvt_w2_l0p35_nf4_d1``
      - 19.4
      - 6.5
-     - pass, 3.4
-     - pass, 0.6
+     - pass, 3.3
+     - pass, 0.5
    * - ``sb_pfetlvt_w5_l1_nf8_d2``
      - 118.1
      - 32.3
-     - pass, 2.9
+     - pass, 3.3
      - pass, 0.6
    * - ``sb_nfet_w2_l0p5_nf4_d1_ring``
      - 33.0
      - 5.1
-     - pass, 2.9
-     - pass, 0.4
+     - pass, 3.2
+     - pass, 0.6
    * - ``sb_pfetlvt_w2_l0p5_nf4_d1_ring``
      - 34.8
      - 11.1
-     - pass, 3.5
-     - pass, 0.5
+     - pass, 3.1
+     - pass, 0.4
    * - ``sb_pair_nfet_w1_l0p5_nf4_d2``
      - 62.0
      - 12.8
-     - pass, 3.4
+     - pass, 3.3
      - pass, 0.6
    * - ``sb_pair_nfet_w5_l1_nf12_d2``
      - 358.6
      - 62.6
-     - pass, 3.6
-     - pass, 0.6
+     - pass, 3.3
+     - pass, 0.5
    * - ``sb_pair_pfetlvt_w2_l0p5_nf4_d2``
      - 75.9
      - 26.4
      - pass, 3.1
-     - pass, 0.6
+     - pass, 0.4
    * - ``sb_pair_pfetlvt_w5_l1_nf12_d2``
      - 364.9
      - 116.7
@@ -709,58 +711,58 @@ share one Magic run, and signoff reports the same time for both.
    * - ``sb_pair_nfet_w1_l0p5_nf4_d2_x2``
      - 152.3
      - 22.4
-     - pass, 3.1
-     - pass, 0.5
+     - pass, 3.0
+     - pass, 0.4
    * - ``sb_pair_pfetlvt_w5_l1_nf16_d2_x2``
      - 634.2
      - 183.4
-     - pass, 3.5
-     - pass, 0.8
+     - pass, 3.3
+     - pass, 0.6
    * - ``sb_mirror_nfet_w1_l1_nf2_r4_d2``
      - 92.1
      - 14.4
-     - pass, 3.0
+     - pass, 2.8
      - pass, 0.5
    * - ``sb_mirror_nfet_w5_l2_nf12_r1_d2``
      - 565.0
      - 60.8
-     - pass, 3.4
-     - pass, 0.6
+     - pass, 3.1
+     - pass, 0.5
    * - ``sb_mirror_pfetlvt_w2_l1_nf4_r1_1_d2``
      - 142.0
      - 42.5
-     - pass, 3.0
-     - pass, 0.4
+     - pass, 2.8
+     - pass, 0.5
    * - ``sb_mirror_pfetlvt_w5_l2_nf12_r1_d2``
      - 573.7
      - 142.2
      - pass, 3.2
-     - pass, 0.5
+     - pass, 0.6
    * - ``sb_chopper_wn2_wp4_l0p35``
-     - 64.6
-     - 17.5
+     - 74.1
+     - 20.3
      - pass, 3.0
-     - pass, 0.6
+     - pass, 0.5
    * - ``sb_chopper_wn4_wp8_l0p35``
-     - 96.5
-     - 25.8
-     - pass, 3.0
-     - pass, 0.6
+     - 110.7
+     - 29.4
+     - pass, 3.1
+     - pass, 0.5
    * - ``sb_rstring_w0p69_l4_s1_2_t2x1_d1``
      - 87.9
      - 7.8
-     - pass, 2.9
-     - pass, 0.4
+     - pass, 3.4
+     - pass, 0.5
    * - ``sb_rstring_w0p35_l6p8_s2_20_2_20_d1``
      - 779.9
      - 99.2
-     - pass, 2.9
+     - pass, 3.2
      - pass, 0.5
    * - ``sb_mim_8x8_4_4``
      - 2676.9
      - 242.6
-     - pass, 2.9
-     - pass, 0.4
+     - pass, 3.4
+     - pass, 0.5
    * - ``sb_mim_8x8_40_40``
      - 13077.2
      - 1199.9
@@ -769,5 +771,5 @@ share one Magic run, and signoff reports the same time for both.
    * - ``sb_mim_8x8_64_2_64_2``
      - 22314.0
      - 2936.0
-     - pass, 2.8
+     - pass, 2.9
      - pass, 0.5
