@@ -1,28 +1,14 @@
 """Guard ring check"""
 
-import importlib.util
 import random
-import subprocess
-import sys
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from surebridge import build, cells
+from checkrun import ROOT, built, case_module, expect_fail, expect_module_exit  # noqa: F401
+from surebridge import cells
 from surebridge.checks import rings
 from surebridge.tech import LAYERS
-
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
-
-
-def case_module(name):
-    spec = importlib.util.spec_from_file_location(name, CASES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
 
 ring_cases = case_module("rings_cases")
 LISTED = cells.load(ROOT / "cells.toml")
@@ -35,13 +21,6 @@ GUARDED = {"mos": "gates inside: 1", "res": "resistor bodies inside: 2", "mim": 
 def run(argv, capsys):
     status = rings.main([str(arg) for arg in argv])
     return status, capsys.readouterr().out
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("views")
-    assert build.main(["--cells", str(ROOT / "cells.toml"), "--out", str(folder), "--gds", "--netlist"]) == 0
-    return folder
 
 
 def test_ringed_generators_exist():
@@ -209,20 +188,11 @@ def test_bad_files_fail(damage, words, kind, tmp_path, capsys):
     elif damage == "other_netlist":
         netlist.write_text(netlist.read_text().replace("rings_closed", "rings_other"))
     status, out = run([gds, netlist], capsys)
-    assert status != 0, out
-    assert out.startswith("FAIL ")
-    assert "PASS" not in out
-    for word in words:
-        assert word in out, f"{word!r} missing from {out!r}"
+    expect_fail(status, out, words)
 
 
 def test_module_exits_non_zero(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "surebridge.checks.rings",
-                             str(tmp_path / "none.gds"), str(tmp_path / "none.spice")],
-                            cwd=ROOT, capture_output=True, text=True, timeout=120)
-    assert result.returncode == 1
-    assert result.stdout.startswith("FAIL none: ")
-    assert "no such file" in result.stdout
+    expect_module_exit("surebridge.checks.rings", tmp_path)
 
 
 def test_cell_without_ring_fails(built, capsys):

@@ -1,27 +1,13 @@
 """Matched structure check"""
 
-import importlib.util
 import random
-import subprocess
-import sys
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
-from surebridge import build, cells
+from checkrun import ROOT, built, case_module, expect_fail, expect_module_exit  # noqa: F401
+from surebridge import cells
 from surebridge.checks import symmetry
-
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
-
-
-def case_module(name):
-    spec = importlib.util.spec_from_file_location(name, CASES / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
-
 
 rows = case_module("symmetry_cases")
 MATCHED = [entry for entry in cells.load(ROOT / "cells.toml") if entry["generator"] in symmetry.KINDS]
@@ -35,13 +21,6 @@ def run(argv, capsys):
 def draw(folder, name, order, left=0, right=0, wider=None):
     regions, gates = rows.row(order, left, right)
     return rows.draw(folder, name, regions, gates, wider)
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("views")
-    assert build.main(["--cells", str(ROOT / "cells.toml"), "--out", str(folder), "--gds", "--netlist"]) == 0
-    return folder
 
 
 def test_structure_generators_exist():
@@ -349,20 +328,11 @@ def test_bad_files_fail(damage, words, kind, tmp_path, capsys):
     elif damage == "unparsed_netlist":
         netlist.write_text(netlist.read_text().replace(".ends", ".include models.spice\n.ends"))
     status, out = run([gds, netlist], capsys)
-    assert status != 0, out
-    assert out.startswith("FAIL ")
-    assert "PASS" not in out
-    for word in words:
-        assert word in out, f"{word!r} missing from {out!r}"
+    expect_fail(status, out, words)
 
 
 def test_module_exits_non_zero(tmp_path):
-    result = subprocess.run([sys.executable, "-m", "surebridge.checks.symmetry",
-                             str(tmp_path / "none.gds"), str(tmp_path / "none.spice")],
-                            cwd=ROOT, capture_output=True, text=True, timeout=120)
-    assert result.returncode == 1
-    assert result.stdout.startswith("FAIL none: ")
-    assert "no such file" in result.stdout
+    expect_module_exit("surebridge.checks.symmetry", tmp_path)
 
 
 def test_plain_array_fails(built, capsys):
