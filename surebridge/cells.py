@@ -13,7 +13,7 @@ from .primitives import rstring as rstring_module
 
 GENERATORS = {
     "mos": mos_module.mos,
-    "mos_ring": guard_module.mos_ring,
+    "mos_ring": mos_module.mos_ring,
     "guard": guard_module.guard,
     "pair": pair_module.pair,
     "mirror": mirror_module.mirror,

@@ -110,6 +110,7 @@ RULES = {
     "lvtn.4b": 180,       # lvtn enclosure of the gate
     "LU.2": 15000,        # diffusion to the nearest tap
     "poly.9": 480,        # poly resistor to poly, diffusion and tap
+    "P+ poly.1a": 350,    # res_xhigh_po body width and length (Magic)
     "licon.1b": 190,      # licon width inside a precision resistor
     "licon.1c": 2000,     # licon length inside a precision resistor
     "licon.2c": 510,      # slotted licon spacing

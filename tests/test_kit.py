@@ -7,7 +7,7 @@ from surebridge.primitives import guard, mos
 GENERATORS = [
     pytest.param(mos.mos, {"device": "nfet_01v8", "w": 0.42, "l": 0.15}, id="mos"),
     pytest.param(guard.guard, {"kind": "p", "inner_w": 1.0, "inner_h": 1.0}, id="guard"),
-    pytest.param(guard.mos_ring, {"device": "pfet_01v8", "w": 0.42, "l": 0.15}, id="mos_ring"),
+    pytest.param(mos.mos_ring, {"device": "pfet_01v8", "w": 0.42, "l": 0.15}, id="mos_ring"),
 ]
 
 

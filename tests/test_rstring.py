@@ -15,7 +15,8 @@ from test_ports import parse_subckt
 REFUSED = [
     pytest.param({"w": 0.5, "l": 6.8, "segments": [2, 2]}, ["w = 0.5", "rpm.1b to rpm.1f"], id="w_not_a_kit_width"),
     pytest.param({"w": 0.3525, "l": 6.8, "segments": [2, 2]}, ["w = 0.3525", "5 nm grid"], id="w_off_grid"),
-    pytest.param({"w": 0.35, "l": 0.495, "segments": [2, 2]}, ["l = 0.495", "lmin"], id="l_below_lmin"),
+    pytest.param({"w": 0.35, "l": 0.505, "segments": [2, 2]}, ["l = 0.505", "below 0.51 um", "P+ poly.1a"],
+                 id="l_below_magic_body"),
     pytest.param({"w": 0.35, "l": 6.8025, "segments": [2, 2]}, ["l = 6.8025", "5 nm grid"], id="l_off_grid"),
     pytest.param({"w": 0.35, "l": 6.8, "segments": [2, 0]}, ["segments = 0", "outside 1"], id="no_segments"),
     pytest.param({"w": 0.35, "l": 6.8, "segments": [2, 1.5]}, ["segments", "whole number"],
@@ -44,7 +45,7 @@ DRAWN = [
     pytest.param({"w": 0.69, "l": 4.0, "segments": [1, 2], "taps": [[2, 1]]}, id="divider"),
     pytest.param({"w": 1.41, "l": 2.0, "segments": [3, 4], "taps": [[1, 1], [2, 3]], "dummies": 2},
                  id="w1p41_odd_middle"),
-    pytest.param({"w": 2.85, "l": 0.5, "segments": [2]}, id="w2p85_single"),
+    pytest.param({"w": 2.85, "l": 0.51, "segments": [2]}, id="w2p85_single"),
     pytest.param({"w": 5.73, "l": 1.0, "segments": [2, 2, 2]}, id="w5p73_three"),
 ]
 

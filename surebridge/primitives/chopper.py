@@ -3,11 +3,20 @@
 import klayout.db as db
 
 from ..draw import Drawing, cuts, vias
-from ..tech import DEVICES, RULES, check_kit
-from .base import ParameterError, Primitive, fmt_um, length_nm
+from ..tech import RULES, check_kit
+from .base import DRAWN, Limit, Primitive, check_limits, fmt_um
+from .mos import REACH_RULE, check_reach
 from .row import BAR_GAP, BAR_H, STRAP_GAP, STRAP_H, STRAP_START, Row, draw_row, implants, tap_band
 
 R = RULES
+
+LIMITS = (
+    Limit("wn", "difftap.2", low=R["difftap.2"]),
+    Limit("wn", REACH_RULE, high=DRAWN),
+    Limit("wp", "difftap.2", low=R["difftap.2"]),
+    Limit("wp", REACH_RULE, high=DRAWN),
+    Limit("l", "poly.1b, for the pfet_01v8_lvt switch", low=R["poly.1b"]),
+)
 
 # gap between the n and p bar zones keeps npc.2
 BAR_ZONE_GAP = 500
@@ -92,12 +101,8 @@ def chopper(wn, wp, l=0.35, name=None, kit="sky130"):
     them. Each switch is an nfet_01v8 of wn and a pfet_01v8_lvt of wp, both
     of length l; PH1B and PH2B are the complements."""
     check_kit(kit)
-    n_spec, p_spec = DEVICES["nfet_01v8"], DEVICES["pfet_01v8_lvt"]
-    wn_nm = length_nm(wn, "wn", n_spec["min_w"], "difftap.2")
-    wp_nm = length_nm(wp, "wp", p_spec["min_w"], "difftap.2")
-    l_nm = length_nm(l, "l", p_spec["min_l"], "poly.1b")
-    if wn_nm > 20000 or wp_nm > 20000:
-        raise ParameterError("wn and wp must be at most 20 um (library: one finger a switch)")
+    params = check_limits(LIMITS, {"wn": wn, "wp": wp, "l": l})
+    wn_nm, wp_nm, l_nm = params["wn_nm"], params["wp_nm"], params["l_nm"]
     name = name or f"sb_chopper_wn{fmt_um(wn_nm)}_wp{fmt_um(wp_nm)}_l{fmt_um(l_nm)}"
     d = Drawing(name)
 
@@ -151,11 +156,12 @@ def chopper(wn, wp, l=0.35, name=None, kit="sky130"):
                 box = transform(box)
             d.label("li1", bar["net"], *box)
 
+    widest = {"wn": check_reach(LIMITS, d, "n", "wn", wn_nm), "wp": check_reach(LIMITS, d, "p", "wp", wp_nm)}
     devices = []
     for prefix, drawn in (("N", n_drawn), ("P", p_drawn)):
         for device in drawn["devices"]:
             device.name = f"M{prefix}{device.name[1:]}"
             devices.append(device)
     return Primitive(name=name, family="chopper", drawing=d, ports=list(PORTS),
-                     devices=devices,
+                     devices=devices, limits=widest,
                      params={"wn": wn, "wp": wp, "l": l})

@@ -4,14 +4,21 @@ import klayout.db as db
 
 from ..draw import Drawing, licons, mcons
 from ..tech import RULES, check_kit
-from . import mos as mos_module
-from . import row as row_module
-from .base import ParameterError, Primitive, fmt_um, length_nm
+from .base import Limit, Primitive, check_limits, fmt_um
 
 R = RULES
 
 RING_MIN = R["licon.1"] + 2 * R["licon.5c"]
 CLEARANCE = 270
+
+LIMITS = (
+    Limit("kind", "library", text="p (p-tap on the substrate) or n (n-tap in an n-well)",
+          test=lambda params: None if params["kind"] in ("p", "n") else
+          f"kind {params['kind']!r} must be 'p' (p-tap on substrate) or 'n' (n-tap in n-well)"),
+    Limit("inner_w", "guard clearance on both sides", low=2 * CLEARANCE),
+    Limit("inner_h", "guard clearance on both sides", low=2 * CLEARANCE),
+    Limit("width", "licon.7 with licon.5c", low=RING_MIN),
+)
 # a contact of a side row keeps its spacing to the corner row
 SIDE_END = 130
 
@@ -56,18 +63,11 @@ def draw_ring(d, kind, inner, width, net):
     return {"kind": kind, "net": net, "outer": outer, "inner": inner}
 
 
-def ring_width(width):
-    return length_nm(width, "width", RING_MIN, "licon.7 with licon.5c")
-
-
 def guard(kind, inner_w, inner_h, width=0.29, net="B", name=None, kit="sky130"):
     """A lone ring around an empty box of inner_w by inner_h um."""
     check_kit(kit)
-    if kind not in ("p", "n"):
-        raise ParameterError(f"kind {kind!r} must be 'p' (p-tap on substrate) or 'n' (n-tap in n-well)")
-    w_nm = length_nm(inner_w, "inner_w", 2 * CLEARANCE, "guard clearance")
-    h_nm = length_nm(inner_h, "inner_h", 2 * CLEARANCE, "guard clearance")
-    width_nm = ring_width(width)
+    params = check_limits(LIMITS, {"kind": kind, "inner_w": inner_w, "inner_h": inner_h, "width": width})
+    w_nm, h_nm, width_nm = params["inner_w_nm"], params["inner_h_nm"], params["width_nm"]
     name = name or f"sb_guard_{kind}_{fmt_um(w_nm)}x{fmt_um(h_nm)}"
     d = Drawing(name)
     ring = draw_ring(d, kind, (0, 0, w_nm, h_nm), width_nm, net)
@@ -84,22 +84,3 @@ def surround(d, drawn, kind, net="B"):
     body_bottom, body_top = drawn["body"]
     inner = (box.left - CLEARANCE, body_top, box.right + CLEARANCE, box.top + CLEARANCE)
     return draw_ring(d, kind, inner, body_top - body_bottom, net)
-
-
-def mos_ring(device, w, l, nf=1, dummies=0, name=None, kit="sky130"):
-    """A fet array inside a guard ring of its body's tap type.
-
-    The ring's bottom side takes the place of the array's tap strip, so the
-    ring is the body terminal B.
-    """
-    check_kit(kit)
-    spec, w_nm, l_nm = mos_module.check_params(device, w, l, nf, dummies)
-    name = name or mos_module.cell_name(device, w_nm, l_nm, nf, dummies, ring=True)
-    d = Drawing(name)
-    drawn = row_module.draw_row(d, mos_module.mos_row(device, w_nm, l_nm, nf, dummies))
-    mos_module.label_straps(d, drawn)
-    row_module.implants(d, device, drawn["diff_right"], w_nm, drawn["body"])
-    ring = surround(d, drawn, "p" if spec["polarity"] == "n" else "n")
-    return Primitive(name=name, family="mos_ring", drawing=d, ports=["D", "G", "S", "B"],
-                     devices=drawn["devices"], rings=[ring],
-                     params={"device": device, "w": w, "l": l, "nf": nf, "dummies": dummies})

@@ -1,13 +1,48 @@
 """Interdigitated current mirrors"""
 
 from ..draw import Drawing
-from ..tech import check_kit
+from ..tech import DEVICES, check_kit
 from . import guard
-from .base import ParameterError, Primitive, count, fmt_um
-from .mos import KINDS, check_size, label_straps
+from .base import Limit, ParameterError, Primitive, check_limits, count, fmt_um
+from .mos import KINDS, body_kind, check_reach, finger_limits, label_straps
 from .row import Row, draw_row, implants
 
 MIRROR_DEVICES = ("nfet_01v8", "pfet_01v8_lvt")
+MAX_LEGS = 4
+MAX_RATIO = 8
+
+
+def check_ratios(params):
+    """One to four output legs, each a whole ratio of 1 to 8."""
+    ratios = params["ratios"]
+    if not isinstance(ratios, (list, tuple)) or not 1 <= len(ratios) <= MAX_LEGS:
+        return f"ratios must list one to {MAX_LEGS} output legs, not {ratios!r}"
+    for ratio in ratios:
+        try:
+            count(ratio, "ratio", 1, MAX_RATIO)
+        except ParameterError as err:
+            return str(err).rsplit(" (rule", 1)[0]
+    return None
+
+
+def check_centroid(params):
+    """At most one device with an odd unit count, which takes the middle."""
+    units = [params["nf"] // 2] + [params["nf"] // 2 * ratio for ratio in params["ratios"]]
+    if sum(n % 2 for n in units) > 1:
+        return f"unit counts {units} of DIN and the legs have more than one odd count; no common centroid"
+    return None
+
+
+LIMITS = finger_limits(MIRROR_DEVICES) + (
+    Limit("nf", "library", low=2, high=32, unit=""),
+    Limit("nf", "units of two fingers", unit="", text="even",
+          test=lambda params: f"nf = {params['nf']} must be even" if params["nf"] % 2 else None),
+    Limit("ratios", "library", unit="", test=check_ratios,
+          text=f"one to {MAX_LEGS} legs, each of ratio 1 to {MAX_RATIO}"),
+    Limit("ratios", "common centroid", unit="", test=check_centroid,
+          text="at most one device with an odd count of two-finger units"),
+    Limit("dummies", "library", low=1, high=4, unit=""),
+)
 
 
 def palindrome(counts):
@@ -35,16 +70,10 @@ def mirror(device, w, l, nf, ratios=(1,), dummies=2, name=None, kit="sky130"):
     """A 1:N current mirror; the input device has nf fingers and each output
     leg ratio times as many. Gates join DIN at the end of the gate bar."""
     check_kit(kit)
-    spec, w_nm, l_nm = check_size(device, w, l, MIRROR_DEVICES)
-    count(nf, "nf", 2, 32)
-    if nf % 2:
-        raise ParameterError(f"nf = {nf} must be even (units of two fingers)")
+    params = check_limits(LIMITS, {"device": device, "w": w, "l": l, "nf": nf, "ratios": ratios,
+                                   "dummies": dummies})
+    w_nm, l_nm = params["w_nm"], params["l_nm"]
     ratios = list(ratios)
-    if not ratios or len(ratios) > 4:
-        raise ParameterError("ratios must list one to four output legs")
-    for ratio in ratios:
-        count(ratio, "ratio", 1, 8)
-    count(dummies, "dummies", 1, 4)
 
     outputs = ["DOUT"] if len(ratios) == 1 else [f"DOUT{i + 1}" for i in range(len(ratios))]
     units = {"DIN": nf // 2}
@@ -70,9 +99,10 @@ def mirror(device, w, l, nf, ratios=(1,), dummies=2, name=None, kit="sky130"):
     drawn = draw_row(d, row)
     label_straps(d, drawn)
     implants(d, device, drawn["diff_right"], w_nm, drawn["body"])
-    ring = guard.surround(d, drawn, "p" if spec["polarity"] == "n" else "n")
+    ring = guard.surround(d, drawn, body_kind(device))
+    widest = check_reach(LIMITS, d, DEVICES[device]["polarity"], "w", w_nm)
     return Primitive(name=name, family="mirror", drawing=d,
                      ports=["DIN"] + outputs + ["S", "B"],
-                     devices=drawn["devices"], rings=[ring],
+                     devices=drawn["devices"], rings=[ring], limits={"w": widest},
                      params={"device": device, "w": w, "l": l, "nf": nf,
                              "ratios": ratios, "dummies": dummies, "order": order})

@@ -1,31 +1,54 @@
 """MOS finger arrays"""
 
 from ..draw import Drawing
-from ..tech import DEVICES, check_kit
-from .base import ParameterError, Primitive, count, fmt_um, length_nm
-from .row import Row, draw_row, implants, tap_band
+from ..tech import DEVICES, RULES, check_kit
+from . import guard, taps
+from .base import DRAWN, Limit, ParameterError, Primitive, check_limits, fmt_um, refuse
+from .row import BODY_GAP, BODY_H, Row, draw_row, implants, tap_frame
 
-MAX_FINGERS = 200
-MAX_DUMMIES = 4
 KINDS = {"nfet_01v8": "nfet", "pfet_01v8": "pfet", "pfet_01v8_lvt": "pfetlvt"}
+REACH_RULE = "LU.2 and LU.3: every point of the diffusion within 15 um of a tap licon's centre"
 
 
-def check_size(device, w, l, allowed=tuple(DEVICES)):
-    """Refuse a device or a finger size that the kit or the library does not allow."""
-    if device not in allowed:
-        raise ParameterError(f"device {device!r} is not one of {', '.join(allowed)} (library)")
-    spec = DEVICES[device]
-    w_nm = length_nm(w, "w", spec["min_w"], "difftap.2")
-    l_nm = length_nm(l, "l", spec["min_l"], spec["min_l_rule"])
-    return spec, w_nm, l_nm
+def device_limit(allowed):
+    """The device must be one of allowed."""
+    def test(params):
+        if params["device"] not in allowed:
+            return f"device {params['device']!r} is not one of {', '.join(allowed)}"
+        return None
+    return Limit("device", "library", test=test, text=", ".join(allowed))
 
 
-def check_params(device, w, l, nf, dummies):
-    """Refuse a size that the kit or the library does not allow."""
-    spec, w_nm, l_nm = check_size(device, w, l)
-    count(nf, "nf", 1, MAX_FINGERS)
-    count(dummies, "dummies", 0, MAX_DUMMIES)
-    return spec, w_nm, l_nm
+def finger_limits(allowed):
+    """Device, finger width and gate length rows shared by every fet generator."""
+    return (
+        device_limit(allowed),
+        Limit("w", "difftap.2", low=RULES["difftap.2"]),
+        Limit("w", REACH_RULE, high=DRAWN),
+        Limit("l", "poly.1a", low=RULES["poly.1a"]),
+        Limit("l", "poly.1b", text="at least 0.35 um for pfet_01v8_lvt",
+              low=lambda params: DEVICES[params["device"]]["min_l"] if "implant" in DEVICES[params["device"]] else None),
+    )
+
+
+LIMITS = finger_limits(tuple(DEVICES)) + (
+    Limit("nf", "library", low=1, high=200, unit=""),
+    Limit("dummies", "library", low=0, high=4, unit=""),
+)
+
+
+def body_kind(device):
+    """Tap type of a device's body: p-tap for an nfet, n-tap for a pfet."""
+    return "p" if DEVICES[device]["polarity"] == "n" else "n"
+
+
+def check_reach(limits, d, polarity, param, width_nm):
+    """Refuse a drawn row whose diffusion some point of lies beyond LU.2 and
+    LU.3; returns the widest legal value of param in nm."""
+    widest = taps.tallest(d, polarity)
+    limit = next(limit for limit in limits if limit.param == param and limit.high == DRAWN)
+    refuse(limit, width_nm, None, widest)
+    return widest
 
 
 def cell_name(device, w_nm, l_nm, nf, dummies, ring=False):
@@ -57,21 +80,57 @@ def label_straps(d, drawn):
 
 
 def mos(device, w, l, nf=1, dummies=0, name=None, kit="sky130"):
-    """A finger array of one kit device with its own tap.
+    """A finger array of one kit device between two tap bands.
 
     w and l are the finger width and gate length in um, nf the number of
     active fingers and dummies the number of dummy fingers at each end.
     """
     check_kit(kit)
-    spec, w_nm, l_nm = check_params(device, w, l, nf, dummies)
+    params = check_limits(LIMITS, {"device": device, "w": w, "l": l, "nf": nf, "dummies": dummies})
+    w_nm, l_nm = params["w_nm"], params["l_nm"]
     name = name or cell_name(device, w_nm, l_nm, nf, dummies)
     d = Drawing(name)
     drawn = draw_row(d, mos_row(device, w_nm, l_nm, nf, dummies))
     label_straps(d, drawn)
-    x1, x2 = drawn["x"]
-    y1, y2 = drawn["body"]
-    tap_band(d, "p" if spec["polarity"] == "n" else "n", x1, x2, y1, y2, "B")
+    top = drawn["top"] + BODY_GAP
+    tap_frame(d, body_kind(device), *drawn["x"], drawn["body"], (top, top + BODY_H), "B")
     implants(d, device, drawn["diff_right"], w_nm, drawn["body"])
+    widest = check_reach(LIMITS, d, DEVICES[device]["polarity"], "w", w_nm)
     return Primitive(name=name, family="mos", drawing=d, ports=["D", "G", "S", "B"],
-                     devices=drawn["devices"],
+                     devices=drawn["devices"], limits={"w": widest},
                      params={"device": device, "w": w, "l": l, "nf": nf, "dummies": dummies})
+
+
+def mos_ring(device, w, l, nf=1, dummies=0, name=None, kit="sky130"):
+    """A fet array inside a guard ring of its body's tap type.
+
+    The ring's bottom side takes the place of the array's tap strip, so the
+    ring is the body terminal B.
+    """
+    check_kit(kit)
+    params = check_limits(LIMITS, {"device": device, "w": w, "l": l, "nf": nf, "dummies": dummies})
+    w_nm, l_nm = params["w_nm"], params["l_nm"]
+    name = name or cell_name(device, w_nm, l_nm, nf, dummies, ring=True)
+    d = Drawing(name)
+    drawn = draw_row(d, mos_row(device, w_nm, l_nm, nf, dummies))
+    label_straps(d, drawn)
+    implants(d, device, drawn["diff_right"], w_nm, drawn["body"])
+    ring = guard.surround(d, drawn, body_kind(device))
+    widest = check_reach(LIMITS, d, DEVICES[device]["polarity"], "w", w_nm)
+    return Primitive(name=name, family="mos_ring", drawing=d, ports=["D", "G", "S", "B"],
+                     devices=drawn["devices"], rings=[ring], limits={"w": widest},
+                     params={"device": device, "w": w, "l": l, "nf": nf, "dummies": dummies})
+
+
+def widest(generator, params, param="w"):
+    """The widest legal value of a drawn bound, in nm, for these parameters.
+
+    The row is drawn at the kit's least width, since the distance from the
+    diffusion's edges to the tap bands does not change with the width.
+    """
+    trial = dict(params)
+    trial[param] = RULES["difftap.2"] / 1000
+    try:
+        return generator(**trial).limits[param]
+    except ParameterError as err:
+        raise ParameterError(f"{param}: no legal value for {params} ({err})") from None

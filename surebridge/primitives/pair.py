@@ -5,16 +5,24 @@ import klayout.db as db
 from ..draw import Drawing, cuts
 from ..tech import DEVICES, RULES, check_kit
 from . import guard
-from .base import ParameterError, Primitive, count, fmt_um
-from .mos import KINDS, check_size, label_straps
+from .base import Limit, Primitive, check_limits, fmt_um
+from .mos import KINDS, body_kind, check_reach, finger_limits, label_straps
 from .row import BODY_GAP, Row, draw_row, implants, tap_band
 
 R = RULES
+PAIR_DEVICES = ("nfet_01v8", "pfet_01v8_lvt")
+
+LIMITS = finger_limits(PAIR_DEVICES) + (
+    Limit("nf", "library", low=4, high=96, unit=""),
+    Limit("nf", "ABBA units of two fingers", unit="", text="a multiple of 4",
+          test=lambda params: f"nf = {params['nf']} must be a multiple of 4" if params["nf"] % 4 else None),
+    Limit("dummies", "library", low=1, high=4, unit=""),
+    Limit("rows", "library", low=1, high=2, unit=""),
+)
+
 ROW_GAP = 400
 SPINE_W = R["via2.1a"] + 2 * R["m3.4"] + 70
 SPINE_PITCH = SPINE_W + R["m3.2"] + 100
-
-PAIR_DEVICES = ("nfet_01v8", "pfet_01v8_lvt")
 NETS = {"A": ("G1", "DA"), "B": ("G2", "DB")}
 
 
@@ -51,18 +59,15 @@ def pair(device, w, l, nf, dummies=2, rows=1, name=None, kit="sky130"):
     same wiring. G1 is the bar above the row and G2 the bar below it.
     """
     check_kit(kit)
-    spec, w_nm, l_nm = check_size(device, w, l, PAIR_DEVICES)
-    count(nf, "nf", 4, 96)
-    if nf % 4:
-        raise ParameterError(f"nf = {nf} must be a multiple of 4 (ABBA units of two fingers)")
-    count(dummies, "dummies", 1, 4)
-    count(rows, "rows", 1, 2)
+    params = check_limits(LIMITS, {"device": device, "w": w, "l": l, "nf": nf, "dummies": dummies,
+                                   "rows": rows})
+    w_nm, l_nm = params["w_nm"], params["l_nm"]
     name = name or f"sb_pair_{KINDS[device]}_w{fmt_um(w_nm)}_l{fmt_um(l_nm)}_nf{nf}_d{dummies}"
     if rows == 2:
         name += "_x2"
 
     d = Drawing(name)
-    kind = "p" if spec["polarity"] == "n" else "n"
+    kind = body_kind(device)
     if rows == 1:
         drawn = draw_row(d, pair_row(device, w_nm, l_nm, unit_order(nf // 2), dummies))
         label_straps(d, drawn)
@@ -71,9 +76,10 @@ def pair(device, w, l, nf, dummies=2, rows=1, name=None, kit="sky130"):
     else:
         drawn, devices = draw_cross(d, device, w_nm, l_nm, nf, dummies)
     ring = guard.surround(d, drawn, kind)
+    widest = check_reach(LIMITS, d, DEVICES[device]["polarity"], "w", w_nm)
     return Primitive(name=name, family="pair", drawing=d,
                      ports=["DA", "DB", "G1", "G2", "S", "B"],
-                     devices=devices, rings=[ring],
+                     devices=devices, rings=[ring], limits={"w": widest},
                      params={"device": device, "w": w, "l": l, "nf": nf,
                              "dummies": dummies, "rows": rows})
 
@@ -97,7 +103,7 @@ def draw_cross(d, device, w_nm, l_nm, nf, dummies):
     implants(d, device, lower["diff_right"], w_nm, lower["body"])
 
     # upper row with its own tap strip under it
-    kind = "p" if DEVICES[device]["polarity"] == "n" else "n"
+    kind = body_kind(device)
     upper_drawing = Drawing(d.name + "_upper")
     upper = draw_row(upper_drawing, pair_row(device, w_nm, l_nm, upper_order, dummies, exits))
     tap_band(upper_drawing, kind, *upper["x"], *upper["body"])

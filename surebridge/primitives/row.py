@@ -28,6 +28,7 @@ STRAP_START_NO_BAR = 270
 BODY_GAP = 140
 BODY_H = R["licon.1"] + 2 * R["licon.5c"]
 BODY_FROM_PAD = R["licon.9"] + R["licon.8"] + R["licon.1"]
+TIE_W = COLUMN_W
 
 
 @dataclass
@@ -319,6 +320,28 @@ def implants(d, device, diff_right, w, body=None):
         encw = R["difftap.8"]
         bottom = body[1] - BODY_H if body else -encw
         d.rect("nwell", -encw, min(bottom - encw, -encw), diff_right + encw, w + encw)
+
+
+def tap_frame(d, kind, x1, x2, bottom, top, net):
+    """Tap bands below and above a row, joined on met1 past both ends.
+
+    Two bands let a finger reach about twice as wide within LU.2 and LU.3
+    as one, and the met1 ties keep the upper band on the body net without
+    leaning on the substrate or the well.
+    """
+    x1 -= R["m1.2"] + TIE_W
+    x2 += R["m1.2"] + TIE_W
+    for y1, y2 in (bottom, top):
+        tap_band(d, kind, x1, x2, y1, y2)
+    for tx1, tx2 in ((x1, x1 + TIE_W), (x2 - TIE_W, x2)):
+        d.rect("met1", tx1, bottom[0], tx2, top[1])
+    d.label("met1", net, x1, bottom[0], x2, bottom[1])
+
+    # one n-well over both bands and the row between
+    if kind == "n":
+        encw = R["difftap.10"]
+        d.rect("nwell", x1 - encw, bottom[0] - encw, x2 + encw, top[1] + encw)
+    return x1, x2
 
 
 def tap_band(d, kind, x1, x2, y1, y2, net=None):

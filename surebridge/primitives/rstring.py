@@ -3,7 +3,7 @@
 from ..draw import Drawing, mcons, vias
 from ..tech import RULES, check_kit
 from . import guard
-from .base import Device, ParameterError, Primitive, count, fmt_um, length_nm
+from .base import Device, Limit, ParameterError, Primitive, check_limits, count, fmt_um
 from .mirror import palindrome
 
 R = RULES
@@ -14,13 +14,89 @@ MODEL = "sky130_fd_pr__res_xhigh_po"
 # head must hold (rpm.1g to rpm.1k)
 SLOTS = {350: 1, 690: 1, 1410: 2, 2850: 4, 5730: 8}
 
-# The kit's device generator in Magic draws no body shorter than its lmin.
-MIN_L = 500
-MIN_L_RULE = "lmin of the kit's res_xhigh_po generator"
+# Magic reads each head as the poly beyond poly_res plus the licon.8a
+# surround of the body, and the body left between must still be as long as
+# the least res_xhigh_po width.
+MIN_L = R["P+ poly.1a"] + 2 * R["licon.8a"]
 
 MAX_RESISTORS = 8
 MAX_SEGMENTS = 64
 MAX_DUMMIES = 4
+
+
+def check_width(params):
+    if params["w_nm"] not in SLOTS:
+        widths = ", ".join(f"{nm / 1000:g}" for nm in SLOTS)
+        return f"w = {params['w']} um is not one of the kit's res_xhigh_po widths {widths} um"
+    return None
+
+
+def check_segments(params):
+    """A list of one to eight resistors, each of 1 to 64 segments."""
+    segments = params["segments"]
+    if not isinstance(segments, (list, tuple)) or not segments:
+        return f"segments must list the segment count of each resistor, not {segments!r}"
+    if len(segments) > MAX_RESISTORS:
+        return f"segments lists {len(segments)} resistors; at most {MAX_RESISTORS}"
+    for value in segments:
+        try:
+            count(value, "segments", 1, MAX_SEGMENTS)
+        except ParameterError as err:
+            return str(err).rsplit(" (rule", 1)[0]
+    return None
+
+
+def check_odd(params):
+    odd = [index + 1 for index, value in enumerate(params["segments"]) if value % 2]
+    if len(odd) > 1:
+        return (f"segments = {list(params['segments'])} has odd counts in resistors {odd}; only one "
+                f"resistor may have an odd count, on the middle segment")
+    return None
+
+
+def tap_pairs(taps, segments):
+    """Taps as sorted (resistor, segments before the tap) pairs, counted from 1."""
+    if not isinstance(taps, (list, tuple)):
+        raise ParameterError(f"taps must list [resistor, segment] pairs, not {taps!r} (rule library)")
+    checked = []
+    for tap in taps:
+        if (not isinstance(tap, (list, tuple)) or len(tap) != 2
+                or not all(isinstance(v, int) and not isinstance(v, bool) for v in tap)):
+            raise ParameterError(f"taps must list [resistor, segment] pairs, not {tap!r} (rule library)")
+        resistor, segment = tap
+        if not 1 <= resistor <= len(segments):
+            raise ParameterError(
+                f"taps: resistor {resistor} is not one of 1 to {len(segments)} (rule library)")
+        if not 1 <= segment < segments[resistor - 1]:
+            raise ParameterError(
+                f"taps: R{resistor} has {segments[resistor - 1]} segments, so a tap after segment "
+                f"{segment} is not between two of them (rule library)")
+        if (resistor, segment) in checked:
+            raise ParameterError(f"taps lists R{resistor} after segment {segment} twice (rule library)")
+        checked.append((resistor, segment))
+    return sorted(checked)
+
+
+def check_taps(params):
+    try:
+        tap_pairs(params["taps"], params["segments"])
+    except ParameterError as err:
+        return str(err).rsplit(" (rule", 1)[0]
+    return None
+
+
+LIMITS = (
+    Limit("w", "rpm.1b to rpm.1f", low=min(SLOTS), high=max(SLOTS)),
+    Limit("w", "rpm.1b to rpm.1f", test=check_width, text=", ".join(f"{nm / 1000:g}" for nm in SLOTS)),
+    Limit("l", "P+ poly.1a in Magic, beyond the licon.8a of each head", low=MIN_L),
+    Limit("segments", "library", unit="", test=check_segments,
+          text=f"one to {MAX_RESISTORS} resistors of 1 to {MAX_SEGMENTS} segments"),
+    Limit("segments", "common centroid", unit="", test=check_odd,
+          text="at most one resistor with an odd count, on the middle segment"),
+    Limit("dummies", "library", low=1, high=MAX_DUMMIES, unit=""),
+    Limit("taps", "library", unit="", test=check_taps,
+          text="[k, j] pairs, each between two segments of resistor k"),
+)
 
 # Magic reads a head as the poly beyond poly_res plus 0.08 um of the body,
 # and wants that 2.16 um long, so the poly runs 2.08 um past the body.
@@ -32,52 +108,6 @@ COLUMN_W = R["via.1a"] + 2 * R["via.4a"]
 TRACK_H = R["via.1a"] + 2 * R["m2.5"]
 TRACK_GAP = 200
 TRACK_START = 270
-
-
-def check_params(w, l, segments, taps, dummies):
-    """Refuse sizes and counts that the kit or the library does not allow."""
-    w_nm = length_nm(w, "w")
-    if w_nm not in SLOTS:
-        widths = ", ".join(f"{nm / 1000:g}" for nm in SLOTS)
-        raise ParameterError(
-            f"w = {w} um is not one of the kit's res_xhigh_po widths {widths} um (rule rpm.1b to rpm.1f)")
-    l_nm = length_nm(l, "l", MIN_L, MIN_L_RULE)
-
-    # resistors, their counts and the dummies
-    if not isinstance(segments, (list, tuple)) or not segments:
-        raise ParameterError(f"segments must list the segment count of each resistor, not {segments!r}")
-    if len(segments) > MAX_RESISTORS:
-        raise ParameterError(
-            f"segments lists {len(segments)} resistors; at most {MAX_RESISTORS} (rule library)")
-    for value in segments:
-        count(value, "segments", 1, MAX_SEGMENTS)
-    odd = [index + 1 for index, value in enumerate(segments) if value % 2]
-    if len(odd) > 1:
-        raise ParameterError(
-            f"segments = {list(segments)} has odd counts in resistors {odd}; only one resistor may "
-            f"have an odd count, on the middle segment (rule common centroid)")
-    count(dummies, "dummies", 1, MAX_DUMMIES)
-
-    # check taps as (resistor, segments before the tap), counted from 1
-    if not isinstance(taps, (list, tuple)):
-        raise ParameterError(f"taps must list [resistor, segment] pairs, not {taps!r}")
-    checked = []
-    for tap in taps:
-        if (not isinstance(tap, (list, tuple)) or len(tap) != 2
-                or not all(isinstance(v, int) and not isinstance(v, bool) for v in tap)):
-            raise ParameterError(f"taps must list [resistor, segment] pairs, not {tap!r}")
-        resistor, segment = tap
-        if not 1 <= resistor <= len(segments):
-            raise ParameterError(
-                f"taps: resistor {resistor} is not one of 1 to {len(segments)} (rule library)")
-        if not 1 <= segment < segments[resistor - 1]:
-            raise ParameterError(
-                f"taps: R{resistor} has {segments[resistor - 1]} segments, so a tap after segment "
-                f"{segment} is not between two of them (rule library)")
-        if (resistor, segment) in checked:
-            raise ParameterError(f"taps lists R{resistor} after segment {segment} twice")
-        checked.append((resistor, segment))
-    return w_nm, l_nm, list(segments), sorted(checked)
 
 
 def cell_name(w_nm, l_nm, segments, taps, dummies):
@@ -159,7 +189,9 @@ def rstring(w, l, segments, taps=(), dummies=1, name=None, kit="sky130"):
     number of dummy segments at each end of the row, both heads on B.
     """
     check_kit(kit)
-    w_nm, l_nm, segments, taps = check_params(w, l, segments, taps, dummies)
+    params = check_limits(LIMITS, {"w": w, "l": l, "segments": segments, "taps": taps, "dummies": dummies})
+    w_nm, l_nm, segments = params["w_nm"], params["l_nm"], list(segments)
+    taps = tap_pairs(taps, segments)
     name = name or cell_name(w_nm, l_nm, segments, taps, dummies)
     model = f"{MODEL}_{fmt_um(w_nm)}"
     pitch = w_nm + GAP
