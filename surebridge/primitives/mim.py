@@ -5,7 +5,7 @@ from functools import lru_cache
 
 from ..draw import Drawing, cut_row
 from ..tech import GRID, RULES, check_kit
-from .base import Device, ParameterError, Primitive, fmt_um, length_nm
+from .base import Device, Limit, Primitive, check_limits, fmt_um
 
 R = RULES
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
@@ -43,39 +43,103 @@ SPINE_CLEAR = 1400
 MOMENT_WEIGHT = 20.0
 
 
-def check_counts(counts):
-    """Unit counts of two to four capacitors that a point-symmetric grid can hold."""
+# Parameter limits
+def unlisted(params):
+    counts = params["counts"]
     if not isinstance(counts, (list, tuple)):
-        raise ParameterError(f"counts must list the units of each capacitor, not {counts!r}")
-    counts = tuple(counts)
+        return f"counts must list the units of each capacitor, not {counts!r}"
+    return None
+
+
+def capacitors_outside(params):
+    counts = list(params["counts"])
     if not 2 <= len(counts) <= MAX_CAPS:
-        raise ParameterError(
-            f"counts = {list(counts)} is outside 2 to {MAX_CAPS} capacitors (rule library)")
-    for index, value in enumerate(counts, 1):
+        return f"counts = {counts} is outside 2 to {MAX_CAPS} capacitors"
+    return None
+
+
+def wrong_count(params):
+    for index, value in enumerate(params["counts"], 1):
         if not isinstance(value, int) or isinstance(value, bool):
-            raise ParameterError(f"counts[{index}] must be a whole number, not {value!r}")
+            return f"counts[{index}] must be a whole number, not {value!r}"
         if value < 1:
-            raise ParameterError(f"counts[{index}] = {value} is below 1 unit (rule library)")
-    total = sum(counts)
+            return f"counts[{index}] = {value} is below 1 unit"
+    return None
+
+
+def units_above(params):
+    total = sum(params["counts"])
     if total > MAX_UNITS:
-        raise ParameterError(
-            f"counts add up to {total} units, above {MAX_UNITS} (rule library: extraction time)")
-    odd = [index for index, value in enumerate(counts, 1) if value % 2]
+        return f"counts add up to {total} units, above {MAX_UNITS}"
+    return None
+
+
+def odd_counts(params):
+    counts = list(params["counts"])
+    odd = [value for value in counts if value % 2]
     if len(odd) > 1:
-        raise ParameterError(
-            f"counts = {list(counts)} has {len(odd)} odd counts, but only one capacitor can take "
-            f"the centre unit (rule common centroid: point symmetry)")
-    return counts
+        return (f"counts = {counts} has {len(odd)} odd counts, but only one capacitor can take "
+                f"the centre unit")
+    return None
 
 
+def no_dummies(params):
+    dummies = params["dummies"]
+    if not isinstance(dummies, bool):
+        return f"dummies must be true or false, not {dummies!r}"
+    if not dummies:
+        return ("dummies = False would put capacitor units on the array edge, where they see another "
+                "neighbourhood than the inner units; every edge place must be a dummy, and the "
+                "symmetry check fails any other array")
+    return None
+
+
+def strap_room(params):
+    """Height of l that holds a top-plate strap for each capacitor and DUM."""
+    return (len(params["counts"]) + 1) * STRAP_PITCH_MIN
+
+
+LIMITS = (
+    Limit("w", "capm.1", low=R["capm.1"]),
+    Limit("counts", "library", test=unlisted, text="a list of unit counts, one for each capacitor"),
+    Limit("counts", "library", test=capacitors_outside, text=f"2 to {MAX_CAPS} capacitors"),
+    Limit("counts", "library", test=wrong_count, text="at least 1 unit for each capacitor"),
+    Limit("counts", "library: extraction time", test=units_above, text=f"at most {MAX_UNITS} units in all"),
+    Limit("counts", "common centroid: point symmetry", test=odd_counts,
+          text="at most one odd count, whose capacitor takes the centre unit"),
+    Limit("dummies", "library", test=no_dummies, text="true: a ring of dummy units on every edge place"),
+    Limit("l", "m4.2 with capm.4: a top-plate strap for each capacitor and DUM", low=strap_room,
+          text=f"at least {STRAP_PITCH_MIN / 1000:g} um for each capacitor and for DUM"),
+)
+
+
+def bus_depth(caps):
+    """Depth of the row gap's buses, one for each capacitor and DUM."""
+    return BUS_TOP + caps * BUS_PITCH + BUS_W
+
+
+def pitches(w_nm, l_nm, caps):
+    """Unit pitch across and up an array of caps capacitors."""
+    return w_nm + 2 * PLATE_ENC + PLATE_GAP, l_nm + bus_depth(caps) + CAPM_CLEAR
+
+
+@lru_cache(maxsize=256)
 def grid_shape(total, pitch_x, pitch_y):
-    """Rows and columns of the squarest array of exactly total units."""
+    """Rows and columns of the inner grid for total units.
+
+    The grid of least perimeter wins, then the one with fewer spare places.
+    The perimeter keeps the grid near square in um while it holds few
+    spares: 251 units take 15 x 17 and not 11 x 23 or 1 x 251. An odd total
+    needs the centre place of an odd grid.
+    """
     best = None
     for rows in range(1, total + 1):
-        if total % rows:
-            continue
-        cols = total // rows
-        key = (abs(math.log(cols * pitch_x / (rows * pitch_y))), rows)
+        cols = -(-total // rows)
+        if total % 2 and rows * cols % 2 == 0:
+            if rows % 2 == 0:
+                continue
+            cols += 1
+        key = (rows * pitch_y + cols * pitch_x, rows * cols - total)
         if best is None or key < best[0]:
             best = (key, rows, cols)
     return best[1], best[2]
@@ -83,14 +147,17 @@ def grid_shape(total, pitch_x, pitch_y):
 
 @lru_cache(maxsize=64)
 def placement(counts, rows, cols):
-    """Capacitor index of every unit, rows from the bottom.
+    """Capacitor index of every place, rows from the bottom; len(counts) marks a spare.
 
-    Units are placed in pairs point-symmetric about the centre (the odd
-    capacitor takes the centre unit), so every centroid is the centre. Pairs
-    are dealt in order of distance from the centre, each to the capacitor
-    furthest behind its share, and then swapped while that lowers the count
-    of same-capacitor neighbours plus the mismatch of second moments.
+    Places are filled in pairs point-symmetric about the centre, so every
+    centroid is the centre. The odd capacitor takes the centre place, which
+    is spare where the total is even, and the other spare places are the
+    pairs farthest from the centre. The live pairs are dealt in order of
+    distance from the centre, each to the capacitor furthest behind its
+    share, and then swapped while that lowers the count of same-capacitor
+    neighbours plus the mismatch of second moments.
     """
+    spare = len(counts)
     cr, cc = (rows - 1) / 2, (cols - 1) / 2
 
     def mirror(cell):
@@ -102,14 +169,22 @@ def placement(counts, rows, cols):
     pairs.sort(key=lambda p: ((p[0] - cr) ** 2 + (p[1] - cc) ** 2, math.atan2(p[0] - cr, p[1] - cc)))
     grid = {}
 
-    # deal the centre and the pairs
+    # fill the centre
     if middle:
-        grid[middle[0]] = next(k for k, n in enumerate(counts) if n % 2)
+        odd = [k for k, n in enumerate(counts) if n % 2]
+        grid[middle[0]] = odd[0] if odd else spare
+
+    # leave the farthest pairs spare
+    live = pairs[:len(pairs) - (rows * cols - sum(counts)) // 2]
+    for pair in pairs[len(live):]:
+        grid[pair] = grid[mirror(pair)] = spare
+
+    # deal the live pairs
     share = [n // 2 for n in counts]
     placed = [0] * len(counts)
-    for step, pair in enumerate(pairs):
+    for step, pair in enumerate(live):
         k = max((k for k in range(len(counts)) if placed[k] < share[k]),
-                key=lambda k: (share[k] * (step + 1) / len(pairs) - placed[k], share[k]))
+                key=lambda k: (share[k] * (step + 1) / len(live) - placed[k], share[k]))
         placed[k] += 1
         grid[pair] = grid[mirror(pair)] = k
 
@@ -118,12 +193,12 @@ def placement(counts, rows, cols):
         dy, dx = cell[0] - cr, cell[1] - cc
         return dx * dx, dy * dy, dx * dy
 
-    total = rows * cols
-    whole = [sum(moments(cell)[i] for cell in cells) / total for i in range(3)]
+    used = [cell for cell in cells if grid[cell] != spare]
+    whole = [sum(moments(cell)[i] for cell in used) / len(used) for i in range(3)]
     sums = [[0.0, 0.0, 0.0] for _ in counts]
-    for cell, k in grid.items():
+    for cell in used:
         for i, value in enumerate(moments(cell)):
-            sums[k][i] += value
+            sums[grid[cell]][i] += value
 
     def mismatch():
         error = 0.0
@@ -160,8 +235,8 @@ def placement(counts, rows, cols):
     improved = True
     while improved:
         improved = False
-        for i, p in enumerate(pairs):
-            for q in pairs[i + 1:]:
+        for i, p in enumerate(live):
+            for q in live[i + 1:]:
                 a, b = grid[p], grid[q]
                 if a == b:
                     continue
@@ -186,15 +261,15 @@ def strap_offsets(l_nm, straps):
     return [l_nm - margin - pitch * index - pitch // 2 for index in range(straps)]
 
 
-def cell_name(w_nm, l_nm, counts, dummies):
-    name = f"sb_mim_{fmt_um(w_nm)}x{fmt_um(l_nm)}_{'_'.join(str(n) for n in counts)}"
-    return name if dummies else name + "_nodum"
+def cell_name(w_nm, l_nm, counts):
+    return f"sb_mim_{fmt_um(w_nm)}x{fmt_um(l_nm)}_{'_'.join(str(n) for n in counts)}"
 
 
 def mim(w=8.0, l=8.0, counts=(4, 4), dummies=True, name=None, kit="sky130"):
     """An array of cap_mim_m3_1 units of w by l um, counts[k] units for
     capacitor k + 1, placed common-centroid, with a ring of dummy units.
 
+    The inner grid is near square; its spare places hold dummy units too.
     Each row carries a met4 strap for every top plate across the full width,
     and the straps of a top plate meet on a met3 spine at the left. Each
     unit's own met3 plate drops to its capacitor's met2 bus under the row,
@@ -202,38 +277,29 @@ def mim(w=8.0, l=8.0, counts=(4, 4), dummies=True, name=None, kit="sky130"):
     to DUM.
     """
     check_kit(kit)
-    w_nm = length_nm(w, "w", R["capm.1"], "capm.1")
-    l_nm = length_nm(l, "l", R["capm.1"], "capm.1")
-    counts = check_counts(counts)
-    if not isinstance(dummies, bool):
-        raise ParameterError(f"dummies must be true or false, not {dummies!r}")
+    checked = check_limits(LIMITS, {"w": w, "l": l, "counts": counts, "dummies": dummies})
+    w_nm, l_nm = checked["w_nm"], checked["l_nm"]
+    counts = tuple(counts)
     caps = len(counts)
-    straps = caps + dummies
-    if l_nm < straps * STRAP_PITCH_MIN:
-        raise ParameterError(
-            f"l = {l} um is below {straps * STRAP_PITCH_MIN / 1000:g} um, the room for {straps} "
-            f"top-plate straps (rule m4.2 with capm.4)")
-    name = name or cell_name(w_nm, l_nm, counts, dummies)
+    name = name or cell_name(w_nm, l_nm, counts)
 
-    pitch_x = w_nm + 2 * PLATE_ENC + PLATE_GAP
-    depth = BUS_TOP + (straps - 1) * BUS_PITCH + BUS_W
-    pitch_y = l_nm + depth + CAPM_CLEAR
+    pitch_x, pitch_y = pitches(w_nm, l_nm, caps)
+    depth = bus_depth(caps)
     rows, cols = grid_shape(sum(counts), pitch_x, pitch_y)
     grid = placement(counts, rows, cols)
-    ring = 1 if dummies else 0
-    all_rows, all_cols = rows + 2 * ring, cols + 2 * ring
+    all_rows, all_cols = rows + 2, cols + 2
     tops = [f"T{k + 1}" for k in range(caps)]
     bottoms = [f"B{k + 1}" for k in range(caps)]
     dummy = caps
-    offsets = strap_offsets(l_nm, straps)
+    offsets = strap_offsets(l_nm, caps + 1)
 
     d = Drawing(name)
     devices = []
     numbers = [0] * (caps + 1)
     for i in range(all_rows):
         for j in range(all_cols):
-            inside = ring <= i < rows + ring and ring <= j < cols + ring
-            k = grid[i - ring][j - ring] if inside else dummy
+            inside = 0 < i <= rows and 0 < j <= cols
+            k = grid[i - 1][j - 1] if inside else dummy
             x1, y1 = j * pitch_x, i * pitch_y
             x2, y2 = x1 + w_nm, y1 + l_nm
 
@@ -262,7 +328,7 @@ def mim(w=8.0, l=8.0, counts=(4, 4), dummies=True, name=None, kit="sky130"):
                                       {"w": w_nm / 1000, "l": l_nm / 1000}))
 
     # place spines, DUM innermost on the left with the tops and the bottoms on the right
-    left_nets = (["DUM"] if dummies else []) + tops
+    left_nets = ["DUM"] + tops
     left_edge = -PLATE_ENC - SPINE_CLEAR
     right_edge = (all_cols - 1) * pitch_x + w_nm + PLATE_ENC + SPINE_CLEAR
     spine_y1 = -depth
@@ -282,8 +348,8 @@ def mim(w=8.0, l=8.0, counts=(4, 4), dummies=True, name=None, kit="sky130"):
     array_x1 = -PLATE_ENC
 
     # run straps and buses along every row, each joined to its own spine
-    nets = tops + (["DUM"] if dummies else [])
-    bus_nets = bottoms + (["DUM"] if dummies else [])
+    nets = tops + ["DUM"]
+    bus_nets = bottoms + ["DUM"]
     for i in range(all_rows):
         y0 = i * pitch_y
         for index, net in enumerate(nets):
@@ -305,8 +371,7 @@ def mim(w=8.0, l=8.0, counts=(4, 4), dummies=True, name=None, kit="sky130"):
     ports = []
     for top, bottom in zip(tops, bottoms):
         ports += [top, bottom]
-    if dummies:
-        ports.append("DUM")
+    ports.append("DUM")
     for net in ports:
         x1, x2 = spines[net]
         d.label("met3", net, x1, spine_y1, x2, spine_y2)
