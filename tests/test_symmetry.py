@@ -8,6 +8,9 @@ import pytest
 from checkrun import ROOT, built, case_module, expect_fail, expect_module_exit  # noqa: F401
 from surebridge import cells
 from surebridge.checks import symmetry
+from surebridge.primitives import ParameterError
+from surebridge.primitives.mim import mim
+from surebridge.primitives.rstring import rstring
 
 rows = case_module("symmetry_cases")
 MATCHED = [entry for entry in cells.load(ROOT / "cells.toml") if entry["generator"] in symmetry.KINDS]
@@ -29,6 +32,16 @@ def test_structure_generators_exist():
     assert set(symmetry.KINDS.values()) <= set(symmetry.FINDERS)
     listed = {entry["generator"] for entry in MATCHED}
     assert listed == set(symmetry.KINDS), f"cells.toml lists no cell of {set(symmetry.KINDS) - listed}"
+
+
+def test_least_devices_agree_with_the_generators():
+    # a string of one resistor is drawn, a MIM array of one capacitor is refused
+    assert symmetry.FINDERS["res"].least == 1
+    assert rstring(0.35, 2.0, [2]).params["segments"] == [2]
+    assert symmetry.FINDERS["mim"].least == 2
+    with pytest.raises(ParameterError):
+        mim(counts=[8])
+    assert symmetry.FINDERS["mos"].least == 2
 
 
 def test_abba_with_dummies_passes(tmp_path, capsys):
@@ -137,6 +150,31 @@ def test_string_of_three_passes(tmp_path, capsys):
     assert status == 0, out
     assert "centroids R1 (5.745, 2.000), R2 (5.745, 2.000), R3 (5.745, 2.000) um" in out
     assert "row end dummies 2|2" in out
+
+
+def test_lone_resistor_at_the_centre_passes(tmp_path, capsys):
+    # R1 at places 1 and 2 between one dummy each side: (1545 + 2745) / 2 = 2145 nm,
+    # and the four places centre on (345 + 1545 + 2745 + 3945) / 4 = 2145 nm
+    status, out = run(rows.draw_string(tmp_path, "symmetry_lone", rows.string("AA")), capsys)
+    assert status == 0, out
+    assert out.startswith("PASS symmetry_lone: 1 device in 1 row; ")
+    assert "centroid R1 (2.145, 2.000) um against the centre of every unit (2.145, 2.000) um" in out
+    assert "spread dx 0.000 dy 0.000 um; exposed segments R1 0; row end dummies 1|1" in out
+
+
+def test_lone_resistor_off_the_centre_fails(tmp_path, capsys):
+    # the second R1 segment 20 nm to the right: R1 (1545 + 2765) / 2 = 2155 nm, every unit
+    # (8580 + 20) / 4 = 2150 nm, one grid step apart
+    status, out = run(rows.draw_string(tmp_path, "symmetry_lone", rows.string("AA"), {2: 20}), capsys)
+    assert status == 1, out
+    assert "centroid and centre apart by dx 0.005 dy 0.000 um" in out
+    assert "centroid R1 (2.155, 2.000) um against the centre of every unit (2.150, 2.000) um" in out
+
+
+def test_lone_resistor_with_uneven_dummies_fails(tmp_path, capsys):
+    status, out = run(rows.draw_string(tmp_path, "symmetry_lone", rows.string("AA", 2, 1)), capsys)
+    assert status == 1, out
+    assert "row 1 has 2 dummies at its left end and 1 at its right" in out
 
 
 def test_resistor_one_grid_step_off_fails(tmp_path, capsys):

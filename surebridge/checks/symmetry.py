@@ -463,43 +463,60 @@ def ring_dummies(units, noun):
 
 @dataclass(frozen=True)
 class Kind:
-    """How a kind's units are found, named, and ringed with dummies."""
+    """How a kind's units are found, named, and ringed with dummies, and the
+    fewest devices that a structure of the kind holds."""
     find: Callable
     noun: str
     dummies: Callable
+    least: int
 
 
+# A fet pair or mirror and a MIM array always hold two devices or more, but
+# a resistor string of one resistor (a nulling resistor) is legal.
 FINDERS = {
-    "mos": Kind(mos_units, "fingers", row_dummies),
-    "res": Kind(resistor_units, "segments", row_dummies),
-    "mim": Kind(mim_units, "units", ring_dummies),
+    "mos": Kind(mos_units, "fingers", row_dummies, 2),
+    "res": Kind(resistor_units, "segments", row_dummies, 1),
+    "mim": Kind(mim_units, "units", ring_dummies, 2),
 }
 
 
 def judge(units, kind):
-    """Problems and measurements of one structure's units."""
+    """Problems and measurements of one structure's units.
+
+    Two devices or more are judged on their centroids against each other, a
+    lone device on its centroid against the centre of every unit, dummies
+    included.
+    """
     found = centroids(units)
     if not found:
         raise CheckError("no devices found")
-    if len(found) < 2:
-        raise CheckError(f"only one device ({next(iter(found))}); a matched structure needs two")
+    if len(found) < kind.least:
+        raise CheckError(f"only one device ({next(iter(found))}); a matched structure of {kind.noun} "
+                         f"needs {kind.least}")
     problems = []
+    shown = ", ".join(f"{device} {point_um(x, y)}" for device, (x, y) in found.items())
+    points = list(found.values())
+    if len(found) == 1:
+        centre = centroids([Unit("all", unit.row, unit.box) for unit in units])["all"]
+        points.append(centre)
+        shown += f" um against the centre of every unit {point_um(*centre)}"
 
     # compare centroids, where one grid step apart already fails
-    xs = [x for x, _ in found.values()]
-    ys = [y for _, y in found.values()]
+    xs = [x for x, _ in points]
+    ys = [y for _, y in points]
     dx, dy = max(xs) - min(xs), max(ys) - min(ys)
     if dx >= GRID or dy >= GRID:
-        problems.append(f"centroids apart by dx {um(dx)} dy {um(dy)} um (limit under {um(GRID)} um)")
+        what = "centroid and centre" if len(found) == 1 else "centroids"
+        problems.append(f"{what} apart by dx {um(dx)} dy {um(dy)} um (limit under {um(GRID)} um)")
 
     # check the dummies of the kind
     more, dummies = kind.dummies(units, kind.noun)
     problems += more
 
     rows = len({unit.row for unit in units})
-    measured = (f"{len(found)} devices in {rows} row{'s' if rows > 1 else ''}; centroids "
-                + ", ".join(f"{device} {point_um(x, y)}" for device, (x, y) in found.items())
-                + f" um, spread dx {um(dx)} dy {um(dy)} um; {dummies}")
+    plural = "s" if len(found) > 1 else ""
+    measured = (f"{len(found)} device{plural} in {rows} row{'s' if rows > 1 else ''}; centroid{plural} "
+                f"{shown} um, spread dx {um(dx)} dy {um(dy)} um; {dummies}")
     return problems, measured
 
 
