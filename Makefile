@@ -30,6 +30,11 @@ symbols: venv
 views: venv
 	$(PY) -m surebridge.build
 
+# Write the datasheet's limit tables from the generators' own tables
+.PHONY: doc-limits
+doc-limits: venv
+	$(PY) -m surebridge.views.limits
+
 # Copy the built symbols over the committed ones after a generator change
 update-symbols: symbols
 	mkdir -p xschem

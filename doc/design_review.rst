@@ -152,6 +152,75 @@ Findings R1 to R13
        delta computation must fail its pytest.
      - diffamp mc bench and measurement code, not built yet
 
+Findings on the primitive library
+=================================
+
+A random draw of 36 new sizes at commit 7fc23c6 (widths up to 20 um, lengths
+up to 8 um) passed the kit's KLayout deck, LVS and extraction at every size,
+but two failed Magic's full rules and three failed the project's symmetry
+check. Each boundary was found by bisecting one parameter at a time. Every
+generator now keeps its parameter limits in one table at the top of its
+module, which the datasheet's limit tables are written from (see "Primitive
+library", section "Parameter limits").
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 32 33 30
+
+   * - Id
+     - Failing case
+     - Fix
+     - Test
+   * - P1
+     - A fet array wider than 14.06 um a finger failed LU.2 and LU.3 in
+       Magic (diffusion more than 15 um from a tap licon's centre). Every
+       row geometry had such a width: a ring at 27.535 um, a one-row pair at
+       26.04 um, a two-row pair at 25.77 um, a mirror at 27.015 um and the
+       chopper's switches at 13.085 um.
+     - The fet array draws a second tap band above the row, tied to the
+       first on met1 at both ends, so a finger may be 27.665 um wide. Each
+       generator measures, on the drawn cell, the distance from the
+       diffusion's edges to the contacted tap bands that face it, and
+       refuses a width whose farthest point lies beyond 14.915 um of a
+       merged licon (the 15 um of LU.2 less half a licon, as Magic grows
+       it). The measured limits equal the bisected boundaries above.
+     - ``tests/test_limits.py``: the computed limit of each one-band
+       geometry against the boundary found in Magic, and for every limit a
+       size just inside that builds and 5 nm past that is refused with the
+       rule in its message. The widest legal cell of each row geometry is
+       signed off in ``cells.toml``. Drawn without the limit, a 27.67 um
+       fet array failed LU.2 (nfet) and LU.3 (pfet) in Magic, and
+       27.665 um passed.
+   * - P2
+     - A res_xhigh_po string with l = 0.505 or 0.5 um failed Magic's
+       P+ poly.1a at both the narrowest and the widest kit width.
+     - Magic reads each head as the poly beyond poly_res plus 0.08 um of the
+       body (licon.8a), and the body left between must be 0.35 um long, so
+       the least l is 0.51 um, computed from those two rules.
+     - ``tests/test_limits.py`` and ``tests/test_rstring.py``. The shortest
+       legal strings at w = 0.35 and 5.73 um are signed off.
+   * - P3
+     - A string of one resistor, such as a nulling resistor, was drawn but
+       failed the symmetry check with "only one device".
+     - The symmetry check judges a lone resistor on its centroid against the
+       centre of every segment of the row, dummies included, and on its end
+       dummies. A fet structure and a MIM array still need two devices,
+       which their generators always draw.
+     - ``tests/test_symmetry.py``: a centred lone resistor passes and one
+       moved by 5 nm fails. ``sb_rstring_w5p73_l0p51_s1_d1`` is signed off
+       and passes ``make checks``.
+   * - P4
+     - A MIM array with ``dummies = false`` failed the symmetry check at
+       every size, because capacitor units sat on the array's edge.
+     - The generator refuses ``dummies = false`` and says why.
+     - ``tests/test_mim.py``.
+   * - P5
+     - A MIM array of 251 units, a prime, was drawn as 1 by 251.
+     - Arrays of any legal count are drawn near square, with dummy units in
+       the spare places, point-symmetric about the centre.
+     - ``tests/test_mim.py``: every total from 2 to 256 within 2 to 1 in
+       aspect, and arrays with spares through both layout checks.
+
 Second review, cases S1 to S4
 =============================
 

@@ -59,32 +59,32 @@ Fet finger arrays
 =================
 
 ``mos(device, w, l, nf=1, dummies=0)`` draws one row of ``nf`` fingers of a
-kit fet with its own tap strip. Sources and drains alternate, the gates are
-joined by a poly bar above the row, the drain strap runs above the gate bar
-and the source strap below the row.
+kit fet between two tap bands of its body's type. Sources and drains
+alternate, the gates are joined by a poly bar above the row, the drain strap
+runs above the gate bar and the source strap below the row. One tap band lies
+below the source strap and one above the drain strap, and met1 ties join the
+two past both ends of the row, so the upper band is on B through metal. With
+a band on each side a finger may be about twice as wide as with one before
+LU.2 and LU.3 refuse it (27.665 um against 14.06 um).
 
 .. list-table::
    :header-rows: 1
-   :widths: 15 50 35
+   :widths: 20 80
 
    * - Parameter
      - Meaning
-     - Limit
    * - ``device``
      - ``nfet_01v8``, ``pfet_01v8`` or ``pfet_01v8_lvt``
-     - library
    * - ``w``
      - finger width, um
-     - at least 0.42 (difftap.2)
    * - ``l``
      - gate length, um
-     - at least 0.15 (poly.1a), 0.35 for ``pfet_01v8_lvt`` (poly.1b)
    * - ``nf``
      - active fingers
-     - 1 to 200
    * - ``dummies``
      - dummy fingers at each end
-     - 0 to 4
+
+The limits of every parameter are listed in the section "Parameter limits".
 
 .. list-table:: Ports of a fet array
    :header-rows: 1
@@ -104,7 +104,7 @@ and the source strap below the row.
      - source strap below the row
    * - B
      - met1
-     - substrate tap (nfet) or n-well tap (pfets)
+     - lower tap band, substrate (nfet) or n-well (pfets)
 
 ``mos_ring`` takes the same parameters and draws the array inside a guard
 ring of its body's tap type: a p-tap ring for an nfet, an n-tap ring in the
@@ -150,7 +150,7 @@ in a guard ring. Units of two fingers share a drain between two sources.
   each net of the upper row joins the lower row's on a met3 spine one row
   pitch long: DA, S and G1 at the left, DB and G2 at the right.
 
-``nf`` must be a multiple of 4, ``dummies`` 1 to 4 at each row end.
+``nf`` must be a multiple of 4, and each row end holds 1 to 4 dummies.
 
 .. list-table:: Ports of a pair
    :header-rows: 1
@@ -267,7 +267,10 @@ segments of one kit width ``w`` (0.35, 0.69, 1.41, 2.85 or 5.73 um) and body
 length ``l`` side by side in a p-tap ring. ``segments`` gives the segment
 count of each resistor R1, R2, ...; the segments are interleaved over a
 sequence that reads the same both ways, so every resistor has its centroid on
-the middle of the row, and at most one resistor may have an odd count.
+the middle of the row, and at most one resistor may have an odd count. A
+string of one resistor, such as a nulling resistor, is legal. The body must
+be at least 0.51 um long, because Magic reads 0.08 um of the body into each
+head and wants the rest as long as the narrowest kit width.
 ``taps`` lists ``[k, j]`` for a port RkTj between segments j and j + 1 of
 resistor Rk. Segments are joined at their heads on met1 and met2, and
 ``dummies`` segments at each end have both heads on B.
@@ -295,12 +298,19 @@ MIM capacitor arrays
 ``mim(w=8.0, l=8.0, counts=(4, 4), dummies=True)`` draws cap_mim_m3_1 unit
 capacitors of ``w`` by ``l`` um (8 by 8 um is about 133 fF typical) for two to
 four capacitors of ``counts[k]`` units each, up to 256 units in all. The units
-sit on the squarest rows-by-columns grid that holds them, in pairs that are
-point-symmetric about the array's centre, so every capacitor's centroid is the
-centre exactly; at most one capacitor may have an odd count, and it takes the
-centre unit. Within that rule the pairs are swapped to reduce neighbours of
-the same capacitor. With ``dummies`` a ring of dummy units surrounds the
-array.
+sit in pairs that are point-symmetric about the array's centre, so every
+capacitor's centroid is the centre exactly. At most one capacitor may have an
+odd count, and it takes the centre unit. Within that rule the pairs are
+swapped to reduce neighbours of the same capacitor. A ring of dummy units
+surrounds the array, and ``dummies`` must be true, because a unit on the edge
+sees another neighbourhood than an inner one.
+
+The inner grid is the one of least perimeter, in um, that holds every unit,
+and of those the one with the fewest spare places. A total that no near
+square grid holds exactly leaves spare places, which take dummy units: the
+pairs farthest from the centre, and the centre itself where an even total
+lies on an odd grid. An array of 251 units, for example, is drawn on 15 by 17
+places with four spare corners.
 
 * Every row carries one met4 strap for each top plate across the full width,
   so the straps of all capacitors have the same length; the straps of a top
@@ -337,6 +347,29 @@ an 11 by 12 grid; because one side of the grid is odd, a checkerboard cannot
 be point-symmetric, and 13 of its 241 unit neighbours are of the same
 capacitor.
 
+Parameter limits
+================
+
+Each generator keeps its limits in one table, ``LIMITS``, at the top of its
+module, with the kit rule or the library reason for each. A generator refuses
+a value outside them with a ``ParameterError`` that names the parameter and
+the rule. The tables below are written from those tables by ``make
+doc-limits``, and a test fails while the committed page differs from them.
+
+The widest finger of a fet row is not a fixed number. Magic's full rules
+measure LU.2 (n diffusion to a p tap) and LU.3 (p diffusion to an n tap) from
+the centre of a tap's licon, growing the merged contacts square by square, so
+a point of diffusion is reached within 14.915 um of a contact's edge. Each
+generator measures, on the cell it has just drawn, how far the diffusion's
+edges lie from the contacted tap bands that face them, above and below, and
+refuses a width whose farthest point lies beyond that reach. The figures in
+the tables are read from cells drawn at the least width, since those
+distances do not change with the width, nor with ``l``, ``nf`` or
+``dummies`` (a test holds them equal over both). The widest cell of each row
+geometry is signed off.
+
+.. include:: primitive_limits.rst
+
 Layout checks
 =============
 
@@ -362,11 +395,14 @@ pass; a MIM array that does draw a tap has its ring checked in full.
 string and MIM array, that the centroids of all devices coincide within one
 5 nm grid step. A device is a transistor's gates, a resistor's segments or a
 capacitor's units, each found from the nets that the port labels name, and
-its count must match the netlist. For the rows it also confirms that each
-device has the same number of exposed fingers or segments (without a
+its count must match the netlist. A string of one resistor is judged on its
+centroid against the centre of every segment of the row, dummies included,
+and its line says so. A fet structure or a MIM array with one device fails,
+because no generator draws one. For the rows the check also confirms that
+each device has the same number of exposed fingers or segments (without a
 neighbour at the pitch on either side) and that every row has as many dummies
-at its left end as at its right; for a MIM array, that every edge place of
-the grid is a dummy unit.
+at its left end as at its right. For a MIM array it confirms that every edge
+place of the grid is a dummy unit.
 
 Two planted faults, each a patch under ``tests/faults/``, prove the checks in
 sign-off:
