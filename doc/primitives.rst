@@ -429,8 +429,9 @@ Each row of the primitives' specification is measured by a bench under
 ``benches/`` on the extracted cells at the three corners of CI: tt (1.8 V,
 27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V,
 125 C, passives low). The figures below are from ``signoff run
-signoff/primitives.toml`` at commit 089b4fc, on 2026-12-23; the table is the
-run's ``spec/table.md``.
+signoff/primitives.toml`` at commit 089b4fc, on 2026-12-23, and the table is
+that run's ``spec/table.md``. The run at commit ac9f467, after the fet arrays
+took their second tap band, printed the same figures to the digits shown.
 
 .. list-table::
    :header-rows: 1
@@ -629,12 +630,12 @@ corners (-0.047 %).
 Sign-off report
 ===============
 
-``signoff run signoff/primitives.toml`` at commit 089b4fc, on 2026-12-23,
+``signoff run signoff/primitives.toml`` at commit ac9f467, on 2026-12-24,
 ended ``SIGNOFF PASS primitives``: drc, lvs, pex, rebuilt, spec and faults
-passed for all 28 cells and lef and goals had nothing to judge. That run was
-made in a clone with no copy of the locked files beside it, so its lock check
-had nothing to compare; CI's runs compare the lock and pass it. The whole run
-took 27 s on eight cores.
+passed for all 37 cells, and lef and goals had nothing to judge. The whole
+run took 1 min 53 s on eight cores: DRC 39 s, LVS and extraction 17 s (one
+Magic run serves both), the benches 85 s and the two planted faults 25 s,
+with the checks running side by side.
 
 .. list-table::
    :header-rows: 1
@@ -656,156 +657,124 @@ took 27 s on eight cores.
    * - faults
      - ring_segment and off_centroid both caught
 
-The time of each check for each cell comes from signing off every cell alone
-with ``--only drc,lvs,pex`` in a clone at commit 089b4fc. LVS and extraction
-share one Magic run, and signoff reports the same time for both.
+The area and the extracted wiring capacitance of each cell, from the same
+run:
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 15 15 15 15
+   :widths: 60 20 20
 
    * - Cell
      - Area, um2
      - Wiring, fF
-     - DRC, s
-     - LVS and extraction, s
    * - ``sb_nfet_w0p42_l0p15_nf1``
-     - 2.7
-     - 0.7
-     - pass, 2.8
-     - pass, 0.4
-   * - ``sb_nfet_w1_l0p5_nf2_d1``
-     - 12.2
-     - 2.3
-     - pass, 2.7
-     - pass, 0.4
-   * - ``sb_nfet_w5_l1_nf8_d2``
-     - 116.4
-     - 17.3
-     - pass, 2.9
-     - pass, 0.5
-   * - ``sb_pfet_w0p42_l0p15_nf1``
-     - 3.0
+     - 5.8
      - 1.1
-     - pass, 2.6
-     - pass, 0.4
+   * - ``sb_nfet_w1_l0p5_nf2_d1``
+     - 17.3
+     - 2.9
+   * - ``sb_nfet_w5_l1_nf8_d2``
+     - 131.5
+     - 19.6
+   * - ``sb_pfet_w0p42_l0p15_nf1``
+     - 6.4
+     - 2.3
    * - ``sb_pfet_w1_l0p5_nf2_d1``
-     - 12.7
-     - 3.9
-     - pass, 2.8
-     - pass, 0.4
+     - 18.2
+     - 6.1
    * - ``sb_pfet_w5_l1_nf8_d2``
-     - 118.1
-     - 32.3
-     - pass, 2.7
-     - pass, 0.5
+     - 134.2
+     - 40.1
    * - ``sb_pfetlvt_w0p42_l0p35_nf1``
-     - 3.6
-     - 1.2
-     - pass, 3.1
-     - pass, 0.4
+     - 7.1
+     - 2.5
    * - ``sb_pfetlvt_w2_l0p35_nf4_d1``
-     - 19.4
-     - 6.5
-     - pass, 3.3
-     - pass, 0.5
+     - 26.1
+     - 9.4
    * - ``sb_pfetlvt_w5_l1_nf8_d2``
-     - 118.1
-     - 32.3
-     - pass, 3.3
-     - pass, 0.6
+     - 134.2
+     - 40.1
+   * - ``sb_nfet_w27p665_l0p5_nf2_d1``
+     - 136.2
+     - 23.8
    * - ``sb_nfet_w2_l0p5_nf4_d1_ring``
      - 33.0
      - 5.1
-     - pass, 3.2
-     - pass, 0.6
    * - ``sb_pfetlvt_w2_l0p5_nf4_d1_ring``
      - 34.8
      - 11.1
-     - pass, 3.1
-     - pass, 0.4
+   * - ``sb_pfetlvt_w27p535_l0p5_nf2_d1_ring``
+     - 160.9
+     - 47.9
    * - ``sb_pair_nfet_w1_l0p5_nf4_d2``
      - 62.0
      - 12.8
-     - pass, 3.3
-     - pass, 0.6
    * - ``sb_pair_nfet_w5_l1_nf12_d2``
      - 358.6
      - 62.6
-     - pass, 3.3
-     - pass, 0.5
    * - ``sb_pair_pfetlvt_w2_l0p5_nf4_d2``
      - 75.9
      - 26.4
-     - pass, 3.1
-     - pass, 0.4
    * - ``sb_pair_pfetlvt_w5_l1_nf12_d2``
      - 364.9
      - 116.7
-     - pass, 3.2
-     - pass, 0.5
+   * - ``sb_pair_nfet_w26p04_l0p5_nf4_d2``
+     - 344.2
+     - 58.9
    * - ``sb_pair_nfet_w1_l0p5_nf4_d2_x2``
      - 152.3
      - 22.4
-     - pass, 3.0
-     - pass, 0.4
    * - ``sb_pair_pfetlvt_w5_l1_nf16_d2_x2``
      - 634.2
      - 183.4
-     - pass, 3.3
-     - pass, 0.6
+   * - ``sb_pair_pfetlvt_w25p77_l0p5_nf4_d2_x2``
+     - 863.4
+     - 210.3
    * - ``sb_mirror_nfet_w1_l1_nf2_r4_d2``
      - 92.1
      - 14.4
-     - pass, 2.8
-     - pass, 0.5
    * - ``sb_mirror_nfet_w5_l2_nf12_r1_d2``
      - 565.0
      - 60.8
-     - pass, 3.1
-     - pass, 0.5
    * - ``sb_mirror_pfetlvt_w2_l1_nf4_r1_1_d2``
      - 142.0
      - 42.5
-     - pass, 2.8
-     - pass, 0.5
    * - ``sb_mirror_pfetlvt_w5_l2_nf12_r1_d2``
      - 573.7
      - 142.2
-     - pass, 3.2
-     - pass, 0.6
+   * - ``sb_mirror_pfetlvt_w27p015_l0p5_nf4_r1_d2``
+     - 366.4
+     - 106.9
    * - ``sb_chopper_wn2_wp4_l0p35``
      - 74.1
      - 20.3
-     - pass, 3.0
-     - pass, 0.5
    * - ``sb_chopper_wn4_wp8_l0p35``
      - 110.7
      - 29.4
-     - pass, 3.1
-     - pass, 0.5
+   * - ``sb_chopper_wn13p085_wp13p085_l0p35``
+     - 197.1
+     - 48.3
    * - ``sb_rstring_w0p69_l4_s1_2_t2x1_d1``
      - 87.9
      - 7.8
-     - pass, 3.4
-     - pass, 0.5
    * - ``sb_rstring_w0p35_l6p8_s2_20_2_20_d1``
      - 779.9
      - 99.2
-     - pass, 3.2
-     - pass, 0.5
+   * - ``sb_rstring_w0p35_l0p51_s2_2_d1``
+     - 58.5
+     - 7.6
+   * - ``sb_rstring_w5p73_l0p51_s1_d1``
+     - 144.0
+     - 7.3
    * - ``sb_mim_8x8_4_4``
      - 2676.9
      - 242.6
-     - pass, 3.4
-     - pass, 0.5
    * - ``sb_mim_8x8_40_40``
      - 13077.2
      - 1199.9
-     - pass, 3.1
-     - pass, 0.4
    * - ``sb_mim_8x8_64_2_64_2``
      - 22314.0
      - 2936.0
-     - pass, 2.9
-     - pass, 0.5
+   * - ``sb_mim_8x8_6_7``
+     - 3881.8
+     - 348.0
