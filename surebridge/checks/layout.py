@@ -19,6 +19,75 @@ DEVICE_KINDS = {
 }
 
 
+@dataclass
+class Net:
+    ident: int
+    name: str
+    shown: str
+
+
+# Conductors joined through their cuts, where "heads" is poly less the
+# resistor bodies and via3 over capm lands on the top plate, not on met3
+DRAWN = ("diff", "poly", "poly_res", "licon", "tap", "li1", "mcon", "met1", "via", "met2", "via2", "met3",
+         "via3", "capm", "met4")
+STACK = (("heads", "licon"), ("sd", "licon"), ("tap", "licon"), ("licon", "li1"), ("li1", "mcon"),
+         ("mcon", "met1"), ("met1", "via"), ("via", "met2"), ("met2", "via2"), ("via2", "met3"),
+         ("met3", "via3_metal"), ("via3_metal", "met4"), ("capm", "via3_capm"), ("via3_capm", "met4"))
+METALS = ("li1", "met1", "met2", "met3", "met4")
+
+
+def stack(layout, cell):
+    """A netlist extractor with the conductors joined and the metals labelled."""
+    l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
+    layers = {name: l2n.make_polygon_layer(layout.layer(*LAYERS[name]), name) for name in DRAWN}
+    derived = {"heads": layers["poly"] - layers["poly_res"],
+               "sd": layers["diff"] - layers["poly"],
+               "via3_metal": layers["via3"] - layers["capm"],
+               "via3_capm": layers["via3"] & layers["capm"]}
+    for name, shapes in derived.items():
+        l2n.register(shapes, name)
+    layers.update(derived)
+
+    # connect the stack and the labels of every metal
+    for lower, upper in STACK:
+        l2n.connect(layers[lower])
+        l2n.connect(layers[upper])
+        l2n.connect(layers[lower], layers[upper])
+    for metal in METALS:
+        pin = f"{metal}_pin"
+        shapes = l2n.make_polygon_layer(layout.layer(*LAYERS[pin]), pin)
+        labels = l2n.make_text_layer(layout.layer(*LAYERS[pin]), f"{pin}_text")
+        l2n.connect(shapes)
+        l2n.connect(shapes, layers[metal])
+        l2n.connect(labels, layers[metal])
+        l2n.connect(labels, shapes)
+    return l2n, layers
+
+
+def top_circuit(l2n):
+    circuit = l2n.netlist().top_circuit()
+    if circuit is None:
+        raise CheckError("extraction found no circuit")
+    return circuit
+
+
+def copy_net(net):
+    # copy the net out, because it dies with l2n
+    return None if net is None else Net(net.cluster_id, net.name, net.expanded_name())
+
+
+def owners(l2n, circuit, layer, pieces):
+    """The net of each piece of one layer, keyed by the piece's box."""
+    found = {}
+    for net in circuit.each_net():
+        shapes = l2n.shapes_of_net(net, layer, True)
+        if shapes.is_empty():
+            continue
+        for piece in pieces.overlapping(shapes).each():
+            found[piece.bbox()] = copy_net(net)
+    return found
+
+
 class CheckError(Exception):
     """A file, cell or structure that a check cannot read or identify."""
 
