@@ -74,8 +74,14 @@ def pair(device, w, l, nf, dummies=2, rows=1, name=None, kit="sky130"):
         implants(d, device, drawn["diff_right"], w_nm, drawn["body"])
         devices = drawn["devices"]
     else:
-        drawn, devices = draw_cross(d, device, w_nm, l_nm, nf, dummies)
+        drawn, devices, strip = draw_cross(d, device, w_nm, l_nm, nf, dummies)
     ring = guard.surround(d, drawn, kind)
+
+    # tie the strip between two rows to the ring's sides on met1
+    if rows == 2:
+        x1, y1, x2, y2 = strip
+        d.rect("met1", ring["inner"][0], y1, x1, y2)
+        d.rect("met1", x2, y1, ring["inner"][2], y2)
     widest = check_reach(LIMITS, d, DEVICES[device]["polarity"], "w", w_nm)
     return Primitive(name=name, family="pair", drawing=d,
                      ports=["DA", "DB", "G1", "G2", "S", "B"],
@@ -95,7 +101,11 @@ def pair_row(device, w_nm, l_nm, order, dummies, exits=None):
 
 def draw_cross(d, device, w_nm, l_nm, nf, dummies):
     """Two identical rows, the upper one shifted up; DA, S and G1 join on met3
-    spines at the left, DB and G2 at the right, each spine one row pitch long."""
+    spines at the left, DB and G2 at the right, each spine one row pitch long.
+
+    Returns the lower row, the devices and the box of the tap strip between
+    the rows.
+    """
     lower_order, upper_order = cross_orders(nf // 2)
     exits = {"G1": "left", "G2": "right"}
     lower = draw_row(d, pair_row(device, w_nm, l_nm, lower_order, dummies, exits))
@@ -150,4 +160,5 @@ def draw_cross(d, device, w_nm, l_nm, nf, dummies):
     for device_line in upper["devices"]:
         device_line.name = "MU" + device_line.name[1:]
         devices.append(device_line)
-    return lower, devices
+    strip = upper["x"][0], upper["body"][0], upper["x"][1], upper["body"][1]
+    return lower, devices, lifted(strip)
