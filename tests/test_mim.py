@@ -105,7 +105,7 @@ def units(primitive, tmp_path):
 
     Returns (centre, top net, bottom net) for each unit. via3 over capm joins
     capm to met4 and via3 beside it joins met3 to met4, as in the kit's
-    extraction; nets take their names from the met3 pin labels.
+    extraction; nets take their names from the met2 pin labels.
     """
     path = tmp_path / f"{primitive.name}.gds"
     primitive.drawing.write(path)
@@ -121,7 +121,7 @@ def units(primitive, tmp_path):
     met4 = l2n.make_layer(layer(layout, "met4"), "met4")
     via2 = l2n.make_layer(layer(layout, "via2"), "via2")
     via3 = l2n.make_layer(layer(layout, "via3"), "via3")
-    labels = l2n.make_text_layer(layer(layout, "met3_pin"), "met3_labels")
+    labels = l2n.make_text_layer(layer(layout, "met2_pin"), "met2_labels")
     via3_top = via3 & capm
     via3_side = via3 - capm
     l2n.register(via3_top, "via3_top")
@@ -136,7 +136,7 @@ def units(primitive, tmp_path):
     l2n.connect(via3_side, met4)
     l2n.connect(via2, met2)
     l2n.connect(via2, met3)
-    l2n.connect(met3, labels)
+    l2n.connect(met2, labels)
     l2n.extract_netlist()
 
     found = []

@@ -4,9 +4,11 @@ import klayout.db as db
 
 from ..draw import Drawing, cuts, vias
 from ..tech import RULES, check_kit
+from . import pins
 from .base import DRAWN, Limit, Primitive, check_limits, fmt_um
 from .mos import REACH_RULE, check_reach
-from .row import BAR_GAP, BAR_H, STRAP_GAP, STRAP_H, STRAP_START, Row, draw_row, implants, tap_band
+from .row import (BAR_GAP, BAR_H, EXIT_REACH, STRAP_GAP, STRAP_H, STRAP_START, Row, draw_row, implants,
+                  tap_band)
 
 R = RULES
 
@@ -18,8 +20,11 @@ LIMITS = (
     Limit("l", "poly.1b, for the pfet_01v8_lvt switch", low=R["poly.1b"]),
 )
 
-# gap between the n and p bar zones keeps npc.2
-BAR_ZONE_GAP = 500
+# The n and p bar zones stand apart by npc.2 at least, and far enough that
+# the IP and IN pins run out between the two rows' clock exits with m2.2 to
+# each.
+EXIT_TOP = BAR_GAP + BAR_H - R["licon.8"] + EXIT_REACH
+BAR_ZONE_GAP = max(500, 2 * EXIT_TOP + 2 * R["m2.2"] + STRAP_H - 2 * (BAR_GAP + BAR_H))
 # the islands stand apart to leave room for the output crossover
 GAP = 1200
 JOG_W = 260
@@ -47,7 +52,7 @@ def switch_row(device, w_nm, l_nm, phase1, phase2, body):
                region_side={"IP": "top", "IN": "top", "OP": "bottom", "ON": "bottom"},
                gate_side={phase1: "top", phase2: "bottom"},
                top=[], bottom=[], body=body, full_bars=True, island_gap=GAP,
-               reserve={"bottom": 2 * STRAP_H + STRAP_GAP})
+               reserve={"bottom": 2 * STRAP_H + STRAP_GAP}, exits={phase1: "both", phase2: "both"})
 
 
 def via2_stack(d, box):
@@ -111,15 +116,19 @@ def chopper(wn, wp, l=0.35, name=None, kit="sky130"):
     x1, x2 = n_drawn["x"]
     spine_left, spine_right = x1 - SPINE_OFFSET, x2 + SPINE_OFFSET
     n_ends = outputs(d, n_drawn, spine_left, spine_right)
-    tap_band(d, "p", x1, x2, *n_drawn["body"], "VSS")
+    tap_band(d, "p", x1, x2, *n_drawn["body"])
     implants(d, "nfet_01v8", n_drawn["diff_right"], wn_nm, n_drawn["body"])
 
     # p row drawn apart and turned over above the n row
     p = Drawing(name + "_p")
     p_drawn = draw_row(p, switch_row("pfet_01v8_lvt", wp_nm, l_nm, "PH1B", "PH2B", "VDD"))
     p_ends = outputs(p, p_drawn, spine_left, spine_right)
-    tap_band(p, "n", *p_drawn["x"], *p_drawn["body"], "VDD")
+    tap_band(p, "n", *p_drawn["x"], *p_drawn["body"])
     implants(p, "pfet_01v8_lvt", p_drawn["diff_right"], wp_nm, p_drawn["body"])
+
+    # spread the n-well over the whole band, which the clock exits widen
+    encw = R["difftap.10"]
+    p.rect("nwell", p_drawn["x"][0] - encw, p_drawn["body"][0] - encw, p_drawn["x"][1] + encw, wp_nm + encw)
     shift = wn_nm + wp_nm + 2 * (BAR_GAP + BAR_H) + BAR_ZONE_GAP
     d.place(p, db.Trans(db.Trans.M0, db.Vector(0, shift)))
 
@@ -128,6 +137,7 @@ def chopper(wn, wp, l=0.35, name=None, kit="sky130"):
         return bx1, shift - by2, bx2, shift - by1
 
     # IP and IN: one met1 column from the n region to the p region
+    ports = []
     for index, net in enumerate(REGIONS):
         if net not in ("IP", "IN"):
             continue
@@ -135,7 +145,8 @@ def chopper(wn, wp, l=0.35, name=None, kit="sky130"):
         y1, y2 = wn_nm, shift - wp_nm
         d.rect("met1", cx - 130, y1, cx + 130, y2)
         mid = (y1 + y2) // 2 // 5 * 5
-        d.label("met1", net, cx - 130, mid - 130, cx + 130, mid + 130)
+        box = (cx - 130, mid - STRAP_H // 2, cx + 130, mid + STRAP_H // 2)
+        ports.append(pins.Pin(net, "met1", box, "left" if net == "IP" else "right"))
 
     # OP and ON: met3 spines at the left and right join the level A straps
     for net, spine_x in (("OP", spine_left), ("ON", spine_right)):
@@ -145,18 +156,20 @@ def chopper(wn, wp, l=0.35, name=None, kit="sky130"):
         y1 = min(box[1] for box in boxes) - 10
         y2 = max(box[3] for box in boxes) + 10
         d.rect("met3", spine_x - SPINE_W // 2, y1, spine_x + SPINE_W // 2, y2)
-        mid = (y1 + y2) // 2 // 5 * 5
-        d.label("met3", net, spine_x - SPINE_W // 2, mid - 200, spine_x + SPINE_W // 2, mid + 200)
 
-    # clock bars
-    for drawn, transform in ((n_drawn, None), (p_drawn, flipped)):
-        for bar in drawn["bars"].values():
-            box = (bar["x1"], bar["y1"], bar["x2"], bar["y2"])
-            if transform:
-                box = transform(box)
-            d.label("li1", bar["net"], *box)
+    # OP at the left and ON at the right from the n row's level A straps
+    ports.append(pins.Pin("OP", "met2", n_ends["OP"], "left"))
+    ports.append(pins.Pin("ON", "met2", n_ends["ON"], "right"))
+
+    # clock exits and tap bands at both ends, so that the cell stays its own mirror image
+    for drawn, transform, supply in ((n_drawn, lambda box: box, "VSS"), (p_drawn, flipped, "VDD")):
+        for net, ends in drawn["exits"].items():
+            ports += [pins.Pin(net, "met2", transform(box), side) for side, box in ends.items()]
+        band = transform((drawn["x"][0], drawn["body"][0], drawn["x"][1], drawn["body"][1]))
+        ports += [pins.Pin(supply, "met1", band, side) for side in ("left", "right")]
 
     widest = {"wn": check_reach(LIMITS, d, "n", "wn", wn_nm), "wp": check_reach(LIMITS, d, "p", "wp", wp_nm)}
+    pins.draw(d, ports)
     devices = []
     for prefix, drawn in (("N", n_drawn), ("P", p_drawn)):
         for device in drawn["devices"]:

@@ -63,6 +63,12 @@ def draw_ring(d, kind, inner, width, net):
     return {"kind": kind, "net": net, "outer": outer, "inner": inner}
 
 
+def bottom_side(ring):
+    """The box of a ring's bottom side, corners included."""
+    x1, y1, x2, _ = ring["outer"]
+    return x1, y1, x2, ring["inner"][1]
+
+
 def guard(kind, inner_w, inner_h, width=0.29, net="B", name=None, kit="sky130"):
     """A lone ring around an empty box of inner_w by inner_h um."""
     check_kit(kit)

@@ -5,6 +5,7 @@ from functools import lru_cache
 
 from ..draw import Drawing, cut_row
 from ..tech import GRID, RULES, check_kit
+from . import pins
 from .base import Device, Limit, Primitive, check_limits, fmt_um
 
 R = RULES
@@ -367,14 +368,23 @@ def mim(w=8.0, l=8.0, counts=(4, 4), dummies=True, name=None, kit="sky130"):
             d.rect("via2", middle - VIA2 // 2, top - BUS_W + R["via2.4a"],
                    middle + VIA2 // 2, top - R["via2.4a"])
 
-    # label the spines, each top before its bottom
+    # bring the tops and DUM out at the left from their spines, the bottoms
+    # at the right from their buses under the first row, each at its bus's height
+    ends = []
+    for index, net in enumerate(bus_nets):
+        top = -BUS_TOP - index * BUS_PITCH
+        if net in bottoms:
+            ends.append(pins.Pin(net, "met2", (array_x1, top - BUS_W, bus_x2, top), "right"))
+    for index, net in enumerate(tops + ["DUM"]):
+        top = -BUS_TOP - index * BUS_PITCH
+        ends.append(pins.Pin(net, "met3", (spines[net][0], top - BUS_W, spines[net][1], top), "left"))
+    pins.draw(d, ends)
+
+    # list the ports, each top before its bottom
     ports = []
     for top, bottom in zip(tops, bottoms):
         ports += [top, bottom]
     ports.append("DUM")
-    for net in ports:
-        x1, x2 = spines[net]
-        d.label("met3", net, x1, spine_y1, x2, spine_y2)
 
     # record the centre of the capm grid, which every capacitor's units share
     centre = ((all_cols - 1) * pitch_x + w_nm) / 2, ((all_rows - 1) * pitch_y + l_nm) / 2

@@ -2,9 +2,9 @@
 
 from ..draw import Drawing
 from ..tech import DEVICES, check_kit
-from . import guard
+from . import guard, pins
 from .base import Limit, ParameterError, Primitive, check_limits, count, fmt_um
-from .mos import KINDS, body_kind, check_reach, finger_limits, label_straps
+from .mos import KINDS, body_kind, check_reach, finger_limits, strap_pin
 from .row import Row, draw_row, implants
 
 MIRROR_DEVICES = ("nfet_01v8", "pfet_01v8_lvt")
@@ -97,10 +97,14 @@ def mirror(device, w, l, nf, ratios=(1,), dummies=2, name=None, kit="sky130"):
               top=[("DIN", "met2")] + [(out, "met2") for out in outputs],
               bottom=[("S", "met2")], ties={"DIN": "DIN"})
     drawn = draw_row(d, row)
-    label_straps(d, drawn)
     implants(d, device, drawn["diff_right"], w_nm, drawn["body"])
     ring = guard.surround(d, drawn, body_kind(device))
     widest = check_reach(LIMITS, d, DEVICES[device]["polarity"], "w", w_nm)
+
+    # DIN and S leave at the left, the outputs at the right
+    ports = [strap_pin(drawn, "DIN", "left"), strap_pin(drawn, "S", "left", "bottom")]
+    ports += [strap_pin(drawn, out, "right") for out in outputs]
+    pins.draw(d, ports + [pins.Pin("B", "met1", guard.bottom_side(ring), "left")])
     return Primitive(name=name, family="mirror", drawing=d,
                      ports=["DIN"] + outputs + ["S", "B"],
                      devices=drawn["devices"], rings=[ring], limits={"w": widest},

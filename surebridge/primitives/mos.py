@@ -2,7 +2,7 @@
 
 from ..draw import Drawing
 from ..tech import DEVICES, RULES, check_kit
-from . import guard, taps
+from . import guard, pins, taps
 from .base import DRAWN, Limit, ParameterError, Primitive, check_limits, fmt_um, refuse
 from .row import BODY_GAP, BODY_H, Row, draw_row, implants, tap_frame
 
@@ -68,15 +68,21 @@ def mos_row(device, w_nm, l_nm, nf, dummies):
     return Row(device=device, w=w_nm, l=l_nm, regions=regions, gates=gates,
                region_side={"D": "top", "S": "bottom"},
                gate_side={"G": "top", "B": "dummy"},
-               top=[("D", "met1")], bottom=[("S", "met1")])
+               top=[("D", "met1")], bottom=[("S", "met1")], exits={"G": "left"})
 
 
-def label_straps(d, drawn):
-    for net, boxes in drawn["straps"].items():
-        layer, _, box = boxes[0]
-        d.label(layer, net, *box)
-    for bar in drawn["bars"].values():
-        d.label("li1", bar["net"], bar["x1"], bar["y1"], bar["x2"], bar["y2"])
+def strap_pin(drawn, net, side, where="top"):
+    """A pin from the first strap of net on the row's top or bottom."""
+    layer, _, box = next(strap for strap in drawn["straps"][net] if strap[1] == where)
+    return pins.Pin(net, layer, box, side)
+
+
+def row_pins(drawn, body_box):
+    """G and S at the left, D at the right, B from the lower tap band at the left."""
+    return [pins.Pin("G", "met2", drawn["exits"]["G"]["left"], "left"),
+            strap_pin(drawn, "S", "left", "bottom"),
+            strap_pin(drawn, "D", "right"),
+            pins.Pin("B", "met1", body_box, "left")]
 
 
 def mos(device, w, l, nf=1, dummies=0, name=None, kit="sky130"):
@@ -91,11 +97,11 @@ def mos(device, w, l, nf=1, dummies=0, name=None, kit="sky130"):
     name = name or cell_name(device, w_nm, l_nm, nf, dummies)
     d = Drawing(name)
     drawn = draw_row(d, mos_row(device, w_nm, l_nm, nf, dummies))
-    label_straps(d, drawn)
     top = drawn["top"] + BODY_GAP
-    tap_frame(d, body_kind(device), *drawn["x"], drawn["body"], (top, top + BODY_H), "B")
+    x1, x2 = tap_frame(d, body_kind(device), *drawn["x"], drawn["body"], (top, top + BODY_H))
     implants(d, device, drawn["diff_right"], w_nm, drawn["body"])
     widest = check_reach(LIMITS, d, DEVICES[device]["polarity"], "w", w_nm)
+    pins.draw(d, row_pins(drawn, (x1, drawn["body"][0], x2, drawn["body"][1])))
     return Primitive(name=name, family="mos", drawing=d, ports=["D", "G", "S", "B"],
                      devices=drawn["devices"], limits={"w": widest},
                      params={"device": device, "w": w, "l": l, "nf": nf, "dummies": dummies})
@@ -113,10 +119,10 @@ def mos_ring(device, w, l, nf=1, dummies=0, name=None, kit="sky130"):
     name = name or cell_name(device, w_nm, l_nm, nf, dummies, ring=True)
     d = Drawing(name)
     drawn = draw_row(d, mos_row(device, w_nm, l_nm, nf, dummies))
-    label_straps(d, drawn)
     implants(d, device, drawn["diff_right"], w_nm, drawn["body"])
     ring = guard.surround(d, drawn, body_kind(device))
     widest = check_reach(LIMITS, d, DEVICES[device]["polarity"], "w", w_nm)
+    pins.draw(d, row_pins(drawn, guard.bottom_side(ring)))
     return Primitive(name=name, family="mos_ring", drawing=d, ports=["D", "G", "S", "B"],
                      devices=drawn["devices"], rings=[ring], limits={"w": widest},
                      params={"device": device, "w": w, "l": l, "nf": nf, "dummies": dummies})

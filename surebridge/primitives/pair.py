@@ -4,9 +4,9 @@ import klayout.db as db
 
 from ..draw import Drawing, cuts
 from ..tech import DEVICES, RULES, check_kit
-from . import guard
+from . import guard, pins
 from .base import Limit, Primitive, check_limits, fmt_um
-from .mos import KINDS, body_kind, check_reach, finger_limits, label_straps
+from .mos import KINDS, body_kind, check_reach, finger_limits, strap_pin
 from .row import BODY_GAP, Row, draw_row, implants, tap_band
 
 R = RULES
@@ -24,6 +24,7 @@ ROW_GAP = 400
 SPINE_W = R["via2.1a"] + 2 * R["m3.4"] + 70
 SPINE_PITCH = SPINE_W + R["m3.2"] + 100
 NETS = {"A": ("G1", "DA"), "B": ("G2", "DB")}
+EXITS = {"G1": "left", "G2": "right"}
 
 
 def unit_order(units):
@@ -69,12 +70,17 @@ def pair(device, w, l, nf, dummies=2, rows=1, name=None, kit="sky130"):
     d = Drawing(name)
     kind = body_kind(device)
     if rows == 1:
-        drawn = draw_row(d, pair_row(device, w_nm, l_nm, unit_order(nf // 2), dummies))
-        label_straps(d, drawn)
+        drawn = draw_row(d, pair_row(device, w_nm, l_nm, unit_order(nf // 2), dummies, EXITS))
         implants(d, device, drawn["diff_right"], w_nm, drawn["body"])
         devices = drawn["devices"]
+
+        # A's nets leave at the left and B's at the right, S from both straps
+        ports = [pins.Pin("G1", "met2", drawn["exits"]["G1"]["left"], "left"),
+                 strap_pin(drawn, "DA", "left"), strap_pin(drawn, "S", "left"),
+                 pins.Pin("G2", "met2", drawn["exits"]["G2"]["right"], "right"),
+                 strap_pin(drawn, "DB", "right", "bottom"), strap_pin(drawn, "S", "right", "bottom")]
     else:
-        drawn, devices, strip = draw_cross(d, device, w_nm, l_nm, nf, dummies)
+        drawn, devices, strip, ports = draw_cross(d, device, w_nm, l_nm, nf, dummies)
     ring = guard.surround(d, drawn, kind)
 
     # tie the strip between two rows to the ring's sides on met1
@@ -83,6 +89,7 @@ def pair(device, w, l, nf, dummies=2, rows=1, name=None, kit="sky130"):
         d.rect("met1", ring["inner"][0], y1, x1, y2)
         d.rect("met1", x2, y1, ring["inner"][2], y2)
     widest = check_reach(LIMITS, d, DEVICES[device]["polarity"], "w", w_nm)
+    pins.draw(d, ports + [pins.Pin("B", "met1", guard.bottom_side(ring), "left")])
     return Primitive(name=name, family="pair", drawing=d,
                      ports=["DA", "DB", "G1", "G2", "S", "B"],
                      devices=devices, rings=[ring], limits={"w": widest},
@@ -103,19 +110,17 @@ def draw_cross(d, device, w_nm, l_nm, nf, dummies):
     """Two identical rows, the upper one shifted up; DA, S and G1 join on met3
     spines at the left, DB and G2 at the right, each spine one row pitch long.
 
-    Returns the lower row, the devices and the box of the tap strip between
-    the rows.
+    Returns the lower row, the devices, the box of the tap strip between
+    the rows and the pins, one from each net's join in the lower row.
     """
     lower_order, upper_order = cross_orders(nf // 2)
-    exits = {"G1": "left", "G2": "right"}
-    lower = draw_row(d, pair_row(device, w_nm, l_nm, lower_order, dummies, exits))
-    label_straps(d, lower)
+    lower = draw_row(d, pair_row(device, w_nm, l_nm, lower_order, dummies, EXITS))
     implants(d, device, lower["diff_right"], w_nm, lower["body"])
 
     # upper row with its own tap strip under it
     kind = body_kind(device)
     upper_drawing = Drawing(d.name + "_upper")
-    upper = draw_row(upper_drawing, pair_row(device, w_nm, l_nm, upper_order, dummies, exits))
+    upper = draw_row(upper_drawing, pair_row(device, w_nm, l_nm, upper_order, dummies, EXITS))
     tap_band(upper_drawing, kind, *upper["x"], *upper["body"])
     implants(upper_drawing, device, upper["diff_right"], w_nm, upper["body"])
     pitch = lower["top"] + BODY_GAP + ROW_GAP - upper["body"][0]
@@ -128,8 +133,8 @@ def draw_cross(d, device, w_nm, l_nm, nf, dummies):
     # spines: (net, side, lower box, upper box)
     x1 = min(lower["x"][0], upper["x"][0])
     x2 = max(lower["x"][1], upper["x"][1])
-    joins = [("G1", "left", lower["exits"]["G1"], lifted(upper["exits"]["G1"]))]
-    joins.append(("G2", "right", lower["exits"]["G2"], lifted(upper["exits"]["G2"])))
+    joins = [("G1", "left", lower["exits"]["G1"]["left"], lifted(upper["exits"]["G1"]["left"]))]
+    joins.append(("G2", "right", lower["exits"]["G2"]["right"], lifted(upper["exits"]["G2"]["right"])))
     for net, side, lower_pick, upper_pick in (("DA", "left", 0, 0), ("S", "left", 0, 0),
                                               ("DB", "right", 0, 0)):
         def strap(drawn, transform=None):
@@ -139,6 +144,7 @@ def draw_cross(d, device, w_nm, l_nm, nf, dummies):
             return transform(box) if transform else box
         joins.append((net, side, strap(lower), strap(upper, lifted)))
     counts = {"left": 0, "right": 0}
+    ports = []
     for net, side, *boxes in joins:
         counts[side] += 1
         if side == "left":
@@ -156,9 +162,14 @@ def draw_cross(d, device, w_nm, l_nm, nf, dummies):
         ys = [box[1] for box in boxes] + [box[3] for box in boxes]
         d.rect("met3", sx1, min(ys) - 10, sx2, max(ys) + 10)
 
+        # bring the lower row's join out as the pin
+        bx1, by1, bx2, by2 = boxes[0]
+        join = (sx1, by1, bx1, by2) if side == "left" else (bx2, by1, sx2, by2)
+        ports.append(pins.Pin(net, "met2", join, side))
+
     devices = lower["devices"]
     for device_line in upper["devices"]:
         device_line.name = "MU" + device_line.name[1:]
         devices.append(device_line)
     strip = upper["x"][0], upper["body"][0], upper["x"][1], upper["body"][1]
-    return lower, devices, lifted(strip)
+    return lower, devices, lifted(strip), ports

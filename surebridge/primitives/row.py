@@ -30,6 +30,11 @@ BODY_H = R["licon.1"] + 2 * R["licon.5c"]
 BODY_FROM_PAD = R["licon.9"] + R["licon.8"] + R["licon.1"]
 TIE_W = COLUMN_W
 
+# A gate exit's met1 pad reaches past its bar's li1, and its met2 box past the pad
+EXIT_PAD = 45
+EXIT_BOX = 40
+EXIT_REACH = EXIT_PAD + EXIT_BOX
+
 
 @dataclass
 class Row:
@@ -40,7 +45,8 @@ class Row:
     top and bottom list (net, layer) straps from the diffusion outward.
     ties lists gate nets whose bar is joined to the strap of another net:
     {gate net: strap net}; the strap must be the first on that side. exits
-    brings a gate bar out to a met2 pad past the "left" or "right" end.
+    brings a gate bar out to a met2 pad past the "left" or "right" end, or
+    past "both".
     """
     device: str
     w: int
@@ -218,28 +224,29 @@ def draw_row(d, row):
             straps = row.top if side == "top" else row.bottom
             if straps[0][0] != row.ties[net] or straps[0][1] != "met2":
                 raise ValueError(f"tie of {net} needs {row.ties[net]} first on met2")
-            where = "right"
+            ends = ["right"]
         elif net in row.exits:
-            where = row.exits[net]
+            ends = ["left", "right"] if row.exits[net] == "both" else [row.exits[net]]
         else:
             continue
-        mx1 = right_x if where == "right" else left_x
-        if where == "right":
-            d.rect("li1", bar["x2"] - 10, bar["y1"], mx1 + R["li.1"], bar["y2"])
-        else:
-            d.rect("li1", mx1, bar["y1"], bar["x1"] + 10, bar["y2"])
-        mcons(d, (mx1, bar["y1"], mx1 + R["ct.1"], bar["y2"]), 0, 0)
-        cx = mx1 + R["ct.1"] // 2
-        pad = (cx - 160, bar["y1"] - 45, cx + 160, bar["y2"] + 45)
-        d.rect("met1", *pad)
-        vias(d, pad, R["via.5a"], R["via.4a"])
-        box = (cx - 130, pad[1] - 40, cx + 130, pad[3] + 40)
-        if net in row.ties:
-            ties[side] = box
-        else:
-            d.rect("met2", *box)
-            exits[net] = box
-        content_x1, content_x2 = min(content_x1, cx - 160), max(content_x2, cx + 160)
+        for where in ends:
+            mx1 = right_x if where == "right" else left_x
+            if where == "right":
+                d.rect("li1", bar["x2"] - 10, bar["y1"], mx1 + R["li.1"], bar["y2"])
+            else:
+                d.rect("li1", mx1, bar["y1"], bar["x1"] + 10, bar["y2"])
+            mcons(d, (mx1, bar["y1"], mx1 + R["ct.1"], bar["y2"]), 0, 0)
+            cx = mx1 + R["ct.1"] // 2
+            pad = (cx - 160, bar["y1"] - EXIT_PAD, cx + 160, bar["y2"] + EXIT_PAD)
+            d.rect("met1", *pad)
+            vias(d, pad, R["via.5a"], R["via.4a"])
+            box = (cx - 130, pad[1] - EXIT_BOX, cx + 130, pad[3] + EXIT_BOX)
+            if net in row.ties:
+                ties[side] = box
+            else:
+                d.rect("met2", *box)
+                exits.setdefault(net, {})[where] = box
+            content_x1, content_x2 = min(content_x1, cx - 160), max(content_x2, cx + 160)
 
     # straps, outward from the diffusion
     strap_boxes = {}
@@ -322,7 +329,7 @@ def implants(d, device, diff_right, w, body=None):
         d.rect("nwell", -encw, min(bottom - encw, -encw), diff_right + encw, w + encw)
 
 
-def tap_frame(d, kind, x1, x2, bottom, top, net):
+def tap_frame(d, kind, x1, x2, bottom, top):
     """Tap bands below and above a row, joined on met1 past both ends.
 
     Two bands let a finger reach about twice as wide within LU.2 and LU.3
@@ -335,7 +342,6 @@ def tap_frame(d, kind, x1, x2, bottom, top, net):
         tap_band(d, kind, x1, x2, y1, y2)
     for tx1, tx2 in ((x1, x1 + TIE_W), (x2 - TIE_W, x2)):
         d.rect("met1", tx1, bottom[0], tx2, top[1])
-    d.label("met1", net, x1, bottom[0], x2, bottom[1])
 
     # one n-well over both bands and the row between
     if kind == "n":

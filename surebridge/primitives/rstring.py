@@ -2,7 +2,7 @@
 
 from ..draw import Drawing, mcons, vias
 from ..tech import RULES, check_kit
-from . import guard
+from . import guard, pins
 from .base import Device, Limit, ParameterError, Primitive, check_limits, count, fmt_um
 from .mirror import palindrome
 
@@ -267,8 +267,9 @@ def rstring(w, l, segments, taps=(), dummies=1, name=None, kit="sky130"):
         d.rect("li1", inner[0], y1, row_x1 + reach, y2)
         d.rect("li1", row_x2 - reach, y1, inner[2], y2)
 
-    for net in ports:
-        d.label("met2", net, *track_boxes[net])
+    # bring every port's track out at both ends, and B from the ring
+    outside = [pins.Pin(net, "met2", track_boxes[net], side) for net in ports for side in ("left", "right")]
+    pins.draw(d, outside + [pins.Pin("B", "met1", guard.bottom_side(ring), "left")])
 
     # list one device a segment, dummies on B
     devices = []
