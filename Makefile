@@ -56,12 +56,13 @@ print-configs:
 	@echo $(CONFIGS)
 
 # Layout checks of the built cells: guard rings and matched structures
-.PHONY: checks checks-rings checks-symmetry
+.PHONY: checks checks-rings checks-symmetry checks-pins
 
 checks: views
 	@status=0; \
 	$(PY) -m surebridge.checks.rings --cells cells.toml --build build || status=1; \
 	$(PY) -m surebridge.checks.symmetry --cells cells.toml --build build || status=1; \
+	$(PY) -m surebridge.checks.pins --cells cells.toml --build build || status=1; \
 	exit $$status
 
 checks-rings: views
@@ -69,6 +70,9 @@ checks-rings: views
 
 checks-symmetry: views
 	$(PY) -m surebridge.checks.symmetry --cells cells.toml --build build
+
+checks-pins: views
+	$(PY) -m surebridge.checks.pins --cells cells.toml --build build
 
 # Every bench at the specification's other corner crossings (outside CI)
 .PHONY: crossings
