@@ -1,6 +1,9 @@
 """Matched structure check"""
 
 import random
+import shutil
+import subprocess
+import sys
 
 import klayout.db as db
 import pytest
@@ -52,7 +55,7 @@ def test_abba_with_dummies_passes(tmp_path, capsys):
     assert out.startswith("PASS symmetry_abba: 2 devices in 1 row; ")
     assert "centroids DA (4.825, 0.500), DB (4.825, 0.500) um, spread dx 0.000 dy 0.000 um" in out
     assert "exposed fingers DA 0, DB 0" in out
-    assert "row end dummies 2|2" in out
+    assert "row end dummies 2|2; gates: DA on G1, DB on G2; 4 dummy gates on B" in out
 
 
 def test_centroid_one_grid_step_off_fails(tmp_path, capsys):
@@ -123,6 +126,112 @@ def test_unknown_kind_fails(tmp_path, capsys):
     status, out = run([gds, netlist, "--kind", "nokind"], capsys)
     assert status == 1, out
     assert "unknown structure kind 'nokind'" in out
+
+
+# Gate wiring: gate k of a row starts at 285 + 780 k nm, so ABBA with two
+# dummies each side has dummies at k = 0, 1, 10, 11, A at k = 2, 3, 8, 9 and
+# B at k = 4 to 7, and BAAB trades A with B
+def rewire(folder, name, order, moved, left=2, right=2):
+    """A row with some gates moved onto other nets; moved maps k onto a net."""
+    regions, gates = rows.row(order, left, right)
+    for index, net in moved.items():
+        gates[index] = net
+    return rows.draw(folder, name, regions, gates)
+
+
+@pytest.mark.parametrize("order, moved, words", [
+    pytest.param("ABBA", {2: "G2"}, ["finger at (1.845, 0.000) um from S to DA has its gate on G2, not G1",
+                                     "gates: DA on G1 (3) and G2 (1), DB on G2"], id="abba_a_on_g2"),
+    pytest.param("BAAB", {4: "G2"}, ["finger at (3.405, 0.000) um from S to DA has its gate on G2, not G1",
+                                     "gates: DA on G1 (3) and G2 (1), DB on G2"], id="baab_a_on_g2"),
+    pytest.param("ABBA", {4: "G1"}, ["finger at (3.405, 0.000) um from S to DB has its gate on G1, not G2",
+                                     "gates: DA on G1, DB on G1 (1) and G2 (3)"], id="abba_b_on_g1"),
+    pytest.param("BAAB", {2: "G1"}, ["finger at (1.845, 0.000) um from S to DB has its gate on G1, not G2",
+                                     "gates: DA on G1, DB on G1 (1) and G2 (3)"], id="baab_b_on_g1"),
+    pytest.param("ABBA", {9: "B"}, ["finger at (7.305, 0.000) um from S to DA has its gate on B, not G1",
+                                    "gates: DA on B (1) and G1 (3), DB on G2"], id="abba_a_on_body"),
+    pytest.param("ABBA", {0: "G1"}, ["dummy finger at (0.285, 0.000) um from S to S has its gate on G1, "
+                                     "not on the body net B", "4 dummy gates on B (3) and G1 (1)"],
+                 id="dummy_on_g1"),
+    pytest.param("ABBA", {11: "G2"}, ["dummy finger at (8.865, 0.000) um from S to S has its gate on G2, "
+                                      "not on the body net B", "4 dummy gates on B (3) and G2 (1)"],
+                 id="dummy_on_g2"),
+])
+def test_pair_gate_off_its_net_fails(order, moved, words, tmp_path, capsys):
+    status, out = run(rewire(tmp_path, "symmetry_wired", order, moved), capsys)
+    print(out, end="")
+    assert status == 1, out
+    assert out.startswith("FAIL symmetry_wired: ")
+    assert out.count("has its gate on") == 1, out
+    assert "spread dx 0.000 dy 0.000 um" in out
+    for word in words:
+        assert word in out, f"{word!r} missing from {out!r}"
+
+
+@pytest.mark.parametrize("order, words", [
+    pytest.param("IOOI", ["gates: DIN on DIN, DOUT on DIN; 4 dummy gates on B"], id="one_output"),
+    pytest.param("1I22I1", ["gates: DIN on DIN, DOUT1 on DIN, DOUT2 on DIN; 4 dummy gates on B"], id="two_outputs"),
+])
+def test_mirror_gates_pass(order, words, tmp_path, capsys):
+    status, out = run(rewire(tmp_path, "symmetry_mirror", order, {}), capsys)
+    print(out, end="")
+    assert status == 0, out
+    assert out.startswith("PASS symmetry_mirror: ")
+    for word in words:
+        assert word in out, f"{word!r} missing from {out!r}"
+
+
+@pytest.mark.parametrize("moved, words", [
+    pytest.param({4: "DOUT"}, ["finger at (3.405, 0.000) um from S to DOUT has its gate on DOUT, not DIN",
+                               "gates: DIN on DIN, DOUT on DIN (3) and DOUT (1)"], id="output_on_dout"),
+    pytest.param({2: "DOUT"}, ["finger at (1.845, 0.000) um from S to DIN has its gate on DOUT, not DIN",
+                               "gates: DIN on DIN (3) and DOUT (1), DOUT on DIN"], id="input_on_dout"),
+    pytest.param({1: "DIN"}, ["dummy finger at (1.065, 0.000) um from S to S has its gate on DIN, "
+                              "not on the body net B"], id="dummy_on_din"),
+])
+def test_mirror_gate_off_din_fails(moved, words, tmp_path, capsys):
+    status, out = run(rewire(tmp_path, "symmetry_mirror", "IOOI", moved), capsys)
+    print(out, end="")
+    assert status == 1, out
+    assert out.startswith("FAIL symmetry_mirror: ")
+    assert out.count("has its gate on") == 1, out
+    for word in words:
+        assert word in out, f"{word!r} missing from {out!r}"
+
+
+@pytest.mark.parametrize("order, ports", [
+    pytest.param("AXXA", "S DA DX B G1 G2", id="pair_with_dx"),
+    pytest.param("I22I", "S DIN DOUT2 B", id="mirror_without_dout1"),
+    pytest.param("AOOA", "S DA DOUT B G1 DIN", id="pair_and_mirror"),
+])
+def test_unknown_drains_fail(order, ports, tmp_path, capsys):
+    status, out = run(rewire(tmp_path, "symmetry_unknown", order, {}), capsys)
+    print(out, end="")
+    assert status == 1, out
+    assert out == (f"FAIL symmetry_unknown: ports {ports} fit neither a pair (DA DB G1 G2 S B) "
+                   "nor a mirror (DIN, DOUT or DOUT1 to DOUT4, S, B)\n")
+
+
+def test_drain_on_a_gate_net_fails(tmp_path, capsys):
+    # the first A unit drains into G1, so the ports are still a pair's
+    regions, gates = rows.row("ABBA", 2, 2)
+    regions[3] = "G1"
+    status, out = run(rows.draw(tmp_path, "symmetry_drain", regions, gates), capsys)
+    print(out, end="")
+    assert status == 1, out
+    assert "finger at (1.845, 0.000) um from S to G1 drains into no pair drain (DA, DB)" in out
+    assert "finger at (2.625, 0.000) um from S to G1 drains into no pair drain (DA, DB)" in out
+    assert "gates: DA on G1, DB on G2; 4 dummy gates on B" in out
+
+
+def test_wrong_gates_are_counted_past_four(tmp_path, capsys):
+    # every active gate of IOOI, eight fingers, on DOUT
+    status, out = run(rewire(tmp_path, "symmetry_mirror", "IOOI", {k: "DOUT" for k in range(2, 10)}), capsys)
+    print(out, end="")
+    assert status == 1, out
+    assert out.count("has its gate on DOUT, not DIN") == 4, out
+    assert "; and 4 more fingers with a wrong gate; " in out
+    assert "gates: DIN on DOUT, DOUT on DOUT" in out
 
 
 # Resistor strings: segment k's body spans 1200 k to 1200 k + 690 nm across
@@ -400,9 +509,84 @@ def test_cell_list_passes(built, capsys):
     assert [line.split(":")[0] for line in lines] == [f"PASS {entry['name']}" for entry in MATCHED]
 
 
+def test_listed_fet_structures_say_their_gates(built, capsys):
+    status, out = run(["--cells", ROOT / "cells.toml", "--build", built], capsys)
+    assert status == 0, out
+    fets = [line for line in out.splitlines() if "fingers" in line]
+    assert len(fets) == sum(symmetry.KINDS[entry["generator"]] == "mos" for entry in MATCHED)
+    for line in fets:
+        print(line.split("; gates: ")[-1])
+        if ": 2 devices in 1 row; centroids DA " in line:
+            assert line.endswith("; gates: DA on G1, DB on G2; 4 dummy gates on B"), line
+        elif ": 2 devices in 2 rows; centroids DA " in line:
+            assert line.endswith("; gates: DA on G1, DB on G2; 8 dummy gates on B"), line
+        else:
+            assert "; gates: DIN on DIN, DOUT" in line and line.endswith(" on DIN; 4 dummy gates on B"), line
+            assert "DIN on DOUT" not in line
+
+
 def test_cell_list_without_build_fails(tmp_path, capsys):
     status, out = run(["--cells", ROOT / "cells.toml", "--build", tmp_path], capsys)
     assert status == 1, out
     lines = out.splitlines()
     assert len(lines) == len(MATCHED)
     assert all(line.startswith("FAIL ") and "no such file" in line for line in lines)
+
+
+# Planted faults: each patch, applied to a copy of the package, must fail
+# every cell of its generator, and only those
+FAULTS = ROOT / "tests" / "faults"
+
+
+@pytest.mark.parametrize("fault", ["dummies_on_g1", "mirror_gates_on_dout"])
+def test_fault_patch_says_it_is_a_test_bug(fault):
+    lines = (FAULTS / f"{fault}.patch").read_text().splitlines()
+    assert lines[0] == "This is a deliberate test bug for the symmetry check. Never apply it to the tree."
+
+
+@pytest.mark.parametrize("fault, generator, words", [
+    pytest.param("dummies_on_g1", "pair", ["dummy finger at (0.285, ", "from S to S has its gate on G1, not on the "
+                                           "body net B", "gates: DA on G1, DB on G2; ", " dummy gates on B ("],
+                 id="dummies_on_g1"),
+    pytest.param("mirror_gates_on_dout", "mirror", ["has its gate on DOUT", ", not DIN; ", "fingers with a wrong gate",
+                                                    "gates: DIN on DOUT"], id="mirror_gates_on_dout"),
+])
+def test_planted_fault_fails_its_cells(fault, generator, words, tmp_path):
+    copy = tmp_path / "tree"
+    print(f"copying surebridge/, cells.toml and tests/faults/ to {copy}", flush=True)
+    shutil.copytree(ROOT / "surebridge", copy / "surebridge", ignore=shutil.ignore_patterns("__pycache__"))
+    shutil.copy(ROOT / "cells.toml", copy / "cells.toml")
+    shutil.copytree(FAULTS, copy / "tests" / "faults")
+
+    # plant the fault
+    print(f"applying tests/faults/{fault}.patch", flush=True)
+    result = subprocess.run(["patch", "-p1", "-i", f"tests/faults/{fault}.patch"],
+                            cwd=copy, capture_output=True, text=True, timeout=60)
+    print(result.stdout, end="", flush=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    # build every view of the copy
+    print("building the views", flush=True)
+    result = subprocess.run([sys.executable, "-m", "surebridge.build", "--out", "build"],
+                            cwd=copy, capture_output=True, text=True, timeout=900)
+    assert result.returncode == 0, result.stdout + result.stderr
+
+    # run the symmetry check over the cell list
+    print("running the symmetry check", flush=True)
+    result = subprocess.run([sys.executable, "-m", "surebridge.checks.symmetry", "--cells", "cells.toml",
+                             "--build", "build"], cwd=copy, capture_output=True, text=True, timeout=900)
+    lines = result.stdout.splitlines()
+    for line in lines:
+        print(line[:300], flush=True)
+    assert result.returncode == 1, result.stdout + result.stderr
+
+    # compare the failing cells with the generator's
+    listed = [entry for entry in cells.load(copy / "cells.toml") if entry["generator"] in symmetry.KINDS]
+    wanted = [entry["name"] for entry in listed if entry["generator"] == generator]
+    assert wanted, f"cells.toml lists no {generator} cell"
+    assert [line.split(":")[0] for line in lines] == [
+        f"{'FAIL' if entry['generator'] == generator else 'PASS'} {entry['name']}" for entry in listed]
+    for line in lines:
+        if line.startswith("FAIL "):
+            for word in words:
+                assert word in line, f"{word!r} missing from {line!r}"

@@ -21,13 +21,24 @@ KINDS = {"pair": "mos", "mirror": "mos", "rstring": "res", "mim": "mim"}
 @dataclass
 class Unit:
     """One finger, segment or capacitor unit: its device (None for a dummy),
-    its row and its box."""
+    its row, its box, and for a finger its source, gate and drain nets."""
     device: str | None
     row: int
     box: db.Box
+    nets: tuple = ()
 
 
 SOURCE = "S"
+
+# Gate net of each drain in a pair, and the input, outputs and most outputs
+# of a mirror, whose fingers all take the input's gate
+PAIR_GATES = {"DA": "G1", "DB": "G2"}
+MIRROR_INPUT = "DIN"
+MIRROR_OUTPUT = "DOUT"
+MIRROR_LEGS = 4
+
+# Wrong gates named one by one in a line; the rest are counted
+SHOWN_GATES = 4
 
 
 def boxes_of(shapes, what):
@@ -82,12 +93,13 @@ def extract(layout, cell):
     return fingers
 
 
-def mos_device(box, nets, body):
-    """The drain net of a finger, or None for a dummy."""
+def mos_device(box, nets):
+    """The drain net of a finger, or None for a dummy: a finger whose source
+    and drain are one net, whatever its gate."""
     source, gate, drain = nets
     if None in nets:
         raise CheckError(f"finger at {point_um(box.left, box.bottom)} um has an open terminal")
-    if source.ident == drain.ident or (source.name and source.name == drain.name) or gate.name == body:
+    if source.ident == drain.ident or (source.name and source.name == drain.name):
         return None
     sides = [source.name, drain.name]
     if sides.count(SOURCE) != 1:
@@ -100,12 +112,12 @@ def mos_device(box, nets, body):
     return other
 
 
-def netlist_fingers(subckt, body):
+def netlist_fingers(subckt):
     """Active fingers of each drain net in the netlist."""
     counts = Counter()
     for instance in kit_devices(subckt, "mos"):
-        drain, gate, source, _ = instance.nets
-        if drain == source or gate == body:
+        drain, _, source, _ = instance.nets
+        if drain == source:
             continue
         if SOURCE not in (drain, source):
             raise CheckError(f"{instance.name} lies between {drain} and {source}, not {SOURCE} and a drain")
@@ -123,19 +135,87 @@ def same_counts(units, listed, noun):
 
 def mos_units(layout, cell, subckt):
     """Fingers of a MOS structure, each under its drain net."""
-    body = body_net(subckt, "mos")
+    listed = netlist_fingers(subckt)
     rows = sorted(region(layout, cell, "diff").each(), key=lambda row: (row.bbox().bottom, row.bbox().left))
     fingers = extract(layout, cell)
     if not fingers:
         raise CheckError("no devices found (no gate over diff)")
     units = []
     for box, nets in fingers:
-        device = mos_device(box, nets, body)
-        units.append(Unit(device, row_of(rows, box, "finger"), box))
+        device = mos_device(box, nets)
+        units.append(Unit(device, row_of(rows, box, "finger"), box, tuple(nets)))
 
     # compare the fingers with the netlist
-    same_counts(units, netlist_fingers(subckt, body), "fingers")
+    same_counts(units, listed, "fingers")
     return units
+
+
+def gate_rules(subckt, body):
+    """The structure of a fet cell, pair or mirror, and the gate net that
+    each drain's fingers take, from the cell's ports.
+
+    The rules come from the kind of structure and not from the netlist,
+    which is written from the same row as the layout and agrees with it.
+    """
+    ports = set(subckt.ports)
+    if ports == set(PAIR_GATES) | set(PAIR_GATES.values()) | {SOURCE, body}:
+        return "pair", dict(PAIR_GATES)
+
+    # a mirror's outputs are DOUT alone, or DOUT1 up to DOUT4 from 1
+    outputs = sorted(ports - {MIRROR_INPUT, SOURCE, body})
+    numbered = [f"{MIRROR_OUTPUT}{index}" for index in range(1, len(outputs) + 1)]
+    if ({MIRROR_INPUT, SOURCE} <= ports and 1 <= len(outputs) <= MIRROR_LEGS
+            and outputs in ([MIRROR_OUTPUT], numbered)):
+        return "mirror", {drain: MIRROR_INPUT for drain in [MIRROR_INPUT] + outputs}
+    raise CheckError(f"ports {' '.join(subckt.ports)} fit neither a pair ({' '.join(PAIR_GATES)} "
+                     f"{' '.join(PAIR_GATES.values())} {SOURCE} {body}) nor a mirror ({MIRROR_INPUT}, "
+                     f"{MIRROR_OUTPUT} or {MIRROR_OUTPUT}1 to {MIRROR_OUTPUT}{MIRROR_LEGS}, {SOURCE}, {body})")
+
+
+def gate_counts(counts):
+    """Gate nets, each with its finger count where the fingers are split."""
+    if len(counts) == 1:
+        return next(iter(counts))
+    return " and ".join(f"{net} ({count})" for net, count in sorted(counts.items()))
+
+
+def gate_wiring(units, subckt):
+    """Every active finger's gate against its drain's rule, and every dummy's
+    gate on the body net."""
+    body = body_net(subckt, "mos")
+    structure, rules = gate_rules(subckt, body)
+    wrong = []
+    gates = {drain: Counter() for drain in rules}
+    dummies = Counter()
+
+    # judge the fingers row by row, from the left
+    for unit in sorted(units, key=lambda unit: (unit.row, unit.box.left)):
+        source, gate, drain = unit.nets
+        where = f"finger at {point_um(unit.box.left, unit.box.bottom)} um"
+        if unit.device is None:
+            dummies[gate.shown] += 1
+            if gate.name != body:
+                wrong.append(f"dummy {where} from {source.shown} to {drain.shown} has its gate on "
+                             f"{gate.shown}, not on the body net {body}")
+            continue
+        if unit.device not in rules:
+            wrong.append(f"{where} from {SOURCE} to {unit.device} drains into no {structure} drain "
+                         f"({', '.join(rules)})")
+            continue
+        gates[unit.device][gate.shown] += 1
+        if gate.name != rules[unit.device]:
+            wrong.append(f"{where} from {SOURCE} to {unit.device} has its gate on {gate.shown}, "
+                         f"not {rules[unit.device]}")
+
+    # name the first wrong gates and count the rest
+    problems = wrong[:SHOWN_GATES]
+    if len(wrong) > SHOWN_GATES:
+        problems.append(f"and {len(wrong) - SHOWN_GATES} more fingers with a wrong gate")
+    drawn = ", ".join(f"{drain} on {gate_counts(counts)}" for drain, counts in gates.items() if counts)
+    count = sum(dummies.values())
+    plural = "s" if count != 1 else ""
+    held = f"{count} dummy gate{plural} on {gate_counts(dummies)}" if dummies else "no dummy gates"
+    return problems, f"gates: {drawn}; {held}"
 
 
 # Resistor segments
@@ -396,18 +476,20 @@ def ring_dummies(units, noun):
 
 @dataclass(frozen=True)
 class Kind:
-    """How a kind's units are found, named, and ringed with dummies, and the
-    fewest devices that a structure of the kind holds."""
+    """How a kind's units are found, named, and ringed with dummies, the
+    fewest devices that a structure of the kind holds, and how its units'
+    wiring is judged, if at all."""
     find: Callable
     noun: str
     dummies: Callable
     least: int
+    wiring: Callable | None = None
 
 
 # A fet pair or mirror and a MIM array always hold two devices or more, but
 # a resistor string of one resistor (a nulling resistor) is legal.
 FINDERS = {
-    "mos": Kind(mos_units, "fingers", row_dummies, 2),
+    "mos": Kind(mos_units, "fingers", row_dummies, 2, gate_wiring),
     "res": Kind(resistor_units, "segments", row_dummies, 1),
     "mim": Kind(mim_units, "units", ring_dummies, 2),
 }
@@ -460,7 +542,14 @@ def check(gds, netlist, kind=None):
     layout, cell = read_gds(gds)
     subckt = read_netlist(netlist, cell.name)
     kind = FINDERS[kind or subckt_kind(subckt)]
-    problems, measured = judge(kind.find(layout, cell, subckt), kind)
+    units = kind.find(layout, cell, subckt)
+    problems, measured = judge(units, kind)
+
+    # judge the wiring of the kind
+    if kind.wiring is not None:
+        more, wired = kind.wiring(units, subckt)
+        problems += more
+        measured += f"; {wired}"
     return [Line(not problems, f"{cell.name}: {'; '.join(problems + [measured])}")]
 
 

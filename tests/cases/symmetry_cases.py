@@ -11,8 +11,11 @@ OUTER = 285
 INNER = 280
 CUT = 170
 
-# gate and drain nets of each unit letter
-UNITS = {"A": ("G1", "DA"), "B": ("G2", "DB")}
+# gate and drain nets of each unit letter: pair units, mirror units, and
+# X, a drain that no structure has
+UNITS = {"A": ("G1", "DA"), "B": ("G2", "DB"),
+         "I": ("DIN", "DIN"), "O": ("DIN", "DOUT"), "1": ("DIN", "DOUT1"), "2": ("DIN", "DOUT2"),
+         "X": ("G2", "DX")}
 
 
 def row(order, left=0, right=0):
