@@ -1,4 +1,4 @@
-* mirror ratio: each output held at the input's drain voltage
+* mirror ratio: each output held at the input's drain voltage, then 0.3 V above and below it
 
 Vdd vdd 0 {vdd}
 Vss vss 0 0
@@ -41,5 +41,72 @@ let ratio_err_pct = (i(Vo3b) / 4u - 1) * 100
 print ratio_err_pct
 let ratio_err_pct = (i(Vo4) / 10u - 1) * 100
 print ratio_err_pct
+
+* The outputs are held at fixed voltages 0.3 V above and below the input's
+* drain voltage of the operating point above, not at ones that follow DIN:
+* a mirror whose gates sit on an output would carry its input along with a
+* following hold and read like a good one.
+
+* take the holds from the operating point: with its follower stopped, an n
+* output sits at minus its sense source's voltage and a p output at plus it
+let hold = -(v(din1) + 0.3)
+set hi1 = $&hold
+let hold = -(v(din1) - 0.3)
+set lo1 = $&hold
+let hold = -(v(din2) + 0.3)
+set hi2 = $&hold
+let hold = -(v(din2) - 0.3)
+set lo2 = $&hold
+let hold = v(din3) + 0.3
+set hi3 = $&hold
+let hold = v(din3) - 0.3
+set lo3 = $&hold
+let hold = v(din4) + 0.3
+set hi4 = $&hold
+let hold = v(din4) - 0.3
+set lo4 = $&hold
+
+* stop the followers
+alter @E1[gain] = 0
+alter @E2[gain] = 0
+alter @E3a[gain] = 0
+alter @E3b[gain] = 0
+alter @E4[gain] = 0
+
+* hold every output 0.3 V above its input
+alter Vo1 dc = $hi1
+alter Vo2 dc = $hi2
+alter Vo3a dc = $hi3
+alter Vo3b dc = $hi3
+alter Vo4 dc = $hi4
+op
+let ratio_hi_pct = (i(Vo1) / (4 * 2u) - 1) * 100
+print ratio_hi_pct
+let ratio_hi_pct = (i(Vo2) / 10u - 1) * 100
+print ratio_hi_pct
+let ratio_hi_pct = (i(Vo3a) / 4u - 1) * 100
+print ratio_hi_pct
+let ratio_hi_pct = (i(Vo3b) / 4u - 1) * 100
+print ratio_hi_pct
+let ratio_hi_pct = (i(Vo4) / 10u - 1) * 100
+print ratio_hi_pct
+
+* hold every output 0.3 V below its input
+alter Vo1 dc = $lo1
+alter Vo2 dc = $lo2
+alter Vo3a dc = $lo3
+alter Vo3b dc = $lo3
+alter Vo4 dc = $lo4
+op
+let ratio_lo_pct = (i(Vo1) / (4 * 2u) - 1) * 100
+print ratio_lo_pct
+let ratio_lo_pct = (i(Vo2) / 10u - 1) * 100
+print ratio_lo_pct
+let ratio_lo_pct = (i(Vo3a) / 4u - 1) * 100
+print ratio_lo_pct
+let ratio_lo_pct = (i(Vo3b) / 4u - 1) * 100
+print ratio_lo_pct
+let ratio_lo_pct = (i(Vo4) / 10u - 1) * 100
+print ratio_lo_pct
 .endc
 .end
