@@ -5,6 +5,10 @@ import klayout.db as db
 from .tech import GRID, LAYERS, PIN_LAYER, RULES
 
 
+# a GDS boundary record of more points than this is longer than 0x8000 bytes
+MAX_VERTICES = 4000
+
+
 class GridError(ValueError):
     pass
 
@@ -84,7 +88,11 @@ class Drawing:
 
     def write(self, path):
         self.merge()
-        self.layout.write(str(path))
+
+        # split polygons that a GDS record would hold only as unsigned
+        options = db.SaveLayoutOptions()
+        options.gds2_max_vertex_count = MAX_VERTICES
+        self.layout.write(str(path), options)
 
 
 def cut_row(start, stop, size, space, margin):

@@ -57,3 +57,20 @@ def test_written_shapes_on_grid(primitive, tmp_path):
     problems, seen = off_grid(layout)
     assert seen > 0, f"{path.name} has no shapes"
     assert not problems, "\n".join(problems)
+
+
+def test_largest_mirror_writes_short_gds_records(tmp_path):
+    # 1056 gate fingers on one bar made a poly polygon of 4224 points, whose
+    # GDS record is longer than 0x8000 bytes
+    import klayout.db as db
+    from surebridge.draw import MAX_VERTICES
+    from surebridge.primitives.mirror import mirror
+
+    path = tmp_path / "large.gds"
+    mirror("nfet_01v8", 0.42, 0.15, 32, [8, 8, 8, 8], 1).drawing.write(path)
+    layout = db.Layout()
+    layout.read(str(path))
+    counts = [shape.polygon.num_points() for index in layout.layer_indexes()
+              for shape in layout.top_cell().shapes(index).each() if shape.is_polygon()]
+    print(f"largest polygon: {max(counts)} points")
+    assert max(counts) <= MAX_VERTICES

@@ -95,12 +95,19 @@ def test_every_generator_has_a_table():
             assert limit.rule, f"{name}: {limit.param} has no rule"
 
 
-# the boundaries of the random-size sweep at 7fc23c6, with one tap band
+# the boundaries that random-size sweeps found in Magic at 7fc23c6, with one
+# tap band a side of each row; each output strap of a mirror lowers its own
 ONE_BAND = [
     pytest.param(mos.mos_ring, {"device": "nfet_01v8", "l": 0.5, "nf": 4}, "w", 27535, id="mos_ring"),
     pytest.param(pair.pair, {"device": "nfet_01v8", "l": 0.5, "nf": 4}, "w", 26040, id="pair"),
     pytest.param(pair.pair, {"device": "nfet_01v8", "l": 0.5, "nf": 4, "rows": 2}, "w", 25770, id="pair_x2"),
     pytest.param(mirror.mirror, {"device": "pfet_01v8_lvt", "l": 0.5, "nf": 4}, "w", 27015, id="mirror"),
+    pytest.param(mirror.mirror, {"device": "pfet_01v8_lvt", "l": 0.35, "nf": 8, "ratios": [4, 4]}, "w", 26495,
+                 id="mirror_two_legs"),
+    pytest.param(mirror.mirror, {"device": "pfet_01v8_lvt", "l": 0.35, "nf": 8, "ratios": [2, 2, 2]}, "w", 25975,
+                 id="mirror_three_legs"),
+    pytest.param(mirror.mirror, {"device": "nfet_01v8", "l": 0.35, "nf": 8, "ratios": [2, 2, 2, 2]}, "w", 25455,
+                 id="mirror_four_legs"),
     pytest.param(chopper.chopper, {"wn": 1.0, "wp": 1.0}, "wn", 13085, id="chopper_wn"),
     pytest.param(chopper.chopper, {"wn": 1.0, "wp": 1.0}, "wp", 13085, id="chopper_wp"),
 ]

@@ -16,7 +16,9 @@ GENERATORS = [
     ("mos_ring", mos.mos_ring, mos.LIMITS, [{"device": device, "l": 0.5, "nf": 2} for device in mos.KINDS]),
     ("pair", pair.pair, pair.LIMITS,
      [{"device": device, "l": 0.5, "nf": 4, "rows": rows} for rows in (1, 2) for device in pair.PAIR_DEVICES]),
-    ("mirror", mirror.mirror, mirror.LIMITS, [{"device": device, "l": 0.5, "nf": 4} for device in mirror.MIRROR_DEVICES]),
+    ("mirror", mirror.mirror, mirror.LIMITS,
+     [{"device": device, "l": 0.5, "nf": 4, "ratios": [1] * legs} for legs in range(1, mirror.MAX_LEGS + 1)
+      for device in mirror.MIRROR_DEVICES]),
     ("chopper", chopper.chopper, chopper.LIMITS, [{"wn": 1.0, "wp": 1.0}]),
     ("rstring", rstring.rstring, rstring.LIMITS, []),
     ("mim", mim.mim, mim.LIMITS, []),
@@ -40,8 +42,8 @@ def drawn_bound(generator, limit, cases):
     if len(found) == 1:
         return f"at most {shown(next(iter(found)), 'um')}"
     keys = [key for key in cases[0]
-            if all(len({case[key] for case in group}) == 1 for group in found.values())
-            and len({group[0][key] for group in found.values()}) > 1]
+            if all(len({str(case[key]) for case in group}) == 1 for group in found.values())
+            and len({str(group[0][key]) for group in found.values()}) > 1]
     parts = []
     for value, group in found.items():
         where = ", ".join(f"{key} {group[0][key]}" for key in keys)
