@@ -1,36 +1,34 @@
 """Run a bench deck on the schematic netlists with ngspice"""
 
-import os
 import re
 import shutil
 import subprocess
 from pathlib import Path
 
-from surebridge import build
+from surebridge import build, models
 
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
 def run(deck_text, cells, tmp_path, corner="tt", vdd=1.8, temp=27):
-    tmp_path.mkdir(parents=True, exist_ok=True)
     """Simulate deck_text with the kit's models at one corner; returns the
     printed 'name = value' figures as lists, in order."""
+    tmp_path.mkdir(parents=True, exist_ok=True)
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
-    pdk = os.environ.get("PDK_ROOT")
-    assert pdk, "PDK_ROOT is not set; it must name the folder that holds sky130A"
-    lib = Path(pdk) / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    assert lib.is_file(), f"no kit models at {lib}"
-
+    lines = models.header(models.Corner(corner, corner, vdd, temp))
     out = tmp_path / "build"
     assert build.main(["--cells", str(ROOT / "cells.toml"), "--out", str(out),
                        "--netlist", *cells]) == 0
     title, body = deck_text.split("\n", 1)
-    header = [title, f'.lib "{lib}" {corner}', f".temp {temp}", f".param vdd={vdd}"]
+    header = [title, *lines]
     header += [f'.include "{out / "netlist" / (cell + ".spice")}"' for cell in cells]
     deck = tmp_path / "run.sp"
     deck.write_text("\n".join(header) + "\n" + body)
+
+    # keep ngspice to one thread
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
     result = subprocess.run([ngspice, "-b", str(deck)], cwd=tmp_path, capture_output=True,
                             text=True, timeout=600)
     log = result.stdout + result.stderr
