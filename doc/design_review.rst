@@ -220,6 +220,64 @@ library", section "Parameter limits").
        the spare places, point-symmetric about the centre.
      - ``tests/test_mim.py``: every total from 2 to 256 within 2 to 1 in
        aspect, and arrays with spares through both layout checks.
+   * - P6
+     - The pairs' gates, the mirror's DIN gate bar and the chopper's clocks
+       were labelled on li1 inside rings covered by met1, so a block routed
+       on met2 and met3 would have had to reach into a primitive. Only the
+       two-row pair brought its gates out, and its pin label stayed on li1.
+     - Every port of every primitive runs out on met2 to the cell's left or
+       right edge, and that run is labelled as the pin. The chopper brings
+       each clock and supply out at both ends, so that it stays its own
+       mirror image, and its n and p bar zones stand 0.67 um apart (0.5 um
+       before) to let IP and IN out between the clock exits.
+     - ``surebridge.checks.pins`` in ``make checks``, with
+       ``tests/test_pins.py``: a pin 5 nm short of the edge, a pin on met1
+       or met3 only, a port with no pin and a label of no port each fail.
+   * - P7
+     - In both two-row pairs the tap strip between the rows was a net of its
+       own, joined to the upper row's dummy gates and to B only through the
+       substrate or the n-well. LVS passed while the strip did nothing
+       against latch-up.
+     - The strip is tied to the ring's sides on met1. The ring check now
+       confirms that every tap of every cell with tap is tied on metal to
+       the body of the devices it serves.
+     - Fault ``untied_strip`` removes the tie again and fails the ring check
+       on exactly the cells whose names end in ``_x2`` (three since P1 added
+       the widest two-row pair).
+   * - P8
+     - A pair whose left dummies were tied to G1 passed make checks, DRC,
+       LVS and the rows, because its schematic is written from the same row
+       as its layout. Its extracted G1 capacitance was 286.0 fF against
+       247.2 fF on G2 (+15.7 %). A mirror with every gate on DOUT passed as
+       well, and the mirror bench could not see it, because it held DOUT at
+       V(DIN).
+     - The symmetry check judges every finger's gate by the rules of its
+       kind: G1 for DA, G2 for DB, DIN for every mirror finger, the body for
+       every dummy. The mirror bench also holds each output 0.3 V above and
+       below the input's drain voltage of its operating point and prints
+       ``ratio_hi_pct`` and ``ratio_lo_pct``. The project's row
+       ``mirror_output_lo`` bounds the second at 20 %. The first cannot be
+       bounded, because at ff_hot the lvt mirrors have only 0.31 V between
+       VDD and DIN and a correct mirror reads -89.6 % there.
+     - Faults ``dummies_on_g1`` and ``mirror_gates_on_dout`` fail the
+       symmetry check, and ``mirror_gates_on_dout_bench`` fails the row
+       ``mirror_output_lo``. The bench's figures are checked against a
+       resistor of known value planted across an output.
+   * - P9
+     - A second random draw of 157 sizes at commit 7fc23c6, over the whole
+       range that each generator accepted, found that each output leg of a
+       mirror lowers its widest legal finger by 0.52 um, to 25.455 um with
+       four legs, because each leg's strap moves the ring's top side out.
+       Mirrors of 1024 fingers or more drew a poly polygon of over 4096
+       points, whose GDS record KLayout and Magic read only as unsigned.
+       Every other size passed both decks, LVS and both layout checks.
+     - The reach limit of P1 is measured on the drawn mirror, legs
+       included, and the datasheet gives it for one to four legs. The GDS
+       writer splits polygons of more than 4000 points.
+     - ``tests/test_limits.py``: the measured limits for two, three and
+       four legs equal the boundaries bisected in Magic.
+       ``tests/test_grid.py``: the largest mirror writes no polygon of more
+       than 4000 points.
 
 Second review, cases S1 to S4
 =============================

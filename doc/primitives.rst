@@ -48,10 +48,18 @@ generators use are kept in ``surebridge/tech.py`` under the kit's rule names.
 
 * Devices are wired on li1 and met1 inside a row. Drains, sources and taps
   leave on met1 or met2 straps, gates on li1 bars.
-* Every port is labelled on the pin purpose of its metal in the top cell.
-* Every cell carries its own substrate or well tie: a tap strip or a guard
-  ring whose net is the body port. Each cell is therefore clean alone in the
-  kit's KLayout deck and in Magic's full rules.
+* Every port is brought out on met2 to the cell's left or right edge, where
+  the run ends on the bounding box of every shape of the cell, wells and
+  implants included. That run is the port's pin, labelled on met2's pin
+  purpose. A block routes on met2 and met3 and reaches each port from
+  outside the cell, never inside it. The port tables below give each port's
+  edge. ``surebridge.checks.pins`` fails a cell whose port has no labelled
+  met2 pin shape on its edge.
+* Every cell carries its own substrate or well tie: tap bands or a guard
+  ring whose net is the body port. Every tap is tied to that net on metal,
+  never only through the substrate or a well, and the ring check fails a
+  cell where it is not. Each cell is clean alone in the kit's KLayout deck
+  and in Magic's full rules.
 * Dummy fingers have their gates on the body net and both diffusions on the
   net of the neighbouring region, so they carry no current.
 
@@ -88,23 +96,23 @@ The limits of every parameter are listed in the section "Parameter limits".
 
 .. list-table:: Ports of a fet array
    :header-rows: 1
-   :widths: 10 20 70
+   :widths: 20 15 65
 
    * - Port
-     - Layer
+     - Edge
      - Net
-   * - D
-     - met1
-     - drain strap above the gate bar
    * - G
-     - li1
-     - gate bar
+     - left
+     - gate bar, brought past the row's left end
    * - S
-     - met1
+     - left
      - source strap below the row
+   * - D
+     - right
+     - drain strap above the gate bar
    * - B
-     - met1
-     - lower tap band, substrate (nfet) or n-well (pfets)
+     - left
+     - lower tap band (or the ring's bottom side), substrate for an nfet, n-well for a pfet
 
 ``mos_ring`` takes the same parameters and draws the array inside a guard
 ring of its body's tap type: a p-tap ring for an nfet, an n-tap ring in the
@@ -154,22 +162,22 @@ in a guard ring. Units of two fingers share a drain between two sources.
 
 .. list-table:: Ports of a pair
    :header-rows: 1
-   :widths: 10 20 70
+   :widths: 20 15 65
 
    * - Port
-     - Layer
+     - Edge
      - Net
-   * - DA, DB
-     - met2
-     - drains of devices A and B
-   * - G1, G2
-     - li1
-     - gates of devices A and B
+   * - G1, DA
+     - left
+     - gate and drain of device A, from the bar above the row and the strap above it
+   * - G2, DB
+     - right
+     - gate and drain of device B, from the bar below the row and the strap below it
    * - S
-     - met2
-     - common source
+     - left and right
+     - common source, from the outer strap on each side (a two-row pair: left only)
    * - B
-     - met1
+     - left
      - guard ring, the body
 
 Interdigitated mirrors
@@ -184,22 +192,22 @@ count. The gate bar runs out past the row to a via stack on the DIN strap.
 
 .. list-table:: Ports of a mirror
    :header-rows: 1
-   :widths: 20 20 60
+   :widths: 20 15 65
 
    * - Port
-     - Layer
+     - Edge
      - Net
    * - DIN
-     - met2
+     - left
      - input drain, tied to every gate
    * - DOUT, or DOUT1 to DOUT4
-     - met2
+     - right
      - output drains, one a leg
    * - S
-     - met2
+     - left
      - common source
    * - B
-     - met1
+     - left
      - guard ring, the body
 
 Chopper
@@ -222,42 +230,51 @@ output has one near and one far strap of nearly the same length. The p row is
 the n row turned over above it, and the OP and ON straps of the two rows meet
 on met3 spines at the left and right.
 
-In the extracted 2/4 um chopper (``signoff run`` at commit 4675d17) the
-wiring capacitance of IP and IN is 2.177 and 2.173 fF and that of OP and ON
-6.83 and 6.70 fF, and each clock couples to OP and ON within 1 % (for example
-PH2B: 0.253 and 0.255 fF). An earlier layout whose output straps were
-stacked, OP always nearer the n row, had 6.10 against 5.27 fF and PH2B
+In the extracted 2/4 um chopper (``signoff run`` at commit 60363a2) the
+wiring capacitance of IP and IN is 2.624 and 2.619 fF and that of OP and ON
+7.48 and 7.36 fF, and each clock couples to OP and ON within 0.8 % (for
+example PH2B: 0.490 and 0.492 fF). These figures grew from 2.18 and 6.8 fF
+at commit 4675d17, when the pins were still labels on li1, met1 and met3
+inside the cell. An earlier layout whose output straps were stacked, OP
+always nearer the n row, had 6.10 against 5.27 fF of output wiring and PH2B
 couplings of 0.189 against 0.297 fF. With both inputs at 0.9 V, a 100 kHz
 clock of 50 % duty and 0.2 pF on each output, the whole-period mean of the
 differential output (``benches/study/chopper_duty.sp`` with ``vos=0`` on the
-extracted netlist, tt) fell from -2.58 uV with the earlier layout (commit
-73e07b3) to -0.016 uV.
+extracted netlist, tt) fell from -2.58 uV with that layout (commit 73e07b3)
+to -0.016 uV at commit 4675d17. It has not been run again since the pins
+were added.
 
 .. list-table:: Ports of the chopper
    :header-rows: 1
    :widths: 20 15 65
 
    * - Port
-     - Layer
+     - Edge
      - Net
-   * - IP, IN
-     - met1
-     - inputs
-   * - OP, ON
-     - met3
-     - outputs
+   * - IP
+     - left
+     - input, between the two rows
+   * - IN
+     - right
+     - input, between the two rows
+   * - OP
+     - left
+     - output, from the n row's near strap
+   * - ON
+     - right
+     - output, from the n row's near strap
    * - PH1, PH2
-     - li1
+     - left and right
      - n gate bars of the two phases
    * - PH1B, PH2B
-     - li1
+     - left and right
      - p gate bars, the complements
    * - VDD
-     - met1
-     - n-tap strip of the p row
+     - left and right
+     - n-tap band of the p row
    * - VSS
-     - met1
-     - p-tap strip of the n row
+     - left and right
+     - p-tap band of the n row
 
 Resistor strings
 ================
@@ -281,15 +298,19 @@ R2 = R4 of about 1 MOhm.
 
 .. list-table:: Ports of a string
    :header-rows: 1
-   :widths: 25 75
+   :widths: 20 15 65
 
    * - Port
+     - Edge
      - Net
    * - R1A, R1B, R2A, ...
+     - left and right
      - the two ends of each resistor, in order
    * - RkTj
+     - left and right
      - the taps, in the order given
    * - B
+     - left
      - guard ring, the body of every segment
 
 MIM capacitor arrays
@@ -325,19 +346,19 @@ places with four spare corners.
 
 .. list-table:: Ports of a MIM array
    :header-rows: 1
-   :widths: 25 15 60
+   :widths: 20 15 65
 
    * - Port
-     - Layer
+     - Edge
      - Net
-   * - T1, B1, T2, B2
-     - met3
-     - top and bottom plates of capacitors 1 and 2
-   * - T3, B3, T4, B4
-     - met3
-     - the same for capacitors 3 and 4, when there are four
+   * - T1, T2, T3, T4
+     - left
+     - top plates of each capacitor
+   * - B1, B2, B3, B4
+     - right
+     - bottom plates of each capacitor
    * - DUM
-     - met3
+     - left
      - both plates of every dummy unit
 
 The top plates are the ports that face the high-impedance nodes of a block,
@@ -373,14 +394,15 @@ geometry is signed off.
 Layout checks
 =============
 
-Two checks of the project's own read the built GDS and netlists. Both print
-one line for each structure, PASS or FAIL with what was measured, and exit
-non-zero on any failure, on a missing, empty or unreadable file and on a
-structure that they cannot identify. You run both with ``make checks``, or one
-cell at a time::
+Three checks of the project's own read the built GDS and netlists. Each
+prints PASS or FAIL lines with what was measured, and exits non-zero on any
+failure, on a missing, empty or unreadable file and on a structure that it
+cannot identify. You run all three with ``make checks``, or one cell at a
+time::
 
     python -m surebridge.checks.rings build/gds/CELL.gds build/netlist/CELL.spice
     python -m surebridge.checks.symmetry build/gds/CELL.gds build/netlist/CELL.spice
+    python -m surebridge.checks.pins build/gds/CELL.gds build/netlist/CELL.spice
 
 ``surebridge.checks.rings`` confirms, for every cell whose generator draws a
 ring (fet arrays in rings, pairs, mirrors and resistor strings), that the tap
@@ -389,7 +411,18 @@ and met1 cover it, that licons and mcons lie along all four sides with no gap
 longer than 1 um, and that the ring's label is the body net of the devices in
 the netlist (a fet's fourth terminal, a res_xhigh_po's third). A MIM array
 draws no tap, so the check prints a SKIP line for it, which never counts as a
-pass; a MIM array that does draw a tap has its ring checked in full.
+pass.
+
+The same check confirms, for every cell that draws tap (the fet arrays and
+the chopper as well as the ringed cells), that each tap is tied on metal to
+the body net of the devices it serves: a p-tap (under psdm) to the body of
+the nfets or of a resistor string, an n-tap (under nsdm) to the body of the
+pfets. It joins tap, licon, li1 and the metals up to met4 but not the wells,
+so a tap that only the substrate or an n-well joins to its body fails. So do
+a tap on the wrong body, a tap under neither implant or both, and a tap with
+no device of the polarity it serves. Each cell gets a line such as ``taps: 2
+of 2 p-taps on metal to B``. The fet arrays and the chopper have no ring, so
+this is their only line.
 
 ``surebridge.checks.symmetry`` confirms, for every pair, mirror, resistor
 string and MIM array, that the centroids of all devices coincide within one
@@ -404,23 +437,49 @@ neighbour at the pitch on either side) and that every row has as many dummies
 at its left end as at its right. For a MIM array it confirms that every edge
 place of the grid is a dummy unit.
 
-Two planted faults, each a patch under ``tests/faults/``, prove the checks in
+For pairs and mirrors the symmetry check also judges each finger's gate net
+by the rules of the structure's kind, not against the netlist, which is
+written from the same row as the layout. In a pair, DA's fingers take G1 and
+DB's take G2. In a mirror, every finger takes DIN. A finger whose source and
+drain are one net is a dummy, and its gate must be on the body net. A fet
+structure whose ports fit neither kind fails.
+
+``surebridge.checks.pins`` confirms, for every cell, that each port of the
+netlist has a met2 pin shape labelled with its name that reaches the cell's
+bounding box, and that no met2 pin label names a net that is no port. Its
+line lists the edges of each port's pins.
+
+Planted faults, each a patch under ``tests/faults/``, prove the checks in
 sign-off:
 
 .. list-table::
    :header-rows: 1
-   :widths: 20 50 30
+   :widths: 22 48 30
 
    * - Fault
      - Patch
      - Must fail
    * - ring_segment
-     - the ring generator leaves out one side of every ring
+     - the ring generator leaves out the left side of every ring
      - the ring check, "no closed tap loop"
+   * - untied_strip
+     - a two-row pair leaves out the met1 ties of the tap strip between its
+       rows
+     - the ring check, "reaches no port on metal"
    * - off_centroid
      - the pair's first A unit swaps place with its B neighbour in the left
        half of the row
      - the symmetry check, "centroids apart"
+   * - dummies_on_g1
+     - the left dummies of every pair row take G1 instead of B
+     - the symmetry check, "has its gate on G1, not on the body net B"
+   * - mirror_gates_on_dout
+     - every mirror gate sits on the first output, tied to its strap,
+       instead of DIN
+     - the symmetry check, "has its gate on DOUT"
+   * - mirror_gates_on_dout_bench
+     - the same patch
+     - the project's row ``mirror_output_lo``
 
 Characterisation
 ================
@@ -431,7 +490,10 @@ Each row of the primitives' specification is measured by a bench under
 125 C, passives low). The figures below are from ``signoff run
 signoff/primitives.toml`` at commit 089b4fc, on 2026-12-23, and the table is
 that run's ``spec/table.md``. The run at commit ac9f467, after the fet arrays
-took their second tap band, printed the same figures to the digits shown.
+took their second tap band, printed the same figures to the digits shown. The
+run at commit 60363a2, after every port was brought out on met2, printed the
+same figures but for the MIM arrays, whose worst became -0.049 % at ff_hot
+(from -0.047 %), from the wiring of their new pins.
 
 .. list-table::
    :header-rows: 1
@@ -477,6 +539,33 @@ took their second tap band, printed the same figures to the digits shown.
      - %
      - ff_hot
      - 0.043 to 0.069
+
+The mirror bench also holds every output 0.3 V above and 0.3 V below the
+input's drain voltage of its operating point, so that the output resistance
+shows. The project's own row ``mirror_output_lo`` bounds the second figure
+at 20 %, which every mirror meets with margin and a mirror whose gates sit on
+an output misses by far (-99.6 % and more at every corner). The first figure
+cannot carry a row: at ff_hot the lvt mirrors have only 0.31 V between VDD
+and DIN, so 0.3 V more leaves about 12 mV across a correct output device,
+which then reads -89.6 %. In ``signoff run`` at commit 60363a2, over the five
+outputs (n 1:4, n 1:1, both legs of the lvt 1:1:1, lvt 1:1):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 42 42
+
+   * - Corner
+     - ``ratio_hi_pct``
+     - ``ratio_lo_pct``
+   * - tt
+     - 3.89, 3.79, -9.66, -9.66, -4.66
+     - -4.71, -4.26, 4.90, 4.90, 2.55
+   * - ss_cold
+     - 4.32, 4.51, -6.01, -6.01, -3.24
+     - -4.87, -4.80, 5.26, 5.26, 2.93
+   * - ff_hot
+     - 3.58, 3.18, -89.62, -89.62, -89.27
+     - -5.07, -4.41, 8.29, 8.29, 3.70
 
 .. list-table:: Figures at each corner, least and greatest over the benched cells
    :header-rows: 1
@@ -630,12 +719,12 @@ corners (-0.047 %).
 Sign-off report
 ===============
 
-``signoff run signoff/primitives.toml`` at commit ac9f467, on 2026-12-24,
+``signoff run signoff/primitives.toml`` at commit 60363a2, on 2026-12-24,
 ended ``SIGNOFF PASS primitives``: drc, lvs, pex, rebuilt, spec and faults
 passed for all 37 cells, and lef and goals had nothing to judge. The whole
-run took 1 min 53 s on eight cores: DRC 39 s, LVS and extraction 17 s (one
-Magic run serves both), the benches 85 s and the two planted faults 25 s,
-with the checks running side by side.
+run took 1 min 2 s on eight cores, with the checks running side by side.
+On two cores, in CI, the run of commit ac9f467 took 52 s for DRC, 130 s for
+LVS and extraction (one Magic run serves both) and 190 s for the benches.
 
 .. list-table::
    :header-rows: 1
@@ -653,9 +742,10 @@ with the checks running side by side.
    * - rebuilt
      - the committed symbols equal the built ones
    * - spec
-     - every row met at tt, ss_cold and ff_hot (table above)
+     - every row met at tt, ss_cold and ff_hot, the project's own
+       ``mirror_output_lo`` included (tables above)
    * - faults
-     - ring_segment and off_centroid both caught
+     - all six planted faults caught
 
 The area and the extracted wiring capacitance of each cell, from the same
 run:
@@ -668,113 +758,113 @@ run:
      - Area, um2
      - Wiring, fF
    * - ``sb_nfet_w0p42_l0p15_nf1``
-     - 5.8
-     - 1.1
+     - 8.0
+     - 1.6
    * - ``sb_nfet_w1_l0p5_nf2_d1``
-     - 17.3
-     - 2.9
+     - 19.8
+     - 3.5
    * - ``sb_nfet_w5_l1_nf8_d2``
-     - 131.5
-     - 19.6
+     - 136.6
+     - 20.1
    * - ``sb_pfet_w0p42_l0p15_nf1``
-     - 6.4
-     - 2.3
+     - 8.6
+     - 3.3
    * - ``sb_pfet_w1_l0p5_nf2_d1``
-     - 18.2
-     - 6.1
-   * - ``sb_pfet_w5_l1_nf8_d2``
-     - 134.2
-     - 40.1
-   * - ``sb_pfetlvt_w0p42_l0p35_nf1``
+     - 20.8
      - 7.1
-     - 2.5
+   * - ``sb_pfet_w5_l1_nf8_d2``
+     - 139.4
+     - 41.4
+   * - ``sb_pfetlvt_w0p42_l0p35_nf1``
+     - 9.3
+     - 3.4
    * - ``sb_pfetlvt_w2_l0p35_nf4_d1``
-     - 26.1
-     - 9.4
+     - 29.3
+     - 10.4
    * - ``sb_pfetlvt_w5_l1_nf8_d2``
-     - 134.2
-     - 40.1
+     - 139.4
+     - 41.4
    * - ``sb_nfet_w27p665_l0p5_nf2_d1``
-     - 136.2
-     - 23.8
+     - 155.9
+     - 22.7
    * - ``sb_nfet_w2_l0p5_nf4_d1_ring``
-     - 33.0
-     - 5.1
+     - 35.6
+     - 5.8
    * - ``sb_pfetlvt_w2_l0p5_nf4_d1_ring``
-     - 34.8
-     - 11.1
+     - 37.2
+     - 12.1
    * - ``sb_pfetlvt_w27p535_l0p5_nf2_d1_ring``
-     - 160.9
-     - 47.9
+     - 175.2
+     - 49.6
    * - ``sb_pair_nfet_w1_l0p5_nf4_d2``
-     - 62.0
-     - 12.8
+     - 67.7
+     - 14.5
    * - ``sb_pair_nfet_w5_l1_nf12_d2``
-     - 358.6
-     - 62.6
+     - 368.5
+     - 64.4
    * - ``sb_pair_pfetlvt_w2_l0p5_nf4_d2``
-     - 75.9
-     - 26.4
+     - 82.1
+     - 29.1
    * - ``sb_pair_pfetlvt_w5_l1_nf12_d2``
-     - 364.9
-     - 116.7
+     - 373.8
+     - 119.9
    * - ``sb_pair_nfet_w26p04_l0p5_nf4_d2``
-     - 344.2
-     - 58.9
+     - 375.9
+     - 58.8
    * - ``sb_pair_nfet_w1_l0p5_nf4_d2_x2``
      - 152.3
-     - 22.4
+     - 23.6
    * - ``sb_pair_pfetlvt_w5_l1_nf16_d2_x2``
      - 634.2
-     - 183.4
+     - 184.6
    * - ``sb_pair_pfetlvt_w25p77_l0p5_nf4_d2_x2``
      - 863.4
-     - 210.3
+     - 211.6
    * - ``sb_mirror_nfet_w1_l1_nf2_r4_d2``
      - 92.1
-     - 14.4
+     - 14.8
    * - ``sb_mirror_nfet_w5_l2_nf12_r1_d2``
      - 565.0
-     - 60.8
+     - 61.2
    * - ``sb_mirror_pfetlvt_w2_l1_nf4_r1_1_d2``
      - 142.0
-     - 42.5
+     - 43.2
    * - ``sb_mirror_pfetlvt_w5_l2_nf12_r1_d2``
      - 573.7
-     - 142.2
+     - 142.7
    * - ``sb_mirror_pfetlvt_w27p015_l0p5_nf4_r1_d2``
      - 366.4
-     - 106.9
+     - 107.3
    * - ``sb_chopper_wn2_wp4_l0p35``
-     - 74.1
-     - 20.3
+     - 91.0
+     - 24.7
    * - ``sb_chopper_wn4_wp8_l0p35``
-     - 110.7
-     - 29.4
+     - 135.3
+     - 34.5
    * - ``sb_chopper_wn13p085_wp13p085_l0p35``
-     - 197.1
-     - 48.3
+     - 240.1
+     - 54.3
    * - ``sb_rstring_w0p69_l4_s1_2_t2x1_d1``
      - 87.9
-     - 7.8
+     - 9.1
    * - ``sb_rstring_w0p35_l6p8_s2_20_2_20_d1``
      - 779.9
-     - 99.2
+     - 101.3
    * - ``sb_rstring_w0p35_l0p51_s2_2_d1``
      - 58.5
-     - 7.6
+     - 8.7
    * - ``sb_rstring_w5p73_l0p51_s1_d1``
      - 144.0
-     - 7.3
+     - 7.8
    * - ``sb_mim_8x8_4_4``
      - 2676.9
-     - 242.6
+     - 243.0
    * - ``sb_mim_8x8_40_40``
      - 13077.2
-     - 1199.9
+     - 1200.3
    * - ``sb_mim_8x8_64_2_64_2``
      - 22314.0
-     - 2936.0
+     - 2937.3
    * - ``sb_mim_8x8_6_7``
      - 3881.8
-     - 348.0
+     - 348.4
