@@ -13,12 +13,10 @@ on each side set the gain to 32. The feedback chopper CH2 returns the output
 to the feedback capacitors, and CH3 demodulates the first-stage output at the
 Miller nodes of the second stage.
 
-The block is not built yet. This page describes it as planned in the
-architecture ("surebridge architecture", section "Capacitively coupled chopper
-instrumentation amplifier") together with four rules from the second review
-of that plan. If
-you build or change the ccia, keep these rules, because each one closes a case
-in which the block would fail a row of its specification.
+The ccia is not built yet. When you build or change it, keep the rules
+below on the clock, the reset, the start-up measurement and the corners,
+because each one closes a case in which the block would fail a row of its
+specification. The four cases they close are S1 to S4 in "Design review".
 
 Ports
 =====
@@ -44,10 +42,10 @@ Ports
      - 32 x Ud, differential
    * - EN
      - input
-     - enable, the block is powered down while low
+     - Enable. The block is powered down while EN is low.
    * - RST
      - input
-     - reset request, the internal reset is asserted while high
+     - Reset request. The internal reset is asserted while RST is high.
    * - CLK
      - input
      - 200 kHz clock, divided by two on chip into the 100 kHz chopping phases
@@ -76,9 +74,7 @@ EN rises until a power-on detector reports both bias and VCMI ready. The hold
 applies whatever RST does. Without it, raising EN with RST already low
 releases the reset before the bias and VCMI have started, and the
 pseudo-resistors then take seconds to lift the OTA inputs from near VSS.
-The power-on row below is added to the states of the architecture
-("Capacitively coupled chopper instrumentation amplifier, Reset, enable and
-power-down").
+The table gives the four states of the block.
 
 .. list-table::
    :header-rows: 1
@@ -124,21 +120,21 @@ Start-up measurement
 
 The startup row reports the last time the sliding one-period mean of the
 output leaves the 0.1 % band around its final value. A block that settles to
-a wrong value can pass that test. In the second review's case at ss_cold,
+a wrong value can pass that test. In case S3 of "Design review", at ss_cold,
 VCMI is at 0.4 V when RST falls at 2 us, well below the 0.70 V the n input
 pair needs. The output then lies flat at a wrong level and reads as settled
-early. The
-burst measurement therefore fails unless the mean output at the end of the
-burst is within 1 % of 32 x Ud, the tolerance of the gain row.
+early. The burst measurement therefore fails unless the mean output at the
+end of the burst is within 1 % of 32 x Ud, which is the tolerance of the gain
+row.
 
 Corners
 =======
 
 CI runs the benches only at tt, ss_cold and ff_hot. Before each release,
 every bench of every block also runs outside CI at the other crossings of
-process, supply, temperature and passive corners, not only the shortest bench,
-and each miss is listed as a pending row. The noise row shows
-why. The reference current goes as 1/R, and the only hot corner in CI has low
+process, supply, temperature and passive corners, not only the shortest
+bench, and each miss is listed as a pending row. The noise row shows why. The
+reference current goes as 1/R, and the only hot corner in CI has low
 resistors. With a high-to-low resistor ratio of 1.3, a noise of 57 nV/rtHz at
 ff_hot becomes 57 x sqrt(1.3) = 65 nV/rtHz at 125 C with high resistors,
 above the 60 nV/rtHz noise row.

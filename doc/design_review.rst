@@ -2,21 +2,37 @@
 Design review
 =============
 
-The architecture of surebridge went through a design review before any block
-was designed, and a second review of the same plan was later filed as issue 6.
-Each finding changed the plan and names a test or run that must catch the
-failure again. This page tracks where each of those checks will live and
-whether it exists.
+surebridge is a library of SKY130 analog layout primitives and three blocks
+to be built from them: a two-stage Miller OTA (ota), a one-opamp difference
+amplifier (diffamp) and a capacitively coupled chopper instrumentation
+amplifier (ccia). The tables on this page hold the faults found in that
+design. Each row gives the failing case, the fix now in the design, and the
+test or run that must catch the failure again, with where that check lives
+and whether it exists yet. The limits quoted are rows of each design's
+specification.
+
+The findings have three sources. R1 to R13 come from a review of the
+architecture before any block was designed. S1 to S4 come from a second
+reading of the chopper amplifier's rules. The P rows come from random-size
+sweeps of the generators and from reading the layouts as a block router
+would.
 
 At present the repository holds the primitive library (fet arrays, guard
 rings, pairs, mirrors, the chopper, resistor strings and MIM arrays) with the
-benches of its own specification and the project's ring and symmetry checks.
-No block (ota, diffamp or ccia) and no sizing code exists yet, and the
-whole-period average is the only measurement code, so every finding below is
-still open. The limits quoted are rows of each design's specification.
+benches of its own specification and the project's ring, symmetry and pin
+checks. No block (ota, diffamp or ccia) and no sizing code exists yet, and
+the whole-period average is the only measurement code. Every finding on a
+block is therefore still open.
 
 Findings R1 to R13
 ==================
+
+The architecture was reviewed by three reviewers, each of whom looked for one
+kind of fault across the whole design. One looked for faults in ordinary
+operation, one for faults at limits, on errors and at mode changes, and one
+for faults in the budgets. Each worked concrete cases with short ngspice runs
+on the kit's models. The last column names the bench or code that will carry
+each check.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +41,7 @@ Findings R1 to R13
    * - Id
      - Severity
      - Failing case
-     - Fix in the plan
+     - Fix in the design
      - Test or run
      - Carried by
    * - R1
@@ -118,9 +134,9 @@ Findings R1 to R13
      - ota ac bench, not built yet
    * - R10
      - minor
-     - The noise budget was about 40 % low. The pair alone gives
-       30 nV/rtHz and the first stage 41.9 nV/rtHz. With the noise gain of
-       1.22 the amplifier reaches about 53 nV/rtHz at tt and 54 at ff_hot.
+     - The noise budget was about 40 % low. The pair alone gives 30 nV/rtHz
+       and the first stage 41.9 nV/rtHz. With the noise gain of 1.22 the
+       amplifier reaches about 53 nV/rtHz at tt and 54 at ff_hot.
      - Noise budget from .noise on the gm/ID tables, with long loads at low
        gm/ID.
      - Noise row at three corners with each device's share, compared once
@@ -151,6 +167,66 @@ Findings R1 to R13
      - mc bench prints both figures. A patch that swaps R1 and R2 in the
        delta computation must fail its pytest.
      - diffamp mc bench and measurement code, not built yet
+
+Second review, cases S1 to S4
+=============================
+
+The four cases concern the chopper instrumentation amplifier, and its rules
+are given with their figures in "Chopper instrumentation amplifier". Because
+the ccia does not exist, only S1 could be simulated, on the chopper cell
+alone. Each case stays open under the pending row quoted in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 28 30 12 25
+
+   * - Id
+     - Failing case
+     - Rule for the part
+     - Status
+     - Pending row
+   * - S1
+     - The residual offset follows the CLK duty cycle. At 51 % duty a 1 mV
+       first-stage offset leaves about 24 uV at the input, over the 20 uV
+       offset row.
+     - The chopping phases come from a divide-by-two of a 200 kHz CLK. The
+       offset bench also runs with a 40 % duty CLK.
+     - Held on the chopper cell alone. Demodulating 1 mV, the cell
+       sb_chopper_wn2_wp4_l0p35 gives a whole-period mean 20.0 uV higher at
+       51 % duty than at 50 % (pytest case
+       test_duty_of_51_percent_leaves_20_uV, schematic, tt). The ccia is not
+       built yet.
+     - ``ccia:spec:offset`` second review S1: CLK duty cycle; the
+       divide-by-two clock and the 40 % duty offset run are not built yet
+   * - S2
+     - Only the shortest bench of each block runs at the other corners. With
+       res high at 125 C the noise of 57 nV/rtHz at ff_hot grows to about
+       65 nV/rtHz, over the 60 nV/rtHz noise row.
+     - Before each release every bench of each block runs at the other
+       crossings of process, supply, temperature and passives, outside CI.
+       Each miss is listed.
+     - Not simulated, because the ccia is not built yet. The primitives
+       already run every bench at six more crossings with ``make crossings``.
+     - ``crossings:ccia:*`` second review S2: every bench at the other corner
+       crossings before a release is not run yet
+   * - S3
+     - At ss_cold RST falls at 2 us with VCMI at 0.4 V. The n pair is nearly
+       off, the output sits flat at a wrong level, and the start-up row
+       reports a short settling time.
+     - The burst measurement fails unless the mean output at the end of the
+       burst is within 1 % of 32 x Ud.
+     - Not built yet.
+     - ``ccia:spec:startup`` second review S3 and S4: the burst end-value
+       check and the RST-low burst run are not built yet
+   * - S4
+     - With RST low, raising EN releases the internal reset before bias and
+       VCMI start. The OTA inputs stay near VSS for seconds.
+     - The internal reset is held after EN rises until a detector reports
+       bias and VCMI ready, whatever RST does. A burst run keeps RST low
+       throughout.
+     - Not built yet.
+     - ``ccia:spec:startup`` second review S3 and S4: the burst end-value
+       check and the RST-low burst run are not built yet
 
 Findings on the primitive library
 =================================
@@ -278,62 +354,3 @@ library", section "Parameter limits").
        four legs equal the boundaries bisected in Magic.
        ``tests/test_grid.py``: the largest mirror writes no polygon of more
        than 4000 points.
-
-Second review, cases S1 to S4
-=============================
-
-The four cases concern the chopper instrumentation amplifier. Its rules are
-given with their numbers in the description of the planned ccia. Because the
-ccia does not exist, only S1 could be simulated, on the chopper cell alone;
-each case stays open under the pending row quoted in the last column.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 5 28 30 12 25
-
-   * - Id
-     - Failing case
-     - Rule for the part
-     - Status
-     - Pending row
-   * - S1
-     - The residual offset follows the CLK duty cycle. At 51 % duty a 1 mV
-       first-stage offset leaves about 24 uV at the input, over the 20 uV
-       offset row.
-     - The chopping phases come from a divide-by-two of a 200 kHz CLK. The
-       offset bench also runs with a 40 % duty CLK.
-     - held: the chopper cell sb_chopper_wn2_wp4_l0p35 demodulating 1 mV
-       gives a whole-period mean 20.0 uV higher at 51 % duty than at 50 %
-       (pytest case test_duty_of_51_percent_leaves_20_uV, schematic, tt);
-       the ccia is not built yet
-     - ``ccia:spec:offset`` second review S1: CLK duty cycle; the
-       divide-by-two clock and the 40 % duty offset run are not built yet
-   * - S2
-     - Only the shortest bench of each block runs at the other corners. With
-       res high at 125 C the noise of 57 nV/rtHz at ff_hot grows to about
-       65 nV/rtHz, over the 60 nV/rtHz noise row.
-     - Before each release every bench of each block runs at the other
-       crossings of process, supply, temperature and passives, outside CI.
-       Each miss is listed.
-     - not simulated: the ccia is not built yet; the primitives already run
-       every bench at six more crossings with ``make crossings``
-     - ``crossings:ccia:*`` second review S2: every bench at the other corner
-       crossings before a release is not run yet
-   * - S3
-     - At ss_cold RST falls at 2 us with VCMI at 0.4 V. The n pair is nearly
-       off, the output sits flat at a wrong level, and the start-up row
-       reports a short settling time.
-     - The burst measurement fails unless the mean output at the end of the
-       burst is within 1 % of 32 x Ud.
-     - not built yet
-     - ``ccia:spec:startup`` second review S3 and S4: the burst end-value
-       check and the RST-low burst run are not built yet
-   * - S4
-     - With RST low, raising EN releases the internal reset before bias and
-       VCMI start. The OTA inputs stay near VSS for seconds.
-     - The internal reset is held after EN rises until a detector reports
-       bias and VCMI ready, whatever RST does. A burst run keeps RST low
-       throughout.
-     - not built yet
-     - ``ccia:spec:startup`` second review S3 and S4: the burst end-value
-       check and the RST-low burst run are not built yet

@@ -4,9 +4,10 @@ surebridge is a Python library of SKY130 analog layout primitives drawn with
 klayout.db: fet finger arrays, guard rings, common-centroid pairs,
 interdigitated mirrors, a transmission-gate chopper, res_xhigh_po strings and
 MIM capacitor arrays. Each cell comes with a SPICE subcircuit and an xschem
-symbol generated from the same source. The primitives are proved by blocks
-built only from them: a two-stage Miller OTA, a difference amplifier, and a
-duty-cycled chopper instrumentation amplifier for resistive bridges.
+symbol generated from the same source. Three blocks built only from these
+primitives are planned to prove them: a two-stage Miller OTA, a difference
+amplifier, and a duty-cycled chopper instrumentation amplifier for resistive
+bridges. None of the blocks is built yet.
 
 ## Set-up
 
@@ -14,13 +15,16 @@ Two commands do all the set-up, from the repository's root:
 
 | command | what it does |
 | --- | --- |
-| `make` | creates the Python environment, builds every cell's GDS, SPICE netlist and symbol into `build/`, runs the project's own layout checks, and runs `signoff run` on every configuration in `signoff/` |
+| `make` | creates the Python environment, builds every cell's GDS, SPICE netlist and symbol into `build/`, runs the project's own layout checks, and runs `signoff run` on each configuration named in `CONFIGS` (`primitives` unless you set it) |
 | `make test` | creates the Python environment and runs the tests |
 
-Other targets: `make views` builds the views alone, `make checks` runs the
-project's own guard-ring and symmetry checks on the built layouts,
-`make crossings` runs every bench at the specification's corner crossings
-that CI leaves out, and `make update-symbols` renews the committed symbols.
+Other targets do one part of the work. `make views` builds the views alone.
+`make checks` runs the project's own guard-ring, symmetry and pin checks on
+the built layouts, and `make checks-rings`, `make checks-symmetry` and
+`make checks-pins` each run one of them. `make crossings` runs every bench at
+the specification's corner crossings that CI leaves out. `make doc-limits`
+writes the datasheet's limit tables from the generators' own tables, and
+`make update-symbols` renews the committed symbols.
 
 The Python environment is a venv under `$HOME/.cache/surebridge-venv` (set
 `VENV` to move it) holding numpy, scipy, klayout, jinja2 and pytest from PyPI.
@@ -37,23 +41,31 @@ The package itself runs from this tree.
 
 Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN`
 means that everything that failed is listed in `signoff/pending` with its
-reason; those rows are printed by every run and by CI.
+reason. Those rows are printed by every run and by CI.
 
 ## Layout
 
 | path | content |
 | --- | --- |
 | `surebridge/tech.py` | sky130 layers and the drawing rules under the kit's rule names |
-| `surebridge/primitives/` | the generators |
-| `surebridge/views/` | SPICE and xschem symbol writers |
+| `surebridge/draw.py` | drawing on klayout.db on the 5 nm grid (shapes, labels, rows of contacts and vias) and the GDS writer, which splits polygons of more than 4000 points |
+| `surebridge/primitives/` | the generators, one module a family (`mos.py`, `guard.py`, `pair.py`, `mirror.py`, `chopper.py`, `rstring.py`, `mim.py`) |
+| `surebridge/primitives/base.py` | the cell and device records that a generator returns, its parameter checks and the entries of its limit table |
+| `surebridge/primitives/row.py` | one diffusion row of gate fingers with its bars, straps and tap bands |
+| `surebridge/primitives/taps.py` | the reach of the tap bands over a row's diffusion under LU.2 and LU.3, measured on the drawn cell |
+| `surebridge/primitives/pins.py` | port pins run out on met2 to the cell's left or right edge |
+| `surebridge/cells.py` | reads `cells.toml` and runs each entry's generator |
+| `surebridge/build.py` | writes the GDS, SPICE netlist and symbol of every listed cell into `build/` |
+| `surebridge/models.py` | the deck lines that load the kit's combined model set at a corner, as signoff writes them, and the three CI corners |
+| `surebridge/views/` | the SPICE subcircuit and xschem symbol writers (`spice.py`, `xschem.py`, with jinja2 templates) and the writer of the datasheet's limit tables (`limits.py`) |
+| `surebridge/checks/` | the guard-ring, symmetry and pin checks (`rings.py`, `symmetry.py`, `pins.py`) and the GDS and netlist reading that they share (`layout.py`) |
+| `surebridge/measure/` | figures computed from simulation output (whole-period means in `periods.py`) |
 | `cells.toml` | every signed-off cell with its generator and parameters |
-| `xschem/` | generated symbols, committed; `make update-symbols` renews them |
-| `signoff/` | sign-off configurations, the locked limits, `pending` |
-| `benches/` | ngspice benches of the specification's rows |
-| `surebridge/checks/` | the guard-ring and symmetry checks |
-| `surebridge/measure/` | figures computed from simulation output |
-| `doc/` | user guide (`doc/index.rst`), the library's datasheet and the design review |
-| `tests/` | pytest; `tests/cases/` own inputs, `tests/faults/` planted-fault patches |
+| `xschem/` | generated symbols, committed and renewed by `make update-symbols` |
+| `signoff/` | sign-off configurations, the locked limits and `pending` |
+| `benches/` | ngspice benches of the specification's rows, and under `benches/study/` the chopper's duty-cycle study |
+| `doc/` | user guide (`doc/index.rst`): the library's datasheet with its limit tables, the description of the planned ccia and the design review |
+| `tests/` | pytest cases, with their own inputs in `tests/cases/`, deck headers taken from signoff in `tests/fixtures/` and planted-fault patches in `tests/faults/` |
 
 `.ci/run` installs what it uses, runs `make test`, builds every view from
 source, runs `make checks` and `signoff run` on each configuration, and prints
