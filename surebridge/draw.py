@@ -13,6 +13,21 @@ class GridError(ValueError):
     pass
 
 
+def snap_down(value):
+    """The grid point at or below value."""
+    return value // GRID * GRID
+
+
+def snap_up(value):
+    """The grid point at or above value."""
+    return -(-value // GRID) * GRID
+
+
+def half_on_grid(value):
+    """Half of value, rounded down to the grid."""
+    return snap_down(value // 2)
+
+
 def um(value, name="value"):
     """Convert um to nm on the 5 nm grid, refusing values off the grid."""
     nm = round(value * 1000)
@@ -53,8 +68,8 @@ class Drawing:
         """A port: pin shape and text on the pin purpose of a metal."""
         pin = PIN_LAYER[layer]
         self.rect(pin, x1, y1, x2, y2)
-        x = (x1 + x2) // 2 // GRID * GRID
-        y = (y1 + y2) // 2 // GRID * GRID
+        x = half_on_grid(x1 + x2)
+        y = half_on_grid(y1 + y2)
         self.cell.shapes(self.layer(pin)).insert(db.Text(text, db.Trans(x, y)))
         if text not in self.ports:
             self.ports.append(text)
@@ -102,7 +117,7 @@ def cut_row(start, stop, size, space, margin):
         return []
     count = (room - size) // (size + space) + 1
     used = count * size + (count - 1) * space
-    first = start + margin + (room - used) // 2 // GRID * GRID
+    first = start + margin + half_on_grid(room - used)
     return [first + i * (size + space) for i in range(count)]
 
 

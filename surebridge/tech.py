@@ -1,7 +1,6 @@
 """SKY130 layers and drawing rules"""
 
 # All lengths are integers in nm; the database unit is 1 nm.
-DBU_UM = 0.001
 GRID = 5
 
 KIT = "sky130"
@@ -145,14 +144,6 @@ DEVICES = {
                       "min_w": RULES["difftap.2"], "min_l": RULES["poly.1b"],
                       "min_l_rule": "poly.1b", "implant": "lvtn"},
 }
-
-
-def rule(name):
-    return RULES[name]
-
-
-def snap_up(value):
-    return -(-value // GRID) * GRID
 
 
 def check_kit(name):

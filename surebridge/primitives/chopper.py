@@ -2,13 +2,13 @@
 
 import klayout.db as db
 
-from ..draw import Drawing, cuts, vias
+from ..draw import Drawing, cuts, half_on_grid, vias
 from ..tech import RULES, check_kit
 from . import pins
 from .base import DRAWN, Limit, Primitive, check_limits, fmt_um
 from .mos import REACH_RULE, check_reach
-from .row import (BAR_GAP, BAR_H, EXIT_REACH, STRAP_GAP, STRAP_H, STRAP_START, Row, draw_row, implants,
-                  tap_band)
+from .row import (BAR_GAP, BAR_H, EXIT_REACH, HALF_COLUMN, STRAP_GAP, STRAP_H, STRAP_START, Row, draw_row,
+                  implants, tap_band)
 
 R = RULES
 
@@ -67,7 +67,7 @@ def outputs(d, drawn, spine_left, spine_right):
     the spines join.
     """
     columns = drawn["columns"]
-    centre = (columns[2] + columns[3]) // 2 // 5 * 5
+    centre = half_on_grid(columns[2] + columns[3])
     a1, a2 = LEVEL_A
     b1, b2 = LEVEL_B
 
@@ -77,14 +77,14 @@ def outputs(d, drawn, spine_left, spine_right):
             continue
         y1, y2 = LEVEL_A if index in (0, 5) else LEVEL_B
         x = columns[index]
-        d.rect("met1", x - 130, y1, x + 130, 0)
-        vias(d, (x - 130, y1, x + 130, y2), R["via.4a"], R["m2.5"])
+        d.rect("met1", x - HALF_COLUMN, y1, x + HALF_COLUMN, 0)
+        vias(d, (x - HALF_COLUMN, y1, x + HALF_COLUMN, y2), R["via.4a"], R["m2.5"])
 
     # level A: OP from the left spine, ON to the right spine
     op_a = (spine_left - SPINE_W // 2, a1, centre - JOG_CLEAR, a2)
     on_a = (centre - JOG_W // 2, a1, spine_right + SPINE_W // 2, a2)
     # level B: ON on the left, OP on the right, as long as each other
-    span = columns[5] + 130 - centre
+    span = columns[5] + HALF_COLUMN - centre
     on_b = (centre - span, b1, centre + JOG_W // 2, b2)
     op_b = (centre + JOG_CLEAR, b1, centre + span, b2)
     for box in (op_a, on_a, on_b, op_b):
@@ -143,9 +143,9 @@ def chopper(wn, wp, l=0.35, name=None, kit="sky130"):
             continue
         cx = n_drawn["columns"][index]
         y1, y2 = wn_nm, shift - wp_nm
-        d.rect("met1", cx - 130, y1, cx + 130, y2)
-        mid = (y1 + y2) // 2 // 5 * 5
-        box = (cx - 130, mid - STRAP_H // 2, cx + 130, mid + STRAP_H // 2)
+        d.rect("met1", cx - HALF_COLUMN, y1, cx + HALF_COLUMN, y2)
+        mid = half_on_grid(y1 + y2)
+        box = (cx - HALF_COLUMN, mid - STRAP_H // 2, cx + HALF_COLUMN, mid + STRAP_H // 2)
         ports.append(pins.Pin(net, "met1", box, "left" if net == "IP" else "right"))
 
     # OP and ON: met3 spines at the left and right join the level A straps

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from ..draw import Drawing, licons, mcons
+from ..draw import Drawing, half_on_grid, licons, mcons
 from ..tech import RULES, check_kit
 from .base import Limit, Primitive, check_limits, fmt_um
 
@@ -45,10 +45,10 @@ def draw_ring(d, kind, inner, width, net):
     for index, (bx1, by1, bx2, by2) in enumerate(bands):
         if index < 2:
             licons(d, (bx1, by1, bx2, by2), R["licon.7"], R["licon.5c"])
-            mcons(d, (bx1, by1, bx2, by2), R["licon.7"], (width - R["ct.1"]) // 2 // 5 * 5)
+            mcons(d, (bx1, by1, bx2, by2), R["licon.7"], half_on_grid(width - R["ct.1"]))
         else:
             licons(d, (bx1, by1, bx2, by2), R["licon.5c"], SIDE_END)
-            mcons(d, (bx1, by1, bx2, by2), (width - R["ct.1"]) // 2 // 5 * 5, SIDE_END)
+            mcons(d, (bx1, by1, bx2, by2), half_on_grid(width - R["ct.1"]), SIDE_END)
 
     # implant over the ring only, and the well for an n-tap ring
     enc = R["nsd.5a"]

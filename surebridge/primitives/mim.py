@@ -3,7 +3,7 @@
 import math
 from functools import lru_cache
 
-from ..draw import Drawing, cut_row
+from ..draw import Drawing, cut_row, half_on_grid
 from ..tech import GRID, RULES, check_kit
 from . import pins
 from .base import Device, Limit, Primitive, check_limits, fmt_um
@@ -258,7 +258,7 @@ def placement(counts, rows, cols):
 def strap_offsets(l_nm, straps):
     """Centres of the met4 straps over a unit, from its capm bottom, top strap first."""
     pitch = l_nm // straps // (2 * GRID) * (2 * GRID)
-    margin = (l_nm - straps * pitch) // 2 // GRID * GRID
+    margin = half_on_grid(l_nm - straps * pitch)
     return [l_nm - margin - pitch * index - pitch // 2 for index in range(straps)]
 
 
@@ -315,7 +315,7 @@ def mim(w=8.0, l=8.0, counts=(4, 4), dummies=True, name=None, kit="sky130"):
 
             # drop a tab to its capacitor's bus, via2 clear of capm
             top = y1 - BUS_TOP - k * BUS_PITCH
-            tab_x = x1 + w_nm // 2 // GRID * GRID
+            tab_x = x1 + half_on_grid(w_nm)
             d.rect("met3", tab_x - TAB_W // 2, top - BUS_W, tab_x + TAB_W // 2, y1)
             for x in (tab_x - TAB_W // 2 + R["via2.4a"], tab_x + TAB_W // 2 - R["via2.4a"] - VIA2):
                 d.rect("via2", x, top - BUS_W + R["via2.4a"], x + VIA2, top - R["via2.4a"])
@@ -357,14 +357,14 @@ def mim(w=8.0, l=8.0, counts=(4, 4), dummies=True, name=None, kit="sky130"):
             centre = y0 + offsets[index]
             d.rect("met4", strap_x1, centre - STRAP_W // 2, strap_x2, centre + STRAP_W // 2)
             sx1, sx2 = spines[net]
-            middle = (sx1 + sx2) // 2 // GRID * GRID
+            middle = half_on_grid(sx1 + sx2)
             d.rect("via3", middle - VIA3 // 2, centre - VIA3 // 2, middle + VIA3 // 2, centre + VIA3 // 2)
         for index, net in enumerate(bus_nets):
             top = y0 - BUS_TOP - index * BUS_PITCH
             x1, x2 = (spines[net][0], strap_x2) if net == "DUM" else (array_x1, bus_x2)
             d.rect("met2", x1, top - BUS_W, x2, top)
             sx1, sx2 = spines[net]
-            middle = (sx1 + sx2) // 2 // GRID * GRID
+            middle = half_on_grid(sx1 + sx2)
             d.rect("via2", middle - VIA2 // 2, top - BUS_W + R["via2.4a"],
                    middle + VIA2 // 2, top - R["via2.4a"])
 

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from ..draw import Drawing, cuts
+from ..draw import Drawing, cuts, snap_up
 from ..tech import DEVICES, RULES, check_kit
 from . import guard, pins
 from .base import Limit, Primitive, check_limits, fmt_um
@@ -124,7 +124,7 @@ def draw_cross(d, device, w_nm, l_nm, nf, dummies):
     tap_band(upper_drawing, kind, *upper["x"], *upper["body"])
     implants(upper_drawing, device, upper["diff_right"], w_nm, upper["body"])
     pitch = lower["top"] + BODY_GAP + ROW_GAP - upper["body"][0]
-    pitch += (-pitch) % 5
+    pitch = snap_up(pitch)
     d.place(upper_drawing, db.Trans(0, pitch))
 
     def lifted(box):

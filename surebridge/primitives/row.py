@@ -2,7 +2,7 @@
 
 from dataclasses import dataclass, field
 
-from ..draw import licons, mcons, vias
+from ..draw import half_on_grid, licons, mcons, snap_down, snap_up, vias
 from ..tech import DEVICES, RULES
 from .base import Device
 
@@ -21,6 +21,7 @@ NPC_EDGE = R["licon.15"]
 
 # Straps: met1 columns 260 wide carry a via with via.4a
 COLUMN_W = R["via.1a"] + 2 * R["via.4a"]
+HALF_COLUMN = COLUMN_W // 2
 STRAP_H = R["via.1a"] + 2 * R["m2.5"]
 STRAP_GAP = 200
 STRAP_START = BAR_GAP + BAR_H + 180       # clears a gate exit's met2 pad
@@ -94,8 +95,10 @@ def layout_x(row):
 
 def _bar_span(spans, minimum=BAR_MIN_LEN):
     x1, x2 = spans[0][0], spans[-1][1]
-    if x2 - x1 < minimum:
-        grow = -(-(minimum - (x2 - x1)) // 10) * 5
+    shortfall = minimum - (x2 - x1)
+    if shortfall > 0:
+        # grow each end by half the shortfall, rounded up to the grid
+        grow = snap_up((shortfall + 1) // 2)
         x1, x2 = x1 - grow, x2 + grow
     return x1, x2
 
@@ -134,8 +137,8 @@ def draw_row(d, row):
         d.rect("li1", lx, ly1, lx + R["li.1"], ly2)
         mcons(d, (lx, ly1, lx + R["li.1"], ly2), 0, 0)
         centre = lx + R["licon.1"] // 2
-        columns.append({"net": row.regions[index], "x1": centre - COLUMN_W // 2,
-                        "x2": centre + COLUMN_W // 2, "y1": ly1 - R["m1.5"],
+        columns.append({"net": row.regions[index], "x1": centre - HALF_COLUMN,
+                        "x2": centre + HALF_COLUMN, "y1": ly1 - R["m1.5"],
                         "y2": ly2 + R["m1.5"]})
 
     # gate fingers
@@ -200,8 +203,7 @@ def draw_row(d, row):
                 px1 = px2 - BAR_MIN_LEN
             else:
                 px2 = px1 + BAR_MIN_LEN
-        px1 -= px1 % 5
-        px2 += (-px2) % 5
+        px1, px2 = snap_down(px1), snap_up(px2)
         d.rect("poly", px1, pad_zone[0], px2, pad_zone[1])
         cy1, cy2 = pad_zone[0] + R["licon.8"], pad_zone[1] - R["licon.8"]
         licons(d, (px1, cy1, px2, cy2), R["li.5"], 0)
@@ -240,7 +242,7 @@ def draw_row(d, row):
             pad = (cx - 160, bar["y1"] - EXIT_PAD, cx + 160, bar["y2"] + EXIT_PAD)
             d.rect("met1", *pad)
             vias(d, pad, R["via.5a"], R["via.4a"])
-            box = (cx - 130, pad[1] - EXIT_BOX, cx + 130, pad[3] + EXIT_BOX)
+            box = (cx - HALF_COLUMN, pad[1] - EXIT_BOX, cx + HALF_COLUMN, pad[3] + EXIT_BOX)
             if net in row.ties:
                 ties[side] = box
             else:
@@ -294,7 +296,7 @@ def draw_row(d, row):
     # body band below the bottom straps and the dummy pads
     bottom_end = -extents["bottom"] if row.bottom or row.reserve.get("bottom") else 0
     body_top = min(bottom_end - BODY_GAP, pad_zone[1] - BODY_FROM_PAD)
-    body_top -= body_top % 5
+    body_top = snap_down(body_top)
     for px1, cy1, px2, cy2 in pads:
         d.rect("li1", px1, body_top, px2, cy2)
 
@@ -355,7 +357,7 @@ def tap_band(d, kind, x1, x2, y1, y2, net=None):
     d.rect("tap", x1, y1, x2, y2)
     licons(d, (x1, y1, x2, y2), R["licon.7"], R["licon.5c"])
     d.rect("li1", x1, y1, x2, y2)
-    mcons(d, (x1, y1, x2, y2), R["licon.7"], (y2 - y1 - R["ct.1"]) // 2 // 5 * 5)
+    mcons(d, (x1, y1, x2, y2), R["licon.7"], half_on_grid(y2 - y1 - R["ct.1"]))
     d.rect("met1", x1, y1, x2, y2)
     enc = R["nsd.5a"]
     d.rect("psdm" if kind == "p" else "nsdm", x1 - enc, y1 - enc, x2 + enc, y2 + enc)

@@ -1,6 +1,6 @@
 """res_xhigh_po resistor strings"""
 
-from ..draw import Drawing, mcons, vias
+from ..draw import Drawing, half_on_grid, mcons, vias
 from ..tech import RULES, check_kit
 from . import guard, pins
 from .base import Device, Limit, ParameterError, Primitive, check_limits, count, fmt_um
@@ -169,7 +169,7 @@ def draw_segment(d, x, w_nm, l_nm, slots):
     d.rect("poly", x, -HEAD, x + w_nm, l_nm + HEAD)
     d.rect("poly_res", x, 0, x + w_nm, l_nm)
     used = slots * R["licon.1b"] + (slots - 1) * R["licon.2c"]
-    first = x + (w_nm - used) // 2 // 5 * 5
+    first = x + half_on_grid(w_nm - used)
     for index in range(slots):
         sx = first + index * (R["licon.1b"] + R["licon.2c"])
         d.rect("licon", sx, l_nm, sx + R["licon.1b"], l_nm + R["licon.1c"])
@@ -222,7 +222,7 @@ def rstring(w, l, segments, taps=(), dummies=1, name=None, kit="sky130"):
         y1, y2 = (l_nm, top) if side == "top" else (bottom, 0)
         d.rect("met1", x, y1, x + w_nm, y2)
         mcons(d, (x, y1, x + w_nm, y2), 0, R["m1.5"])
-        left = x + (w_nm - COLUMN_W) // 2 // 5 * 5
+        left = x + half_on_grid(w_nm - COLUMN_W)
         columns[side].setdefault(net, []).append((left, left + COLUMN_W))
 
     # pack met2 tracks on each side and run a column to each
