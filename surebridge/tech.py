@@ -47,65 +47,43 @@ PIN_LAYER = {
 
 # Drawing rules under the kit's rule names, in nm (areas in nm2)
 RULES = {
-    "difftap.1": 150,     # diff and tap width
     "difftap.2": 420,     # transistor width
-    "difftap.3": 270,     # diff and tap spacing
     "difftap.8": 180,     # n-well enclosure of p diffusion
-    "difftap.9": 340,     # n diffusion to n-well spacing
     "difftap.10": 180,    # n-well enclosure of n-tap
-    "difftap.11": 130,    # p-tap to n-well spacing
-    "nwell.1": 840,       # n-well width
-    "nwell.2a": 1270,     # n-well spacing
     "poly.1a": 150,       # poly width, the shortest gate
     "poly.1b": 350,       # gate length of pfet_01v8_lvt
     "poly.2": 210,        # poly spacing
-    "poly.4": 75,         # field poly to diffusion
-    "poly.5": 55,         # field poly to tap
-    "poly.7": 250,        # diffusion beyond the gate
     "poly.8": 130,        # poly end-cap beyond diffusion
     "licon.1": 170,       # licon size
     "licon.2": 170,       # licon spacing
-    "licon.5a": 40,       # diffusion enclosure of licon
     "licon.5c": 60,       # diffusion enclosure of licon, one direction
     "licon.7": 120,       # tap enclosure of licon, one direction
     "licon.8": 50,        # poly enclosure of licon
     "licon.8a": 80,       # poly enclosure of licon, one direction
     "licon.9": 235,       # poly licon to p diffusion (with psdm.5a)
     "licon.11": 55,       # diffusion licon to gate
-    "licon.14": 190,      # poly licon to diffusion
     "licon.15": 100,      # npc enclosure of poly licon
-    "licon.4": 90,        # diffusion licon to npc
-    "npc.1": 270,         # npc width
+    "npc.2": 270,         # npc spacing
     "li.1": 170,          # li1 width
-    "li.3": 170,          # li1 spacing
     "li.5": 80,           # li1 enclosure of licon, one direction
     "li.6": 56100,        # li1 area
     "ct.1": 170,          # mcon size
     "ct.2": 190,          # mcon spacing
-    "m1.1": 140,          # met1 width
     "m1.2": 140,          # met1 spacing
-    "m1.4": 30,           # met1 enclosure of mcon
     "m1.5": 60,           # met1 enclosure of mcon, one direction
-    "m1.6": 83000,        # met1 area
     "via.1a": 150,        # via size
     "via.2": 170,         # via spacing
     "via.4a": 55,         # met1 enclosure of via
     "via.5a": 85,         # met1 enclosure of via, one direction
-    "m2.1": 140,          # met2 width
     "m2.2": 140,          # met2 spacing
-    "m2.4": 55,           # met2 enclosure of via
     "m2.5": 85,           # met2 enclosure of via, one direction
-    "m2.6": 67600,        # met2 area
     "via2.1a": 200,       # via2 size
     "via2.2": 200,        # via2 spacing
     "via2.4": 40,         # met2 enclosure of via2
     "via2.4a": 85,        # met2 enclosure of via2, one direction
-    "m3.1": 300,          # met3 width
     "m3.2": 300,          # met3 spacing
     "m3.4": 65,           # met3 enclosure of via2
-    "nsd.1": 380,         # implant width and spacing
     "nsd.5a": 125,        # implant enclosure of diffusion and tap
-    "lvtn.1a": 380,       # lvtn width
     "lvtn.4b": 180,       # lvtn enclosure of the gate
     "LU.2": 15000,        # diffusion to the nearest tap
     "poly.9": 480,        # poly resistor to poly, diffusion and tap
@@ -116,20 +94,12 @@ RULES = {
     "rpm.3": 200,         # urpm enclosure of the precision resistor
     "rpm.5": 95,          # npc enclosure of the precision resistor
     "capm.1": 1000,       # capm width
-    "capm.2a": 840,       # capm spacing
     "capm.2b": 1200,      # spacing of met3 bottom plates
     "capm.3": 140,        # met3 enclosure of capm
     "capm.4": 140,        # capm enclosure of via3
-    "capm.5": 140,        # capm to via3 outside it
-    "capm.8": 100,        # via2 to capm (Magic)
     "capm.11": 500,       # capm to met3 that is no bottom plate
     "via3.1": 200,        # via3 size
-    "via3.2": 200,        # via3 spacing
-    "via3.4": 60,         # met3 enclosure of via3
-    "via3.5": 90,         # met3 enclosure of via3, one direction
-    "m4.1": 300,          # met4 width
     "m4.2": 300,          # met4 spacing
-    "m4.3": 65,           # met4 enclosure of via3
 }
 
 # Kit devices and their smallest legal sizes, in nm

@@ -7,8 +7,8 @@ from ..tech import RULES, check_kit
 from . import pins
 from .base import DRAWN, Limit, Primitive, check_limits, fmt_um
 from .mos import REACH_RULE, check_reach
-from .row import (BAR_GAP, BAR_H, EXIT_REACH, HALF_COLUMN, STRAP_GAP, STRAP_H, STRAP_START, Row, draw_row,
-                  implants, tap_band)
+from .row import (BAR_GAP, BAR_H, EXIT_REACH, HALF_COLUMN, NPC_OVER_BAR, STRAP_GAP, STRAP_H, STRAP_START, Row,
+                  draw_row, implants, tap_band)
 
 R = RULES
 
@@ -20,11 +20,11 @@ LIMITS = (
     Limit("l", "poly.1b, for the pfet_01v8_lvt switch", low=R["poly.1b"]),
 )
 
-# The n and p bar zones stand apart by npc.2 at least, and far enough that
-# the IP and IN pins run out between the two rows' clock exits with m2.2 to
-# each.
+# The n and p bar zones stand apart by npc.2 between their npc at least,
+# and far enough that the IP and IN pins run out between the two rows'
+# clock exits with m2.2 to each.
 EXIT_TOP = BAR_GAP + BAR_H - R["licon.8"] + EXIT_REACH
-BAR_ZONE_GAP = max(500, 2 * EXIT_TOP + 2 * R["m2.2"] + STRAP_H - 2 * (BAR_GAP + BAR_H))
+BAR_ZONE_GAP = max(R["npc.2"] + 2 * NPC_OVER_BAR, 2 * EXIT_TOP + 2 * R["m2.2"] + STRAP_H - 2 * (BAR_GAP + BAR_H))
 # the islands stand apart to leave room for the output crossover
 GAP = 1200
 JOG_W = 260

@@ -19,7 +19,7 @@ PLATE_GAP = R["capm.2b"]
 
 # Magic's capm.11 keeps other met3 1.34 um from capm (capm.2b beyond
 # capm.3), more than the 0.5 um of the KLayout deck.
-CAPM_CLEAR = R["capm.2b"] + R["capm.3"]
+CAPM_CLEAR = max(R["capm.11"], R["capm.2b"] + R["capm.3"])
 
 # Top-plate straps on met4, with via3 onto capm
 VIA3 = R["via3.1"]

@@ -13,11 +13,11 @@ SD_INNER = 2 * R["licon.11"] + R["licon.1"]
 SD_OUTER = R["licon.11"] + R["licon.1"] + R["licon.5c"]
 
 # Bar zone on each side of the diffusion: gate bars and dummy pads
-BAR_GAP = 340               # end-cap (poly.8) plus poly.2 to a bar
+BAR_GAP = R["poly.8"] + R["poly.2"]        # end-cap, then poly spacing to a bar
 BAR_H = R["licon.1"] + 2 * R["licon.8"]
 BAR_MIN_LEN = R["licon.1"] + 2 * R["li.5"] + 10
 ISLAND_GAP = 2 * R["poly.2"]
-NPC_EDGE = R["licon.15"]
+NPC_OVER_BAR = R["licon.15"] - R["licon.8"]   # npc beyond a bar's poly
 
 # Straps: met1 columns 260 wide carry a via with via.4a
 COLUMN_W = R["via.1a"] + 2 * R["via.4a"]
@@ -213,8 +213,7 @@ def draw_row(d, row):
     # npc over each used bar zone, whole width
     for side, (y1, y2) in (("top", top_bar), ("bottom", (pad_zone[0], bottom_bar[1]))):
         if side in bars or (side == "bottom" and pads):
-            d.rect("npc", content_x1 - 20, y1 + R["licon.8"] - NPC_EDGE,
-                   content_x2 + 20, y2 - R["licon.8"] + NPC_EDGE)
+            d.rect("npc", content_x1 - 20, y1 - NPC_OVER_BAR, content_x2 + 20, y2 + NPC_OVER_BAR)
 
     # gate ties and exits: bar li1 out past the content to a via stack
     ties, exits = {}, {}
