@@ -142,3 +142,12 @@ def mcons(drawing, box, margin_x=0, margin_y=0):
 
 def vias(drawing, box, margin_x=0, margin_y=0):
     return cuts(drawing, "via", box, RULES["via.1a"], RULES["via.2"], margin_x, margin_y)
+
+
+# A met3 spine that joins met2 straps through via2 stacks
+SPINE_W = RULES["via2.1a"] + 2 * RULES["m3.4"] + 70
+
+
+def via2_stack(drawing, box):
+    """Via2 cuts where a met2 strap meets a met3 spine or hop."""
+    return cuts(drawing, "via2", box, RULES["via2.1a"], RULES["via2.2"], RULES["via2.4a"], RULES["via2.4"] + 20)

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from ..draw import Drawing, cuts, half_on_grid, vias
+from ..draw import SPINE_W, Drawing, half_on_grid, via2_stack, vias
 from ..tech import RULES, check_kit
 from . import pins
 from .base import DRAWN, Limit, Primitive, check_limits, fmt_um
@@ -29,8 +29,6 @@ BAR_ZONE_GAP = max(R["npc.2"] + 2 * NPC_OVER_BAR, 2 * EXIT_TOP + 2 * R["m2.2"] +
 GAP = 1200
 JOG_W = 260
 JOG_CLEAR = JOG_W // 2 + R["m2.2"] + 10
-HOP_W = R["via2.1a"] + 2 * R["m3.4"] + 70
-SPINE_W = HOP_W
 SPINE_OFFSET = 700
 PORTS = ["IP", "IN", "OP", "ON", "PH1", "PH1B", "PH2", "PH2B", "VDD", "VSS"]
 REGIONS = ["OP", "IP", "ON", "OP", "IN", "ON"]
@@ -53,10 +51,6 @@ def switch_row(device, w_nm, l_nm, phase1, phase2, body):
                gate_side={phase1: "top", phase2: "bottom"},
                top=[], bottom=[], body=body, full_bars=True, island_gap=GAP,
                reserve={"bottom": 2 * STRAP_H + STRAP_GAP}, exits={phase1: "both", phase2: "both"})
-
-
-def via2_stack(d, box):
-    cuts(d, "via2", box, R["via2.1a"], R["via2.2"], R["via2.4a"], R["via2.4"] + 20)
 
 
 def outputs(d, drawn, spine_left, spine_right):
@@ -90,10 +84,10 @@ def outputs(d, drawn, spine_left, spine_right):
     for box in (op_a, on_a, on_b, op_b):
         d.rect("met2", *box)
 
-    # ON jogs from B up to A on met2, OP hops over it on met3
+    # ON jogs from B up to A on met2, OP hops over it on met3 as wide as a spine
     d.rect("met2", centre - JOG_W // 2, b1, centre + JOG_W // 2, a2)
-    hop_left = (op_a[2] - HOP_W, a1, op_a[2], a2)
-    hop_right = (op_b[0], b1, op_b[0] + HOP_W, b2)
+    hop_left = (op_a[2] - SPINE_W, a1, op_a[2], a2)
+    hop_right = (op_b[0], b1, op_b[0] + SPINE_W, b2)
     via2_stack(d, hop_left)
     via2_stack(d, hop_right)
     d.rect("met3", hop_left[0], b1 - 10, hop_left[2], a2 + 10)

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from ..draw import Drawing, cuts, snap_up
+from ..draw import SPINE_W, Drawing, snap_up, via2_stack
 from ..tech import DEVICES, RULES, check_kit
 from . import guard, pins
 from .base import Limit, Primitive, check_limits, fmt_um
@@ -21,7 +21,6 @@ LIMITS = finger_limits(PAIR_DEVICES) + (
 )
 
 ROW_GAP = 400
-SPINE_W = R["via2.1a"] + 2 * R["m3.4"] + 70
 SPINE_PITCH = SPINE_W + R["m3.2"] + 100
 NETS = {"A": ("G1", "DA"), "B": ("G2", "DB")}
 EXITS = {"G1": "left", "G2": "right"}
@@ -157,8 +156,7 @@ def draw_cross(d, device, w_nm, l_nm, nf, dummies):
                 d.rect("met2", sx1, by1, bx1 + 10, by2)
             else:
                 d.rect("met2", bx2 - 10, by1, sx2, by2)
-            cuts(d, "via2", (sx1, by1, sx2, by2), R["via2.1a"], R["via2.2"],
-                 R["m3.4"] + 35, R["via2.4"] + 20)
+            via2_stack(d, (sx1, by1, sx2, by2))
         ys = [box[1] for box in boxes] + [box[3] for box in boxes]
         d.rect("met3", sx1, min(ys) - 10, sx2, max(ys) + 10)
 
