@@ -116,6 +116,20 @@ DEVICES = {
 }
 
 
+# Implant of n and p diffusion or tap
+IMPLANT = {"n": "nsdm", "p": "psdm"}
+
+
+def opposite(polarity):
+    """The other of "n" and "p": the tap type of a body, or the body of a tap."""
+    return "p" if polarity == "n" else "n"
+
+
+def body_kind(device):
+    """Tap type of a device's body: p-tap for an nfet, n-tap for a pfet."""
+    return opposite(DEVICES[device]["polarity"])
+
+
 def check_kit(name):
     if name not in KIT_NAMES:
         raise ValueError(f"kit {name!r} is not on this machine; the library draws only for sky130")

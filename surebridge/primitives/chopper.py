@@ -3,12 +3,13 @@
 import klayout.db as db
 
 from ..draw import SPINE_W, Drawing, half_on_grid, via2_stack, vias
-from ..tech import RULES, check_kit
+from ..tech import RULES, body_kind, check_kit
 from . import pins
 from .base import DRAWN, Limit, Primitive, check_limits, fmt_um
 from .mos import REACH_RULE, check_reach
+from .guard import tap_band
 from .row import (BAR_GAP, BAR_H, EXIT_REACH, HALF_COLUMN, NPC_OVER_BAR, STRAP_GAP, STRAP_H, STRAP_START, Row,
-                  draw_row, implants, tap_band)
+                  draw_row, implants)
 
 R = RULES
 
@@ -110,14 +111,14 @@ def chopper(wn, wp, l=0.35, name=None, kit="sky130"):
     x1, x2 = n_drawn["x"]
     spine_left, spine_right = x1 - SPINE_OFFSET, x2 + SPINE_OFFSET
     n_ends = outputs(d, n_drawn, spine_left, spine_right)
-    tap_band(d, "p", x1, x2, *n_drawn["body"])
+    tap_band(d, body_kind("nfet_01v8"), x1, x2, *n_drawn["body"])
     implants(d, "nfet_01v8", n_drawn["diff_right"], wn_nm, n_drawn["body"])
 
     # p row drawn apart and turned over above the n row
     p = Drawing(name + "_p")
     p_drawn = draw_row(p, switch_row("pfet_01v8_lvt", wp_nm, l_nm, "PH1B", "PH2B", "VDD"))
     p_ends = outputs(p, p_drawn, spine_left, spine_right)
-    tap_band(p, "n", *p_drawn["x"], *p_drawn["body"])
+    tap_band(p, body_kind("pfet_01v8_lvt"), *p_drawn["x"], *p_drawn["body"])
     implants(p, "pfet_01v8_lvt", p_drawn["diff_right"], wp_nm, p_drawn["body"])
 
     # spread the n-well over the whole band, which the clock exits widen

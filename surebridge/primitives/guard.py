@@ -1,9 +1,9 @@
-"""Guard rings"""
+"""Guard rings and tap bands"""
 
 import klayout.db as db
 
 from ..draw import Drawing, half_on_grid, licons, mcons
-from ..tech import RULES, check_kit
+from ..tech import IMPLANT, RULES, check_kit
 from .base import Limit, Primitive, check_limits, fmt_um
 
 R = RULES
@@ -21,6 +21,32 @@ LIMITS = (
 )
 # a contact of a side row keeps its spacing to the corner row
 SIDE_END = 130
+
+
+def band_contacts(d, band, end, vertical=False):
+    """Licons and mcons along a tap band, end from its ends and centred across it."""
+    x1, y1, x2, y2 = band
+    if vertical:
+        licons(d, band, R["licon.5c"], end)
+        mcons(d, band, half_on_grid(x2 - x1 - R["ct.1"]), end)
+    else:
+        licons(d, band, end, R["licon.5c"])
+        mcons(d, band, end, half_on_grid(y2 - y1 - R["ct.1"]))
+
+
+def tap_band(d, kind, x1, x2, y1, y2, net=None):
+    """A straight tap strip with li1, met1 and contacts."""
+    band = (x1, y1, x2, y2)
+    for layer in ("tap", "li1", "met1"):
+        d.rect(layer, *band)
+    band_contacts(d, band, R["licon.7"])
+    enc = R["nsd.5a"]
+    d.rect(IMPLANT[kind], x1 - enc, y1 - enc, x2 + enc, y2 + enc)
+    if kind == "n":
+        encw = R["difftap.10"]
+        d.rect("nwell", x1 - encw, y1 - encw, x2 + encw, y2 + encw)
+    if net:
+        d.label("met1", net, *band)
 
 
 def ring_bands(inner, width):
@@ -42,19 +68,16 @@ def draw_ring(d, kind, inner, width, net):
     for band in bands:
         for layer in ("tap", "li1", "met1"):
             d.rect(layer, *band)
-    for index, (bx1, by1, bx2, by2) in enumerate(bands):
-        if index < 2:
-            licons(d, (bx1, by1, bx2, by2), R["licon.7"], R["licon.5c"])
-            mcons(d, (bx1, by1, bx2, by2), R["licon.7"], half_on_grid(width - R["ct.1"]))
-        else:
-            licons(d, (bx1, by1, bx2, by2), R["licon.5c"], SIDE_END)
-            mcons(d, (bx1, by1, bx2, by2), half_on_grid(width - R["ct.1"]), SIDE_END)
+
+    # contact the bottom and top sides end to end, the left and right sides between them
+    for band, vertical in zip(bands, (False, False, True, True)):
+        band_contacts(d, band, SIDE_END if vertical else R["licon.7"], vertical)
 
     # implant over the ring only, and the well for an n-tap ring
     enc = R["nsd.5a"]
     implant = db.Region(db.Box(outer[0] - enc, outer[1] - enc, outer[2] + enc, outer[3] + enc))
     implant -= db.Region(db.Box(x1 + enc, y1 + enc, x2 - enc, y2 - enc))
-    d.polygon("psdm" if kind == "p" else "nsdm", implant)
+    d.polygon(IMPLANT[kind], implant)
     if kind == "n":
         encw = R["difftap.10"]
         d.rect("nwell", outer[0] - encw, outer[1] - encw, outer[2] + encw, outer[3] + encw)

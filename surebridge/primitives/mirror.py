@@ -1,10 +1,10 @@
 """Interdigitated current mirrors"""
 
 from ..draw import Drawing
-from ..tech import DEVICES, check_kit
+from ..tech import DEVICES, body_kind, check_kit
 from . import guard, pins
 from .base import Limit, ParameterError, Primitive, check_limits, count, fmt_um
-from .mos import KINDS, body_kind, check_reach, finger_limits, strap_pin
+from .mos import KINDS, check_reach, finger_limits, strap_pin
 from .row import Row, draw_row, implants
 
 MIRROR_DEVICES = ("nfet_01v8", "pfet_01v8_lvt")

@@ -1,7 +1,7 @@
 """MOS finger arrays"""
 
 from ..draw import Drawing
-from ..tech import DEVICES, RULES, check_kit
+from ..tech import DEVICES, RULES, body_kind, check_kit
 from . import guard, pins, taps
 from .base import DRAWN, Limit, ParameterError, Primitive, check_limits, fmt_um, refuse
 from .row import BODY_GAP, BODY_H, Row, draw_row, implants, tap_frame
@@ -35,11 +35,6 @@ LIMITS = finger_limits(tuple(DEVICES)) + (
     Limit("nf", "library", low=1, high=200, unit=""),
     Limit("dummies", "library", low=0, high=4, unit=""),
 )
-
-
-def body_kind(device):
-    """Tap type of a device's body: p-tap for an nfet, n-tap for a pfet."""
-    return "p" if DEVICES[device]["polarity"] == "n" else "n"
 
 
 def check_reach(limits, d, polarity, param, width_nm):

@@ -3,11 +3,12 @@
 import klayout.db as db
 
 from ..draw import SPINE_W, Drawing, snap_up, via2_stack
-from ..tech import DEVICES, RULES, check_kit
+from ..tech import DEVICES, RULES, body_kind, check_kit
 from . import guard, pins
 from .base import Limit, Primitive, check_limits, fmt_um
-from .mos import KINDS, body_kind, check_reach, finger_limits, strap_pin
-from .row import BODY_GAP, Row, draw_row, implants, tap_band
+from .guard import tap_band
+from .mos import KINDS, check_reach, finger_limits, strap_pin
+from .row import BODY_GAP, Row, draw_row, implants
 
 R = RULES
 PAIR_DEVICES = ("nfet_01v8", "pfet_01v8_lvt")

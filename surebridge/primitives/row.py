@@ -2,9 +2,10 @@
 
 from dataclasses import dataclass, field
 
-from ..draw import half_on_grid, licons, mcons, snap_down, snap_up, vias
-from ..tech import DEVICES, RULES
+from ..draw import licons, mcons, snap_down, snap_up, vias
+from ..tech import DEVICES, IMPLANT, RULES
 from .base import Device
+from .guard import tap_band
 
 R = RULES
 
@@ -320,7 +321,7 @@ def implants(d, device, diff_right, w, body=None):
     spec = DEVICES[device]
     enc = R["nsd.5a"]
     polarity = spec["polarity"]
-    d.rect("nsdm" if polarity == "n" else "psdm", -enc, -enc, diff_right + enc, w + enc)
+    d.rect(IMPLANT[polarity], -enc, -enc, diff_right + enc, w + enc)
     if spec.get("implant") == "lvtn":
         encl = R["lvtn.4b"]
         d.rect("lvtn", -encl, -encl, diff_right + encl, w + encl)
@@ -350,18 +351,3 @@ def tap_frame(d, kind, x1, x2, bottom, top):
         d.rect("nwell", x1 - encw, bottom[0] - encw, x2 + encw, top[1] + encw)
     return x1, x2
 
-
-def tap_band(d, kind, x1, x2, y1, y2, net=None):
-    """A straight tap strip with li1, met1 and contacts."""
-    d.rect("tap", x1, y1, x2, y2)
-    licons(d, (x1, y1, x2, y2), R["licon.7"], R["licon.5c"])
-    d.rect("li1", x1, y1, x2, y2)
-    mcons(d, (x1, y1, x2, y2), R["licon.7"], half_on_grid(y2 - y1 - R["ct.1"]))
-    d.rect("met1", x1, y1, x2, y2)
-    enc = R["nsd.5a"]
-    d.rect("psdm" if kind == "p" else "nsdm", x1 - enc, y1 - enc, x2 + enc, y2 + enc)
-    if kind == "n":
-        encw = R["difftap.10"]
-        d.rect("nwell", x1 - encw, y1 - encw, x2 + encw, y2 + encw)
-    if net:
-        d.label("met1", net, x1, y1, x2, y2)

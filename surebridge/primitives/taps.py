@@ -1,6 +1,6 @@
 """Tap reach of diffusion rows"""
 
-from ..tech import RULES
+from ..tech import IMPLANT, RULES, opposite
 
 R = RULES
 
@@ -11,9 +11,6 @@ REACH = R["LU.2"] - R["licon.1"] // 2
 
 # Magic merges contacts closer than their spacing into one contact area
 CONTACT_MERGE = R["licon.2"] // 2
-
-IMPLANT = {"n": "nsdm", "p": "psdm"}
-TAP_FOR = {"n": "p", "p": "n"}
 
 
 class ReachError(ValueError):
@@ -62,12 +59,12 @@ def height_limit(gap_below, gap_above):
 def tallest(d, polarity):
     """The tallest that every island of one polarity may be, in nm, or None
     where the drawing has no such island."""
-    strips = contact_strips(d, TAP_FOR[polarity])
+    strips = contact_strips(d, opposite(polarity))
     found = []
     for island in islands(d, polarity):
         limit = height_limit(*gaps(island, strips))
         if limit is None:
             raise ReachError(f"the {polarity} diffusion at ({island.left / 1000:g}, {island.bottom / 1000:g}) um "
-                             f"faces no {TAP_FOR[polarity]}-tap strip above or below")
+                             f"faces no {opposite(polarity)}-tap strip above or below")
         found.append(limit)
     return min(found, default=None)
