@@ -61,7 +61,7 @@ def outputs(d, drawn, spine_left, spine_right):
     round; OP hops over ON's met2 jog on met3. Returns the level A ends that
     the spines join.
     """
-    columns = drawn["columns"]
+    columns = drawn.columns
     centre = half_on_grid(columns[2] + columns[3])
     a1, a2 = LEVEL_A
     b1, b2 = LEVEL_B
@@ -108,22 +108,22 @@ def chopper(wn, wp, l=0.35, name=None, kit="sky130"):
 
     # n row at the bottom
     n_drawn = draw_row(d, switch_row("nfet_01v8", wn_nm, l_nm, "PH1", "PH2", "VSS"))
-    x1, x2 = n_drawn["x"]
+    x1, x2 = n_drawn.x
     spine_left, spine_right = x1 - SPINE_OFFSET, x2 + SPINE_OFFSET
     n_ends = outputs(d, n_drawn, spine_left, spine_right)
-    tap_band(d, body_kind("nfet_01v8"), x1, x2, *n_drawn["body"])
-    implants(d, "nfet_01v8", n_drawn["diff_right"], wn_nm, n_drawn["body"])
+    tap_band(d, body_kind("nfet_01v8"), x1, x2, *n_drawn.body)
+    implants(d, "nfet_01v8", n_drawn.diff_right, wn_nm, n_drawn.body)
 
     # p row drawn apart and turned over above the n row
     p = Drawing(name + "_p")
     p_drawn = draw_row(p, switch_row("pfet_01v8_lvt", wp_nm, l_nm, "PH1B", "PH2B", "VDD"))
     p_ends = outputs(p, p_drawn, spine_left, spine_right)
-    tap_band(p, body_kind("pfet_01v8_lvt"), *p_drawn["x"], *p_drawn["body"])
-    implants(p, "pfet_01v8_lvt", p_drawn["diff_right"], wp_nm, p_drawn["body"])
+    tap_band(p, body_kind("pfet_01v8_lvt"), *p_drawn.x, *p_drawn.body)
+    implants(p, "pfet_01v8_lvt", p_drawn.diff_right, wp_nm, p_drawn.body)
 
     # spread the n-well over the whole band, which the clock exits widen
     encw = R["difftap.10"]
-    p.rect("nwell", p_drawn["x"][0] - encw, p_drawn["body"][0] - encw, p_drawn["x"][1] + encw, wp_nm + encw)
+    p.rect("nwell", p_drawn.x[0] - encw, p_drawn.body[0] - encw, p_drawn.x[1] + encw, wp_nm + encw)
     shift = wn_nm + wp_nm + 2 * (BAR_GAP + BAR_H) + BAR_ZONE_GAP
     d.place(p, db.Trans(db.Trans.M0, db.Vector(0, shift)))
 
@@ -136,7 +136,7 @@ def chopper(wn, wp, l=0.35, name=None, kit="sky130"):
     for index, net in enumerate(REGIONS):
         if net not in ("IP", "IN"):
             continue
-        cx = n_drawn["columns"][index]
+        cx = n_drawn.columns[index]
         y1, y2 = wn_nm, shift - wp_nm
         d.rect("met1", cx - HALF_COLUMN, y1, cx + HALF_COLUMN, y2)
         mid = half_on_grid(y1 + y2)
@@ -158,16 +158,16 @@ def chopper(wn, wp, l=0.35, name=None, kit="sky130"):
 
     # clock exits and tap bands at both ends, so that the cell stays its own mirror image
     for drawn, transform, supply in ((n_drawn, lambda box: box, "VSS"), (p_drawn, flipped, "VDD")):
-        for net, ends in drawn["exits"].items():
+        for net, ends in drawn.exits.items():
             ports += [pins.Pin(net, "met2", transform(box), side) for side, box in ends.items()]
-        band = transform((drawn["x"][0], drawn["body"][0], drawn["x"][1], drawn["body"][1]))
+        band = transform(drawn.body_band())
         ports += [pins.Pin(supply, "met1", band, side) for side in ("left", "right")]
 
     widest = {"wn": check_reach(LIMITS, d, "n", "wn", wn_nm), "wp": check_reach(LIMITS, d, "p", "wp", wp_nm)}
     pins.draw(d, ports)
     devices = []
     for prefix, drawn in (("N", n_drawn), ("P", p_drawn)):
-        for device in drawn["devices"]:
+        for device in drawn.devices:
             device.name = f"M{prefix}{device.name[1:]}"
             devices.append(device)
     return Primitive(name=name, family="chopper", drawing=d, ports=list(PORTS),

@@ -110,6 +110,6 @@ def surround(d, drawn, kind, net="B"):
     for layer in ("diff", "poly", "li1", "met1", "met2", "nsdm", "psdm", "lvtn", "npc"):
         content += d.region(layer)
     box = content.bbox()
-    body_bottom, body_top = drawn["body"]
+    body_bottom, body_top = drawn.body
     inner = (box.left - CLEARANCE, body_top, box.right + CLEARANCE, box.top + CLEARANCE)
     return draw_ring(d, kind, inner, body_top - body_bottom, net)

@@ -97,7 +97,7 @@ def mirror(device, w, l, nf, ratios=(1,), dummies=2, name=None, kit="sky130"):
               top=[("DIN", "met2")] + [(out, "met2") for out in outputs],
               bottom=[("S", "met2")], ties={"DIN": "DIN"})
     drawn = draw_row(d, row)
-    implants(d, device, drawn["diff_right"], w_nm, drawn["body"])
+    implants(d, device, drawn.diff_right, w_nm, drawn.body)
     ring = guard.surround(d, drawn, body_kind(device))
     widest = check_reach(LIMITS, d, DEVICES[device]["polarity"], "w", w_nm)
 
@@ -107,6 +107,6 @@ def mirror(device, w, l, nf, ratios=(1,), dummies=2, name=None, kit="sky130"):
     pins.draw(d, ports + [pins.Pin("B", "met1", guard.bottom_side(ring), "left")])
     return Primitive(name=name, family="mirror", drawing=d,
                      ports=["DIN"] + outputs + ["S", "B"],
-                     devices=drawn["devices"], rings=[ring], limits={"w": widest},
+                     devices=drawn.devices, rings=[ring], limits={"w": widest},
                      params={"device": device, "w": w, "l": l, "nf": nf,
                              "ratios": ratios, "dummies": dummies, "order": order})

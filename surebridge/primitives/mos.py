@@ -68,13 +68,13 @@ def mos_row(device, w_nm, l_nm, nf, dummies):
 
 def strap_pin(drawn, net, side, where="top"):
     """A pin from the first strap of net on the row's top or bottom."""
-    layer, _, box = next(strap for strap in drawn["straps"][net] if strap[1] == where)
-    return pins.Pin(net, layer, box, side)
+    strap = drawn.strap(net, where)
+    return pins.Pin(net, strap.layer, strap.box, side)
 
 
 def row_pins(drawn, body_box):
     """G and S at the left, D at the right, B from the lower tap band at the left."""
-    return [pins.Pin("G", "met2", drawn["exits"]["G"]["left"], "left"),
+    return [pins.Pin("G", "met2", drawn.exits["G"]["left"], "left"),
             strap_pin(drawn, "S", "left", "bottom"),
             strap_pin(drawn, "D", "right"),
             pins.Pin("B", "met1", body_box, "left")]
@@ -92,13 +92,13 @@ def mos(device, w, l, nf=1, dummies=0, name=None, kit="sky130"):
     name = name or cell_name(device, w_nm, l_nm, nf, dummies)
     d = Drawing(name)
     drawn = draw_row(d, mos_row(device, w_nm, l_nm, nf, dummies))
-    top = drawn["top"] + BODY_GAP
-    x1, x2 = tap_frame(d, body_kind(device), *drawn["x"], drawn["body"], (top, top + BODY_H))
-    implants(d, device, drawn["diff_right"], w_nm, drawn["body"])
+    top = drawn.top + BODY_GAP
+    x1, x2 = tap_frame(d, body_kind(device), *drawn.x, drawn.body, (top, top + BODY_H))
+    implants(d, device, drawn.diff_right, w_nm, drawn.body)
     widest = check_reach(LIMITS, d, DEVICES[device]["polarity"], "w", w_nm)
-    pins.draw(d, row_pins(drawn, (x1, drawn["body"][0], x2, drawn["body"][1])))
+    pins.draw(d, row_pins(drawn, (x1, drawn.body[0], x2, drawn.body[1])))
     return Primitive(name=name, family="mos", drawing=d, ports=["D", "G", "S", "B"],
-                     devices=drawn["devices"], limits={"w": widest},
+                     devices=drawn.devices, limits={"w": widest},
                      params={"device": device, "w": w, "l": l, "nf": nf, "dummies": dummies})
 
 
@@ -114,12 +114,12 @@ def mos_ring(device, w, l, nf=1, dummies=0, name=None, kit="sky130"):
     name = name or cell_name(device, w_nm, l_nm, nf, dummies, ring=True)
     d = Drawing(name)
     drawn = draw_row(d, mos_row(device, w_nm, l_nm, nf, dummies))
-    implants(d, device, drawn["diff_right"], w_nm, drawn["body"])
+    implants(d, device, drawn.diff_right, w_nm, drawn.body)
     ring = guard.surround(d, drawn, body_kind(device))
     widest = check_reach(LIMITS, d, DEVICES[device]["polarity"], "w", w_nm)
     pins.draw(d, row_pins(drawn, guard.bottom_side(ring)))
     return Primitive(name=name, family="mos_ring", drawing=d, ports=["D", "G", "S", "B"],
-                     devices=drawn["devices"], rings=[ring], limits={"w": widest},
+                     devices=drawn.devices, rings=[ring], limits={"w": widest},
                      params={"device": device, "w": w, "l": l, "nf": nf, "dummies": dummies})
 
 

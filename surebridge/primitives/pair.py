@@ -71,13 +71,13 @@ def pair(device, w, l, nf, dummies=2, rows=1, name=None, kit="sky130"):
     kind = body_kind(device)
     if rows == 1:
         drawn = draw_row(d, pair_row(device, w_nm, l_nm, unit_order(nf // 2), dummies, EXITS))
-        implants(d, device, drawn["diff_right"], w_nm, drawn["body"])
-        devices = drawn["devices"]
+        implants(d, device, drawn.diff_right, w_nm, drawn.body)
+        devices = drawn.devices
 
         # A's nets leave at the left and B's at the right, S from both straps
-        ports = [pins.Pin("G1", "met2", drawn["exits"]["G1"]["left"], "left"),
+        ports = [pins.Pin("G1", "met2", drawn.exits["G1"]["left"], "left"),
                  strap_pin(drawn, "DA", "left"), strap_pin(drawn, "S", "left"),
-                 pins.Pin("G2", "met2", drawn["exits"]["G2"]["right"], "right"),
+                 pins.Pin("G2", "met2", drawn.exits["G2"]["right"], "right"),
                  strap_pin(drawn, "DB", "right", "bottom"), strap_pin(drawn, "S", "right", "bottom")]
     else:
         drawn, devices, strip, ports = draw_cross(d, device, w_nm, l_nm, nf, dummies)
@@ -115,15 +115,15 @@ def draw_cross(d, device, w_nm, l_nm, nf, dummies):
     """
     lower_order, upper_order = cross_orders(nf // 2)
     lower = draw_row(d, pair_row(device, w_nm, l_nm, lower_order, dummies, EXITS))
-    implants(d, device, lower["diff_right"], w_nm, lower["body"])
+    implants(d, device, lower.diff_right, w_nm, lower.body)
 
     # upper row with its own tap strip under it
     kind = body_kind(device)
     upper_drawing = Drawing(d.name + "_upper")
     upper = draw_row(upper_drawing, pair_row(device, w_nm, l_nm, upper_order, dummies, EXITS))
-    tap_band(upper_drawing, kind, *upper["x"], *upper["body"])
-    implants(upper_drawing, device, upper["diff_right"], w_nm, upper["body"])
-    pitch = lower["top"] + BODY_GAP + ROW_GAP - upper["body"][0]
+    tap_band(upper_drawing, kind, *upper.x, *upper.body)
+    implants(upper_drawing, device, upper.diff_right, w_nm, upper.body)
+    pitch = lower.top + BODY_GAP + ROW_GAP - upper.body[0]
     pitch = snap_up(pitch)
     d.place(upper_drawing, db.Trans(0, pitch))
 
@@ -131,18 +131,12 @@ def draw_cross(d, device, w_nm, l_nm, nf, dummies):
         return box[0], box[1] + pitch, box[2], box[3] + pitch
 
     # spines: (net, side, lower box, upper box)
-    x1 = min(lower["x"][0], upper["x"][0])
-    x2 = max(lower["x"][1], upper["x"][1])
-    joins = [("G1", "left", lower["exits"]["G1"]["left"], lifted(upper["exits"]["G1"]["left"]))]
-    joins.append(("G2", "right", lower["exits"]["G2"]["right"], lifted(upper["exits"]["G2"]["right"])))
-    for net, side, lower_pick, upper_pick in (("DA", "left", 0, 0), ("S", "left", 0, 0),
-                                              ("DB", "right", 0, 0)):
-        def strap(drawn, transform=None):
-            boxes = [box for _, where, box in drawn["straps"][net] if where == "top"] \
-                if net == "S" else [box for _, _, box in drawn["straps"][net]]
-            box = boxes[0]
-            return transform(box) if transform else box
-        joins.append((net, side, strap(lower), strap(upper, lifted)))
+    x1 = min(lower.x[0], upper.x[0])
+    x2 = max(lower.x[1], upper.x[1])
+    joins = [("G1", "left", lower.exits["G1"]["left"], lifted(upper.exits["G1"]["left"]))]
+    joins.append(("G2", "right", lower.exits["G2"]["right"], lifted(upper.exits["G2"]["right"])))
+    for net, side, where in (("DA", "left", "top"), ("S", "left", "top"), ("DB", "right", "bottom")):
+        joins.append((net, side, lower.strap(net, where).box, lifted(upper.strap(net, where).box)))
     counts = {"left": 0, "right": 0}
     ports = []
     for net, side, *boxes in joins:
@@ -166,9 +160,8 @@ def draw_cross(d, device, w_nm, l_nm, nf, dummies):
         join = (sx1, by1, bx1, by2) if side == "left" else (bx2, by1, sx2, by2)
         ports.append(pins.Pin(net, "met2", join, side))
 
-    devices = lower["devices"]
-    for device_line in upper["devices"]:
+    devices = lower.devices
+    for device_line in upper.devices:
         device_line.name = "MU" + device_line.name[1:]
         devices.append(device_line)
-    strip = upper["x"][0], upper["body"][0], upper["x"][1], upper["body"][1]
-    return lower, devices, lifted(strip), ports
+    return lower, devices, lifted(upper.body_band()), ports
