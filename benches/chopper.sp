@@ -27,6 +27,12 @@ X3 lo lo s5 s6 on off off on vdd vss sb_chopper_wn4_wp8_l0p35
 Vs7 hi s7 0
 Vs8 hi s8 0
 X4 lo lo s7 s8 off on on off vdd vss sb_chopper_wn4_wp8_l0p35
+Vs9 hi s9 0
+Vs10 hi s10 0
+X5 lo lo s9 s10 on off off on vdd vss sb_chopper_wn13p085_wp13p085_l0p35
+Vs11 hi s11 0
+Vs12 hi s12 0
+X6 lo lo s11 s12 off on on off vdd vss sb_chopper_wn13p085_wp13p085_l0p35
 
 .control
 op
@@ -46,6 +52,14 @@ print ron_ohm
 let ron_ohm = 1m / i(Vs7)
 print ron_ohm
 let ron_ohm = 1m / i(Vs8)
+print ron_ohm
+let ron_ohm = 1m / i(Vs9)
+print ron_ohm
+let ron_ohm = 1m / i(Vs10)
+print ron_ohm
+let ron_ohm = 1m / i(Vs11)
+print ron_ohm
+let ron_ohm = 1m / i(Vs12)
 print ron_ohm
 .endc
 .end

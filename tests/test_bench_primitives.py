@@ -177,7 +177,7 @@ def test_mirror_bench_reads_gates_on_dout_far_off(mirror_figures, tmp_path):
         assert swapped["ratio_hi_pct"][index] < -90 and swapped["ratio_lo_pct"][index] > 500
 
 
-CHOPPERS = ["sb_chopper_wn2_wp4_l0p35", "sb_chopper_wn4_wp8_l0p35"]
+CHOPPERS = ["sb_chopper_wn2_wp4_l0p35", "sb_chopper_wn4_wp8_l0p35", "sb_chopper_wn13p085_wp13p085_l0p35"]
 
 
 def test_chopper_bench_against_device_conductances(tmp_path):
@@ -191,7 +191,7 @@ print hand_ohm
 .endc""")
     figures = run(text, CHOPPERS, tmp_path)
     print("ron_ohm:", figures["ron_ohm"], "hand_ohm:", figures["hand_ohm"])
-    assert len(figures["ron_ohm"]) == 8
+    assert len(figures["ron_ohm"]) == 4 * len(CHOPPERS)
     assert figures["ron_ohm"][0] == pytest.approx(figures["hand_ohm"][0], rel=0.03)
     # the cell of twice the width has about half the resistance
     assert figures["ron_ohm"][4] == pytest.approx(figures["ron_ohm"][0] / 2, rel=0.1)
