@@ -74,6 +74,19 @@ checks-symmetry: views
 checks-pins: views
 	$(PY) -m surebridge.checks.pins --cells cells.toml --build build
 
+# The primitives' rows with wire resistance in the pairs and mirrors (outside CI)
+.PHONY: rc-extraction
+rc-extraction: views
+	signoff run signoff/primitives_rc.toml --only lock,lvs,pex,spec
+
+# The datasheet's plots, from the study runs on the extracted cells (outside CI)
+.PHONY: study-plots
+study-plots: views
+	@# sim exits non-zero on a missed row; the plot script fails on a missing run
+	-signoff sim signoff/primitives.toml chopper_range --corner tt,ss_cold,ff_hot
+	signoff sim signoff/primitives_study.toml mirror_swing --corner tt
+	$(PY) benches/study/plots.py
+
 # Every bench at the specification's other corner crossings (outside CI)
 .PHONY: crossings
 crossings: views
