@@ -5,7 +5,8 @@ import pytest
 
 from surebridge.checks import rings, symmetry
 from surebridge.primitives import ParameterError
-from surebridge.primitives.mim import LIMITS, MAX_UNITS, grid_shape, mim, pitches, placement
+from surebridge.primitives.mim import LIMITS, MAX_UNITS, mim, pitches
+from surebridge.primitives.placement import array_placement, grid_shape
 from surebridge.tech import LAYERS
 from surebridge.views import spice
 
@@ -223,7 +224,7 @@ def test_equal_pairs_are_a_checkerboard():
 
 
 def test_chopper_array_is_interleaved():
-    grid = placement((64, 2, 64, 2), 11, 12)
+    grid = array_placement((64, 2, 64, 2), 11, 12)
     rows, cols = len(grid), len(grid[0])
 
     # count same-capacitor neighbours

@@ -5,6 +5,7 @@ from ..tech import DEVICES, body_kind, check_kit
 from . import guard, pins
 from .base import Limit, ParameterError, Primitive, check_limits, count, fmt_um
 from .mos import KINDS, check_reach, finger_limits, strap_pin
+from .placement import one_odd, palindrome
 from .row import Row, draw_row, implants
 
 MIRROR_DEVICES = ("nfet_01v8", "pfet_01v8_lvt")
@@ -28,9 +29,8 @@ def check_ratios(params):
 def check_centroid(params):
     """At most one device with an odd unit count, which takes the middle."""
     units = [params["nf"] // 2] + [params["nf"] // 2 * ratio for ratio in params["ratios"]]
-    if sum(n % 2 for n in units) > 1:
-        return f"unit counts {units} of DIN and the legs have more than one odd count; no common centroid"
-    return None
+    return one_odd(units, lambda odd: f"unit counts {units} of DIN and the legs have more than one odd count; "
+                                      f"no common centroid")
 
 
 LIMITS = finger_limits(MIRROR_DEVICES) + (
@@ -43,27 +43,6 @@ LIMITS = finger_limits(MIRROR_DEVICES) + (
           text="at most one device with an odd count of two-finger units"),
     Limit("dummies", "library", low=1, high=4, unit=""),
 )
-
-
-def palindrome(counts):
-    """Spread units of each device evenly over a sequence that reads the same
-    both ways, so that every device's centroid is the middle."""
-    odd = [name for name, n in counts.items() if n % 2]
-    if len(odd) > 1:
-        raise ParameterError(
-            f"unit counts {counts} have more than one odd count; no common centroid")
-    half = {name: n // 2 for name, n in counts.items()}
-    total = sum(half.values())
-    placed = {name: 0 for name in half}
-    left = []
-    for step in range(total):
-        # pick the device furthest behind its share
-        name = max((n for n in half if placed[n] < half[n]),
-                   key=lambda n: (half[n] * (step + 1) / total - placed[n], half[n]))
-        placed[name] += 1
-        left.append(name)
-    middle = odd[:1]
-    return left + middle + left[::-1]
 
 
 def mirror(device, w, l, nf, ratios=(1,), dummies=2, name=None, kit="sky130"):

@@ -8,6 +8,7 @@ from . import guard, pins
 from .base import Limit, Primitive, check_limits, fmt_um
 from .guard import tap_band
 from .mos import KINDS, check_reach, finger_limits, strap_pin
+from .placement import cross_orders
 from .row import BODY_GAP, Row, draw_row, implants
 
 R = RULES
@@ -30,13 +31,6 @@ EXITS = {"G1": "left", "G2": "right"}
 def unit_order(units):
     """ABBA repeated: a palindrome, so both centroids fall on the middle."""
     return list("ABBA" * (units // 2))
-
-
-def cross_orders(units):
-    """Two rows, AB... above BA...: each device has half its units in each
-    row, and the x centroids of the rows cancel."""
-    half = units // 2
-    return list("AB" * half), list("BA" * half)
 
 
 def row_of(order, dummies):

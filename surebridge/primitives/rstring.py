@@ -4,7 +4,7 @@ from ..draw import Drawing, half_on_grid, mcons, vias
 from ..tech import RULES, check_kit
 from . import guard, pins
 from .base import Device, Limit, ParameterError, Primitive, check_limits, count, fmt_um
-from .mirror import palindrome
+from .placement import one_odd, palindrome
 
 R = RULES
 
@@ -47,11 +47,9 @@ def check_segments(params):
 
 
 def check_odd(params):
-    odd = [index + 1 for index, value in enumerate(params["segments"]) if value % 2]
-    if len(odd) > 1:
-        return (f"segments = {list(params['segments'])} has odd counts in resistors {odd}; only one "
-                f"resistor may have an odd count, on the middle segment")
-    return None
+    segments = list(params["segments"])
+    return one_odd(segments, lambda odd: f"segments = {segments} has odd counts in resistors {odd}; only one "
+                                         f"resistor may have an odd count, on the middle segment")
 
 
 def tap_pairs(taps, segments):
