@@ -28,7 +28,7 @@ def half_on_grid(value):
     return snap_down(value // 2)
 
 
-def um(value, name="value"):
+def to_nm(value, name="value"):
     """Convert um to nm on the 5 nm grid, refusing values off the grid."""
     nm = round(value * 1000)
     if abs(value * 1000 - nm) > 1e-6 or nm % GRID:

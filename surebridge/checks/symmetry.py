@@ -52,7 +52,7 @@ def boxes_of(shapes, what):
     return sorted(boxes, key=lambda box: (box.bottom, box.left))
 
 
-def row_of(rows, box, what):
+def row_index(rows, box, what):
     """Index of the one row polygon that holds a box's centre."""
     found = [index for index, row in enumerate(rows) if row.inside(box.center())]
     if len(found) != 1:
@@ -143,7 +143,7 @@ def mos_units(layout, cell, subckt):
     units = []
     for box, nets in fingers:
         device = mos_device(box, nets)
-        units.append(Unit(device, row_of(rows, box, "finger"), box, tuple(nets)))
+        units.append(Unit(device, row_index(rows, box, "finger"), box, tuple(nets)))
 
     # compare the fingers with the netlist
     same_counts(units, listed, "fingers")
@@ -307,7 +307,7 @@ def resistor_units(layout, cell, subckt):
         if None in ends:
             raise CheckError(f"{where} has a head on no net")
         first, second = ends
-        row = row_of(rows, box, "segment")
+        row = row_index(rows, box, "segment")
         if first.ident == second.ident or (first.name and first.name == second.name):
             if first.name != body:
                 raise CheckError(f"{where} has both heads on {first.shown}, not on the body net {body}")

@@ -3,7 +3,7 @@
 from collections.abc import Callable
 from dataclasses import dataclass, field
 
-from ..draw import GridError, um
+from ..draw import GridError, to_nm
 
 
 class ParameterError(ValueError):
@@ -84,7 +84,7 @@ def length_value(value, name):
     if not isinstance(value, (int, float)) or isinstance(value, bool):
         raise ParameterError(f"{name} must be a number in um, not {value!r}")
     try:
-        return um(value, name)
+        return to_nm(value, name)
     except GridError as err:
         raise ParameterError(f"{err} (rule: 5 nm grid)") from None
 

@@ -4,7 +4,7 @@ from ..draw import Drawing
 from ..tech import DEVICES, body_kind, check_kit
 from . import guard, pins
 from .base import Limit, ParameterError, Primitive, check_limits, count, fmt_um
-from .mos import KINDS, check_reach, finger_limits, strap_pin
+from .mos import NAME_PARTS, check_reach, finger_limits, strap_pin
 from .placement import one_odd, palindrome
 from .row import Row, draw_row, implants
 
@@ -60,7 +60,7 @@ def mirror(device, w, l, nf, ratios=(1,), dummies=2, name=None, kit="sky130"):
     order = palindrome(units)
 
     legs = "_".join(str(r) for r in ratios)
-    name = name or f"sb_mirror_{KINDS[device]}_w{fmt_um(w_nm)}_l{fmt_um(l_nm)}_nf{nf}_r{legs}_d{dummies}"
+    name = name or f"sb_mirror_{NAME_PARTS[device]}_w{fmt_um(w_nm)}_l{fmt_um(l_nm)}_nf{nf}_r{legs}_d{dummies}"
     d = Drawing(name)
     regions = ["S"] * (dummies + 1)
     gates = ["B"] * dummies

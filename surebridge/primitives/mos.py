@@ -6,7 +6,8 @@ from . import guard, pins, taps
 from .base import DRAWN, Limit, ParameterError, Primitive, check_limits, fmt_um, refuse
 from .row import BODY_GAP, BODY_H, Row, draw_row, implants, tap_frame
 
-KINDS = {"nfet_01v8": "nfet", "pfet_01v8": "pfet", "pfet_01v8_lvt": "pfetlvt"}
+# Each device's part of a cell name
+NAME_PARTS = {"nfet_01v8": "nfet", "pfet_01v8": "pfet", "pfet_01v8_lvt": "pfetlvt"}
 REACH_RULE = "LU.2 and LU.3: every point of the diffusion within 15 um of a tap licon's centre"
 
 
@@ -47,7 +48,7 @@ def check_reach(limits, d, polarity, param, width_nm):
 
 
 def cell_name(device, w_nm, l_nm, nf, dummies, ring=False):
-    name = f"sb_{KINDS[device]}_w{fmt_um(w_nm)}_l{fmt_um(l_nm)}_nf{nf}"
+    name = f"sb_{NAME_PARTS[device]}_w{fmt_um(w_nm)}_l{fmt_um(l_nm)}_nf{nf}"
     if dummies:
         name += f"_d{dummies}"
     if ring:

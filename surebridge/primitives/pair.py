@@ -7,7 +7,7 @@ from ..tech import DEVICES, RULES, body_kind, check_kit
 from . import guard, pins
 from .base import Limit, Primitive, check_limits, fmt_um
 from .guard import tap_band
-from .mos import KINDS, check_reach, finger_limits, strap_pin
+from .mos import NAME_PARTS, check_reach, finger_limits, strap_pin
 from .placement import cross_orders
 from .row import BODY_GAP, Row, draw_row, implants
 
@@ -57,7 +57,7 @@ def pair(device, w, l, nf, dummies=2, rows=1, name=None, kit="sky130"):
     params = check_limits(LIMITS, {"device": device, "w": w, "l": l, "nf": nf, "dummies": dummies,
                                    "rows": rows})
     w_nm, l_nm = params["w_nm"], params["l_nm"]
-    name = name or f"sb_pair_{KINDS[device]}_w{fmt_um(w_nm)}_l{fmt_um(l_nm)}_nf{nf}_d{dummies}"
+    name = name or f"sb_pair_{NAME_PARTS[device]}_w{fmt_um(w_nm)}_l{fmt_um(l_nm)}_nf{nf}_d{dummies}"
     if rows == 2:
         name += "_x2"
 

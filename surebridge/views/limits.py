@@ -12,8 +12,8 @@ OUTPUT = Path("doc") / "primitive_limits.rst"
 
 # each generator with its module's table and the cases its drawn bounds are read at
 GENERATORS = [
-    ("mos", mos.mos, mos.LIMITS, [{"device": device, "l": 0.5, "nf": 2} for device in mos.KINDS]),
-    ("mos_ring", mos.mos_ring, mos.LIMITS, [{"device": device, "l": 0.5, "nf": 2} for device in mos.KINDS]),
+    ("mos", mos.mos, mos.LIMITS, [{"device": device, "l": 0.5, "nf": 2} for device in mos.NAME_PARTS]),
+    ("mos_ring", mos.mos_ring, mos.LIMITS, [{"device": device, "l": 0.5, "nf": 2} for device in mos.NAME_PARTS]),
     ("pair", pair.pair, pair.LIMITS,
      [{"device": device, "l": 0.5, "nf": 4, "rows": rows} for rows in (1, 2) for device in pair.PAIR_DEVICES]),
     ("mirror", mirror.mirror, mirror.LIMITS,
