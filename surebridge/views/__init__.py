@@ -1,1 +1,1 @@
-"""SPICE, xschem and LEF views"""
+"""SPICE and xschem views, the datasheet's limit tables and charts"""
