@@ -7,6 +7,7 @@ from pathlib import Path
 
 from surebridge import build, models
 
+# the tree that holds this file, so that a copy of the project benches its own cells
 ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 

@@ -3,13 +3,10 @@
 import importlib.util
 import subprocess
 import sys
-from pathlib import Path
 
-import pytest
+# ROOT lives in benchdeck, which a planted-fault bench copies alone into a tree
+from benchdeck import ROOT
 
-from surebridge import build
-
-ROOT = Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases"
 
 
@@ -18,13 +15,6 @@ def case_module(name):
     module = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(module)
     return module
-
-
-@pytest.fixture(scope="module")
-def built(tmp_path_factory):
-    folder = tmp_path_factory.mktemp("views")
-    assert build.main(["--cells", str(ROOT / "cells.toml"), "--out", str(folder), "--gds", "--netlist"]) == 0
-    return folder
 
 
 def expect_fail(status, out, words):

@@ -1,13 +1,9 @@
 """Shared cell fixtures"""
 
-from pathlib import Path
-
 import pytest
 
-from surebridge import cells
-
-ROOT = Path(__file__).resolve().parent.parent
-CASES = ROOT / "tests" / "cases"
+from checkrun import CASES, ROOT
+from surebridge import build, cells
 
 
 def pytest_generate_tests(metafunc):
@@ -30,3 +26,11 @@ def cases():
 @pytest.fixture
 def primitive(entry):
     return cells.build(entry)
+
+
+@pytest.fixture(scope="module")
+def built(tmp_path_factory):
+    """Every listed cell's layout and netlist, built once a test module."""
+    folder = tmp_path_factory.mktemp("views")
+    assert build.main(["--cells", str(ROOT / "cells.toml"), "--out", str(folder), "--gds", "--netlist"]) == 0
+    return folder

@@ -2,7 +2,7 @@
 
 import pytest
 
-from checkrun import ROOT, built, case_module, expect_fail, expect_module_exit  # noqa: F401
+from checkrun import ROOT, case_module, expect_fail, expect_module_exit
 from surebridge import cells
 from surebridge.checks import pins
 

@@ -8,7 +8,7 @@ import sys
 import klayout.db as db
 import pytest
 
-from checkrun import ROOT, built, case_module, expect_fail, expect_module_exit  # noqa: F401
+from checkrun import ROOT, case_module, expect_fail, expect_module_exit
 from surebridge import cells
 from surebridge.checks import symmetry
 from surebridge.primitives import ParameterError
