@@ -39,7 +39,7 @@ def mim_deck(tmp_path):
 
 def test_bench_prints_every_pair_at_zero(mim_deck, tmp_path):
     figures = run(mim_deck, [], tmp_path)
-    print("ratio_err_pct:", figures["ratio_err_pct"])
+    print("ratio_err_pct:", figures["ratio_err_pct"], flush=True)
     assert len(figures["ratio_err_pct"]) == 4
     for value in figures["ratio_err_pct"]:
         assert abs(value) < 1e-3
@@ -53,7 +53,7 @@ def test_bench_reads_a_planted_capacitor(mim_deck, tmp_path):
     text = mim_deck.replace("X2 t1b b1b t2b b2b 0 sb_mim_8x8_40_40",
                           f"X2 t1b b1b t2b b2b 0 sb_mim_8x8_40_40\nCplant t1b b1b {plant:.6e}")
     figures = run(text, [], tmp_path)
-    print("ratio_err_pct:", figures["ratio_err_pct"])
+    print("ratio_err_pct:", figures["ratio_err_pct"], flush=True)
     assert figures["ratio_err_pct"][1] == pytest.approx(1.0, abs=0.002)
     for index in (0, 2, 3):
         assert abs(figures["ratio_err_pct"][index]) < 1e-3
@@ -64,7 +64,7 @@ def test_bench_reads_a_planted_feedback_capacitor(mim_deck, tmp_path):
     plant = 0.01 * 2 * UNIT
     text = mim_deck.replace("Vt4c mid t4c 0", f"Vt4c mid t4c 0\nCplant t4c b4c {plant:.6e}")
     figures = run(text, [], tmp_path)
-    print("ratio_err_pct:", figures["ratio_err_pct"])
+    print("ratio_err_pct:", figures["ratio_err_pct"], flush=True)
     assert figures["ratio_err_pct"][3] == pytest.approx((1 / 1.01 - 1) * 100, abs=0.002)
     for index in (0, 1, 2):
         assert abs(figures["ratio_err_pct"][index]) < 1e-3
@@ -74,5 +74,5 @@ def test_bench_ignores_stray_capacitance_to_ground(mim_deck, tmp_path):
     # the held top plate takes no charge through its stray capacitance
     text = mim_deck.replace("Vt1a mid t1a 0", "Vt1a mid t1a 0\nCstray t1a 0 1p\nCstrayb b1a 0 1p")
     figures = run(text, [], tmp_path)
-    print("ratio_err_pct:", figures["ratio_err_pct"])
+    print("ratio_err_pct:", figures["ratio_err_pct"], flush=True)
     assert abs(figures["ratio_err_pct"][0]) < 1e-3

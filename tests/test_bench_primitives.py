@@ -23,7 +23,7 @@ def test_pair_bench_reads_a_planted_offset(tmp_path):
     text = deck("pair.sp")
     text = text.replace("Xn2 dan2 dbn2 gn1 gn2", "Vplant gn1 gn1x 100u\nXn2 dan2 dbn2 gn1x gn2")
     figures = run(text, PAIRS, tmp_path)
-    print("vos_uv:", figures["vos_uv"])
+    print("vos_uv:", figures["vos_uv"], flush=True)
     assert len(figures["vos_uv"]) == 6
     assert figures["vos_uv"][1] == pytest.approx(100, abs=1)
     for value in figures["vos_uv"][:1] + figures["vos_uv"][2:]:
@@ -32,7 +32,7 @@ def test_pair_bench_reads_a_planted_offset(tmp_path):
 
 def test_pair_bench_prints_every_pair(tmp_path):
     figures = run(deck("pair.sp"), PAIRS, tmp_path)
-    print("vos_uv:", figures["vos_uv"])
+    print("vos_uv:", figures["vos_uv"], flush=True)
     assert len(figures["vos_uv"]) == len(PAIRS)
     assert len(re.findall(r"^X\S+ .* sb_pair_", deck("pair.sp"), re.M)) == len(PAIRS)
 
@@ -42,7 +42,7 @@ def test_mirror_bench_reads_a_planted_ratio(tmp_path):
     # a ratio error of +1 %
     text = deck("mirror.sp").replace("Vo2 h2 dout2 0", "Vo2 h2 dout2 0\nIplant dout2 vss 0.1u")
     figures = run(text, MIRRORS, tmp_path)
-    print("ratio_err_pct:", figures["ratio_err_pct"])
+    print("ratio_err_pct:", figures["ratio_err_pct"], flush=True)
     assert len(figures["ratio_err_pct"]) == 5
     assert figures["ratio_err_pct"][1] == pytest.approx(1.0, abs=0.01)
     for index in (0, 2, 3, 4):
@@ -53,7 +53,7 @@ def test_mirror_bench_reads_a_planted_ratio_on_a_p_leg(tmp_path):
     # 0.04 uA drawn off the 4 uA p output leg before its sense source is -1 %
     text = deck("mirror.sp").replace("Vo3a dout3a h3a 0", "Vo3a dout3a h3a 0\nIplant dout3a vss 0.04u")
     figures = run(text, MIRRORS, tmp_path)
-    print("ratio_err_pct:", figures["ratio_err_pct"])
+    print("ratio_err_pct:", figures["ratio_err_pct"], flush=True)
     assert figures["ratio_err_pct"][2] == pytest.approx(-1.0, abs=0.01)
 
 
@@ -78,7 +78,7 @@ def one_thread(folder):
 def mirror_figures(tmp_path_factory):
     figures = run(deck("mirror.sp"), MIRRORS, one_thread(tmp_path_factory.mktemp("mirror")))
     for name in ("ratio_err_pct", "ratio_hi_pct", "ratio_lo_pct"):
-        print(f"{name}:", figures.get(name))
+        print(f"{name}:", figures.get(name), flush=True)
     return figures
 
 
@@ -116,7 +116,8 @@ def test_mirror_bench_reads_a_planted_output_conductance(index, output, source, 
     planted = run(text, MIRRORS, one_thread(tmp_path))
     shift = {name: planted[name][index] - mirror_figures[name][index]
              for name in ("ratio_err_pct", "ratio_hi_pct", "ratio_lo_pct")}
-    print(f"hand step {step:.4f} %, shifts", shift)
+    print("planted:", {name: planted[name] for name in ("ratio_err_pct", "ratio_hi_pct", "ratio_lo_pct")}, flush=True)
+    print(f"hand step {step:.4f} %, shifts", shift, flush=True)
     assert step == pytest.approx(10.0)
     assert shift["ratio_hi_pct"] - shift["ratio_err_pct"] == pytest.approx(sign * step, abs=0.01)
     assert shift["ratio_err_pct"] - shift["ratio_lo_pct"] == pytest.approx(sign * step, abs=0.01)
@@ -163,7 +164,7 @@ def test_mirror_bench_reads_gates_on_dout_far_off(mirror_figures, tmp_path):
     assert result.returncode == 0, result.stdout[-3000:] + result.stderr[-3000:]
     swapped = json.loads(result.stdout.splitlines()[-1])
     for name in ("ratio_err_pct", "ratio_hi_pct", "ratio_lo_pct"):
-        print(f"{name} swapped:", swapped[name], "correct:", mirror_figures[name])
+        print(f"{name} swapped:", swapped[name], "correct:", mirror_figures[name], flush=True)
 
     # the equal-voltage row cannot see the fault, the held outputs can
     assert len(swapped["ratio_err_pct"]) == len(SENSES)
@@ -190,7 +191,7 @@ let hand_ohm = 1 / (gn + gp)
 print hand_ohm
 .endc""")
     figures = run(text, CHOPPERS, tmp_path)
-    print("ron_ohm:", figures["ron_ohm"], "hand_ohm:", figures["hand_ohm"])
+    print("ron_ohm:", figures["ron_ohm"], "hand_ohm:", figures["hand_ohm"], flush=True)
     assert len(figures["ron_ohm"]) == 4 * len(CHOPPERS)
     assert figures["ron_ohm"][0] == pytest.approx(figures["hand_ohm"][0], rel=0.03)
     # the cell of twice the width has about half the resistance
@@ -202,5 +203,5 @@ def test_chopper_bench_reads_a_planted_series_resistor(tmp_path):
     plain = run(deck("chopper.sp"), CHOPPERS, tmp_path / "plain")
     text = deck("chopper.sp").replace("Vs1 hi s1 0", "Vs1 hi s1x 0\nRplant s1x s1 1k")
     planted = run(text, CHOPPERS, tmp_path / "planted")
-    print("plain:", plain["ron_ohm"][0], "planted:", planted["ron_ohm"][0])
+    print("plain:", plain["ron_ohm"][0], "planted:", planted["ron_ohm"][0], flush=True)
     assert planted["ron_ohm"][0] - plain["ron_ohm"][0] == pytest.approx(1000, rel=0.01)

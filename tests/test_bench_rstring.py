@@ -33,7 +33,7 @@ def bench(text, tmp_path):
         includes.append(f'.include "{folder / name}.spice"')
     title, body = text.split("\n", 1)
     figures = run("\n".join([title, *includes, body]), [], tmp_path)
-    print("ratio_err_pct:", figures.get("ratio_err_pct"))
+    print("ratio_err_pct:", figures.get("ratio_err_pct"), flush=True)
     assert len(figures["ratio_err_pct"]) == 4
     return figures["ratio_err_pct"]
 
@@ -43,7 +43,7 @@ def test_hand_segment_matches_one_segment(tmp_path):
     text = ("* one segment\nXr a 0 0 sky130_fd_pr__res_xhigh_po_0p69 w=0.69 l=4\nVa a 0 0.5\n"
             ".control\nop\nlet r_ohm = -0.5 / i(Va)\nprint r_ohm\n.endc\n.end\n")
     figures = run(text, [], tmp_path)
-    print("r_ohm:", figures["r_ohm"], "hand:", segment_ohms(0.69, 4.0))
+    print("r_ohm:", figures["r_ohm"], "hand:", segment_ohms(0.69, 4.0), flush=True)
     assert figures["r_ohm"][0] == pytest.approx(segment_ohms(0.69, 4.0), rel=0.002)
 
 
@@ -63,7 +63,7 @@ def test_rstring_bench_reads_a_planted_resistor_below(tmp_path):
     base = bench(text, tmp_path / "base")
     figures = bench(planted, tmp_path / "planted")
     hand = ((1 + base[2] / 100) * r1 / (r1 + plant) - 1) * 100
-    print(f"hand {hand:.4f} %, bench {figures[2]:.4f} %")
+    print(f"hand {hand:.4f} %, bench {figures[2]:.4f} %", flush=True)
     assert hand < -0.9
     assert figures[2] == pytest.approx(hand, abs=0.005)
     for index in (0, 1, 3):
@@ -81,7 +81,7 @@ def test_rstring_bench_reads_a_planted_resistor_above(tmp_path):
     base = bench(text, tmp_path / "base")
     figures = bench(planted, tmp_path / "planted")
     hand = ((1 + base[1] / 100) * (r4 + plant) / r4 - 1) * 100
-    print(f"hand {hand:.4f} %, bench {figures[1]:.4f} %")
+    print(f"hand {hand:.4f} %, bench {figures[1]:.4f} %", flush=True)
     assert hand > 0.9
     assert figures[1] == pytest.approx(hand, abs=0.005)
     for index in (0, 2, 3):

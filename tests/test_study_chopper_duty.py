@@ -20,5 +20,5 @@ def test_duty_of_51_percent_leaves_20_uV(tmp_path):
     # mean of (2 x 0.51 - 1) x 1 mV = 20 uV more than at 50 %
     half = demodulated_mean(tmp_path / "d50", 0.50)
     skew = demodulated_mean(tmp_path / "d51", 0.51)
-    print(f"mean at 50 %: {half * 1e6:.3f} uV, at 51 %: {skew * 1e6:.3f} uV")
+    print(f"mean at 50 %: {half * 1e6:.3f} uV, at 51 %: {skew * 1e6:.3f} uV", flush=True)
     assert skew - half == pytest.approx(20e-6, abs=1e-6)
