@@ -3,7 +3,6 @@
 # All lengths are integers in nm; the database unit is 1 nm.
 GRID = 5
 
-KIT = "sky130"
 KIT_NAMES = ("sky130", "sky130A")
 
 # GDS layer and datatype
