@@ -6,8 +6,8 @@ from ..draw import SPINE_W, Drawing, half_on_grid, via2_stack, vias
 from ..tech import RULES, body_kind, check_kit
 from . import pins
 from .base import DRAWN, Limit, Primitive, check_limits, fmt_um
-from .mos import REACH_RULE, check_reach
 from .guard import tap_band
+from .mos import REACH_RULE, check_reach
 from .row import (BAR_GAP, BAR_H, EXIT_REACH, HALF_COLUMN, NPC_OVER_BAR, STRAP_GAP, STRAP_H, STRAP_START, Row,
                   draw_row, implants)
 

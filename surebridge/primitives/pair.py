@@ -6,7 +6,6 @@ from ..draw import SPINE_W, Drawing, snap_up, via2_stack
 from ..tech import DEVICES, RULES, body_kind, check_kit
 from . import guard, pins
 from .base import Limit, Primitive, check_limits, fmt_um
-from .guard import tap_band
 from .mos import NAME_PARTS, check_reach, finger_limits, strap_pin
 from .placement import cross_orders
 from .row import BODY_GAP, Row, draw_row, implants
@@ -115,10 +114,9 @@ def draw_cross(d, device, w_nm, l_nm, nf, dummies):
     kind = body_kind(device)
     upper_drawing = Drawing(d.name + "_upper")
     upper = draw_row(upper_drawing, pair_row(device, w_nm, l_nm, upper_order, dummies, EXITS))
-    tap_band(upper_drawing, kind, *upper.x, *upper.body)
+    guard.tap_band(upper_drawing, kind, *upper.x, *upper.body)
     implants(upper_drawing, device, upper.diff_right, w_nm, upper.body)
-    pitch = lower.top + BODY_GAP + ROW_GAP - upper.body[0]
-    pitch = snap_up(pitch)
+    pitch = snap_up(lower.top + BODY_GAP + ROW_GAP - upper.body[0])
     d.place(upper_drawing, db.Trans(0, pitch))
 
     def lifted(box):
