@@ -32,6 +32,13 @@ Vb2c b2c 0 pwl(0 0 11n 0 {11n + tr} {vdd})
 Vb3c b3c 0 pwl(0 0 21n 0 {21n + tr} {vdd})
 Vb4c b4c 0 pwl(0 0 31n 0 {31n + tr} {vdd})
 
+* 6 + 7 units, with two spare places
+X4 t1d b1d t2d b2d 0 sb_mim_8x8_6_7
+Vt1d mid t1d 0
+Vt2d mid t2d 0
+Vb1d b1d 0 pwl(0 0 1n 0 {1n + tr} {vdd})
+Vb2d b2d 0 pwl(0 0 11n 0 {11n + tr} {vdd})
+
 .control
 * steps of 10 ps or more let the integrated charge drift by 0.01 %
 tran 2p 40n 0 2p
@@ -43,6 +50,8 @@ meas tran q1c integ i(Vt1c) from=0.5n to=5n
 meas tran q2c integ i(Vt2c) from=10.5n to=15n
 meas tran q3c integ i(Vt3c) from=20.5n to=25n
 meas tran q4c integ i(Vt4c) from=30.5n to=35n
+meas tran q1d integ i(Vt1d) from=0.5n to=5n
+meas tran q2d integ i(Vt2d) from=10.5n to=15n
 
 * error of the charge ratio against the drawn unit ratio
 let ratio_err_pct = ((q1a / q2a) / (4 / 4) - 1) * 100
@@ -52,6 +61,8 @@ print ratio_err_pct
 let ratio_err_pct = ((q1c / q2c) / (64 / 2) - 1) * 100
 print ratio_err_pct
 let ratio_err_pct = ((q3c / q4c) / (64 / 2) - 1) * 100
+print ratio_err_pct
+let ratio_err_pct = ((q1d / q2d) / (6 / 7) - 1) * 100
 print ratio_err_pct
 .endc
 .end

@@ -29,6 +29,12 @@ X4 din4 dout4 vdd vdd sb_mirror_pfetlvt_w5_l2_nf12_r1_d2
 E4 h4 vss din4 vss 1
 Vo4 dout4 h4 0
 
+* pfet_01v8_lvt 1:1 of the widest fingers, input 20 uA
+Iin5 din5 vss 20u
+X5 din5 dout5 vdd vdd sb_mirror_pfetlvt_w27p015_l1_nf4_r1_d2
+E5 h5 vss din5 vss 1
+Vo5 dout5 h5 0
+
 .control
 op
 let ratio_err_pct = (i(Vo1) / (4 * 2u) - 1) * 100
@@ -41,6 +47,9 @@ let ratio_err_pct = (i(Vo3b) / 4u - 1) * 100
 print ratio_err_pct
 let ratio_err_pct = (i(Vo4) / 10u - 1) * 100
 print ratio_err_pct
+let ratio_err_pct = (i(Vo5) / 20u - 1) * 100
+print ratio_err_pct
+
 
 * The outputs are held at fixed voltages 0.3 V above and below the input's
 * drain voltage of the operating point above, not at ones that follow DIN:
@@ -65,6 +74,10 @@ let hold = v(din4) + 0.3
 set hi4 = $&hold
 let hold = v(din4) - 0.3
 set lo4 = $&hold
+let hold = v(din5) + 0.3
+set hi5 = $&hold
+let hold = v(din5) - 0.3
+set lo5 = $&hold
 
 * stop the followers
 alter @E1[gain] = 0
@@ -72,6 +85,7 @@ alter @E2[gain] = 0
 alter @E3a[gain] = 0
 alter @E3b[gain] = 0
 alter @E4[gain] = 0
+alter @E5[gain] = 0
 
 * hold every output 0.3 V above its input
 alter Vo1 dc = $hi1
@@ -79,6 +93,7 @@ alter Vo2 dc = $hi2
 alter Vo3a dc = $hi3
 alter Vo3b dc = $hi3
 alter Vo4 dc = $hi4
+alter Vo5 dc = $hi5
 op
 let ratio_hi_pct = (i(Vo1) / (4 * 2u) - 1) * 100
 print ratio_hi_pct
@@ -90,6 +105,8 @@ let ratio_hi_pct = (i(Vo3b) / 4u - 1) * 100
 print ratio_hi_pct
 let ratio_hi_pct = (i(Vo4) / 10u - 1) * 100
 print ratio_hi_pct
+let ratio_hi_pct = (i(Vo5) / 20u - 1) * 100
+print ratio_hi_pct
 
 * hold every output 0.3 V below its input
 alter Vo1 dc = $lo1
@@ -97,6 +114,7 @@ alter Vo2 dc = $lo2
 alter Vo3a dc = $lo3
 alter Vo3b dc = $lo3
 alter Vo4 dc = $lo4
+alter Vo5 dc = $lo5
 op
 let ratio_lo_pct = (i(Vo1) / (4 * 2u) - 1) * 100
 print ratio_lo_pct
@@ -107,6 +125,8 @@ print ratio_lo_pct
 let ratio_lo_pct = (i(Vo3b) / 4u - 1) * 100
 print ratio_lo_pct
 let ratio_lo_pct = (i(Vo4) / 10u - 1) * 100
+print ratio_lo_pct
+let ratio_lo_pct = (i(Vo5) / 20u - 1) * 100
 print ratio_lo_pct
 .endc
 .end

@@ -9,7 +9,12 @@ from surebridge.views import spice
 BENCHED = {
     "sb_rstring_w0p35_l6p8_s2_20_2_20_d1": {"w": 0.35, "l": 6.8, "segments": [2, 20, 2, 20]},
     "sb_rstring_w0p69_l4_s1_2_t2x1_d1": {"w": 0.69, "l": 4.0, "segments": [1, 2], "taps": [[2, 1]]},
+    "sb_rstring_w0p35_l0p51_s2_2_d1": {"w": 0.35, "l": 0.51, "segments": [2, 2]},
+    "sb_rstring_w5p73_l0p51_s1_d1": {"w": 5.73, "l": 0.51, "segments": [1]},
 }
+# each ratio's own figure, in the bench's order
+NAMES = ["ratio_r1_r2_pct", "ratio_r3_r4_pct", "ratio_divider_pct", "ratio_tap_pct", "ratio_short_pct",
+         "ratio_single_pct"]
 
 
 def segment_ohms(w, l):
@@ -34,7 +39,8 @@ def bench(text, tmp_path):
     title, body = text.split("\n", 1)
     figures = run("\n".join([title, *includes, body]), [], tmp_path)
     print("ratio_err_pct:", figures.get("ratio_err_pct"), flush=True)
-    assert len(figures["ratio_err_pct"]) == 4
+    assert len(figures["ratio_err_pct"]) == len(NAMES)
+    assert [figures[name] for name in NAMES] == [[value] for value in figures["ratio_err_pct"]]
     return figures["ratio_err_pct"]
 
 
