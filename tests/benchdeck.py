@@ -12,13 +12,14 @@ ROOT = Path(__file__).resolve().parent.parent
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$")
 
 
-def run(deck_text, cells, tmp_path, corner="tt", vdd=1.8, temp=27):
-    """Simulate deck_text with the kit's models at one corner; returns the
-    printed 'name = value' figures as lists, in order."""
+def run(deck_text, cells, tmp_path, corner="tt", vdd=1.8, temp=27, seed=None):
+    """Simulate deck_text with the kit's models at one corner, with the kit's
+    mismatch drawn from seed if one is given; returns the printed
+    'name = value' figures as lists, in order."""
     tmp_path.mkdir(parents=True, exist_ok=True)
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
-    lines = models.header(models.Corner(corner, corner, vdd, temp))
+    lines = models.header(models.Corner(corner, corner, vdd, temp), seed=seed or 1, mismatch=seed is not None)
     out = tmp_path / "build"
     assert build.main(["--cells", str(ROOT / "cells.toml"), "--out", str(out),
                        "--netlist", *cells]) == 0

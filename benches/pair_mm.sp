@@ -1,0 +1,87 @@
+* pair offset under mismatch: each common-centroid pair into matched resistor loads
+
+.param vcmn=0.9 vcmp=0.5 itail=10u rload=40k
+
+Vdd vdd 0 {vdd}
+Vss vss 0 0
+
+* nfet pairs: tail current into the source, loads to VDD
+Vgn gn2 0 {vcmn}
+Vidn gn1 gn2 0
+Xn1 dan1 dbn1 gn1 gn2 sn1 vss sb_pair_nfet_w1_l0p5_nf4_d2
+Itn1 sn1 vss {itail}
+Ran1 vdd dan1 {rload}
+Rbn1 vdd dbn1 {rload}
+Xn2 dan2 dbn2 gn1 gn2 sn2 vss sb_pair_nfet_w5_l1_nf12_d2
+Itn2 sn2 vss {itail}
+Ran2 vdd dan2 {rload}
+Rbn2 vdd dbn2 {rload}
+Xn3 dan3 dbn3 gn1 gn2 sn3 vss sb_pair_nfet_w1_l0p5_nf4_d2_x2
+Itn3 sn3 vss {itail}
+Ran3 vdd dan3 {rload}
+Rbn3 vdd dbn3 {rload}
+Xn4 dan4 dbn4 gn1 gn2 sn4 vss sb_pair_nfet_w26p04_l0p5_nf4_d2
+Itn4 sn4 vss {itail}
+Ran4 vdd dan4 {rload}
+Rbn4 vdd dbn4 {rload}
+
+* pfet_01v8_lvt pairs: tail current from VDD, loads to VSS
+Vgp gp2 0 {vcmp}
+Vidp gp1 gp2 0
+Xp1 dap1 dbp1 gp1 gp2 sp1 vdd sb_pair_pfetlvt_w2_l0p5_nf4_d2
+Itp1 vdd sp1 {itail}
+Rap1 dap1 vss {rload}
+Rbp1 dbp1 vss {rload}
+Xp2 dap2 dbp2 gp1 gp2 sp2 vdd sb_pair_pfetlvt_w5_l1_nf12_d2
+Itp2 vdd sp2 {itail}
+Rap2 dap2 vss {rload}
+Rbp2 dbp2 vss {rload}
+Xp3 dap3 dbp3 gp1 gp2 sp3 vdd sb_pair_pfetlvt_w5_l1_nf16_d2_x2
+Itp3 vdd sp3 {itail}
+Rap3 dap3 vss {rload}
+Rbp3 dbp3 vss {rload}
+Xp4 dap4 dbp4 gp1 gp2 sp4 vdd sb_pair_pfetlvt_w25p77_l0p5_nf4_d2_x2
+Itp4 vdd sp4 {itail}
+Rap4 dap4 vss {rload}
+Rbp4 dbp4 vss {rload}
+
+.control
+* the offset is the G1 - G2 voltage at which both drains are equal; a step
+* of 0.5 mV reads it within a fraction of a uV, since the crossing is
+* straight at that scale
+dc Vidn -50m 50m 0.5m
+let on1 = v(dan1) - v(dbn1)
+let on2 = v(dan2) - v(dbn2)
+let on3 = v(dan3) - v(dbn3)
+let on4 = v(dan4) - v(dbn4)
+meas dc vn1 when on1=0
+meas dc vn2 when on2=0
+meas dc vn3 when on3=0
+meas dc vn4 when on4=0
+let vos_nfet_w1_l0p5_uv = vn1 * 1e6
+print vos_nfet_w1_l0p5_uv
+let vos_nfet_w5_l1_uv = vn2 * 1e6
+print vos_nfet_w5_l1_uv
+let vos_nfet_w1_l0p5_x2_uv = vn3 * 1e6
+print vos_nfet_w1_l0p5_x2_uv
+let vos_nfet_w26_l0p5_uv = vn4 * 1e6
+print vos_nfet_w26_l0p5_uv
+dc Vidp -50m 50m 0.5m
+let op1 = v(dap1) - v(dbp1)
+let op2 = v(dap2) - v(dbp2)
+let op3 = v(dap3) - v(dbp3)
+let op4 = v(dap4) - v(dbp4)
+meas dc vp1 when op1=0
+meas dc vp2 when op2=0
+meas dc vp3 when op3=0
+meas dc vp4 when op4=0
+let vos_lvt_w2_l0p5_uv = vp1 * 1e6
+print vos_lvt_w2_l0p5_uv
+let vos_lvt_w5_l1_uv = vp2 * 1e6
+print vos_lvt_w5_l1_uv
+let vos_lvt_w5_l1_x2_uv = vp3 * 1e6
+print vos_lvt_w5_l1_x2_uv
+let vos_lvt_w26_l0p5_x2_uv = vp4 * 1e6
+print vos_lvt_w26_l0p5_x2_uv
+.endc
+.end
