@@ -20,8 +20,8 @@ parameters. You build all views with::
 
 which writes ``build/gds/CELL.gds``, ``build/netlist/CELL.spice`` and
 ``build/xschem/CELL.sym`` for each listed cell. ``make`` builds the views and
-runs ``signoff run`` on every configuration; ``make checks`` runs the
-project's own ring and symmetry checks on the built layouts. The committed
+runs ``signoff run`` on every configuration. ``make checks`` runs the
+project's own ring, symmetry and pin checks on the built layouts. The committed
 symbols under ``xschem/`` are renewed with ``make update-symbols`` after a
 generator change, and sign-off fails while they differ from the built ones.
 
@@ -123,7 +123,7 @@ Guard rings
 ===========
 
 ``guard.draw_ring`` draws a closed tap loop around a box, covered by li1 and
-met1, with licons and mcons along every side; ``guard.surround`` puts such a
+met1, with licons and mcons along every side. ``guard.surround`` puts such a
 ring around a drawn row so that its bottom side is the row's body band. Pairs,
 mirrors, resistor strings and the ring arrays use it. A ring alone, with no
 device inside, is not a signed-off cell, because LVS has nothing to compare.
@@ -152,7 +152,7 @@ in a guard ring. Units of two fingers share a drain between two sources.
 * With ``rows=1`` the units are placed ABBA, repeated, which reads the same
   both ways, so both centroids fall on the middle of the row. The drains leave
   on met2 straps on opposite sides, DA above and DB below, so both see the
-  same wiring; G1 is the gate bar above the row and G2 the one below.
+  same wiring. G1 is the gate bar above the row and G2 the one below.
 * With ``rows=2`` the lower row is AB... and the upper row BA..., the
   classic cross-coupled layout. The rows are identical but for the order, and
   each net of the upper row joins the lower row's on a met3 spine one row
@@ -187,7 +187,7 @@ Interdigitated mirrors
 whose input device has ``nf`` fingers and whose output legs have ``ratio``
 times as many each, up to four legs of ratio 1 to 8. The units of all devices
 are spread evenly over a sequence that reads the same both ways, so every
-centroid is the middle of the row; at most one device may have an odd unit
+centroid is the middle of the row. At most one device may have an odd unit
 count. The gate bar runs out past the row to a via stack on the DIN strap.
 
 .. list-table:: Ports of a mirror
@@ -216,7 +216,7 @@ Chopper
 ``chopper(wn, wp, l=0.35)`` draws the symmetric transmission-gate chopper of
 the chopper amplifier. In phase 1 it passes IP to OP and IN to ON, in phase 2
 IP to ON and IN to OP. Each switch is an ``nfet_01v8`` of width ``wn`` in
-parallel with a ``pfet_01v8_lvt`` of width ``wp``; both have the length ``l``,
+parallel with a ``pfet_01v8_lvt`` of width ``wp``. Both have the length ``l``,
 at least 0.35 um. The lvt device is used because a ``pfet_01v8`` switch is
 nearly off at mid-supply at the slow, cold, low-supply corner.
 
@@ -282,7 +282,7 @@ Resistor strings
 ``rstring(w, l, segments, taps=(), dummies=1)`` draws straight res_xhigh_po
 segments of one kit width ``w`` (0.35, 0.69, 1.41, 2.85 or 5.73 um) and body
 length ``l`` side by side in a p-tap ring. ``segments`` gives the segment
-count of each resistor R1, R2, ...; the segments are interleaved over a
+count of each resistor (R1, R2 and so on). The segments are interleaved over a
 sequence that reads the same both ways, so every resistor has its centroid on
 the middle of the row, and at most one resistor may have an odd count. A
 string of one resistor, such as a nulling resistor, is legal. The body must
@@ -334,7 +334,7 @@ lies on an odd grid. An array of 251 units, for example, is drawn on 15 by 17
 places with four spare corners.
 
 * Every row carries one met4 strap for each top plate across the full width,
-  so the straps of all capacitors have the same length; the straps of a top
+  so the straps of all capacitors have the same length. The straps of a top
   plate meet on a met3 spine at the left.
 * Each unit has its own met3 bottom plate, which drops a tab to its
   capacitor's met2 bus under the row. The via2 keep clear of capm, and no
@@ -364,7 +364,7 @@ places with four spare corners.
 The top plates are the ports that face the high-impedance nodes of a block,
 such as the chopper amplifier's OTA inputs. The array ``[64, 2, 64, 2]``
 holds the chopper amplifier's input and feedback capacitors of both sides on
-an 11 by 12 grid; because one side of the grid is odd, a checkerboard cannot
+an 11 by 12 grid. Because one side of the grid is odd, a checkerboard cannot
 be point-symmetric, and 13 of its 241 unit neighbours are of the same
 capacitor.
 
@@ -484,20 +484,19 @@ sign-off:
 Characterisation
 ================
 
-Each row of the primitives' specification is measured by a bench under
-``benches/`` on the extracted cells at the three corners of CI: tt (1.8 V,
-27 C), ss_cold (ss, 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V,
-125 C, passives low). The figures below are from ``signoff run
-signoff/primitives.toml`` at commit 089b4fc, on 2026-12-23, and the table is
-that run's ``spec/table.md``. The run at commit ac9f467, after the fet arrays
-took their second tap band, printed the same figures to the digits shown. The
-run at commit 60363a2, after every port was brought out on met2, printed the
-same figures but for the MIM arrays, whose worst became -0.049 % at ff_hot
-(from -0.047 %), from the wiring of their new pins.
+Every signed-off cell is measured by a bench under ``benches/`` on its
+extracted netlist at the three corners of CI: tt (1.8 V, 27 C), ss_cold (ss,
+1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low).
+The figures below are from ``signoff run signoff/primitives.toml`` at commit
+c3c59cd, on 2026-12-24, and the tables of rows are that run's
+``spec/table.md``.
+
+Rows of the specification
+-------------------------
 
 .. list-table::
    :header-rows: 1
-   :widths: 30 18 12 10 10 20
+   :widths: 34 16 12 8 10 20
 
    * - Row
      - Limit
@@ -511,44 +510,245 @@ same figures but for the MIM arrays, whose worst became -0.049 % at ff_hot
      - 6439.9
      - ohm
      - ss_cold
-     - 742.1 to 6439.9
+     - 297.3 to 6439.9
    * - pair_offset: systematic input offset of the pair into matched loads,
        without mismatch
      - -50 to 50
-     - 4.5e-06
+     - 2.5e-07
      - uV
-     - ff_hot
-     - -7.6e-07 to 4.5e-06
+     - ss_cold
+     - -1.8e-07 to 2.5e-07
    * - mirror_ratio: output current against the drawn ratio at equal drain
        voltages, without mismatch
      - -0.5 to 0.5
-     - -1.1e-09
+     - -1.6e-09
      - %
-     - ff_hot
-     - -1.1e-09 to 7.9e-10
+     - ss_cold
+     - -1.6e-09 to 6.6e-10
    * - mim_ratio: charge ratio of the two capacitors against the drawn unit
        ratio
      - -0.5 to 0.5
-     - -0.047
+     - -0.049
      - %
      - ff_hot
-     - -0.047 to -0.0002
+     - -0.049 to 0.0018
    * - rstring_ratio: tap ratio of the string against the drawn unit ratio
      - -0.5 to 0.5
      - 0.069
      - %
      - ff_hot
-     - 0.043 to 0.069
+     - 0.040 to 0.069
+
+Rows of the project's own
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 12 8 10 20
+
+   * - Row
+     - Limit
+     - Worst
+     - Unit
+     - Where
+     - Range over the run
+   * - chopper_ron_range_wn2: peak on-resistance of a switch of
+       ``sb_chopper_wn2_wp4_l0p35`` from 0.2 V to VDD - 0.2 V
+     - at most 10000
+     - 14505, missed
+     - ohm
+     - ss_cold
+     - 1807 to 14505
+   * - chopper_ron_range_wn4: the same for ``sb_chopper_wn4_wp8_l0p35``
+     - at most 10000
+     - 7022
+     - ohm
+     - ss_cold
+     - 862.8 to 7022
+   * - chopper_ron_range_wn13: the same for
+       ``sb_chopper_wn13p085_wp13p085_l0p35``
+     - at most 10000
+     - 3099
+     - ohm
+     - ss_cold
+     - 498.7 to 3099
+   * - mirror_output_lo: output current against the drawn ratio, each
+       output held 0.3 V below the input's drain voltage
+     - -20 to 20
+     - 8.40
+     - %
+     - ff_hot
+     - -5.07 to 8.40
+   * - fet_current: drain current of each fet array against the same active
+       fingers from the kit's models, gate and drain at 0.9 V
+     - -1 to 1
+     - -2.5e-04
+     - %
+     - ss_cold
+     - -2.5e-04 to 1.3e-04
+
+The row chopper_ron_range_wn2 is missed and listed in ``signoff/pending``.
+The 2/4 um cell stays in the library for places where the common mode stays
+near mid-supply. Where a chopper sees common modes from 0.2 V to VDD - 0.2 V,
+use the 4/8 um cell or a wider one.
+
+How to read these figures:
+
+* The chopper is worst at ss_cold, where the nfet is weak at mid-supply and
+  the lvt pfet carries most of the current. The four switches of a cell read
+  the same to the fourth digit.
+* Without mismatch the extracted pairs and mirrors are symmetric to the
+  solver's precision, because the extraction of CI holds wiring capacitance
+  and no wire resistance. So pair_offset and mirror_ratio show that
+  extraction finds no asymmetry in their wiring, and say nothing of device
+  matching or of the wiring's resistance (see below).
+* The MIM error is the top-plate wiring's own capacitance to each
+  capacitor's bottom plate.
+* ngspice applies no temperature coefficient to the res_xhigh_po body, and a
+  coefficient common to every segment cancels from a ratio anyway. The spread
+  of rstring_ratio between corners comes from the supply acting on the
+  model's voltage terms.
+* fet_current compares each extracted fet array with its own active fingers
+  instantiated from the kit's models (``benches/fet.sp``, written by
+  ``benches/fet_deck.py`` from ``cells.toml``). It reads zero to a few parts
+  in a million, because the extraction adds capacitance only, and it shows
+  that no array loses or gains a finger or a size between its layout and its
+  schematic.
+
+Chopper on-resistance against common mode
+-----------------------------------------
+
+The chopper row is read with both terminals at 0.9 V, but a switch is worst
+below mid-supply, where the nfet has lost its drive and the lvt pfet has not
+yet taken over. ``benches/chopper_range.sp`` sweeps both terminals of every
+switch from 0.2 V to VDD - 0.2 V and prints the peak of the worst switch of
+each cell:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Cell
+     - tt, ohm
+     - ss_cold, ohm
+     - ff_hot, ohm
+   * - ``sb_chopper_wn2_wp4_l0p35``
+     - 2768
+     - 14505
+     - 1807
+   * - ``sb_chopper_wn4_wp8_l0p35``
+     - 1305
+     - 7022
+     - 863
+   * - ``sb_chopper_wn13p085_wp13p085_l0p35``
+     - 722
+     - 3099
+     - 499
+
+.. figure:: figures/chopper_ron.svg
+
+   On-resistance of the worst switch of the 2/4 and 4/8 um cells against the
+   common mode, extracted, from ``make study-plots`` at commit c3c59cd.
+
+At ss_cold the peak lies near 0.78 V, where the 2/4 um cell reaches
+14.5 kOhm against 6.4 kOhm at 0.9 V.
+
+Mirrors at the drain voltages of a block
+----------------------------------------
+
+The mirror row holds every output at its input's drain voltage, where a
+block rarely holds it. ``benches/study/mirror_swing.sp`` sweeps the output
+from 0.2 V to VDD - 0.2 V with the input at its bias current. The ratio
+errors below are from ``signoff sim signoff/primitives_study.toml
+mirror_swing`` at commit c3c59cd, on the extracted cells. The n outputs are
+referred to VSS and the p outputs to VDD, so 0.9 V is mid-supply for both.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 12 20 20 20
+
+   * - Output
+     - Corner
+     - Error at 0.9 V, %
+     - Least, %
+     - Greatest, %
+   * - n 1:4, ``sb_mirror_nfet_w1_l1_nf2_r4_d2``, 2 uA in
+     - tt
+     - +3.10
+     - -8.83
+     - +11.34
+   * -
+     - ss_cold
+     - +2.44
+     - -10.28
+     - +9.58
+   * -
+     - ff_hot
+     - +3.77
+     - -7.83
+     - +12.50
+   * - n 1:1, ``sb_mirror_nfet_w5_l2_nf12_r1_d2``, 10 uA in
+     - tt
+     - +4.07
+     - -5.72
+     - +12.51
+   * -
+     - ss_cold
+     - +3.85
+     - -7.58
+     - +11.48
+   * -
+     - ff_hot
+     - +4.28
+     - -4.18
+     - +12.77
+   * - lvt 1:1:1, ``sb_mirror_pfetlvt_w2_l1_nf4_r1_1_d2``, 4 uA in
+     - tt
+     - +5.63
+     - -14.30
+     - +15.61
+   * -
+     - ss_cold
+     - -0.59
+     - -16.76
+     - +11.51
+   * -
+     - ff_hot
+     - +14.61
+     - -10.77
+     - +22.91
+   * - lvt 1:1, ``sb_mirror_pfetlvt_w5_l2_nf12_r1_d2``, 10 uA in
+     - tt
+     - +2.95
+     - -7.09
+     - +8.37
+   * -
+     - ss_cold
+     - -0.24
+     - -8.59
+     - +6.53
+   * -
+     - ff_hot
+     - +6.89
+     - -5.59
+     - +11.27
+
+.. figure:: figures/mirror_swing.svg
+
+   Ratio error of each mirror against its output voltage at tt, extracted,
+   from ``make study-plots`` at commit c3c59cd.
 
 The mirror bench also holds every output 0.3 V above and 0.3 V below the
-input's drain voltage of its operating point, so that the output resistance
-shows. The project's own row ``mirror_output_lo`` bounds the second figure
-at 20 %, which every mirror meets with margin and a mirror whose gates sit on
-an output misses by far (-99.6 % and more at every corner). The first figure
-cannot carry a row: at ff_hot the lvt mirrors have only 0.31 V between VDD
-and DIN, so 0.3 V more leaves about 12 mV across a correct output device,
-which then reads -89.6 %. In ``signoff run`` at commit 60363a2, over the five
-outputs (n 1:4, n 1:1, both legs of the lvt 1:1:1, lvt 1:1):
+input's drain voltage of its operating point. The project's own row
+``mirror_output_lo`` bounds the second figure at 20 %, which every mirror
+meets with margin and a mirror whose gates sit on an output misses by far
+(-99.6 % and more at every corner). The first figure cannot carry a row: at
+ff_hot the lvt mirrors have only 0.31 V between VDD and DIN, so 0.3 V more
+leaves about 12 mV across a correct output device, which then reads -89.6 %
+(and the widest mirror, whose input sits still closer to VDD, -163 %, its
+output current reversed).
+Over the six outputs (n 1:4, n 1:1, both legs of the lvt 1:1:1, lvt 1:1 and
+the widest lvt 1:1) in the same run:
 
 .. list-table::
    :header-rows: 1
@@ -558,125 +758,154 @@ outputs (n 1:4, n 1:1, both legs of the lvt 1:1:1, lvt 1:1):
      - ``ratio_hi_pct``
      - ``ratio_lo_pct``
    * - tt
-     - 3.89, 3.79, -9.66, -9.66, -4.66
-     - -4.71, -4.26, 4.90, 4.90, 2.55
+     - 3.89, 3.79, -9.66, -9.66, -4.66, -10.04
+     - -4.71, -4.26, 4.90, 4.90, 2.55, 7.31
    * - ss_cold
-     - 4.32, 4.51, -6.01, -6.01, -3.24
-     - -4.87, -4.80, 5.26, 5.26, 2.93
+     - 4.32, 4.51, -6.01, -6.01, -3.24, -8.67
+     - -4.87, -4.80, 5.26, 5.26, 2.93, 8.34
    * - ff_hot
-     - 3.58, 3.18, -89.62, -89.62, -89.27
-     - -5.07, -4.41, 8.29, 8.29, 3.70
+     - 3.58, 3.18, -89.62, -89.62, -89.27, -163.30
+     - -5.07, -4.41, 8.29, 8.29, 3.70, 8.40
 
-.. list-table:: Figures at each corner, least and greatest over the benched cells
-   :header-rows: 1
-   :widths: 25 25 25 25
+Mismatch
+--------
 
-   * - Figure
-     - tt
-     - ss_cold
-     - ff_hot
-   * - chopper ron_ohm, 2/4 um switch
-     - 2690
-     - 6440
-     - 1542
-   * - chopper ron_ohm, 4/8 um switch
-     - 1262
-     - 3140
-     - 742
-   * - pair vos_uv
-     - -7.6e-07 to 3.7e-09
-     - -8.9e-08 to 1.1e-07
-     - -4.3e-07 to 4.5e-06
-   * - mirror ratio_err_pct
-     - -7.3e-11 to 7.9e-10
-     - -1.8e-10 to 1.4e-10
-     - -1.1e-09 to 2.4e-10
-   * - mim ratio_err_pct
-     - -0.041 to -0.0002
-     - -0.036 to -0.0002
-     - -0.047 to -0.0003
-   * - rstring ratio_err_pct
-     - 0.048 to 0.063
-     - 0.043 to 0.056
-     - 0.053 to 0.069
+Every run of CI also runs the pairs, mirrors, MIM arrays and resistor strings
+over 30 fixed-seed samples of the kit's mismatch at tt, in stretch rows that
+print and gate nothing. The pairs, mirrors and MIM arrays use cheap benches
+of their own (``pair_mm``, ``mirror_mm``, ``mim_mm``: one sweep of 0.5 mV
+steps, one operating point or one ac point a sample), and each of them is
+held to its specification bench in one sample by the tests. The figures are
+from the run at commit c3c59cd.
 
-How to read these figures:
-
-* The chopper is worst at ss_cold, where the nfet is weak at mid-supply and
-  the lvt pfet carries most of the current. The four switches of a cell read
-  the same to the fourth digit.
-* Without mismatch the extracted pairs and mirrors are symmetric to the
-  solver's precision, so pair_offset and mirror_ratio show that extraction
-  finds no asymmetry in their wiring. They say nothing about device matching,
-  which only a mismatch run can show.
-* The MIM error is the top-plate wiring's own capacitance to each
-  capacitor's bottom plate: 50.3 fF against 51.2 fF on the 40 by 40 array.
-* ngspice applies no temperature coefficient to the res_xhigh_po body, and a
-  coefficient common to every segment cancels from a ratio anyway. The spread
-  of rstring_ratio between corners comes from the supply acting on the
-  model's voltage terms.
-
-The pair bench also runs with the kit's mismatch, outside the
-specification's rows, with ``signoff sim signoff/primitives.toml pair
---corner tt --samples 40`` on the bench of commit 5b744be. The standard
-deviation of the input offset over the 40 samples follows the gate area as
-Pelgrom's law expects (about 5 mV um for nfet_01v8 and 14 mV um for
-pfet_01v8_lvt), and it is the figure to size an input pair by:
+The kit draws a threshold shift and no current-factor shift for each
+finger, one standard normal a finger scaled by a device constant over
+sqrt(W L). For the lvt pfet that is Pelgrom's law with
+A_VT = 15.4 mV um for the difference of two devices. For the nfet a size
+factor grows it for small fingers: A_VT = 7.15 mV um at 1 by 0.5 um,
+5.13 mV um at 5 by 1 um. ``surebridge.sizing.mismatch`` reads these terms
+from the kit's own files, and the predicted offset sigma of a pair is
+sqrt(2) times one side's threshold sigma, whatever its gm/ID. With 30
+samples, a measured sigma lies within about -26 % and +26 % of the true
+one at 95 %.
 
 .. list-table::
    :header-rows: 1
-   :widths: 50 25 25
+   :widths: 44 18 19 19
 
    * - Pair
      - Gate area a device, um2
      - Offset sigma, mV
+     - Predicted, mV
    * - ``sb_pair_nfet_w1_l0p5_nf4_d2``
      - 2
-     - 4.52
+     - 4.60
+     - 5.05
    * - ``sb_pair_nfet_w1_l0p5_nf4_d2_x2``
      - 2
-     - 4.89
+     - 4.65
+     - 5.05
    * - ``sb_pair_nfet_w5_l1_nf12_d2``
      - 60
-     - 0.65
+     - 0.67
+     - 0.66
+   * - ``sb_pair_nfet_w26p04_l0p5_nf4_d2``
+     - 52
+     - 0.66
+     - 0.72
    * - ``sb_pair_pfetlvt_w2_l0p5_nf4_d2``
      - 4
-     - 6.96
+     - 7.45
+     - 7.70
    * - ``sb_pair_pfetlvt_w5_l1_nf12_d2``
      - 60
-     - 1.79
+     - 1.81
+     - 1.99
    * - ``sb_pair_pfetlvt_w5_l1_nf16_d2_x2``
      - 80
-     - 1.52
+     - 1.35
+     - 1.72
+   * - ``sb_pair_pfetlvt_w25p77_l0p5_nf4_d2_x2``
+     - 52
+     - 1.90
+     - 2.15
 
-The mirror bench under the same 40 samples (``signoff sim
-signoff/primitives.toml mirror --corner tt --samples 40``, same commit) gives
-the spread of each output's ratio error, read from each sample's log:
+The two-row lvt pair of 80 um2 reads 0.79 times its prediction, just outside
+the band of 30 samples. Every other pair lies within it.
 
 .. list-table::
    :header-rows: 1
-   :widths: 45 15 20 20
+   :widths: 60 20 20
 
    * - Mirror, output
      - Ratio
-     - Gate area of the input, um2
      - Ratio error sigma, %
    * - ``sb_mirror_nfet_w1_l1_nf2_r4_d2``, DOUT
      - 1:4
-     - 2
-     - 5.38
+     - 4.71
    * - ``sb_mirror_nfet_w5_l2_nf12_r1_d2``, DOUT
      - 1:1
-     - 120
-     - 0.89
+     - 0.77
    * - ``sb_mirror_pfetlvt_w2_l1_nf4_r1_1_d2``, DOUT1 and DOUT2
      - 1:1:1
-     - 8
-     - 4.64 and 5.88
+     - 4.55 and 5.28
    * - ``sb_mirror_pfetlvt_w5_l2_nf12_r1_d2``, DOUT
      - 1:1
-     - 120
-     - 1.46
+     - 1.51
+   * - ``sb_mirror_pfetlvt_w27p015_l1_nf4_r1_d2``, DOUT
+     - 1:1
+     - 2.18
+
+For the n 1:1 mirror, at the gm/ID of 21.1 /V that an operating point of
+its input gives at 10 uA and tt, the threshold terms predict
+gm/ID times sqrt(2) times one side's threshold sigma, 0.96 %, against
+0.77 % measured (0.81 times, inside the band).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - MIM array or string, ratio
+     - Ratio sigma, %
+   * - ``sb_mim_8x8_4_4``
+     - 0.039
+   * - ``sb_mim_8x8_40_40``
+     - 0.014
+   * - ``sb_mim_8x8_64_2_64_2``, capacitors 1 and 2, 3 and 4
+     - 0.039 and 0.037
+   * - ``sb_mim_8x8_6_7``
+     - 0.034
+   * - ``sb_rstring_w0p35_l6p8_s2_20_2_20_d1``, R1/R2 and R3/R4
+     - 2.31 and 2.82
+   * - ``sb_rstring_w0p69_l4_s1_2_t2x1_d1``, R2/R1 and its tap
+     - 3.09 and 4.55
+   * - ``sb_rstring_w0p35_l0p51_s2_2_d1``, R2/R1
+     - 10.57
+   * - ``sb_rstring_w5p73_l0p51_s1_d1`` against the kit's own segment
+     - 2.35
+
+The resistor strings spread far more than the capacitors. The difference
+amplifier's 1:10 array reads 2.3 % and 2.8 % of sigma in R1/R2 and R3/R4,
+which sets its common-mode rejection. The MIM and resistor figures are not
+compared with a prediction, because ``surebridge.sizing.mismatch`` reads
+only the fets' terms.
+
+Wire resistance
+---------------
+
+The extraction of CI holds wiring capacitance only. ``make rc-extraction``
+signs off the same rows with the pairs and mirrors extracted with wire
+resistance (``signoff/primitives_rc.toml``). In that run at commit 903aee5
+the benches took 520 s against 44 s with capacitance only (eight cores), too
+long for the budget of CI, so CI keeps capacitance only. With resistance the
+one-row pairs of nf = 4 read -75 uV (nfet) and +116 uV (lvt) at ss_cold,
+beyond the 50 uV of pair_offset, while the other pairs stayed within 6.3 uV
+and the mirrors within 0.15 %. That row is listed in ``signoff/pending`` for
+the configuration ``primitives-rc``. Its cause in the wiring is not analysed
+yet.
+
+Checks of the benches
+---------------------
 
 Each kind of figure is compared once with a hand calculation or a second
 simulation in the tests, on the schematic netlists at tt:
@@ -686,45 +915,71 @@ simulation in the tests, on the schematic netlists at tt:
    :widths: 20 50 30
 
    * - Figure
-     - Planted in a copy of the bench
+     - Planted in a copy of the bench, or the second simulation
      - Read back
    * - pair vos_uv
      - 100 uV in series with G1 of the large nfet pair
      - +100 uV, within 1 uV
+   * - pair_mm offsets
+     - one mismatch sample through the 50 uV sweep of the pair bench;
+       +100 uV and -100 uV planted
+     - within 1 uV of the fine sweep; +100 and -100 uV within 1 uV
    * - mirror ratio_err_pct
      - 0.1 uA beside a 10 uA n output, 0.04 uA off a 4 uA p output
      - +1.00 % and -1.00 %, within 0.01 %
+   * - mirror ratio_hi_pct and ratio_lo_pct
+     - 300 kOhm from an n output and 750 kOhm from a p output to its source
+     - each 0.3 V step moves by the hand 10.00 %, within 0.01 %
+   * - mirror_mm ratios
+     - one mismatch sample through the mirror bench
+     - equal within 1e-6 %
    * - chopper ron_ohm
      - 1 kOhm in series with one output; and 1 / (gds_n + gds_p) of the on
        devices
      - +1000 Ohm within 1 %; within 3 %, the models' source and drain
        resistance lying outside gds
+   * - chopper_range peaks
+     - 1 kOhm in series with one output of the 4/8 um cell; the 0.9 V bench
+     - +1000 Ohm within 0.1 %; every peak at least the 0.9 V figure
+   * - fet id_err_pct
+     - 1 % of a cell's reference current drawn beside the cell
+     - +1.000 %, within 0.001 %
    * - mim ratio_err_pct
      - 1 % of capacitor 1 of the 40 by 40 array; 1 % of capacitor 4 of the
        64/2 array
      - +1.000 % and -0.990 % (1/1.01 - 1)
+   * - mim_mm ratios
+     - one mismatch sample through the charge bench; 53.1 fF beside
+       capacitor 1 of the 40 by 40 array
+     - within 0.005 %; the hand ratio within 1 %
    * - rstring ratio_err_pct
      - 1 % of R1 ahead of the small string; 1 % of R4 below the array's R4
      - -0.930 % (hand -0.928 %) and +1.048 % (hand +1.048 %)
 
+Corner crossings
+----------------
+
 The benches also run at the other crossings of the specification's ranges
 with ``make crossings``, outside CI: ss at 125 C and 1.62 V, ff at 125 C and
 1.62 V, ss with low passives, ff with high passives, sf and fs. In the run of
-``signoff run signoff/primitives_crossings.toml --only lock,spec`` at commit
-089b4fc, every row held at all nine corners. The chopper stayed worst at
-ss_cold (6440 Ohm; 4058 Ohm at ss, 125 C), the string's worst moved to ff
-with high passives (0.069 %), and the MIM array's stayed at its low-passive
-corners (-0.047 %).
+``make crossings`` at commit c3c59cd every row held at all nine corners but
+the project's own chopper_ron_range_wn2, which reads the same 14.5 kOhm at
+ss with low passives as at ss_cold (4.4 kOhm at ss, 125 C), and which
+``signoff/pending`` lists for ``primitives-crossings`` too. The chopper row
+at 0.9 V stayed worst at ss_cold (6440 Ohm), the string's worst moved to ff
+with high passives (0.069 %), and the MIM array's to ff at 1.62 V
+(-0.049 %).
 
 Sign-off report
 ===============
 
-``signoff run signoff/primitives.toml`` at commit 60363a2, on 2026-12-24,
-ended ``SIGNOFF PASS primitives``: drc, lvs, pex, rebuilt, spec and faults
-passed for all 37 cells, and lef and goals had nothing to judge. The whole
-run took 1 min 2 s on eight cores, with the checks running side by side.
-On two cores, in CI, the run of commit ac9f467 took 52 s for DRC, 130 s for
-LVS and extraction (one Magic run serves both) and 190 s for the benches.
+``signoff run signoff/primitives.toml`` at commit c3c59cd, on 2026-12-24,
+ended ``SIGNOFF OPEN primitives``: drc, lvs, pex, rebuilt and faults passed
+for all 37 cells, lef and goals had nothing to judge, and spec met every row
+but the project's own chopper_ron_range_wn2, which ``signoff/pending``
+lists. The whole run took 1 min 41 s on eight cores (10 min of CPU), with the
+checks running side by side: DRC 20 s, LVS and extraction 7 s (one Magic
+run serves both), the benches 81 s and the six planted faults 14 s.
 
 .. list-table::
    :header-rows: 1
@@ -734,7 +989,7 @@ LVS and extraction (one Magic run serves both) and 190 s for the benches.
      - Result
    * - drc
      - no violation in the kit's KLayout deck nor in Magic's full rules, for
-       every cell; antenna and density rules are not run
+       every cell. Antenna and density rules are not run.
    * - lvs
      - every cell matches its schematic in ports, devices and sizes
    * - pex
@@ -742,8 +997,8 @@ LVS and extraction (one Magic run serves both) and 190 s for the benches.
    * - rebuilt
      - the committed symbols equal the built ones
    * - spec
-     - every row met at tt, ss_cold and ff_hot, the project's own
-       ``mirror_output_lo`` included (tables above)
+     - every row of the specification met at tt, ss_cold and ff_hot; of the
+       project's own rows, chopper_ron_range_wn2 missed (tables above)
    * - faults
      - all six planted faults caught
 
@@ -832,9 +1087,9 @@ run:
    * - ``sb_mirror_pfetlvt_w5_l2_nf12_r1_d2``
      - 573.7
      - 142.7
-   * - ``sb_mirror_pfetlvt_w27p015_l0p5_nf4_r1_d2``
-     - 366.4
-     - 107.3
+   * - ``sb_mirror_pfetlvt_w27p015_l1_nf4_r1_d2``
+     - 550.3
+     - 138.1
    * - ``sb_chopper_wn2_wp4_l0p35``
      - 91.0
      - 24.7

@@ -24,7 +24,10 @@ the built layouts, and `make checks-rings`, `make checks-symmetry` and
 `make checks-pins` each run one of them. `make crossings` runs every bench at
 the specification's corner crossings that CI leaves out. `make doc-limits`
 writes the datasheet's limit tables from the generators' own tables, and
-`make update-symbols` renews the committed symbols.
+`make update-symbols` renews the committed symbols. Outside CI,
+`make rc-extraction` signs off the rows with the pairs and mirrors extracted
+with wire resistance, and `make study-plots` runs the study benches and draws
+the datasheet's plots.
 
 The Python environment is a venv under `$HOME/.cache/surebridge-venv` (set
 `VENV` to move it) holding numpy, scipy, klayout, jinja2 and pytest from PyPI.
@@ -59,12 +62,14 @@ reason. Those rows are printed by every run and by CI.
 | `surebridge/models.py` | the deck lines that load the kit's combined model set at a corner, as signoff writes them, and the three CI corners |
 | `surebridge/views/` | the SPICE subcircuit and xschem symbol writers (`spice.py`, `xschem.py`, with jinja2 templates) and the writer of the datasheet's limit tables (`limits.py`) |
 | `surebridge/checks/` | the guard-ring, symmetry and pin checks (`rings.py`, `symmetry.py`, `pins.py`) and the GDS and netlist reading that they share (`layout.py`) |
+| `surebridge/views/plot.py` | line charts as small SVG files, for the datasheet |
 | `surebridge/measure/` | figures computed from simulation output (whole-period means in `periods.py`) |
+| `surebridge/sizing/` | device mismatch read from the kit's own model files (`mismatch.py`) |
 | `cells.toml` | every signed-off cell with its generator and parameters |
 | `xschem/` | generated symbols, committed and renewed by `make update-symbols` |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
-| `benches/` | ngspice benches of the specification's rows, and under `benches/study/` the chopper's duty-cycle study |
-| `doc/` | user guide (`doc/index.rst`): the library's datasheet with its limit tables, the description of the planned ccia and the design review |
+| `benches/` | ngspice benches of the specification's rows and of the project's own, the fet bench's generator (`fet_deck.py`), and under `benches/study/` the chopper's duty-cycle and the mirrors' output-voltage studies with the plot script |
+| `doc/` | user guide (`doc/index.rst`): the library's datasheet with its limit tables and plots (`doc/figures/`), the description of the planned ccia and the design review |
 | `tests/` | pytest cases, with their own inputs in `tests/cases/`, deck headers taken from signoff in `tests/fixtures/` and planted-fault patches in `tests/faults/` |
 
 `.ci/run` installs what it uses, runs `make test`, builds every view from
