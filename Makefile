@@ -27,8 +27,13 @@ netlists: venv
 symbols: venv
 	$(PY) -m surebridge.build --symbols
 
-views: venv
+views: venv tables
 	$(PY) -m surebridge.build
+
+# gm/ID tables of the kit's fets, which CI compares with the committed ones
+.PHONY: tables
+tables: venv
+	$(PY) -m surebridge.sizing.gmid --out build/sizing/tables
 
 # Write the datasheet's limit tables from the generators' own tables
 .PHONY: doc-limits
