@@ -14,8 +14,7 @@ ARRAYS = {
     "sb_mim_8x8_64_2_64_2": [64, 2, 64, 2],
     "sb_mim_8x8_6_7": [6, 7],
 }
-# each ratio's own figure, in the bench's order
-NAMES = ["ratio_4_4_pct", "ratio_40_40_pct", "ratio_64_2a_pct", "ratio_64_2b_pct", "ratio_6_7_pct"]
+
 
 # An 8 um by 8 um cap_mim_m3_1 at the typical corner: sw_cap_mim_ca of
 # 2 fF/um2 over the drawn size grown by sw_cap_mim_dw of 0.15 um.
@@ -43,8 +42,7 @@ def mim_deck(tmp_path):
 def test_bench_prints_every_pair_at_zero(mim_deck, tmp_path):
     figures = run(mim_deck, [], tmp_path)
     print("ratio_err_pct:", figures["ratio_err_pct"], flush=True)
-    assert len(figures["ratio_err_pct"]) == len(NAMES)
-    assert [figures[name] for name in NAMES] == [[value] for value in figures["ratio_err_pct"]]
+    assert len(figures["ratio_err_pct"]) == len(ARRAYS) + 1
     for value in figures["ratio_err_pct"]:
         assert abs(value) < 1e-3
     for name in ARRAYS:

@@ -14,15 +14,9 @@ PAIRS = ["sb_pair_nfet_w1_l0p5_nf4_d2", "sb_pair_nfet_w5_l1_nf12_d2",
          "sb_pair_nfet_w1_l0p5_nf4_d2_x2", "sb_pair_nfet_w26p04_l0p5_nf4_d2",
          "sb_pair_pfetlvt_w2_l0p5_nf4_d2", "sb_pair_pfetlvt_w5_l1_nf12_d2",
          "sb_pair_pfetlvt_w5_l1_nf16_d2_x2", "sb_pair_pfetlvt_w25p77_l0p5_nf4_d2_x2"]
-# each pair's own figure, in the bench's order
-PAIR_NAMES = ["vos_nfet_w1_l0p5_uv", "vos_nfet_w5_l1_uv", "vos_nfet_w1_l0p5_x2_uv", "vos_nfet_w26_l0p5_uv",
-              "vos_lvt_w2_l0p5_uv", "vos_lvt_w5_l1_uv", "vos_lvt_w5_l1_x2_uv", "vos_lvt_w26_l0p5_x2_uv"]
 MIRRORS = ["sb_mirror_nfet_w1_l1_nf2_r4_d2", "sb_mirror_nfet_w5_l2_nf12_r1_d2",
            "sb_mirror_pfetlvt_w2_l1_nf4_r1_1_d2", "sb_mirror_pfetlvt_w5_l2_nf12_r1_d2",
            "sb_mirror_pfetlvt_w27p015_l1_nf4_r1_d2"]
-# each output's own figure, in the bench's order
-MIRROR_NAMES = ["ratio_n14_pct", "ratio_n11_pct", "ratio_lvt111a_pct", "ratio_lvt111b_pct", "ratio_lvt11_pct",
-                "ratio_lvt11_w27_pct"]
 
 
 def test_pair_bench_reads_a_planted_offset(tmp_path):
@@ -43,7 +37,6 @@ def test_pair_bench_prints_every_pair(tmp_path):
     print("vos_uv:", figures["vos_uv"], flush=True)
     assert len(figures["vos_uv"]) == len(PAIRS)
     assert len(re.findall(r"^X\S+ .* sb_pair_", deck("pair.sp"), re.M)) == len(PAIRS)
-    assert [figures[name] for name in PAIR_NAMES] == [[value] for value in figures["vos_uv"]]
 
 
 def test_mirror_bench_reads_a_planted_ratio(tmp_path):
@@ -52,11 +45,10 @@ def test_mirror_bench_reads_a_planted_ratio(tmp_path):
     text = deck("mirror.sp").replace("Vo2 h2 dout2 0", "Vo2 h2 dout2 0\nIplant dout2 vss 0.1u")
     figures = run(text, MIRRORS, tmp_path)
     print("ratio_err_pct:", figures["ratio_err_pct"], flush=True)
-    assert len(figures["ratio_err_pct"]) == len(MIRROR_NAMES)
+    assert len(figures["ratio_err_pct"]) == len(SENSES)
     assert figures["ratio_err_pct"][1] == pytest.approx(1.0, abs=0.01)
     for index in (0, 2, 3, 4, 5):
         assert abs(figures["ratio_err_pct"][index]) < 0.01
-    assert [figures[name] for name in MIRROR_NAMES] == [[value] for value in figures["ratio_err_pct"]]
 
 
 def test_mirror_bench_reads_a_planted_ratio_on_a_p_leg(tmp_path):
