@@ -27,13 +27,22 @@ netlists: venv
 symbols: venv
 	$(PY) -m surebridge.build --symbols
 
-views: venv tables
+views: venv tables design
 	$(PY) -m surebridge.build
 
 # gm/ID tables of the kit's fets, which CI compares with the committed ones
 .PHONY: tables
 tables: venv
 	$(PY) -m surebridge.sizing.gmid --out build/sizing/tables
+
+# The OTA's design point, which CI compares with design/ota.toml
+.PHONY: design sizing
+design: venv
+	$(PY) -m surebridge.sizing.ota --out build/sizing/ota.toml
+
+# Every row of the OTA's specification predicted at every corner, with the studies
+sizing: venv
+	$(PY) -m surebridge.sizing.ota
 
 # Write the datasheet's limit tables from the generators' own tables
 .PHONY: doc-limits

@@ -39,6 +39,13 @@ Vt2d mid t2d 0
 Vb1d b1d 0 pwl(0 0 1n 0 {1n + tr} {vdd})
 Vb2d b2d 0 pwl(0 0 11n 0 {11n + tr} {vdd})
 
+* 3 + 4 units, the OTA's Miller capacitor
+X5 t1e b1e t2e b2e 0 sb_mim_8x8_3_4
+Vt1e mid t1e 0
+Vt2e mid t2e 0
+Vb1e b1e 0 pwl(0 0 1n 0 {1n + tr} {vdd})
+Vb2e b2e 0 pwl(0 0 11n 0 {11n + tr} {vdd})
+
 .control
 * steps of 10 ps or more let the integrated charge drift by 0.01 %
 tran 2p 40n 0 2p
@@ -52,6 +59,8 @@ meas tran q3c integ i(Vt3c) from=20.5n to=25n
 meas tran q4c integ i(Vt4c) from=30.5n to=35n
 meas tran q1d integ i(Vt1d) from=0.5n to=5n
 meas tran q2d integ i(Vt2d) from=10.5n to=15n
+meas tran q1e integ i(Vt1e) from=0.5n to=5n
+meas tran q2e integ i(Vt2e) from=10.5n to=15n
 
 * error of the charge ratio against the drawn unit ratio
 let ratio_err_pct = ((q1a / q2a) / (4 / 4) - 1) * 100
@@ -63,6 +72,8 @@ print ratio_err_pct
 let ratio_err_pct = ((q3c / q4c) / (64 / 2) - 1) * 100
 print ratio_err_pct
 let ratio_err_pct = ((q1d / q2d) / (6 / 7) - 1) * 100
+print ratio_err_pct
+let ratio_err_pct = ((q1e / q2e) / (3 / 4) - 1) * 100
 print ratio_err_pct
 .endc
 .end

@@ -37,6 +37,13 @@ Vt2d mid t2d 0
 Vb1d b1d 0 0 ac 0
 Vb2d b2d 0 0 ac 0
 
+* 3 + 4 units
+X5 t1e b1e t2e b2e 0 sb_mim_8x8_3_4
+Vt1e mid t1e 0
+Vt2e mid t2e 0
+Vb1e b1e 0 0 ac 0
+Vb2e b2e 0 0 ac 0
+
 .control
 * drive the first bottom plates
 alter Vb1a ac = 1
@@ -44,12 +51,14 @@ alter Vb1b ac = 1
 alter Vb1c ac = 1
 alter Vb3c ac = 1
 alter Vb1d ac = 1
+alter Vb1e ac = 1
 ac lin 1 1meg 1meg
 let c1a = mag(i(Vt1a))
 let c1b = mag(i(Vt1b))
 let c1c = mag(i(Vt1c))
 let c3c = mag(i(Vt3c))
 let c1d = mag(i(Vt1d))
+let c1e = mag(i(Vt1e))
 
 * then the second
 alter Vb1a ac = 0
@@ -57,11 +66,13 @@ alter Vb1b ac = 0
 alter Vb1c ac = 0
 alter Vb3c ac = 0
 alter Vb1d ac = 0
+alter Vb1e ac = 0
 alter Vb2a ac = 1
 alter Vb2b ac = 1
 alter Vb2c ac = 1
 alter Vb4c ac = 1
 alter Vb2d ac = 1
+alter Vb2e ac = 1
 ac lin 1 1meg 1meg
 let ratio_4_4_pct = ((ac1.c1a / mag(i(Vt2a))) / (4 / 4) - 1) * 100
 print ratio_4_4_pct
@@ -73,5 +84,7 @@ let ratio_64_2b_pct = ((ac1.c3c / mag(i(Vt4c))) / (64 / 2) - 1) * 100
 print ratio_64_2b_pct
 let ratio_6_7_pct = ((ac1.c1d / mag(i(Vt2d))) / (6 / 7) - 1) * 100
 print ratio_6_7_pct
+let ratio_3_4_pct = ((ac1.c1e / mag(i(Vt2e))) / (3 / 4) - 1) * 100
+print ratio_3_4_pct
 .endc
 .end

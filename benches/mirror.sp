@@ -35,6 +35,12 @@ X5 din5 dout5 vdd vdd sb_mirror_pfetlvt_w27p015_l1_nf4_r1_d2
 E5 h5 vss din5 vss 1
 Vo5 dout5 h5 0
 
+* nfet 1:1 of the OTA's steering mirror, input 1 uA
+Iin6 vdd din6 1u
+X6 din6 dout6 vss vss sb_mirror_nfet_w1_l8_nf4_r1_d2
+E6 h6 vss din6 vss 1
+Vo6 h6 dout6 0
+
 .control
 op
 let ratio_err_pct = (i(Vo1) / (4 * 2u) - 1) * 100
@@ -48,6 +54,8 @@ print ratio_err_pct
 let ratio_err_pct = (i(Vo4) / 10u - 1) * 100
 print ratio_err_pct
 let ratio_err_pct = (i(Vo5) / 20u - 1) * 100
+print ratio_err_pct
+let ratio_err_pct = (i(Vo6) / 1u - 1) * 100
 print ratio_err_pct
 
 
@@ -78,6 +86,10 @@ let hold = v(din5) + 0.3
 set hi5 = $&hold
 let hold = v(din5) - 0.3
 set lo5 = $&hold
+let hold = -(v(din6) + 0.3)
+set hi6 = $&hold
+let hold = -(v(din6) - 0.3)
+set lo6 = $&hold
 
 * stop the followers
 alter @E1[gain] = 0
@@ -86,6 +98,7 @@ alter @E3a[gain] = 0
 alter @E3b[gain] = 0
 alter @E4[gain] = 0
 alter @E5[gain] = 0
+alter @E6[gain] = 0
 
 * hold every output 0.3 V above its input
 alter Vo1 dc = $hi1
@@ -94,6 +107,7 @@ alter Vo3a dc = $hi3
 alter Vo3b dc = $hi3
 alter Vo4 dc = $hi4
 alter Vo5 dc = $hi5
+alter Vo6 dc = $hi6
 op
 let ratio_hi_pct = (i(Vo1) / (4 * 2u) - 1) * 100
 print ratio_hi_pct
@@ -107,6 +121,8 @@ let ratio_hi_pct = (i(Vo4) / 10u - 1) * 100
 print ratio_hi_pct
 let ratio_hi_pct = (i(Vo5) / 20u - 1) * 100
 print ratio_hi_pct
+let ratio_hi_pct = (i(Vo6) / 1u - 1) * 100
+print ratio_hi_pct
 
 * hold every output 0.3 V below its input
 alter Vo1 dc = $lo1
@@ -115,6 +131,7 @@ alter Vo3a dc = $lo3
 alter Vo3b dc = $lo3
 alter Vo4 dc = $lo4
 alter Vo5 dc = $lo5
+alter Vo6 dc = $lo6
 op
 let ratio_lo_pct = (i(Vo1) / (4 * 2u) - 1) * 100
 print ratio_lo_pct
@@ -127,6 +144,8 @@ print ratio_lo_pct
 let ratio_lo_pct = (i(Vo4) / 10u - 1) * 100
 print ratio_lo_pct
 let ratio_lo_pct = (i(Vo5) / 20u - 1) * 100
+print ratio_lo_pct
+let ratio_lo_pct = (i(Vo6) / 1u - 1) * 100
 print ratio_lo_pct
 .endc
 .end

@@ -35,6 +35,12 @@ X5 din5 dout5 vdd vdd sb_mirror_pfetlvt_w27p015_l1_nf4_r1_d2
 E5 h5 vss din5 vss 1
 Vo5 dout5 h5 0
 
+* nfet 1:1 of the OTA's steering mirror, input 1 uA
+Iin6 vdd din6 1u
+X6 din6 dout6 vss vss sb_mirror_nfet_w1_l8_nf4_r1_d2
+E6 h6 vss din6 vss 1
+Vo6 h6 dout6 0
+
 .control
 op
 let ratio_n14_pct = (i(Vo1) / (4 * 2u) - 1) * 100
@@ -49,5 +55,7 @@ let ratio_lvt11_pct = (i(Vo4) / 10u - 1) * 100
 print ratio_lvt11_pct
 let ratio_lvt11_w27_pct = (i(Vo5) / 20u - 1) * 100
 print ratio_lvt11_w27_pct
+let ratio_n11_l8_pct = (i(Vo6) / 1u - 1) * 100
+print ratio_n11_l8_pct
 .endc
 .end

@@ -24,6 +24,14 @@ Xn4 dan4 dbn4 gn1 gn2 sn4 vss sb_pair_nfet_w26p04_l0p5_nf4_d2
 Itn4 sn4 vss {itail}
 Ran4 vdd dan4 {rload}
 Rbn4 vdd dbn4 {rload}
+Xn5 dan5 dbn5 gn1 gn2 sn5 vss sb_pair_nfet_w5_l4_nf8_d2
+Itn5 sn5 vss {itail}
+Ran5 vdd dan5 {rload}
+Rbn5 vdd dbn5 {rload}
+Xn6 dan6 dbn6 gn1 gn2 sn6 vss sb_pair_nfet_w4_l16_nf8_d2
+Itn6 sn6 vss {itail}
+Ran6 vdd dan6 {rload}
+Rbn6 vdd dbn6 {rload}
 
 * pfet_01v8_lvt pairs: tail current from VDD, loads to VSS
 Vgp gp2 0 {vcmp}
@@ -44,6 +52,15 @@ Xp4 dap4 dbp4 gp1 gp2 sp4 vdd sb_pair_pfetlvt_w25p77_l0p5_nf4_d2_x2
 Itp4 vdd sp4 {itail}
 Rap4 dap4 vss {rload}
 Rbp4 dbp4 vss {rload}
+Xp5 dap5 dbp5 gp1 gp2 sp5 vdd sb_pair_pfetlvt_w5_l4_nf16_d2
+Itp5 vdd sp5 {itail}
+Rap5 dap5 vss {rload}
+Rbp5 dbp5 vss {rload}
+* the OTA's folding sources run 1.5 uA a device, so this pair takes a tail of 3 uA
+Xp6 dap6 dbp6 gp1 gp2 sp6 vdd sb_pair_pfetlvt_w0p75_l16_nf4_d2
+Itp6 vdd sp6 3u
+Rap6 dap6 vss {rload * 10 / 3}
+Rbp6 dbp6 vss {rload * 10 / 3}
 
 .control
 * the offset is the G1 - G2 voltage at which both drains are equal; a step
@@ -54,10 +71,14 @@ let on1 = v(dan1) - v(dbn1)
 let on2 = v(dan2) - v(dbn2)
 let on3 = v(dan3) - v(dbn3)
 let on4 = v(dan4) - v(dbn4)
+let on5 = v(dan5) - v(dbn5)
+let on6 = v(dan6) - v(dbn6)
 meas dc vn1 when on1=0
 meas dc vn2 when on2=0
 meas dc vn3 when on3=0
 meas dc vn4 when on4=0
+meas dc vn5 when on5=0
+meas dc vn6 when on6=0
 let vos_nfet_w1_l0p5_uv = vn1 * 1e6
 print vos_nfet_w1_l0p5_uv
 let vos_nfet_w5_l1_uv = vn2 * 1e6
@@ -66,15 +87,23 @@ let vos_nfet_w1_l0p5_x2_uv = vn3 * 1e6
 print vos_nfet_w1_l0p5_x2_uv
 let vos_nfet_w26_l0p5_uv = vn4 * 1e6
 print vos_nfet_w26_l0p5_uv
+let vos_nfet_w5_l4_uv = vn5 * 1e6
+print vos_nfet_w5_l4_uv
+let vos_nfet_w4_l16_uv = vn6 * 1e6
+print vos_nfet_w4_l16_uv
 dc Vidp -50m 50m 0.5m
 let op1 = v(dap1) - v(dbp1)
 let op2 = v(dap2) - v(dbp2)
 let op3 = v(dap3) - v(dbp3)
 let op4 = v(dap4) - v(dbp4)
+let op5 = v(dap5) - v(dbp5)
+let op6 = v(dap6) - v(dbp6)
 meas dc vp1 when op1=0
 meas dc vp2 when op2=0
 meas dc vp3 when op3=0
 meas dc vp4 when op4=0
+meas dc vp5 when op5=0
+meas dc vp6 when op6=0
 let vos_lvt_w2_l0p5_uv = vp1 * 1e6
 print vos_lvt_w2_l0p5_uv
 let vos_lvt_w5_l1_uv = vp2 * 1e6
@@ -83,5 +112,9 @@ let vos_lvt_w5_l1_x2_uv = vp3 * 1e6
 print vos_lvt_w5_l1_x2_uv
 let vos_lvt_w26_l0p5_x2_uv = vp4 * 1e6
 print vos_lvt_w26_l0p5_x2_uv
+let vos_lvt_w5_l4_uv = vp5 * 1e6
+print vos_lvt_w5_l4_uv
+let vos_lvt_w0p75_l16_uv = vp6 * 1e6
+print vos_lvt_w0p75_l16_uv
 .endc
 .end

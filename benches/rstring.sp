@@ -15,6 +15,12 @@ X4 vdd q4 vss sb_rstring_w5p73_l0p51_s1_d1
 Vq4 q4 q4r 0
 Xr4 q4r vss vss sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=0.51
 
+* the OTA's nulling resistor, two segments against two of the kit's own
+X5 vdd z5 vss sb_rstring_w0p35_l5p6_s2_d1
+Vz5 z5 z5r 0
+Xr5a z5r z5m vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=5.6
+Xr5b z5m vss vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=5.6
+
 .control
 op
 let ratio_err_pct = (v(n1) / (v(vdd) - v(n1)) / 10 - 1) * 100
@@ -28,6 +34,8 @@ print ratio_err_pct
 let ratio_err_pct = (v(k3) / (v(vdd) - v(k3)) - 1) * 100
 print ratio_err_pct
 let ratio_err_pct = (v(q4) / (v(vdd) - v(q4)) - 1) * 100
+print ratio_err_pct
+let ratio_err_pct = (v(z5) / (v(vdd) - v(z5)) - 1) * 100
 print ratio_err_pct
 
 * each ratio once more under its own name, for its sigma over samples
@@ -43,5 +51,7 @@ let ratio_short_pct = (v(k3) / (v(vdd) - v(k3)) - 1) * 100
 print ratio_short_pct
 let ratio_single_pct = (v(q4) / (v(vdd) - v(q4)) - 1) * 100
 print ratio_single_pct
+let ratio_nulling_pct = (v(z5) / (v(vdd) - v(z5)) - 1) * 100
+print ratio_nulling_pct
 .endc
 .end

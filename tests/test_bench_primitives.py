@@ -10,13 +10,13 @@ import pytest
 
 from benchdeck import ROOT, deck, run
 
-PAIRS = ["sb_pair_nfet_w1_l0p5_nf4_d2", "sb_pair_nfet_w5_l1_nf12_d2",
-         "sb_pair_nfet_w1_l0p5_nf4_d2_x2", "sb_pair_nfet_w26p04_l0p5_nf4_d2",
-         "sb_pair_pfetlvt_w2_l0p5_nf4_d2", "sb_pair_pfetlvt_w5_l1_nf12_d2",
-         "sb_pair_pfetlvt_w5_l1_nf16_d2_x2", "sb_pair_pfetlvt_w25p77_l0p5_nf4_d2_x2"]
+PAIRS = ["sb_pair_nfet_w1_l0p5_nf4_d2", "sb_pair_nfet_w5_l1_nf12_d2", "sb_pair_nfet_w1_l0p5_nf4_d2_x2",
+         "sb_pair_nfet_w26p04_l0p5_nf4_d2", "sb_pair_nfet_w5_l4_nf8_d2", "sb_pair_nfet_w4_l16_nf8_d2",
+         "sb_pair_pfetlvt_w2_l0p5_nf4_d2", "sb_pair_pfetlvt_w5_l1_nf12_d2", "sb_pair_pfetlvt_w5_l1_nf16_d2_x2",
+         "sb_pair_pfetlvt_w25p77_l0p5_nf4_d2_x2", "sb_pair_pfetlvt_w5_l4_nf16_d2", "sb_pair_pfetlvt_w0p75_l16_nf4_d2"]
 MIRRORS = ["sb_mirror_nfet_w1_l1_nf2_r4_d2", "sb_mirror_nfet_w5_l2_nf12_r1_d2",
            "sb_mirror_pfetlvt_w2_l1_nf4_r1_1_d2", "sb_mirror_pfetlvt_w5_l2_nf12_r1_d2",
-           "sb_mirror_pfetlvt_w27p015_l1_nf4_r1_d2"]
+           "sb_mirror_pfetlvt_w27p015_l1_nf4_r1_d2", "sb_mirror_nfet_w1_l8_nf4_r1_d2"]
 
 
 def test_pair_bench_reads_a_planted_offset(tmp_path):
@@ -47,7 +47,7 @@ def test_mirror_bench_reads_a_planted_ratio(tmp_path):
     print("ratio_err_pct:", figures["ratio_err_pct"], flush=True)
     assert len(figures["ratio_err_pct"]) == len(SENSES)
     assert figures["ratio_err_pct"][1] == pytest.approx(1.0, abs=0.01)
-    for index in (0, 2, 3, 4, 5):
+    for index in (0, 2, 3, 4, 5, 6):
         assert abs(figures["ratio_err_pct"][index]) < 0.01
 
 
@@ -62,8 +62,8 @@ def test_mirror_bench_reads_a_planted_ratio_on_a_p_leg(tmp_path):
 # The mirror's outputs held 0.3 V above and below V(DIN): ratio_hi_pct and
 # ratio_lo_pct, one a sense source, in the order of ratio_err_pct, and the
 # proposed row on ratio_lo_pct
-SENSES = ["Vo1", "Vo2", "Vo3a", "Vo3b", "Vo4", "Vo5"]
-N_LEGS = [0, 1]
+SENSES = ["Vo1", "Vo2", "Vo3a", "Vo3b", "Vo4", "Vo5", "Vo6"]
+N_LEGS = [0, 1, 6]
 P_LEGS = [2, 3, 4, 5]
 HOLD = 0.3
 LO_ROW = (-20, 20)

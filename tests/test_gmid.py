@@ -145,6 +145,29 @@ def test_point_past_each_edge_fails(device):
             assert word in str(failure.value)
 
 
+@pytest.mark.parametrize("device", DEVICES)
+def test_current_density_lookup(device):
+    # the point at a gate voltage's own ID/W is that gate voltage again
+    table = gmid.load(device, models.TT, 0)
+    point = table.at_vgs(4, 0.55)
+    again = table.at_id_w(4, point.id_w)
+    print(f"{table.path.name}: {point.vgs:.4f} V -> {point.id_w:.5g} A/um -> {again.vgs:.5f} V", flush=True)
+    assert again.vgs == pytest.approx(0.55, abs=1e-4)
+    assert again.gm_id == pytest.approx(point.gm_id, rel=1e-3)
+
+    # the least and greatest densities are points; just past either is refused
+    densities = table.curve(4).values["id_w"]
+    low, high = float(densities[0]), float(densities[-1])
+    assert table.at_id_w(4, low).vgs == pytest.approx(table.vgs_range(4)[0])
+    assert table.at_id_w(4, high).vgs == pytest.approx(table.vgs_range(4)[1])
+    for density in (low * 0.999, high * 1.001):
+        with pytest.raises(gmid.TableError, match="id/w .* lies outside") as failure:
+            table.at_id_w(4, density)
+        print(f"  refused: {failure.value}", flush=True)
+    with pytest.raises(gmid.TableError, match="not one of"):
+        table.at_id_w(3, point.id_w)
+
+
 def test_missing_table_fails(tmp_path):
     with pytest.raises(gmid.TableError, match="no such table") as failure:
         gmid.load("nfet_01v8", models.TT, 0, folder=tmp_path)

@@ -353,6 +353,18 @@ class Table:
                              f"at l={length:g} um")
         return Point(length=curve.length, **curve.at_gate(vgs))
 
+    def at_id_w(self, length, id_w):
+        """The point at a length and a current density in A/um, which rises
+        with the gate voltage over the whole table."""
+        curve = self.curve(length)
+        densities = curve.values["id_w"]
+        low, high = float(densities[0]), float(densities[-1])
+        if not low <= id_w <= high:
+            raise TableError(f"{self.path.name}: id/w {id_w:.4g} A/um at l={length:g} um lies outside "
+                             f"{low:.4g}..{high:.4g} A/um")
+        gate = float(np.interp(math.log(id_w), np.log(densities), curve.gate))
+        return Point(length=curve.length, **curve.at_gate(gate))
+
     def at_gm_id(self, length, gm_id):
         """The point at a length and gm/ID on the branch above the
         weak-inversion plateau."""

@@ -1,0 +1,539 @@
+"""Sizing of the two-stage Miller OTA"""
+
+import argparse
+import math
+import sys
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import models
+from . import gmid, mismatch
+
+ROOT = Path(__file__).resolve().parents[2]
+DESIGN_FILE = ROOT / "design" / "ota.toml"
+LIMITS_FILE = ROOT / "signoff" / "ota.limits.toml"
+COMMAND = "make sizing"
+
+NFET, LVT = "nfet_01v8", "pfet_01v8_lvt"
+
+# bench conditions of the specification
+LOAD_C = 5e-12
+LOAD_R = 100e3
+VCM = 0.9
+IBIAS = 1e-6
+SLEW_TOP = 1.4
+OUTPUT_EXTREMES = (0.4, 1.4)
+
+# a current unit of the bias mirrors, and its unit fingers
+N_UNIT = (1.0, 8.0)
+P_UNIT = (0.5, 16.0)
+UNIT_CURRENT = 0.25e-6
+
+# the folded cascode turns a common current at its folding nodes into an
+# output current by about this fraction, because the output side's cascode
+# sees the high impedance of the first-stage output and the mirror side's a
+# low one
+FOLD_ASYMMETRY = 1 / 3
+
+# worst of 40 Gaussian samples lies about this many sigma out
+WORST_OF_40 = 2.5
+
+
+class SizingError(ValueError):
+    """A design point that the tables or the rules cannot carry."""
+
+
+@dataclass(frozen=True)
+class Part:
+    """One device of the design as a primitive cell, with its role and current."""
+    name: str
+    role: str
+    generator: str
+    params: dict
+    current: float = 0.0
+
+    @property
+    def device(self):
+        return self.params["device"]
+
+    @property
+    def width(self):
+        return self.params["w"] * self.params["nf"]
+
+    @property
+    def length(self):
+        return self.params["l"]
+
+    def cell(self):
+        """The name the primitive's generator gives this cell."""
+        from .. import cells
+        return cells.GENERATORS[self.generator](**self.params).name
+
+
+def fet(name, role, generator, device, w, l, nf, current=0.0, **extra):
+    params = {"device": device, "w": w, "l": l, "nf": nf, **extra}
+    return Part(name, role, generator, params, current)
+
+
+@dataclass
+class Design:
+    """Currents in A, the Miller capacitor as the unit counts of a MIM array
+    whose capacitors are joined in parallel, and the nulling resistor in
+    string segments."""
+    tail_n: float
+    tail_p: float
+    fold: float
+    out: float
+    parts: dict
+    cc_units: tuple
+    cc_unit: tuple
+    rz_segments: int
+    rz_segment: tuple
+    notes: list = field(default_factory=list)
+
+    @property
+    def cascode(self):
+        """Current in each cascode at 0.9 V, where the n pair carries both tails."""
+        return self.fold - (self.tail_n + self.tail_p) / 2
+
+    def part(self, name):
+        return self.parts[name]
+
+
+def design():
+    """The design point of the OTA."""
+    tail_n, tail_p, fold, out = 1.0e-6, 1.0e-6, 1.5e-6, 8.0e-6
+    n_w, n_l = N_UNIT
+    p_w, p_l = P_UNIT
+    parts = [
+        # input pairs and the folding pairs of sources and sinks
+        fet("n_pair", "n input pair", "pair", NFET, 5.0, 4.0, 8),
+        fet("p_pair", "lvt input pair, n-well on its source", "pair", LVT, 5.0, 4.0, 16),
+        fet("sources", "top folding sources", "pair", LVT, 0.75, p_l, 4, fold),
+        fet("sinks", "bottom folding sinks, a low-voltage cascode mirror", "pair", NFET, 4.0, 16.0, 8),
+        fet("top_cas_a", "top cascode, mirror side", "mos", LVT, 4.0, 4.0, 4, dummies=1),
+        fet("top_cas_b", "top cascode, output side", "mos", LVT, 4.0, 4.0, 4, dummies=1),
+        fet("bot_cas_a", "bottom cascode, mirror side", "mos", NFET, 2.0, 2.0, 2, dummies=1),
+        fet("bot_cas_b", "bottom cascode, output side", "mos", NFET, 2.0, 2.0, 2, dummies=1),
+        # tails and the current switch that steers the p tail into the n tail
+        fet("tail_n", "n tail", "mos", NFET, n_w, n_l, 4, tail_n, dummies=1),
+        fet("tail_cas", "n tail cascode", "mos", NFET, 4.0, 1.0, 4, dummies=1),
+        fet("tail_p", "p tail", "mos", LVT, p_w, p_l, 4, tail_p, dummies=1),
+        fet("switch", "current switch of the p tail", "mos", LVT, 5.0, 1.0, 32, dummies=1),
+        Part("steer", "mirror of the switched p tail into the n tail", "mirror",
+             {"device": NFET, "w": n_w, "l": n_l, "nf": 4, "ratios": [1]}, tail_p),
+        fet("ref_replica", "replica of an n input finger", "mos", NFET, 5.0, 4.0, 1),
+        fet("ref_triode", "triode device under the replica", "mos", NFET, 1.0, 1.0, 1),
+        # bias: IBIAS diode, its n legs, the p reference and the cascode biases
+        fet("bias_n", "IBIAS diode", "mos", NFET, n_w, n_l, 4, IBIAS, dummies=1),
+        fet("feed_vbp", "n leg feeding the p reference", "mos", NFET, n_w, n_l, 1, UNIT_CURRENT, dummies=1),
+        fet("feed_vcp", "n leg feeding the top cascode bias", "mos", NFET, n_w, n_l, 1, UNIT_CURRENT, dummies=1),
+        fet("bias_p", "p reference diode", "mos", LVT, p_w, p_l, 1, UNIT_CURRENT, dummies=1),
+        fet("feed_vcn", "p leg feeding the bottom cascode bias", "mos", LVT, p_w, p_l, 1, UNIT_CURRENT, dummies=1),
+        fet("feed_vct", "p leg feeding the tail cascode bias", "mos", LVT, p_w, p_l, 1, UNIT_CURRENT, dummies=1),
+        fet("feed_ref", "p leg feeding the switch reference", "mos", LVT, p_w, p_l, 1, UNIT_CURRENT, dummies=1),
+        fet("vcp_diode", "top cascode bias diode", "mos", LVT, 4.0, 4.0, 1),
+        fet("vcp_triode", "top cascode bias triode device", "mos", LVT, 1.0, 16.0, 1),
+        fet("vcn_diode", "bottom cascode bias diode", "mos", NFET, 2.0, 2.0, 1),
+        fet("vcn_triode", "bottom cascode bias triode device", "mos", NFET, 1.0, 12.0, 1),
+        fet("vct_diode", "tail cascode bias diode", "mos", NFET, 4.0, 1.0, 1),
+        fet("vct_triode", "tail cascode bias triode device", "mos", NFET, 1.0, 8.0, 1),
+        # second stage
+        fet("cs", "second stage", "mos", NFET, 5.0, 1.0, 16, out, dummies=1),
+        fet("load", "second stage load", "mos", LVT, 4 * p_w, p_l, 8, out, dummies=1),
+    ]
+    return Design(tail_n=tail_n, tail_p=tail_p, fold=fold, out=out,
+                  parts={part.name: part for part in parts},
+                  cc_units=(3, 4), cc_unit=(8.0, 8.0), rz_segments=2, rz_segment=(0.35, 5.6))
+
+
+# device tables
+@dataclass
+class Op:
+    """A device's operating point: current, gm, gds, Cgg, vdsat and gate voltage."""
+    current: float
+    gm: float
+    gds: float
+    cgg: float
+    vdsat: float
+    vgs: float
+    gm_id: float
+
+
+def operating_point(part, corner, current, vsb=0.0):
+    """A part's operating point from the tables at its length and current density."""
+    table = gmid.load(part.device, corner, 0.3 if vsb >= 0.15 else 0)
+    point = table.at_id_w(part.length, current / part.width)
+    gm = point.gm_id * current
+    return Op(current, gm, gm / point.gm_gds, point.cgg_w * part.width, point.vdsat, point.vgs, point.gm_id)
+
+
+def parallel(*resistances):
+    return 1 / sum(1 / r for r in resistances)
+
+
+def mim_capacitance(design, corner):
+    """The Miller capacitor: MIM units at the kit's 2 fF/um2 with 0.15 um of
+    growth, times the corner's capacitance factor."""
+    w, l = design.cc_unit
+    factor = {"high": 1.14, "low": 0.86, None: 1.0}[corner.cap]
+    return sum(design.cc_units) * 2e-15 * (w + 0.15) * (l + 0.15) * factor
+
+
+def nulling_resistance(design, corner):
+    """The nulling resistor: res_xhigh_po at 2 kOhm/sq over the drawn segments,
+    times the corner's resistance factor."""
+    w, l = design.rz_segment
+    factor = {"high": 1.2, "low": 0.8, None: 1.0}[corner.res]
+    return design.rz_segments * 2000 * l / w * factor
+
+
+# predictions
+def predict(design, corner):
+    """Every row's predicted figure at one corner, with the quantities behind them."""
+    half = (design.tail_n + design.tail_p) / 2
+    n_in = operating_point(design.part("n_pair"), corner, half / 1, vsb=0.3)
+    n_in_low = operating_point(design.part("n_pair"), corner, half, vsb=0.0)
+    source = operating_point(design.part("sources"), corner, design.fold)
+    top_cas = operating_point(design.part("top_cas_b"), corner, design.cascode)
+    bot_cas = operating_point(design.part("bot_cas_b"), corner, design.cascode)
+    sink = operating_point(design.part("sinks"), corner, design.cascode)
+    cs = operating_point(design.part("cs"), corner, design.out)
+    load = operating_point(design.part("load"), corner, design.out)
+    tail = operating_point(design.part("tail_n"), corner, design.tail_n + design.tail_p)
+    tail_cas = operating_point(design.part("tail_cas"), corner, design.tail_n + design.tail_p)
+    cc = mim_capacitance(design, corner)
+    rz = nulling_resistance(design, corner)
+
+    # gain: cascoded first stage into the second stage's own load and the bench's
+    gm1 = n_in.gm
+    up = top_cas.gm / top_cas.gds * parallel(1 / source.gds, 1 / n_in.gds)
+    down = bot_cas.gm / bot_cas.gds / sink.gds
+    r1 = parallel(up, down)
+    a2 = cs.gm * parallel(1 / cs.gds, 1 / load.gds, LOAD_R)
+    gain = gm1 * r1 * a2
+
+    # gbw and phase: Miller pole, second-stage pole, nulling zero, mirror doublet
+    c1 = cs.cgg + bot_cas.cgg / 2
+    p2 = second_pole(cs.gm, cc, c1, LOAD_C)
+    zero = 1 / (2 * math.pi * cc * (rz - 1 / cs.gm)) if rz > 1 / cs.gm else math.inf
+    mirror_pole = sink.gm / (2 * math.pi * 2 * sink.cgg)
+    p1 = 1 / (2 * math.pi * r1 * cc * a2)
+    gbw, phase = crossing(gain, p1, p2, zero, mirror_pole)
+
+    # common-mode and supply rejection, nominal: common currents at the folding nodes
+    g_tail = tail.gds * tail_cas.gds / tail_cas.gm
+    cmrr = 20 * math.log10(2 * gm1 / (FOLD_ASYMMETRY * (g_tail / 2 + n_in.gds * g_tail / gm1)))
+    # the cascode bias follows VDD, so a source's drain-source voltage moves
+    # only by the top cascode's own share of a supply step
+    psrr = 20 * math.log10(2 * gm1 / (FOLD_ASYMMETRY * 2 * source.gds * top_cas.gds / top_cas.gm))
+
+    # offset: every load's current mismatch over gm1, and the pair's own
+    shares = offset_shares(design, corner, n_in, source, sink, top_cas, bot_cas)
+    sigma = math.sqrt(sum(share ** 2 for share in shares.values()))
+
+    # common-mode rejection over mismatch: gm1 moves with the common mode
+    # through the n pair's body effect, and with it each load's share
+    body = abs(n_in.gm_id - n_in_low.gm_id) / n_in.gm_id / 0.3
+    load_sigma = math.sqrt(sum(share ** 2 for name, share in shares.items() if name != "n_pair"))
+    cm_slope = body * load_sigma
+    cmrr_mismatch = -20 * math.log10(WORST_OF_40 * cm_slope) if cm_slope else math.inf
+
+    # supply current, and slew between 10 % and 90 % of the step from 0.4 V
+    # to 1.4 V: the first stage's tails into Cc, or the load's current less
+    # the bench resistor's into the load and Cc
+    idd = supply_current(design)
+    slew_first = (design.tail_n + design.tail_p) / cc
+    slew_second = rising_slew(design.out, LOAD_C + cc)
+    slew = min(slew_first, slew_second)
+
+    rows = {
+        "dc_gain": 20 * math.log10(gain), "gbw": gbw / 1e6, "phase_margin": phase,
+        "cmrr": min(cmrr, cmrr_mismatch), "psrr": psrr, "offset": 3 * sigma * 1e6,
+        "supply_current": idd * 1e6, "slew": slew / 1e6,
+        "swing": follower_range(design, corner)["range"],
+        # two followers a bridge's Ud apart: each one's gain error, and the
+        # change of the offset between the two common modes
+        "bridge": 100 * (1 / gain + 10 ** (-cmrr / 20)),
+    }
+    detail = {
+        "gm1_us": gm1 * 1e6, "a1_db": 20 * math.log10(gm1 * r1), "a2_db": 20 * math.log10(a2),
+        "p1_hz": p1, "p2_mhz": p2 / 1e6, "zero_mhz": zero / 1e6, "mirror_pole_mhz": mirror_pole / 1e6,
+        "cc_pf": cc * 1e12, "rz_kohm": rz / 1e3, "cmrr_nominal_db": cmrr,
+        "cmrr_mismatch_db": cmrr_mismatch, "cm_slope_uv_per_v": cm_slope * 1e6,
+        "body_per_v": body, "offset_sigma_uv": sigma * 1e6,
+        "shares_uv": {name: share * 1e6 for name, share in shares.items()},
+        "slew_first": slew_first / 1e6, "slew_second": slew_second / 1e6,
+    }
+    return rows, detail
+
+
+def second_pole(gm2, cc, c1, cl):
+    """The second pole in Hz of a Miller-compensated pair of stages: gm2 over
+    the load, the Miller capacitor and the first stage's output capacitance
+    in series and parallel; gm2 / (2 pi CL) when c1 is small against cc."""
+    return gm2 * cc / (cl * cc + cl * c1 + cc * c1) / (2 * math.pi)
+
+
+def rising_slew(current, capacitance, low=0.4, high=SLEW_TOP):
+    """Slew in V/s between 10 % and 90 % of a step from low to high of an
+    output whose source current is fixed and which the bench's resistor
+    pulls towards VCM: the capacitance charges by the current less the
+    resistor's, so the rate falls as the output rises. It is current /
+    capacitance when the resistor's current is small against it, and zero
+    when the current cannot hold the 90 % level."""
+    start, end = low + 0.1 * (high - low), high - 0.1 * (high - low)
+    pull = lambda v: (v - VCM) / LOAD_R
+    if current <= pull(end):
+        return 0.0
+    charge_time = capacitance * LOAD_R * math.log((current - pull(start)) / (current - pull(end)))
+    return (end - start) / charge_time
+
+
+def response(frequency, gain, p1, p2, zero, mirror_pole):
+    """The open-loop gain at a frequency: a Miller pole, a second-stage
+    pole, the nulling zero, and the mirror's half of the first stage's
+    current, which falls away above the mirror pole."""
+    s = 2j * math.pi * frequency
+    mirror = (1 + 1 / (1 + s / (2 * math.pi * mirror_pole))) / 2
+    lead = 1 + s / (2 * math.pi * zero) if math.isfinite(zero) else 1
+    return gain * mirror * lead / ((1 + s / (2 * math.pi * p1)) * (1 + s / (2 * math.pi * p2)))
+
+
+def crossing(gain, p1, p2, zero, mirror_pole):
+    """Unity-gain frequency in Hz and phase margin in degrees of response,
+    found on a logarithmic sweep and refined by bisection."""
+    frequencies = [10 ** (k / 50) for k in range(0, 501)]
+    previous = frequencies[0]
+    for frequency in frequencies:
+        if abs(response(frequency, gain, p1, p2, zero, mirror_pole)) < 1:
+            low, high = previous, frequency
+            break
+        previous = frequency
+    else:
+        raise SizingError("the open-loop gain stays above 1 up to 10 GHz")
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if abs(response(middle, gain, p1, p2, zero, mirror_pole)) >= 1:
+            low = middle
+        else:
+            high = middle
+    phase = math.degrees(math.atan2(response(low, gain, p1, p2, zero, mirror_pole).imag,
+                                    response(low, gain, p1, p2, zero, mirror_pole).real))
+    return low, 180 + phase
+
+
+def offset_shares(design, corner, n_in, source, sink, top_cas, bot_cas):
+    """Each device's share of the input offset sigma in V: its threshold
+    sigma from the kit's mismatch terms, times its gm over gm1 (once for a
+    pair, whose two halves each draw)."""
+    gm1 = n_in.gm
+    shares = {}
+    for name, op in (("n_pair", n_in), ("sources", source), ("sinks", sink)):
+        part = design.part(name)
+        sigma = mismatch.device_sigma(part.device, part.params["w"], part.length, part.params["nf"]).vt
+        shares[name] = math.sqrt(2) * sigma * (op.gm / gm1 if name != "n_pair" else 1)
+    for name, op in (("top_cas", top_cas), ("bot_cas", bot_cas)):
+        part = design.part(name + "_b")
+        sigma = mismatch.device_sigma(part.device, part.params["w"], part.length, part.params["nf"]).vt
+        # a cascode's threshold moves its source, and with it the current of
+        # the device below it through that device's output conductance
+        below = source if name == "top_cas" else sink
+        shares[name] = math.sqrt(2) * sigma * below.gds / gm1
+    return shares
+
+
+def supply_current(design):
+    """Current from VDD with the bias current excluded: the folding sources,
+    the p tail, the output load and the p legs and diodes of the bias."""
+    p_bias = sum(part.current for part in design.parts.values()
+                 if part.name in ("bias_p", "feed_vcn", "feed_vct", "feed_ref"))
+    # the n legs' currents are drawn through the p diode and legs counted above, except the vcp feed
+    return 2 * design.fold + design.tail_p + design.out + p_bias + design.part("feed_vcp").current
+
+
+def follower_range(design, corner):
+    """The input range of a unity-gain follower: the p pair works down to
+    VSS and the n pair up to VDD, so the output stage's own headroom sets
+    both ends, and the hand-over between the pairs must leave no gap."""
+    cs = operating_point(design.part("cs"), corner, design.out)
+    load = operating_point(design.part("load"), corner, design.out)
+    low = cs.vdsat + 0.05
+    high = corner.vdd - load.vdsat - 0.05
+    return {"low": low, "high": high, "range": high - low}
+
+
+def handover(design, corner):
+    """The common mode where the switch takes the p tail: the replica's gate
+    voltage, an n input finger over a triode device."""
+    replica = operating_point(design.part("ref_replica"), corner, UNIT_CURRENT, vsb=0.3)
+    n_in = operating_point(design.part("n_pair"), corner, (design.tail_n + design.tail_p) / 2, vsb=0.3)
+    # the n pair needs its gate voltage and its tail's saturation above VSS
+    tail = operating_point(design.part("tail_n"), corner, design.tail_n + design.tail_p)
+    tail_cas = operating_point(design.part("tail_cas"), corner, design.tail_n + design.tail_p)
+    n_least = n_in.vgs + tail.vdsat + tail_cas.vdsat
+    return {"switch_ref_v": replica.vgs + 0.05, "n_pair_least_v": n_least}
+
+
+def headroom(design, corner):
+    """Each stack's room at both output extremes: the voltage left over the
+    saturation voltages of its devices."""
+    source = operating_point(design.part("sources"), corner, design.fold)
+    top_cas = operating_point(design.part("top_cas_b"), corner, design.cascode)
+    bot_cas = operating_point(design.part("bot_cas_b"), corner, design.cascode)
+    sink = operating_point(design.part("sinks"), corner, design.cascode)
+    cs = operating_point(design.part("cs"), corner, design.out)
+    load = operating_point(design.part("load"), corner, design.out)
+    first_out = cs.vgs
+    rows = {}
+    rows["first stage, top stack (source, cascode) to its output"] = \
+        corner.vdd - first_out - source.vdsat - top_cas.vdsat
+    rows["first stage, bottom stack (sink, cascode) under its output"] = first_out - sink.vdsat - bot_cas.vdsat
+    # the output extremes of the slew step and of a 1 V swing about 0.9 V
+    for output in OUTPUT_EXTREMES:
+        rows[f"second stage at an output of {output:.2f} V, load"] = corner.vdd - output - load.vdsat
+        rows[f"second stage at an output of {output:.2f} V, common source"] = output - cs.vdsat
+    return rows
+
+
+# limits
+def limits(path=LIMITS_FILE):
+    """Rows of the specification: name, figure, min, max, unit."""
+    data = tomllib.loads(Path(path).read_text())
+    return [(row["name"], row.get("min"), row.get("max"), row.get("unit", ""), row.get("stretch", False))
+            for row in data["spec"]]
+
+
+def margin(value, low, high):
+    """Distance inside the nearer limit; negative for a miss."""
+    found = []
+    if low is not None:
+        found.append(value - low)
+    if high is not None:
+        found.append(high - value)
+    return min(found)
+
+
+def worst(values):
+    """The corner and value of the least margin: (corner, value, margin)."""
+    return min(values, key=lambda item: item[2])
+
+
+def report(design, corners=models.CI_CORNERS):
+    """Every row at every corner, with its margin, and the studies."""
+    lines = []
+    predictions = {corner.name: predict(design, corner) for corner in corners}
+    lines.append(f"{'row':18s}" + "".join(f"{corner.name:>22s}" for corner in corners) + "   worst")
+    misses = []
+    for name, low, high, unit, stretch in limits():
+        if name not in predictions[corners[0].name][0]:
+            continue
+        cells, margins = [], []
+        for corner in corners:
+            value = predictions[corner.name][0][name]
+            room = margin(value, low, high)
+            margins.append((corner.name, value, room))
+            cells.append(f"{value:10.3g} {unit:5s}({room:+.3g})")
+        where, value, room = worst(margins)
+        verdict = "met" if room >= 0 else ("missed (stretch)" if stretch else "MISSED")
+        if room < 0 and not stretch:
+            misses.append(name)
+        lines.append(f"{name:18s}" + "".join(f"{cell:>22s}" for cell in cells) + f"   {where} {verdict}")
+    for corner in corners:
+        rows, detail = predictions[corner.name]
+        lines.append("")
+        lines.append(f"{corner.name}: " + ", ".join(f"{key} {value:.3g}" for key, value in detail.items()
+                                                     if not isinstance(value, dict)))
+        lines.append(f"{corner.name}: offset shares, uV sigma: " +
+                     ", ".join(f"{key} {value:.0f}" for key, value in detail["shares_uv"].items()))
+        lines.append(f"{corner.name}: follower range {follower_range(design, corner)}")
+        lines.append(f"{corner.name}: hand-over {handover(design, corner)}")
+        for label, room in headroom(design, corner).items():
+            lines.append(f"{corner.name}: headroom {label}: {room:.3f} V")
+    return lines, misses
+
+
+def toml_value(value):
+    if isinstance(value, bool):
+        return "true" if value else "false"
+    if isinstance(value, str):
+        return f'"{value}"'
+    if isinstance(value, (list, tuple)):
+        return "[" + ", ".join(toml_value(item) for item in value) + "]"
+    if isinstance(value, float):
+        return f"{value:g}" if "e" not in f"{value:g}" else repr(value)
+    return str(value)
+
+
+def inline(table):
+    return "{ " + ", ".join(f"{key} = {toml_value(value)}" for key, value in table.items()) + " }"
+
+
+def miller_cell(design):
+    w, l = design.cc_unit
+    return {"generator": "mim", "params": {"w": w, "l": l, "counts": list(design.cc_units)}}
+
+
+def nulling_cell(design):
+    w, l = design.rz_segment
+    return {"generator": "rstring", "params": {"w": w, "l": l, "segments": [design.rz_segments]}}
+
+
+def cells_of(design):
+    """Every primitive cell the design names: (name, generator, params), each once."""
+    from .. import cells
+    found = {}
+    entries = [(part.generator, part.params) for part in design.parts.values()]
+    entries += [(extra["generator"], extra["params"]) for extra in (miller_cell(design), nulling_cell(design))]
+    for generator, params in entries:
+        name = cells.GENERATORS[generator](**params).name
+        found.setdefault(name, (generator, params))
+    return [(name, generator, params) for name, (generator, params) in found.items()]
+
+
+def render(design):
+    """design/ota.toml: the currents, every part as a primitive cell, the
+    Miller capacitor and the nulling resistor."""
+    lines = ["# generated by surebridge/sizing/ota.py (python -m surebridge.sizing.ota --write); "
+             "do not edit", "",
+             "[currents]",
+             f"tail_n_ua = {design.tail_n * 1e6:g}", f"tail_p_ua = {design.tail_p * 1e6:g}",
+             f"fold_ua = {design.fold * 1e6:g}", f"out_ua = {design.out * 1e6:g}",
+             f"ibias_ua = {IBIAS * 1e6:g}", ""]
+    for part in design.parts.values():
+        lines += ["[[part]]", f'name = "{part.name}"', f'role = "{part.role}"', f'cell = "{part.cell()}"',
+                  f'generator = "{part.generator}"', f"params = {inline(part.params)}",
+                  f"current_ua = {part.current * 1e6:g}", ""]
+    for key, extra in (("miller", miller_cell(design)), ("nulling", nulling_cell(design))):
+        from .. import cells
+        name = cells.GENERATORS[extra["generator"]](**extra["params"]).name
+        lines += [f"[{key}]", f'cell = "{name}"', f'generator = "{extra["generator"]}"',
+                  f"params = {inline(extra['params'])}", ""]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python -m surebridge.sizing.ota")
+    parser.add_argument("--write", action="store_true", help=f"write {DESIGN_FILE.relative_to(ROOT)}")
+    parser.add_argument("--out", type=Path, help="write the design point here instead, and print no report")
+    args = parser.parse_args(argv)
+    point = design()
+    if args.out:
+        args.out.parent.mkdir(parents=True, exist_ok=True)
+        args.out.write_text(render(point))
+        print(f"wrote {args.out}", flush=True)
+        return 0
+    if args.write:
+        DESIGN_FILE.parent.mkdir(exist_ok=True)
+        DESIGN_FILE.write_text(render(point))
+        print(f"wrote {DESIGN_FILE.relative_to(ROOT)}", flush=True)
+    lines, misses = report(point)
+    for line in lines:
+        print(line, flush=True)
+    print("predicted misses: " + (", ".join(misses) or "none"), flush=True)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,137 @@
+"""Sizing code of the OTA against hand calculations"""
+
+import dataclasses
+import math
+
+import pytest
+
+from surebridge import models
+from surebridge.sizing import mismatch, ota
+
+
+def test_unity_gain_frequency_of_one_pole_is_gm_over_cc():
+    # a Miller pole alone: A0 p1 = gm1 / (2 pi Cc); 20 uS into 1 pF is 3.183 MHz
+    gm1, cc, gain = 20e-6, 1e-12, 1e5
+    p1 = gm1 / (2 * math.pi * cc) / gain
+    unity, phase = ota.crossing(gain, p1, math.inf, math.inf, math.inf)
+    print(f"unity {unity:.6g} Hz, hand {gm1 / (2 * math.pi * cc):.6g} Hz, phase margin {phase:.3f} deg", flush=True)
+    assert unity == pytest.approx(3.183e6, rel=1e-3)
+    assert phase == pytest.approx(90, abs=0.01)
+
+
+def test_phase_margin_of_two_poles():
+    # GBW 1 MHz and a second pole at 2 MHz: f^2 (1 + f^2 / p2^2) = GBW^2 gives
+    # f = 0.910 MHz, and the margin is 90 - atan(0.910 / 2) = 65.5 deg
+    unity, phase = ota.crossing(1e5, 10.0, 2e6, math.inf, math.inf)
+    hand = math.sqrt(4e12 * (math.sqrt(2) - 1) / 2)
+    print(f"unity {unity:.6g} Hz (hand {hand:.6g}), phase margin {phase:.3f} deg", flush=True)
+    assert unity == pytest.approx(hand, rel=1e-3)
+    assert phase == pytest.approx(90 - math.degrees(math.atan(hand / 2e6)), abs=0.05)
+    assert phase == pytest.approx(65.5, abs=0.1)
+
+
+def test_gain_that_never_falls_to_one_fails():
+    with pytest.raises(ota.SizingError, match="stays above 1"):
+        ota.crossing(1e12, 1e6, math.inf, math.inf, math.inf)
+
+
+def test_second_pole_is_gm2_over_the_load():
+    # 100 uS into 5 pF with a first-stage capacitance of 1 fF: 3.18 MHz
+    pole = ota.second_pole(100e-6, 1e-12, 1e-15, 5e-12)
+    print(f"second pole {pole:.6g} Hz, hand {100e-6 / (2 * math.pi * 5e-12):.6g} Hz", flush=True)
+    assert pole == pytest.approx(100e-6 / (2 * math.pi * 5e-12), rel=2e-3)
+    # a first-stage capacitance equal to cc puts 1 pF in series with it: gm2 / (2 pi (CL + cc / 2) * 2)
+    assert ota.second_pole(100e-6, 1e-12, 1e-12, 5e-12) == \
+        pytest.approx(100e-6 * 1e-12 / (2 * math.pi * 11e-24), rel=1e-9)
+
+
+def test_slew_is_current_over_capacitance():
+    # 1 mA into 6 pF barely feels the 100 kOhm: 166.7 V/us
+    assert ota.rising_slew(1e-3, 6e-12) == pytest.approx(1e-3 / 6e-12, rel=0.01)
+    # 8 uA against 100 kOhm to 0.9 V, which draws -4 uA at 0.5 V and +4 uA at
+    # 1.3 V: 0.5 to 1.3 V takes 6 pF x 100 kOhm x ln(12 / 4), so 1.214 V/us
+    hand = 0.8 / (6e-12 * 100e3 * math.log(12 / 4))
+    assert hand / 1e6 == pytest.approx(1.214, abs=0.001)
+    print(f"slew {ota.rising_slew(8e-6, 6e-12) / 1e6:.4f} V/us, hand {hand / 1e6:.4f} V/us", flush=True)
+    assert ota.rising_slew(8e-6, 6e-12) == pytest.approx(hand, rel=1e-9)
+    # just under the current that holds 1.3 V over 100 kOhm the output never gets there, just over it does
+    assert ota.rising_slew(3.99e-6, 6e-12) == 0.0
+    assert ota.rising_slew(4.01e-6, 6e-12) > 0
+
+
+def test_first_stage_slew_is_both_tails_over_cc():
+    point = ota.design()
+    rows, detail = ota.predict(point, models.TT)
+    cc = ota.mim_capacitance(point, models.TT)
+    assert detail["slew_first"] == pytest.approx((point.tail_n + point.tail_p) / cc / 1e6, rel=1e-9)
+    assert rows["slew"] == pytest.approx(min(detail["slew_first"], detail["slew_second"]), rel=1e-9)
+
+
+def test_gbw_of_a_design_is_near_gm1_over_cc():
+    # the mirror pole lies below the crossing, and above it only the output
+    # side's half of gm1 reaches the output; the nulling zero adds a little
+    # gain back, so the crossing lies between gm1 / (4 pi Cc) and gm1 / (2 pi Cc)
+    point = ota.design()
+    rows, detail = ota.predict(point, models.TT)
+    hand = detail["gm1_us"] * 1e-6 / (2 * math.pi * detail["cc_pf"] * 1e-12) / 1e6
+    print(f"gbw {rows['gbw']:.4g} MHz, gm1 / (2 pi Cc) {hand:.4g} MHz", flush=True)
+    assert detail["mirror_pole_mhz"] < rows["gbw"]
+    assert hand / 2 < rows["gbw"] < hand
+
+
+def test_pair_offset_share_follows_pelgrom():
+    # sigma(dVT) = A_VT / sqrt(W L) over the pair's whole gate area, 5 x 4 um x 8 fingers
+    point = ota.design()
+    rows, detail = ota.predict(point, models.TT)
+    a_vt = mismatch.coefficients(ota.NFET, 5.0, 4.0).a_vt
+    hand = a_vt / math.sqrt(5.0 * 4.0 * 8) * 1e6
+    print(f"n pair share {detail['shares_uv']['n_pair']:.2f} uV, Pelgrom {hand:.2f} uV "
+          f"(A_VT {a_vt * 1e3:.3f} mV um)", flush=True)
+    assert detail["shares_uv"]["n_pair"] == pytest.approx(hand, rel=1e-6)
+    # the sum of squares of the shares, times three, is the offset row
+    total = math.sqrt(sum(share ** 2 for share in detail["shares_uv"].values()))
+    assert rows["offset"] == pytest.approx(3 * total, rel=1e-9)
+
+
+@pytest.mark.parametrize("values, expected", [
+    ([("tt", 85.0, 5.0), ("ss_cold", 78.0, -2.0)], "ss_cold"),
+    ([("ss_cold", 78.0, -2.0), ("tt", 85.0, 5.0)], "ss_cold"),
+    ([("tt", 1.2, 0.2), ("ff_hot", 1.1, 0.1)], "ff_hot"),
+    ([("ff_hot", 1.1, 0.1), ("tt", 1.2, 0.2)], "ff_hot"),
+])
+def test_worst_corner_is_the_least_margin(values, expected):
+    assert ota.worst(values)[0] == expected
+
+
+@pytest.mark.parametrize("value, low, high, expected", [
+    (81.0, 80, None, 1.0), (79.9, 80, None, -0.1), (-3100, -3000, 3000, -100), (3100, -3000, 3000, -100),
+    (14.0, None, 15, 1.0), (15.1, None, 15, -0.1),
+])
+def test_margin_is_signed_distance_to_the_nearer_limit(value, low, high, expected):
+    assert ota.margin(value, low, high) == pytest.approx(expected)
+
+
+def test_design_that_breaks_a_row_is_reported():
+    # one MIM unit for the Miller capacitor leaves too little phase margin
+    point = dataclasses.replace(ota.design(), cc_units=(1,))
+    lines, misses = ota.report(point)
+    print("\n".join(lines[:12]), flush=True)
+    assert "phase_margin" in misses
+    row = next(line for line in lines if line.startswith("phase_margin"))
+    assert "MISSED" in row
+
+
+def test_missing_limits_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        ota.limits(tmp_path / "nothing.toml")
+
+
+def test_committed_design_point_is_the_generated_one():
+    assert ota.DESIGN_FILE.read_text() == ota.render(ota.design())
+
+
+def test_every_part_of_the_design_is_a_listed_cell():
+    import tomllib
+    listed = {entry["name"] for entry in tomllib.loads((ota.ROOT / "cells.toml").read_text())["cell"]}
+    for name, generator, params in ota.cells_of(ota.design()):
+        assert name in listed, name
