@@ -3,7 +3,7 @@
 PYTHON_SYS ?= /usr/bin/python3
 VENV ?= $(or $(XDG_CACHE_HOME),$(HOME)/.cache)/surebridge-venv
 PY := $(VENV)/bin/python
-CONFIGS ?= primitives
+CONFIGS ?= primitives ota
 
 .PHONY: all venv cells netlists symbols views update-symbols signoff test clean print-configs
 
@@ -29,6 +29,7 @@ symbols: venv
 
 views: venv tables design
 	$(PY) -m surebridge.build
+	$(PY) -m surebridge.blocks.ota
 
 # gm/ID tables of the kit's fets, which CI compares with the committed ones
 .PHONY: tables
@@ -53,6 +54,13 @@ doc-limits: venv
 update-symbols: symbols
 	mkdir -p xschem
 	cp build/xschem/*.sym xschem/
+
+# Write the OTA's netlist and schematic, and copy the schematic over the committed one
+.PHONY: update-schematics
+update-schematics: venv
+	$(PY) -m surebridge.blocks.ota
+	mkdir -p xschem
+	cp build/xschem/sb_ota.sch xschem/
 
 signoff: views checks
 	@status=0; for config in $(CONFIGS); do \

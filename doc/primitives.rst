@@ -25,6 +25,15 @@ project's own ring, symmetry and pin checks on the built layouts. The committed
 symbols under ``xschem/`` are renewed with ``make update-symbols`` after a
 generator change, and sign-off fails while they differ from the built ones.
 
+A symbol netlists as an ``.include`` of its cell's own subcircuit, never as a
+subcircuit of xschem's: xschem writes the absolute path of
+``build/netlist/CELL.spice`` in the tree whose ``xschem/`` folder the symbol
+was read from, so the netlist simulates from any folder once ``make views``
+has built the cells. Place the symbols by their bare names with that folder
+on xschem's library path, as ``xschem/xschemrc`` sets it::
+
+    xschem --rcfile xschem/xschemrc xschem/sb_ota.sch
+
 You can also call a generator directly:
 
 .. code-block:: python

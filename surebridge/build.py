@@ -4,7 +4,7 @@ import argparse
 import sys
 from pathlib import Path
 
-from . import cells
+from . import blocks, cells
 from .views import spice, xschem
 
 
@@ -37,9 +37,9 @@ def main(argv=None):
              ((args.gds, "gds", ".gds"), (args.netlist, "netlist", ".spice"),
               (args.symbols, "xschem", ".sym")) if flag]
 
-    # drop views of cells that are no longer listed
+    # drop views of cells that are no longer listed; the blocks' own are kept
     if not args.only:
-        listed = {e["name"] for e in entries}
+        listed = {e["name"] for e in entries} | set(blocks.NAMES)
         for _, folder, suffix in views:
             for path in (out / folder).glob(f"*{suffix}"):
                 if path.stem not in listed:

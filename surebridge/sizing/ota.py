@@ -169,6 +169,17 @@ def operating_point(part, corner, current, vsb=0.0):
     return Op(current, gm, gm / point.gm_gds, point.cgg_w * part.width, point.vdsat, point.vgs, point.gm_id)
 
 
+def gate_voltage(part, corner, current):
+    """A part's gate-source voltage at a current, carried below the table's
+    least current density along the weak-inversion slope of its first point."""
+    table = gmid.load(part.device, corner, 0)
+    density = current / part.width
+    least = table.at_vgs(part.length, table.vgs_range(part.length)[0])
+    if density >= least.id_w:
+        return table.at_id_w(part.length, density).vgs
+    return least.vgs + math.log(density / least.id_w) / least.gm_id
+
+
 def parallel(*resistances):
     return 1 / sum(1 / r for r in resistances)
 
@@ -265,6 +276,7 @@ def predict(design, corner):
         "body_per_v": body, "offset_sigma_uv": sigma * 1e6,
         "shares_uv": {name: share * 1e6 for name, share in shares.items()},
         "slew_first": slew_first / 1e6, "slew_second": slew_second / 1e6,
+        "loop": {"r1": r1, "a2": a2, "p1": p1, "p2": p2, "zero": zero, "mirror_pole": mirror_pole},
     }
     return rows, detail
 
@@ -364,6 +376,35 @@ def follower_range(design, corner):
     return {"low": low, "high": high, "range": high - low}
 
 
+def input_range(design, corner):
+    """gm1, GBW and phase margin over the follower's input range, region by
+    region: the p pair alone below the n pair's least common mode, both
+    pairs on their own tails up to the switch's hand-over, and the n pair
+    on both tails above it. A region that the boundaries leave empty is
+    printed as such, since neither pair then carries its whole tail."""
+    loop = predict(design, corner)[1]["loop"]
+    n_both = operating_point(design.part("n_pair"), corner, (design.tail_n + design.tail_p) / 2, vsb=0.3)
+    n_own = operating_point(design.part("n_pair"), corner, design.tail_n / 2, vsb=0.3)
+    p_own = operating_point(design.part("p_pair"), corner, design.tail_p / 2)
+    edges = handover(design, corner)
+    limits = follower_range(design, corner)
+    regions = [
+        ("p pair alone", limits["low"], edges["n_pair_least_v"], p_own.gm),
+        ("both pairs", edges["n_pair_least_v"], edges["handover_v"], n_own.gm + p_own.gm),
+        ("n pair on both tails", edges["handover_v"], limits["high"], n_both.gm),
+    ]
+    found = []
+    for label, low, high, gm1 in regions:
+        if high <= low:
+            found.append({"region": label, "low": low, "high": high, "empty": True})
+            continue
+        gbw, phase = crossing(gm1 * loop["r1"] * loop["a2"], loop["p1"], loop["p2"], loop["zero"],
+                              loop["mirror_pole"])
+        found.append({"region": label, "low": low, "high": high, "empty": False, "gm1_us": gm1 * 1e6,
+                      "gbw_mhz": gbw / 1e6, "pm_deg": phase})
+    return found
+
+
 def handover(design, corner):
     """The common mode where the switch takes the p tail: the replica's gate
     voltage, an n input finger over a triode device."""
@@ -373,7 +414,14 @@ def handover(design, corner):
     tail = operating_point(design.part("tail_n"), corner, design.tail_n + design.tail_p)
     tail_cas = operating_point(design.part("tail_cas"), corner, design.tail_n + design.tail_p)
     n_least = n_in.vgs + tail.vdsat + tail_cas.vdsat
-    return {"switch_ref_v": replica.vgs + 0.05, "n_pair_least_v": n_least}
+
+    # the switch takes half the p tail where its gate-source voltage at half
+    # the tail equals the pair's at a quarter a side, less the gap of vsw to
+    # the common mode; the triode device under the replica adds about 50 mV
+    vsw = replica.vgs + 0.05
+    switch = gate_voltage(design.part("switch"), corner, design.tail_p / 2)
+    pair = gate_voltage(design.part("p_pair"), corner, design.tail_p / 4)
+    return {"switch_ref_v": vsw, "n_pair_least_v": n_least, "handover_v": vsw + switch - pair}
 
 
 def headroom(design, corner):
@@ -447,8 +495,19 @@ def report(design, corners=models.CI_CORNERS):
                                                      if not isinstance(value, dict)))
         lines.append(f"{corner.name}: offset shares, uV sigma: " +
                      ", ".join(f"{key} {value:.0f}" for key, value in detail["shares_uv"].items()))
-        lines.append(f"{corner.name}: follower range {follower_range(design, corner)}")
-        lines.append(f"{corner.name}: hand-over {handover(design, corner)}")
+        extent = follower_range(design, corner)
+        lines.append(f"{corner.name}: follower range {extent['low']:.3f} to {extent['high']:.3f} V "
+                     f"({extent['range']:.3f} V)")
+        edges = handover(design, corner)
+        lines.append(f"{corner.name}: switch reference {edges['switch_ref_v']:.3f} V, hand-over at "
+                     f"{edges['handover_v']:.3f} V, n pair on above {edges['n_pair_least_v']:.3f} V")
+        for region in input_range(design, corner):
+            span = f"{region['low']:.2f} to {region['high']:.2f} V"
+            if region["empty"]:
+                lines.append(f"{corner.name}: input range, {region['region']}: empty ({span})")
+            else:
+                lines.append(f"{corner.name}: input range, {region['region']}, {span}: gm1 {region['gm1_us']:.1f} uS, "
+                             f"gbw {region['gbw_mhz']:.2f} MHz, phase margin {region['pm_deg']:.1f} deg")
         for label, room in headroom(design, corner).items():
             lines.append(f"{corner.name}: headroom {label}: {room:.3f} V")
     return lines, misses

@@ -1,0 +1,3 @@
+"""Blocks built from the primitive cells"""
+
+NAMES = ("sb_ota",)

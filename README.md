@@ -23,8 +23,9 @@ Other targets do one part of the work. `make views` builds the views alone.
 the built layouts, and `make checks-rings`, `make checks-symmetry` and
 `make checks-pins` each run one of them. `make crossings` runs every bench at
 the specification's corner crossings that CI leaves out. `make doc-limits`
-writes the datasheet's limit tables from the generators' own tables, and
-`make update-symbols` renews the committed symbols. Outside CI,
+writes the datasheet's limit tables from the generators' own tables,
+`make update-symbols` renews the committed symbols and `make update-schematics`
+the OTA's committed schematic. Outside CI,
 `make rc-extraction` signs off the rows with the pairs and mirrors extracted
 with wire resistance, and `make study-plots` runs the study benches and draws
 the datasheet's plots.
@@ -60,13 +61,13 @@ reason. Those rows are printed by every run and by CI.
 | `surebridge/cells.py` | reads `cells.toml` and runs each entry's generator |
 | `surebridge/build.py` | writes the GDS, SPICE netlist and symbol of every listed cell into `build/` |
 | `surebridge/models.py` | the deck lines that load the kit's combined model set at a corner, as signoff writes them, and the three CI corners |
-| `surebridge/views/` | the SPICE subcircuit and xschem symbol writers (`spice.py`, `xschem.py`, with jinja2 templates) and the writer of the datasheet's limit tables (`limits.py`) |
+| `surebridge/views/` | the SPICE subcircuit and xschem symbol writers (`spice.py`, `xschem.py`, with jinja2 templates), the xschem schematic writer of the blocks (`schematic.py`) and the writer of the datasheet's limit tables (`limits.py`) |
 | `surebridge/checks/` | the guard-ring, symmetry and pin checks (`rings.py`, `symmetry.py`, `pins.py`) and the GDS and netlist reading that they share (`layout.py`) |
 | `surebridge/views/plot.py` | line charts as small SVG files, for the datasheet |
 | `surebridge/measure/` | figures computed from simulation output (whole-period means in `periods.py`) |
 | `surebridge/sizing/` | device mismatch read from the kit's own model files (`mismatch.py`) |
 | `cells.toml` | every signed-off cell with its generator and parameters |
-| `xschem/` | generated symbols, committed and renewed by `make update-symbols` |
+| `xschem/` | generated symbols, committed and renewed by `make update-symbols`; the OTA's generated schematic `sb_ota.sch`, renewed by `make update-schematics`; and the `xschemrc` that finds them |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
 | `benches/` | ngspice benches of the specification's rows and of the project's own, the fet bench's generator (`fet_deck.py`), and under `benches/study/` the chopper's duty-cycle and the mirrors' output-voltage studies with the plot script |
 | `doc/` | user guide (`doc/index.rst`): the library's datasheet with its limit tables and plots (`doc/figures/`), the description of the planned ccia and the design review |
