@@ -44,6 +44,13 @@ Vt2e mid t2e 0
 Vb1e b1e 0 0 ac 0
 Vb2e b2e 0 0 ac 0
 
+* 2 + 4 units
+X6 t1f b1f t2f b2f 0 sb_mim_8x8_2_4
+Vt1f mid t1f 0
+Vt2f mid t2f 0
+Vb1f b1f 0 0 ac 0
+Vb2f b2f 0 0 ac 0
+
 .control
 * drive the first bottom plates
 alter Vb1a ac = 1
@@ -52,6 +59,7 @@ alter Vb1c ac = 1
 alter Vb3c ac = 1
 alter Vb1d ac = 1
 alter Vb1e ac = 1
+alter Vb1f ac = 1
 ac lin 1 1meg 1meg
 let c1a = mag(i(Vt1a))
 let c1b = mag(i(Vt1b))
@@ -59,6 +67,7 @@ let c1c = mag(i(Vt1c))
 let c3c = mag(i(Vt3c))
 let c1d = mag(i(Vt1d))
 let c1e = mag(i(Vt1e))
+let c1f = mag(i(Vt1f))
 
 * then the second
 alter Vb1a ac = 0
@@ -67,12 +76,14 @@ alter Vb1c ac = 0
 alter Vb3c ac = 0
 alter Vb1d ac = 0
 alter Vb1e ac = 0
+alter Vb1f ac = 0
 alter Vb2a ac = 1
 alter Vb2b ac = 1
 alter Vb2c ac = 1
 alter Vb4c ac = 1
 alter Vb2d ac = 1
 alter Vb2e ac = 1
+alter Vb2f ac = 1
 ac lin 1 1meg 1meg
 let ratio_4_4_pct = ((ac1.c1a / mag(i(Vt2a))) / (4 / 4) - 1) * 100
 print ratio_4_4_pct
@@ -86,5 +97,7 @@ let ratio_6_7_pct = ((ac1.c1d / mag(i(Vt2d))) / (6 / 7) - 1) * 100
 print ratio_6_7_pct
 let ratio_3_4_pct = ((ac1.c1e / mag(i(Vt2e))) / (3 / 4) - 1) * 100
 print ratio_3_4_pct
+let ratio_2_4_pct = ((ac1.c1f / mag(i(Vt2f))) / (2 / 4) - 1) * 100
+print ratio_2_4_pct
 .endc
 .end

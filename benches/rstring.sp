@@ -15,11 +15,17 @@ X4 vdd q4 vss sb_rstring_w5p73_l0p51_s1_d1
 Vq4 q4 q4r 0
 Xr4 q4r vss vss sky130_fd_pr__res_xhigh_po_5p73 w=5.73 l=0.51
 
-* the OTA's nulling resistor, two segments against two of the kit's own
+* the OTA's first nulling resistor, two segments against two of the kit's own
 X5 vdd z5 vss sb_rstring_w0p35_l5p6_s2_d1
 Vz5 z5 z5r 0
 Xr5a z5r z5m vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=5.6
 Xr5b z5m vss vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=5.6
+
+* the OTA's nulling resistor of 6.5 um segments, against two of the kit's own
+X6 vdd z6 vss sb_rstring_w0p35_l6p5_s2_d1
+Vz6 z6 z6r 0
+Xr6a z6r z6m vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=6.5
+Xr6b z6m vss vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=6.5
 
 .control
 op
@@ -37,6 +43,8 @@ let ratio_err_pct = (v(q4) / (v(vdd) - v(q4)) - 1) * 100
 print ratio_err_pct
 let ratio_err_pct = (v(z5) / (v(vdd) - v(z5)) - 1) * 100
 print ratio_err_pct
+let ratio_err_pct = (v(z6) / (v(vdd) - v(z6)) - 1) * 100
+print ratio_err_pct
 
 * each ratio once more under its own name, for its sigma over samples
 let ratio_r1_r2_pct = (v(n1) / (v(vdd) - v(n1)) / 10 - 1) * 100
@@ -53,5 +61,7 @@ let ratio_single_pct = (v(q4) / (v(vdd) - v(q4)) - 1) * 100
 print ratio_single_pct
 let ratio_nulling_pct = (v(z5) / (v(vdd) - v(z5)) - 1) * 100
 print ratio_nulling_pct
+let ratio_nulling_l6p5_pct = (v(z6) / (v(vdd) - v(z6)) - 1) * 100
+print ratio_nulling_l6p5_pct
 .endc
 .end

@@ -14,6 +14,7 @@ ARRAYS = {
     "sb_mim_8x8_64_2_64_2": [64, 2, 64, 2],
     "sb_mim_8x8_6_7": [6, 7],
     "sb_mim_8x8_3_4": [3, 4],
+    "sb_mim_8x8_2_4": [2, 4],
 }
 
 
@@ -58,7 +59,7 @@ def test_bench_reads_a_planted_capacitor(mim_deck, tmp_path):
     figures = run(text, [], tmp_path)
     print("ratio_err_pct:", figures["ratio_err_pct"], flush=True)
     assert figures["ratio_err_pct"][1] == pytest.approx(1.0, abs=0.002)
-    for index in (0, 2, 3, 4, 5):
+    for index in (0, 2, 3, 4, 5, 6):
         assert abs(figures["ratio_err_pct"][index]) < 1e-3
 
 

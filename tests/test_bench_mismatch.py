@@ -16,9 +16,10 @@ MIRRORS = ["sb_mirror_nfet_w1_l1_nf2_r4_d2", "sb_mirror_nfet_w5_l2_nf12_r1_d2", 
            "sb_mirror_nfet_w1_l8_nf4_r1_d2"]
 MIRROR_NAMES = ["ratio_n14_pct", "ratio_n11_pct", "ratio_lvt111a_pct", "ratio_lvt111b_pct", "ratio_lvt11_pct",
                 "ratio_lvt11_w27_pct", "ratio_n11_l8_pct"]
-ARRAYS = ["sb_mim_8x8_4_4", "sb_mim_8x8_40_40", "sb_mim_8x8_64_2_64_2", "sb_mim_8x8_6_7", "sb_mim_8x8_3_4"]
+ARRAYS = ["sb_mim_8x8_4_4", "sb_mim_8x8_40_40", "sb_mim_8x8_64_2_64_2", "sb_mim_8x8_6_7", "sb_mim_8x8_3_4",
+          "sb_mim_8x8_2_4"]
 ARRAY_NAMES = ["ratio_4_4_pct", "ratio_40_40_pct", "ratio_64_2a_pct", "ratio_64_2b_pct", "ratio_6_7_pct",
-               "ratio_3_4_pct"]
+               "ratio_3_4_pct", "ratio_2_4_pct"]
 SEED = 3
 
 

@@ -135,3 +135,75 @@ def test_every_part_of_the_design_is_a_listed_cell():
     listed = {entry["name"] for entry in tomllib.loads((ota.ROOT / "cells.toml").read_text())["cell"]}
     for name, generator, params in ota.cells_of(ota.design()):
         assert name in listed, name
+
+
+def test_budget_sums_to_the_supply_row():
+    # 2 x 1.5 uA folding, 1 uA p tail, 8 uA output and five 0.25 uA bias legs
+    point = ota.design()
+    branches = ota.budget(point)
+    print(branches, flush=True)
+    assert sum(branches.values()) == pytest.approx(13.25e-6, rel=1e-9)
+    assert ota.predict(point, models.TT)[0]["supply_current"] == pytest.approx(13.25, rel=1e-9)
+
+
+def test_output_stage_need_by_hand():
+    # 0.5 V over 100 kOhm is 5 uA; 5 pF and 6 units of 8.15 um squared at
+    # 2 fF/um2 (0.80 pF) slewed at 0.5 V/us draw 2.90 uA more
+    need = ota.output_need(ota.design(), models.TT)
+    hand = 5e-6 + (5e-12 + 6 * 2e-15 * 8.15 ** 2) * 0.5e6
+    assert need == pytest.approx(hand, rel=1e-9)
+    assert need == pytest.approx(7.90e-6, abs=0.01e-6)
+
+
+STUDY = {"n_pair": -1.0046, "p_pair": -0.000115, "sources": 0.1252, "sinks": 0.5883, "top_cas_a": 0.0689,
+         "bot_cas_a": 0.0089, "cs": 0.00033, "load": 0.000041}
+
+
+def test_simulated_share_of_the_n_pair_is_its_pelgrom_sigma():
+    # a sensitivity of 1.0046 on one side of the n pair scales its pair sigma, A_VT / sqrt(W L)
+    point = ota.design()
+    shares = ota.simulated_shares(point, STUDY)
+    hand = mismatch.coefficients(ota.NFET, 5.0, 4.0).a_vt / math.sqrt(5.0 * 4.0 * 8) * 1.0046
+    print({name: f"{share * 1e6:.1f} uV" for name, share in shares.items()}, flush=True)
+    assert shares["n_pair"] == pytest.approx(hand, rel=1e-9)
+    # a single part has no second side: the second stage's share is its own sigma times the sensitivity
+    cs = point.part("cs")
+    alone = mismatch.device_sigma(ota.NFET, 5.0, 1.0, 16).vt * 0.00033
+    assert cs.params["nf"] == 16 and shares["cs"] == pytest.approx(alone, rel=1e-9)
+    # the sign of a sensitivity does not matter
+    assert ota.simulated_shares(point, {**STUDY, "n_pair": 1.0046})["n_pair"] == pytest.approx(shares["n_pair"])
+
+
+def test_study_without_a_part_fails():
+    study = {name: value for name, value in STUDY.items() if name != "sinks"}
+    with pytest.raises(ota.SizingError, match="no sensitivity for sinks"):
+        ota.simulated_shares(ota.design(), study)
+
+
+def study_log(tmp_path, lines):
+    path = tmp_path / "run.log"
+    path.write_text("Note: Simulation executed from .control section\n" + "\n".join(lines) + "\n")
+    return path
+
+
+def test_study_log_reads_in_volts_per_volt(tmp_path):
+    lines = [f"dvos_{name}_uv_per_mv = {value * 1e3:.6e}" for name, value in STUDY.items()]
+    found = ota.read_sensitivities(study_log(tmp_path, lines))
+    assert found == pytest.approx(STUDY, rel=1e-6)
+
+
+@pytest.mark.parametrize("change, words", [
+    (lambda lines: lines[:-1], "no sensitivity for load"),
+    (lambda lines: lines[:-1] + ["dvos_load_uv_per_mv = nan"], "not finite"),
+    (lambda lines: lines[:-1] + ["dvos_load_uv_per_mv = 4.1e-2x"], "not a number"),
+])
+def test_study_log_refuses_a_gap(tmp_path, change, words):
+    lines = [f"dvos_{name}_uv_per_mv = {value * 1e3:.6e}" for name, value in STUDY.items()]
+    with pytest.raises(ota.SizingError, match=words):
+        ota.read_sensitivities(study_log(tmp_path, change(lines)))
+
+
+def test_missing_study_log_fails(tmp_path):
+    with pytest.raises(ota.SizingError, match="no such file"):
+        ota.read_sensitivities(tmp_path / "run.log")
+    assert ota.main(["--shares", str(tmp_path / "run.log")]) == 2

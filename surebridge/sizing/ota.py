@@ -2,6 +2,7 @@
 
 import argparse
 import math
+import re
 import sys
 import tomllib
 from dataclasses import dataclass, field
@@ -24,6 +25,7 @@ VCM = 0.9
 IBIAS = 1e-6
 SLEW_TOP = 1.4
 OUTPUT_EXTREMES = (0.4, 1.4)
+SLEW_NEED = 0.5e6
 
 # a current unit of the bias mirrors, and its unit fingers
 N_UNIT = (1.0, 8.0)
@@ -145,7 +147,7 @@ def design():
     ]
     return Design(tail_n=tail_n, tail_p=tail_p, fold=fold, out=out,
                   parts={part.name: part for part in parts},
-                  cc_units=(3, 4), cc_unit=(8.0, 8.0), rz_segments=2, rz_segment=(0.35, 5.6))
+                  cc_units=(2, 4), cc_unit=(8.0, 8.0), rz_segments=2, rz_segment=(0.35, 6.5))
 
 
 # device tables
@@ -356,13 +358,69 @@ def offset_shares(design, corner, n_in, source, sink, top_cas, bot_cas):
     return shares
 
 
+def budget(design):
+    """Current from VDD branch by branch, in A, with the bias current excluded.
+    The n legs' currents are drawn through the p diode and legs, except the
+    vcp feed, whose diode hangs from VDD."""
+    branches = {"folding sources": 2 * design.fold, "p tail": design.tail_p, "output stage": design.out}
+    for name in ("bias_p", "feed_vcn", "feed_vct", "feed_ref", "feed_vcp"):
+        branches[design.part(name).role] = design.part(name).current
+    return branches
+
+
+def output_need(design, corner):
+    """The output stage's least current: the bench resistor's at 1.4 V and
+    the load and Miller capacitors slewed at 0.5 V/us."""
+    return (SLEW_TOP - VCM) / LOAD_R + (LOAD_C + mim_capacitance(design, corner)) * SLEW_NEED
+
+
+# parts whose offset study alters one side only, and the part of the same
+# size that draws the other side's mismatch
+SIDES = {"n_pair": "n_pair", "p_pair": "p_pair", "sources": "sources", "sinks": "sinks",
+         "top_cas_a": "top_cas_b", "bot_cas_a": "bot_cas_b", "cs": None, "load": None}
+
+
+def simulated_shares(design, sensitivities):
+    """Each part's share of the offset sigma in V from the offset study's
+    sensitivities (V of offset per V of threshold on one side): the
+    sensitivity times the threshold sigma of that side from the kit's
+    mismatch terms, and times sqrt(2) where a second side of the same size
+    draws its own mismatch against it."""
+    shares = {}
+    for name, partner in SIDES.items():
+        if name not in sensitivities:
+            raise SizingError(f"the offset study gave no sensitivity for {name}")
+        part = design.part(name)
+        side = mismatch.device_sigma(part.device, part.params["w"], part.length, part.params["nf"]).vt
+        shares[name] = abs(sensitivities[name]) * side * (math.sqrt(2) if partner else 1)
+    return shares
+
+
+def read_sensitivities(path):
+    """The offset study's sensitivities from its run log, in V per V."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: no such file")
+    found = {}
+    for line in path.read_text().splitlines():
+        match = re.match(r"^dvos_(\w+)_uv_per_mv\s*=\s*(\S+)\s*$", line.strip())
+        if match:
+            try:
+                value = float(match.group(2))
+            except ValueError:
+                raise SizingError(f"{path}: {line.strip()!r} is not a number") from None
+            if not math.isfinite(value):
+                raise SizingError(f"{path}: {line.strip()!r} is not finite")
+            found[match.group(1)] = value / 1e3
+    missing = sorted(set(SIDES) - set(found))
+    if missing:
+        raise SizingError(f"{path}: no sensitivity for {', '.join(missing)}")
+    return found
+
+
 def supply_current(design):
-    """Current from VDD with the bias current excluded: the folding sources,
-    the p tail, the output load and the p legs and diodes of the bias."""
-    p_bias = sum(part.current for part in design.parts.values()
-                 if part.name in ("bias_p", "feed_vcn", "feed_vct", "feed_ref"))
-    # the n legs' currents are drawn through the p diode and legs counted above, except the vcp feed
-    return 2 * design.fold + design.tail_p + design.out + p_bias + design.part("feed_vcp").current
+    """Current from VDD with the bias current excluded."""
+    return sum(budget(design).values())
 
 
 def follower_range(design, corner):
@@ -488,6 +546,13 @@ def report(design, corners=models.CI_CORNERS):
         if room < 0 and not stretch:
             misses.append(name)
         lines.append(f"{name:18s}" + "".join(f"{cell:>22s}" for cell in cells) + f"   {where} {verdict}")
+    lines.append("")
+    lines.append("supply current, branch by branch: " +
+                 ", ".join(f"{name} {current * 1e6:.2f} uA" for name, current in budget(design).items()) +
+                 f"; {supply_current(design) * 1e6:.2f} uA in all")
+    for corner in corners:
+        lines.append(f"{corner.name}: output stage {design.out * 1e6:.2f} uA against the "
+                     f"{output_need(design, corner) * 1e6:.2f} uA that 1.4 V into the bench and 0.5 V/us need")
     for corner in corners:
         rows, detail = predictions[corner.name]
         lines.append("")
@@ -576,8 +641,26 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m surebridge.sizing.ota")
     parser.add_argument("--write", action="store_true", help=f"write {DESIGN_FILE.relative_to(ROOT)}")
     parser.add_argument("--out", type=Path, help="write the design point here instead, and print no report")
+    parser.add_argument("--shares", type=Path, metavar="LOG",
+                        help="compare the offset shares with those of an offset study's run log")
     args = parser.parse_args(argv)
     point = design()
+    if args.shares:
+        try:
+            simulated = simulated_shares(point, read_sensitivities(args.shares))
+        except SizingError as err:
+            print(f"error: {err}", file=sys.stderr)
+            return 2
+        predicted = predict(point, models.TT)[1]["shares_uv"]
+        names = {"top_cas_a": "top_cas", "bot_cas_a": "bot_cas"}
+        for name, share in simulated.items():
+            guess = predicted.get(names.get(name, name))
+            guess = f"{guess:7.1f}" if guess is not None else "      -"
+            print(f"{name:10s} predicted {guess} uV, from the study {share * 1e6:7.1f} uV", flush=True)
+        total = math.sqrt(sum(share ** 2 for share in simulated.values()))
+        print(f"{'all':10s} predicted {predict(point, models.TT)[1]['offset_sigma_uv']:7.1f} uV, "
+              f"from the study {total * 1e6:7.1f} uV", flush=True)
+        return 0
     if args.out:
         args.out.parent.mkdir(parents=True, exist_ok=True)
         args.out.write_text(render(point))
