@@ -418,6 +418,31 @@ def read_sensitivities(path):
     return found
 
 
+def part_currents(design):
+    """Each part's drain current in A at 0.9 V common mode, a side for a
+    pair, where the switch has handed the p tail to the n pair."""
+    both = design.tail_n + design.tail_p
+    currents = {"n_pair": both / 2, "p_pair": 0.0, "sources": design.fold, "sinks": design.cascode,
+                "top_cas_a": design.cascode, "top_cas_b": design.cascode, "bot_cas_a": design.cascode,
+                "bot_cas_b": design.cascode, "tail_n": design.tail_n, "tail_cas": both, "tail_p": design.tail_p,
+                "switch": design.tail_p, "steer": design.tail_p}
+    for part in design.parts.values():
+        currents.setdefault(part.name, part.current or UNIT_CURRENT)
+    return currents
+
+
+def design_table(design, corner):
+    """Rows of the design point: part, cell, W/L a finger, fingers, current and gm/ID."""
+    rows = []
+    for name, current in part_currents(design).items():
+        part = design.part(name)
+        # the triode devices sit far from the tables' drain voltage
+        saturated = current and not name.endswith("_triode")
+        gm_id = operating_point(part, corner, current, vsb=0.3 if name == "n_pair" else 0).gm_id if saturated else None
+        rows.append((name, part.cell(), f"{part.params['w']:g}/{part.length:g}", part.params["nf"], current, gm_id))
+    return rows
+
+
 def supply_current(design):
     """Current from VDD with the bias current excluded."""
     return sum(budget(design).values())
@@ -546,6 +571,12 @@ def report(design, corners=models.CI_CORNERS):
         if room < 0 and not stretch:
             misses.append(name)
         lines.append(f"{name:18s}" + "".join(f"{cell:>22s}" for cell in cells) + f"   {where} {verdict}")
+    lines.append("")
+    lines.append(f"design point at {corners[0].name}: part, cell, W/L of a finger in um, fingers (a side for a "
+                 "pair), current in uA (a side), gm/ID in 1/V")
+    for name, cell, size, fingers, current, gm_id in design_table(design, corners[0]):
+        lines.append(f"  {name:12s} {cell:36s} {size:8s} {fingers:3d} {current * 1e6:6.2f} "
+                     + (f"{gm_id:6.1f}" if gm_id else "     -"))
     lines.append("")
     lines.append("supply current, branch by branch: " +
                  ", ".join(f"{name} {current * 1e6:.2f} uA" for name, current in budget(design).items()) +
