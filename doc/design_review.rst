@@ -20,9 +20,9 @@ would.
 At present the repository holds the primitive library (fet arrays, guard
 rings, pairs, mirrors, the chopper, resistor strings and MIM arrays) with the
 benches of its own specification and the project's ring, symmetry and pin
-checks. No block (ota, diffamp or ccia) and no sizing code exists yet, and
-the whole-period average is the only measurement code. Every finding on a
-block is therefore still open.
+checks, the gm/ID tables and the OTA's sizing code, and the OTA's schematic
+with its benches. The OTA is not laid out yet, and the difference amplifier
+and the ccia do not exist, so every finding on them is still open.
 
 Findings R1 to R13
 ==================
@@ -131,7 +131,8 @@ each check.
        L = 8 um) against the 80 dB gain row.
      - Folded-cascode first stage, shared with the CCIA core.
      - ota ac bench at three corners on the schematic before layout.
-     - ota ac bench, not built yet
+     - ota ac bench: 91.6 to 94.4 dB on the schematic (see "Two-stage
+       Miller OTA")
    * - R10
      - minor
      - The noise budget was about 40 % low. The pair alone gives 30 nV/rtHz
@@ -167,6 +168,91 @@ each check.
      - mc bench prints both figures. A patch that swaps R1 and R2 in the
        delta computation must fail its pytest.
      - diffamp mc bench and measurement code, not built yet
+
+Findings R14 to R21
+===================
+
+R14 to R21 come from studies of the OTA's swing, CMRR, offset, headroom and
+slew rows, made before the OTA was sized. The last column gives the run or
+test that now carries each check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Test or run
+   * - R14
+     - serious
+     - The swing row is read on a unity-gain follower, so it is the input
+       common-mode range. An nfet_01v8 pair alone needs 0.79 V at ss_cold, so a
+       follower tracks only from 0.79 to 1.47 V.
+     - Complementary input: an nfet_01v8 pair and a pfet_01v8_lvt pair with its
+       n-well on its source, summed in the folded cascode.
+     - The sizing code prints the follower range, gm1, GBW and phase margin
+       region by region. The follower study at ss_cold (make ota-study,
+       2d2e90b): the n pair turns off below 0.487 V, the p pair above 0.706 V,
+       and the follower tracks from 0.026 to 1.458 V.
+   * - R15
+     - serious
+     - Where both pairs conduct, the offset is the gm-weighted mean of the two
+       pairs' offsets, and the weights move with the common mode: about 65 to
+       69 dB of CMRR against the 80 dB row.
+     - A current switch hands the p tail to the n pair below 0.9 V.
+     - CMRR against common mode at tt over 40 samples (make ota-study,
+       2d2e90b): the worst sample holds 82.6 dB at 0.9 V but 79.1 dB at 0.8 V
+       and 49.3 dB at 0.6 V, where both pairs conduct.
+   * - R16
+     - serious
+     - With 1 uA tails and 1.5 uA of folding current the folding devices alone
+       give 1.7 to 1.9 mV of offset sigma.
+     - Long folding devices at low gm/ID. The sizing code sums every device's
+       share.
+     - Offset sigma of 469 uV over 40 samples against 685 uV from the sizing
+       code and 510 uV from the offset study's sensitivities (make ota-study,
+       2d2e90b).
+   * - R17
+     - serious
+     - With a p common-source second stage the first stage's top stack has 0.1
+       to 0.24 V at ff_hot and the gain falls below about 45 dB.
+     - nfet_01v8 common-source second stage with a pfet_01v8_lvt load.
+     - The sizing code prints each stack's headroom at both output extremes.
+       Gain at ff_hot is 91.6 dB on the schematic (signoff run, 2d2e90b).
+   * - R18
+     - serious
+     - While slewing to 1.4 V a class-A load needs 8.5 uA, not 7, and the first
+       stage slews at only 0.43 V/us at 1.0 MHz.
+     - The budget counts the slew current. Class A at 8 uA fits the 15 uA row.
+     - The sizing code prints the budget (13.25 uA) and the output stage's need
+       (7.84 to 7.95 uA). Slew of 0.93 to 0.98 V/us with the 0.4 to 1.4 V step
+       at three corners (signoff run, 2d2e90b).
+   * - R19
+     - minor
+     - The difference amplifier's mc bench subtracts the OTA input with the
+       drawn ratio instead of the sample's.
+     - Subtract with each sample's measured ratio.
+     - A pytest of the subtraction with a ratio 2 % off the drawn one. Not
+       built yet, because the difference amplifier does not exist.
+   * - R20
+     - minor
+     - The kit's ngspice library costs about 15 s of CPU a run only to load.
+     - The sizing code and every own simulation use the model set that signoff
+       writes into its decks.
+     - The gm/ID tables are built with that set (make tables), which prints
+       each table's build time.
+   * - R21
+     - serious
+     - A trial schematic met every row but CMRR: 72.9 dB nominal at ss_cold,
+       where 0.9 V lies in the hand-over, and 77.4 dB for the worst of 40
+       samples at tt.
+     - Hand-over below 0.9 V at every corner, a cascoded n tail, and larger
+       cascodes and sinks (attempts 1 to 4 in "Two-stage Miller OTA").
+     - CMRR nominal at ss_cold of 122.1 dB and worst of 40 samples at tt of
+       82.6 dB (signoff run, 2d2e90b). The sizing code's mismatch model
+       predicts 77.4 dB at tt and reports it as a miss.
 
 Second review, cases S1 to S4
 =============================

@@ -10,5 +10,6 @@ amplifier for resistive bridges. These pages are the user guide.
    :maxdepth: 2
 
    primitives
+   ota
    ccia_plan
    design_review

@@ -899,6 +899,46 @@ which sets its common-mode rejection. The MIM and resistor figures are not
 compared with a prediction, because ``surebridge.sizing.mismatch`` reads
 only the fets' terms.
 
+Cells of the OTA
+----------------
+
+The OTA's design point (see "Two-stage Miller OTA") added 27 cells to
+``cells.toml``: fet arrays and single fets of its bias, tails, cascodes and
+second stage, four pairs, an nfet 1:1 mirror, two MIM arrays and two nulling
+resistors. Each is signed off with the rest of the library and has a row in
+the bench of its family. The matched ones print these sigmas over 30 samples
+at tt, from the run of ``make`` on the tree of 2d2e90b:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Cell
+     - Offset or ratio sigma
+   * - ``sb_pair_nfet_w5_l4_nf8_d2``, the n input pair
+     - 469 uV
+   * - ``sb_pair_pfetlvt_w5_l4_nf16_d2``, the p input pair
+     - 839 uV
+   * - ``sb_pair_pfetlvt_w0p75_l16_nf4_d2``, the folding sources
+     - 1438 uV
+   * - ``sb_pair_nfet_w4_l16_nf8_d2``, the folding sinks
+     - 163 uV
+   * - ``sb_mirror_nfet_w1_l8_nf4_r1_d2``, the steering mirror
+     - 1.46 %
+   * - ``sb_mim_8x8_2_4`` and ``sb_mim_8x8_3_4``
+     - 0.047 % and 0.036 %
+   * - ``sb_rstring_w0p35_l6p5_s2_d1`` and ``sb_rstring_w0p35_l5p6_s2_d1``
+       against two of the kit's own segments
+     - 3.45 % and 2.84 %
+
+By Pelgrom's law with the kit's terms the n input pair would read 384 uV,
+the p input pair 861 uV and the folding sinks 214 uV, within the band of 30
+samples. The folding sources
+would read 2.22 mV, so their 1.44 mV lies outside the band. The reason for
+the difference has not been found yet. ``sb_mim_8x8_3_4`` and
+``sb_rstring_w0p35_l5p6_s2_d1`` were the first design point's and stay in
+the library.
+
 Wire resistance
 ---------------
 

@@ -1,0 +1,720 @@
+=======================
+Two-stage Miller OTA
+=======================
+
+sb_ota is the project's general-purpose operational transconductance
+amplifier. Its input stage is a complementary folded cascode: an nfet_01v8
+pair and a pfet_01v8_lvt pair, whose n-well rides on its common source, both
+fold into one pair of cascoded branches. A current switch hands the p pair's
+tail to the n pair once the common mode has risen far enough for the n pair
+to carry it, so that at the 0.9 V of the specification's benches only the n
+pair works. An nfet_01v8 common-source stage with a pfet_01v8_lvt current
+source load drives the output, and a MIM Miller capacitor in series with a
+res_xhigh_po nulling resistor compensates the loop. Every device is a cell of
+the primitive library, and the block holds no ideal element.
+
+The specification is the OTA's part of the project's sign-off limits: the
+rows name the load (5 pF and 100 kOhm to 0.9 V), the bias current (1 uA into
+IBIAS) and the three CI corners. The block is not laid out yet, so every
+figure on this page is from the schematic.
+
+Ports
+=====
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 76
+
+   * - Port
+     - Direction
+     - Function
+   * - VDD
+     - supply
+     - 1.62 to 1.98 V
+   * - VSS
+     - supply
+     - ground, also the substrate
+   * - INP
+     - input
+     - non-inverting input
+   * - INN
+     - input
+     - inverting input
+   * - OUT
+     - output
+     - class-A output with an 8 uA current source to VDD
+   * - IBIAS
+     - input
+     - 1 uA drawn from a current source at VDD into an nfet diode
+
+The netlist is written from the design point by ``surebridge/blocks/ota.py``
+into ``build/netlist/sb_ota.spice``, with the subcircuit of every primitive
+it uses ahead of it. The same circuit is typed out as the xschem schematic
+``xschem/sb_ota.sch``. A test netlists the schematic with xschem, compares it
+instance by instance with the Python netlist and simulates both once. Both
+files are rebuilt by ``make views`` and compared with the committed ones in
+sign-off.
+
+Circuit
+=======
+
+The bias starts from the IBIAS diode (an nfet 1/8 um array of four fingers).
+Its mirror sets the n tail to 1 uA and feeds four 0.25 uA legs: one into the
+p reference diode (lvt 0.5/16 um), whose gate voltage vbp sets the p tail
+(1 uA), the two folding sources (1.5 uA each) and the output load (8 uA), and
+three into the cascode bias diodes. Each cascode bias is a diode of the
+cascode's own geometry on a long triode device, so the cascodes hold the
+devices below them just out of triode.
+
+The n pair (5/4 um, eight fingers a side) sits on a cascoded n tail. The
+p pair (5/4 um, sixteen fingers a side) sits on the p tail beside the current
+switch, a wide lvt device whose gate is held at the voltage an n input finger
+needs over a triode device. When the common mode rises, the switch takes the
+p tail, and an nfet mirror adds that current to the n tail, so gm1 stays
+nearly constant across the hand-over and the n pair carries both tails at
+0.9 V.
+
+The folded branches are lvt current sources at the top, lvt cascodes, nfet
+cascodes and an nfet low-voltage cascode mirror at the bottom, whose sinks
+take their gate from the mirror side's drain. The second stage is an nfet
+5/1 um array of 16 fingers at 8 uA with an lvt 2/16 um load of eight
+fingers. The Miller capacitor (six 8 um MIM units of sb_mim_8x8_2_4, both
+capacitors in parallel) has its bottom plate on OUT, and the nulling
+resistor (two 6.5 um segments of res_xhigh_po, 0.35 um wide) joins its top
+plate to the first stage's output.
+
+Design point
+============
+
+The sizing code works from gm/ID tables of nfet_01v8 and pfet_01v8_lvt, swept
+in ngspice at the three CI corners with the model set that signoff writes
+into its decks. ``make tables`` writes the 12 tables in about 7 s on one
+core, and sign-off compares the committed ones under
+``surebridge/sizing/tables/`` with a fresh build. A lookup refuses a point
+outside a table and a length that the table does not hold.
+
+``make sizing`` prints the design point from the gm/ID tables, every row's
+predicted figure at each corner and the studies below. The figures in this
+section are from ``make sizing`` at commit 7772552. Currents are at 0.9 V
+common mode, for one side of a pair; gm/ID is at tt. The triode devices are
+left without gm/ID, since they sit far from the tables' drain voltage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 38 12 8 12 14
+
+   * - Part
+     - Cell
+     - W/L (um)
+     - Fingers
+     - Current (uA)
+     - gm/ID (1/V)
+   * - n_pair
+     - sb_pair_nfet_w5_l4_nf8_d2
+     - 5/4
+     - 8
+     - 1.00
+     - 23.7
+   * - p_pair
+     - sb_pair_pfetlvt_w5_l4_nf16_d2
+     - 5/4
+     - 16
+     - 0
+     - off at 0.9 V
+   * - sources
+     - sb_pair_pfetlvt_w0p75_l16_nf4_d2
+     - 0.75/16
+     - 4
+     - 1.50
+     - 4.0
+   * - sinks
+     - sb_pair_nfet_w4_l16_nf8_d2
+     - 4/16
+     - 8
+     - 0.50
+     - 21.5
+   * - top_cas_a, top_cas_b
+     - sb_pfetlvt_w4_l4_nf4_d1
+     - 4/4
+     - 4
+     - 0.50
+     - 15.2
+   * - bot_cas_a, bot_cas_b
+     - sb_nfet_w2_l2_nf2_d1
+     - 2/2
+     - 2
+     - 0.50
+     - 21.7
+   * - tail_n
+     - sb_nfet_w1_l8_nf4_d1
+     - 1/8
+     - 4
+     - 1.00
+     - 14.0
+   * - tail_cas
+     - sb_nfet_w4_l1_nf4_d1
+     - 4/1
+     - 4
+     - 2.00
+     - 22.3
+   * - tail_p
+     - sb_pfetlvt_w0p5_l16_nf4_d1
+     - 0.5/16
+     - 4
+     - 1.00
+     - 4.0
+   * - switch
+     - sb_pfetlvt_w5_l1_nf32_d1
+     - 5/1
+     - 32
+     - 1.00
+     - 20.5
+   * - steer
+     - sb_mirror_nfet_w1_l8_nf4_r1_d2
+     - 1/8
+     - 4
+     - 1.00
+     - 14.0
+   * - ref_replica, ref_triode
+     - sb_nfet_w5_l4_nf1, sb_nfet_w1_l1_nf1
+     - 5/4, 1/1
+     - 1
+     - 0.25
+     - 22.1
+   * - bias_n
+     - sb_nfet_w1_l8_nf4_d1
+     - 1/8
+     - 4
+     - 1.00
+     - 14.0
+   * - feed_vbp, feed_vcp
+     - sb_nfet_w1_l8_nf1_d1
+     - 1/8
+     - 1
+     - 0.25
+     - 14.0
+   * - bias_p, feed_vcn, feed_vct, feed_ref
+     - sb_pfetlvt_w0p5_l16_nf1_d1
+     - 0.5/16
+     - 1
+     - 0.25
+     - 4.0
+   * - vcp_diode, vcp_triode
+     - sb_pfetlvt_w4_l4_nf1, sb_pfetlvt_w1_l16_nf1
+     - 4/4, 1/16
+     - 1
+     - 0.25
+     - 13.1
+   * - vcn_diode, vcn_triode
+     - sb_nfet_w2_l2_nf1, sb_nfet_w1_l12_nf1
+     - 2/2, 1/12
+     - 1
+     - 0.25
+     - 21.7
+   * - vct_diode, vct_triode
+     - sb_nfet_w4_l1_nf1, sb_nfet_w1_l8_nf1
+     - 4/1, 1/8
+     - 1
+     - 0.25
+     - 23.2
+   * - cs
+     - sb_nfet_w5_l1_nf16_d1
+     - 5/1
+     - 16
+     - 8.00
+     - 22.6
+   * - load
+     - sb_pfetlvt_w2_l16_nf8_d1
+     - 2/16
+     - 8
+     - 8.00
+     - 4.0
+   * - miller
+     - sb_mim_8x8_2_4
+     - 8/8
+     - 6 units
+     - 0.80 pF
+     -
+   * - nulling
+     - sb_rstring_w0p35_l6p5_s2_d1
+     - 0.35/6.5
+     - 2 segments
+     - 74 kOhm
+     -
+
+The design point is written to ``design/ota.toml`` by
+``python -m surebridge.sizing.ota --write`` and compared with a fresh one in
+sign-off. Every cell it names is listed in ``cells.toml`` and signed off with
+the primitives, and each has a row in their benches.
+
+The supply current is 13.25 uA by the budget: 3.00 uA in the folding
+sources, 1.00 uA in the p tail, 8.00 uA in the output stage and five bias
+legs of 0.25 uA. The output stage must carry the 5 uA that 100 kOhm draws at
+1.4 V plus 0.5 V/us into the load and Miller capacitors, which is 7.90 uA at
+tt, 7.95 uA at ss_cold and 7.84 uA at ff_hot. Class A fits the 15 uA row, so
+the output stage is not class AB.
+
+Predicted and simulated figures
+===============================
+
+The predictions are from ``make sizing`` at 7772552. The schematic figures
+are from ``signoff run signoff/ota.toml`` at 2d2e90b, which differs from
+7772552 only in the sizing code's printing. CMRR and offset are taken over 40
+mismatch samples at tt. The CMRR row is the worst sample, and the offset row
+is the mean plus and minus three sigma.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 11 11 11 11 11 11
+
+   * - Row (limit)
+     - Unit
+     - tt predicted
+     - tt schematic
+     - ss_cold predicted
+     - ss_cold schematic
+     - ff_hot predicted
+     - ff_hot schematic
+   * - dc_gain (at least 80)
+     - dB
+     - 111
+     - 93.6
+     - 115
+     - 94.4
+     - 102
+     - 91.6
+   * - gbw (at least 1)
+     - MHz
+     - 2.69
+     - 2.09
+     - 4.21
+     - 3.27
+     - 1.99
+     - 1.30
+   * - phase_margin (at least 60)
+     - deg
+     - 89.8
+     - 68.3
+     - 105
+     - 68.4
+     - 71.4
+     - 63.8
+   * - cmrr (at least 80)
+     - dB
+     - 77.4
+     - 82.6
+     - 80.6
+     -
+     - 75.7
+     -
+   * - psrr (at least 70)
+     - dB
+     - 106
+     - 130
+     - 114
+     - 115
+     - 93.6
+     - 130
+   * - offset (within 3000)
+     - uV
+     - 2060
+     - -1274 to 1539
+     - 2040
+     -
+     - 2090
+     -
+   * - supply_current (at most 15)
+     - uA
+     - 13.2
+     - 13.0
+     - 13.2
+     - 13.4
+     - 13.2
+     - 12.6
+   * - slew (at least 0.5)
+     - V/us
+     - 1.26
+     - 0.977
+     - 1.23
+     - 0.980
+     - 1.28
+     - 0.933
+   * - swing (at least 1)
+     - V
+     - 1.20
+     - 1.54
+     - 1.13
+     - 1.46
+     - 1.24
+     - 1.55
+   * - bridge (within 1)
+     - %
+     - 0.0004
+     - -0.0020
+     - 0.0004
+     - -0.0018
+     - 0.0010
+     - -0.0025
+
+Every row is met on the schematic at the three corners and over the 40
+samples. The worst CMRR sample is sample 38 at 82.6 dB, and the median of the
+40 samples is 94.5 dB. Without mismatch, CMRR is 124.3 dB at tt, 122.1 dB at
+ss_cold and 119.0 dB at ff_hot. The offset sigma is 469 uV about a mean of
+132 uV. The sizing code's own rule reports its CMRR prediction as a miss at
+tt and ff_hot. The prediction is conservative, as explained below.
+
+These differences exceed 3 dB or 20 %:
+
+* Gain (10 to 21 dB lower) and GBW (22 to 35 % lower). The top folding
+  sources run in triode on the schematic: at tt their source-drain voltage is
+  0.33 V against a saturation voltage of 0.475 V. The top cascode bias puts
+  the cascodes' sources at 1.47 V, and the sizing code checks the stack's
+  total headroom but not where that bias sets it. In triode the sources'
+  output conductance lowers the first stage's output resistance, and it takes
+  part of the signal current from the n pair before the cascode passes it on.
+  gm1 itself is 20.7 uS on the schematic against 23.7 uS from the tables.
+* Phase margin (8 to 37 deg lower). The sizing model has the Miller pole, the
+  second-stage pole, the nulling zero and the mirror's doublet. It leaves out
+  the poles of the folding nodes and the cascode sources. At ss_cold it puts
+  the zero below the crossing, which is how it reaches 105 deg.
+* CMRR over mismatch (5 dB pessimistic at tt). The model moves every load's
+  offset with the full body-effect slope of gm1. Nominal CMRR is 4 to 10 dB
+  above the model's 115 dB, whose fold asymmetry of one third is an estimate.
+* PSRR (24 to 36 dB higher at tt and ff_hot). The model counts only the
+  sources' output conductance, which the cascode bias partly cancels.
+* Offset (3 sigma of 1.41 mV against 2.06 mV). The sources in triode give
+  half the share that the sizing code gives them (see "Offset shares").
+* Slew (22 to 27 % lower). The model charges the load and the Miller
+  capacitor with the load's full 8 uA. Above about 1.35 V at tt the load
+  leaves saturation (the headroom study gives -0.05 V at 1.4 V), so the edge
+  slows as it nears 1.4 V.
+* Swing (0.31 to 0.34 V wider). The model ends the range where an output
+  device reaches its saturation voltage plus 50 mV. The follower still tracks
+  within 10 mV further out, because the loop gain stays high with the output
+  devices in triode.
+
+The sources in triode were tried out of triode in attempt 5 below. That raised
+gain and GBW but left CMRR with 0.2 dB of margin, so the design keeps them as
+they are.
+
+Studies
+=======
+
+The studies run on the schematic with ``make ota-study``, outside CI. The
+figures below are from ``make ota-study`` at 2d2e90b.
+
+Input range (R14)
+-----------------
+
+A unity-gain follower ramps its input from 0 V to VDD in 400 us at ss_cold.
+One finger of each pair is probed.
+
+* The n pair carries under a tenth of its tail below 0.487 V.
+* The p pair carries under a tenth of its tail above 0.706 V.
+* Between the two, both pairs conduct.
+* The follower tracks within 10 mV from 0.026 V to 1.458 V. The error is
+  -0.19 mV at 0.9 V and at most 9.9 mV inside the range.
+
+The sizing code predicts the hand-over at 0.651 V at ss_cold, with the n pair
+on above 0.822 V. It therefore reports a gap in which neither pair has its
+whole tail. The schematic shows an overlap instead: the n tail and its
+cascode keep sinking their current down to 0.49 V with the cascode in triode,
+which the sizing code's sum of saturation voltages does not allow for. With
+the p pair alone the sizing code predicts a GBW of 1.07, 1.18 and 0.99 MHz at
+tt, ss_cold and ff_hot, and with the n pair on both tails 2.69, 4.21 and
+1.99 MHz.
+
+Common-mode rejection against common mode (R15, R21)
+----------------------------------------------------
+
+The open-loop bench is run with the input common mode stepped from 0.6 to
+1.2 V. Each step reads the differential and common-mode gains at 0.1 Hz.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - CMRR (dB) at a common mode of
+     - 0.6 V
+     - 0.7 V
+     - 0.8 V
+     - 0.9 V
+     - 1.0 V
+     - 1.2 V
+   * - tt, sample 38 (worst at 0.9 V)
+     - 49.3
+     - 65.5
+     - 79.1
+     - 82.6
+     - 83.9
+     - 85.5
+   * - tt, least of 40 samples
+     - 43.6
+     - 59.0
+     - 76.3
+     - 82.6
+     - 83.9
+     - 85.5
+   * - tt, median of 40 samples
+     - 52.4
+     - 68.5
+     - 87.7
+     - 94.5
+     - 96.0
+     - 98.1
+   * - ss_cold, no mismatch
+     - 65.6
+     - 82.9
+     - 103.0
+     - 122.1
+     - 125.6
+     - 122.9
+
+Where both pairs conduct, the offset is the transconductance-weighted mean of
+the two pairs' offsets, so CMRR falls to 44 to 65 dB near 0.6 V, as R15 found.
+From 0.9 V up only the n pair works, and the worst sample holds 82.6 to
+85.5 dB. At 0.8 V the worst sample is already 79.1 dB. The hand-over lies
+close below the specification's 0.9 V, so a bench at a lower common mode
+would not meet the row.
+
+Offset shares (R16)
+-------------------
+
+The offset study shifts the threshold of one side of each matched group by
+1 mV on the schematic at tt and reads the follower's offset. Each share is
+that sensitivity times the side's threshold sigma from the kit's mismatch
+terms, times the square root of two where an equal side draws against it.
+``python -m surebridge.sizing.ota --shares LOG`` prints the comparison.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 26 26
+
+   * - Group
+     - Sensitivity (uV/mV)
+     - Sizing code (uV)
+     - Study (uV)
+   * - n_pair
+     - -1004
+     - 384
+     - 386
+   * - sources
+     - 125
+     - 559
+     - 279
+   * - sinks
+     - 589
+     - 97
+     - 126
+   * - top cascodes
+     - 69
+     - 8
+     - 133
+   * - bottom cascodes
+     - 9
+     - 3
+     - 17
+   * - p_pair, cs, load
+     - under 0.6
+     - not counted
+     - under 1
+   * - all (root sum of squares)
+     -
+     - 685
+     - 510
+
+The 40 samples give a sigma of 469 uV, 8 % under the study's 510 uV. With 40
+samples the sigma itself is uncertain by about 11 %. The sources in triode
+move the share from the sources to the top cascodes: a cascode's threshold
+sets the sources' drain voltage, and in triode that sets their current.
+
+Headroom and gain at ff_hot (R17)
+---------------------------------
+
+By the sizing code the first stage's top stack has 0.73, 0.59 and 0.85 V of
+room over its saturation voltages at tt, ss_cold and ff_hot, and the bottom
+stack 0.42, 0.52 and 0.29 V. On the schematic the first stage's output sits
+at 0.54 V at tt, and the gain row at ff_hot is 91.6 dB. The second stage's
+load reaches the edge of saturation at an output of 1.40 V, with -0.05 V of
+room at tt, -0.14 V at ss_cold and 0.00 V at ff_hot.
+
+Slew and budget (R18)
+---------------------
+
+With the 0.4 to 1.4 V step of the tran bench the follower slews at 0.977,
+0.980 and 0.933 V/us at tt, ss_cold and ff_hot. The first stage would slew
+both tails into Cc at 2.5 V/us at tt by the sizing code, so the output stage
+sets the rate. GBW with the p pair alone is 0.99 MHz at ff_hot by the sizing
+code, against R18's 1.16 MHz at ss_cold, where it predicts 1.18 MHz.
+
+Corner crossings
+================
+
+``make crossings`` runs every bench at the six crossings of supply,
+temperature, process and passives that CI leaves out. The figures below are
+from ``signoff run signoff/ota_crossings.toml`` at 2d2e90b, on the
+schematic. CMRR and offset are taken over the same 40 samples at tt as in CI.
+Every row is met.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 9 9 9 9 9 9 9 9
+
+   * - Corner
+     - Gain (dB)
+     - GBW (MHz)
+     - PM (deg)
+     - PSRR (dB)
+     - Idd (uA)
+     - Slew (V/us)
+     - Swing (V)
+     - Bridge (%)
+   * - ss, 1.62 V, 125 C, high passives
+     - 90.7
+     - 1.38
+     - 78.5
+     - 127.1
+     - 13.6
+     - 0.920
+     - 1.39
+     - -0.0028
+   * - ff, 1.62 V, 125 C, low passives
+     - 90.8
+     - 1.28
+     - 63.6
+     - 125.2
+     - 12.4
+     - 0.810
+     - 1.39
+     - -0.0028
+   * - ss, 1.62 V, -40 C, low passives
+     - 94.4
+     - 2.64
+     - 63.1
+     - 115.2
+     - 13.4
+     - 1.03
+     - 1.46
+     - -0.0018
+   * - ff, 1.98 V, 125 C, high passives
+     - 91.6
+     - 1.15
+     - 78.6
+     - 129.9
+     - 12.6
+     - 0.882
+     - 1.55
+     - -0.0025
+   * - sf, 1.8 V, 27 C
+     - 93.1
+     - 2.10
+     - 69.0
+     - 133.3
+     - 13.0
+     - 0.983
+     - 1.55
+     - -0.0022
+   * - fs, 1.8 V, 27 C
+     - 94.3
+     - 2.04
+     - 69.4
+     - 126.9
+     - 13.1
+     - 0.980
+     - 1.53
+     - -0.0019
+
+The least phase margin is 63.1 deg (ss, -40 C, low passives), and the least
+GBW is 1.15 MHz (ff, 125 C, high passives).
+
+Attempts
+========
+
+Attempts 1 to 4 were simulated on a trial netlist of kit devices with a
+script that is not in the repository. Their figures are working notes, not
+runs of record. Attempts 5 and 6 were run through ``signoff sim`` on the
+schematic of sb_ota.
+
+1. Both pairs on at 0.9 V, as in the plan's feasibility trial: CMRR 72.9 dB
+   nominal at ss_cold and 77.4 dB for the worst sample at tt.
+2. A current switch and a steering mirror hand the p tail to the n pair below
+   0.9 V, with a simple n tail and 1 um cascodes. The worst of the mismatch
+   samples fell to about 69 dB, because the n branch's own common-mode
+   sensitivity under mismatch was left.
+3. The n tail was cascoded, the cascodes and sinks were made larger, and the
+   top cascode bias was moved down over a triode device. The worst sample
+   reached 82.8 dB.
+4. A narrower p current unit (0.5/16 um) gave 83.4 dB for the worst sample.
+   This is the design point of the first schematic (commit cf29708). It met
+   every CI row, but ``make crossings`` found a GBW of 0.953 MHz at ff,
+   1.98 V, 125 C with high passives.
+5. A 0.5/16 um triode device under the top cascode bias brought the folding
+   sources out of triode. GBW rose to 1.29 MHz at ff_hot and gain to
+   95.4 dB, but the worst CMRR sample fell to 80.2 dB, the offset's 3 sigma
+   rose to 1.90 mV, and 5 of 40 offset runs failed to converge under gmin
+   stepping. This attempt was dropped.
+6. Six Miller units instead of seven and 6.5 um nulling segments instead of
+   5.6 um (commit 2d2e90b). GBW is at least 1.15 MHz at every corner and
+   crossing, and the phase margin at least 63.1 deg. This is the design
+   point above. Longer nulling resistors were tried on attempt 5's circuit
+   first: three 5.6 um segments dropped the phase margin to 30 deg at
+   ss_cold, because the zero then lies far below the crossing.
+
+Benches
+=======
+
+One ngspice deck a bench lies under ``benches/ota/``. Each prints the
+figures that the specification names, and a post script
+(``python3 -m surebridge.measure.ota``) reads the waveforms that a deck
+writes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 30 58
+
+   * - Bench
+     - Figures
+     - How
+   * - ac
+     - gain_db, gbw_mhz, pm_deg, cmrr_db, psrr_db
+     - Open loop, with OUT fed back to INN through 1 GOhm against 1 F, which
+       closes the loop below 1e-10 Hz. The sweep starts at 0.1 Hz. CMRR and
+       PSRR are read at 0.1 Hz from the differential gain and the gain from
+       the common mode or from VDD.
+   * - op
+     - vos_uv, idd_ua
+     - Unity-gain follower at 0.9 V. IBIAS is fed from a source of its own,
+       so the VDD current excludes it.
+   * - tran
+     - slew_v_us, swing_v
+     - Follower with a 0.4 to 1.4 V step and back, with 10 ns edges. Slew is
+       the lesser of the rise and fall between 10 % and 90 % of the step.
+       Then a ramp from 0 V to VDD over 400 us, and swing is the input range
+       about 0.9 V over which the output tracks within 10 mV.
+   * - bridge
+     - ud_err_pct
+     - Two followers on a full bridge of 1 kOhm arms at dR/R = 1 % from
+       1.8 V, against Ud = (dR/R) Ub = 18 mV.
+
+The operating points start by source stepping (the option gminsteps=0).
+Under gmin stepping, the node between the Miller capacitor and the nulling
+resistor can run away, and the kit's res_xhigh_po model then overflows. The
+step's edges take 10 ns for the same model: with 1 ns edges, at fs, the node
+ran to -13 kV and stayed there, and the follower's output stuck at -67 mV.
+The swing is read from a slow ramp, not a DC sweep. Under the sign-off
+tool's HSPICE compatibility mode, ngspice fell back to gmin stepping at every
+point of the sweep, which took 240 s.
+
+The bench times are the CPU seconds of one run at tt on one core: ac 4.2 s,
+op 2.5 s, tran 15.2 s and bridge 4.2 s. CI runs ac and op at 3 corners and
+40 samples and tran and bridge at 3 corners, which is about 350 s of CPU.
+
+Open items
+==========
+
+* The layout is not drawn yet. Every row stands in the pending list as met
+  on the schematic, and the area row is not measured.
+* The sizing code reports its own CMRR prediction as a miss at tt and ff_hot,
+  while the schematic meets the row by 2.6 dB.
+* The sizing code misses the bias that puts the folding sources in triode,
+  and its phase-margin model leaves out the folding nodes' poles.

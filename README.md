@@ -5,9 +5,10 @@ klayout.db: fet finger arrays, guard rings, common-centroid pairs,
 interdigitated mirrors, a transmission-gate chopper, res_xhigh_po strings and
 MIM capacitor arrays. Each cell comes with a SPICE subcircuit and an xschem
 symbol generated from the same source. Three blocks built only from these
-primitives are planned to prove them: a two-stage Miller OTA, a difference
-amplifier, and a duty-cycled chopper instrumentation amplifier for resistive
-bridges. None of the blocks is built yet.
+primitives prove them: a two-stage Miller OTA, a difference amplifier, and a
+duty-cycled chopper instrumentation amplifier for resistive bridges. The OTA
+is sized and benched on its schematic; its layout, the difference amplifier
+and the ccia are not built yet.
 
 ## Set-up
 
@@ -15,7 +16,7 @@ Two commands do all the set-up, from the repository's root:
 
 | command | what it does |
 | --- | --- |
-| `make` | creates the Python environment, builds every cell's GDS, SPICE netlist and symbol into `build/`, runs the project's own layout checks, and runs `signoff run` on each configuration named in `CONFIGS` (`primitives` unless you set it) |
+| `make` | creates the Python environment, builds every cell's GDS, SPICE netlist and symbol into `build/`, runs the project's own layout checks, and runs `signoff run` on each configuration named in `CONFIGS` (`primitives` and `ota` unless you set it) |
 | `make test` | creates the Python environment and runs the tests |
 
 Other targets do one part of the work. `make views` builds the views alone.
@@ -25,10 +26,13 @@ the built layouts, and `make checks-rings`, `make checks-symmetry` and
 the specification's corner crossings that CI leaves out. `make doc-limits`
 writes the datasheet's limit tables from the generators' own tables,
 `make update-symbols` renews the committed symbols and `make update-schematics`
-the OTA's committed schematic. Outside CI,
-`make rc-extraction` signs off the rows with the pairs and mirrors extracted
-with wire resistance, and `make study-plots` runs the study benches and draws
-the datasheet's plots.
+the OTA's committed schematic. `make tables` sweeps the gm/ID tables,
+`make design` writes the OTA's design point and `make sizing` prints its
+predicted figures at every corner. Outside CI, `make rc-extraction` signs off
+the rows with the pairs and mirrors extracted with wire resistance,
+`make study-plots` runs the primitives' study benches and draws the
+datasheet's plots, and `make ota-study` runs the OTA's input-range, CMRR and
+offset studies.
 
 The Python environment is a venv under `$HOME/.cache/surebridge-venv` (set
 `VENV` to move it) holding numpy, scipy, klayout, jinja2 and pytest from PyPI.
@@ -64,13 +68,15 @@ reason. Those rows are printed by every run and by CI.
 | `surebridge/views/` | the SPICE subcircuit and xschem symbol writers (`spice.py`, `xschem.py`, with jinja2 templates), the xschem schematic writer of the blocks (`schematic.py`) and the writer of the datasheet's limit tables (`limits.py`) |
 | `surebridge/checks/` | the guard-ring, symmetry and pin checks (`rings.py`, `symmetry.py`, `pins.py`) and the GDS and netlist reading that they share (`layout.py`) |
 | `surebridge/views/plot.py` | line charts as small SVG files, for the datasheet |
-| `surebridge/measure/` | figures computed from simulation output (whole-period means in `periods.py`) |
-| `surebridge/sizing/` | device mismatch read from the kit's own model files (`mismatch.py`) |
+| `surebridge/measure/` | figures computed from simulation output (whole-period means in `periods.py`, the OTA benches' figures in `ota.py`, which runs on the system Python as a bench's post script) |
+| `surebridge/sizing/` | device mismatch read from the kit's own model files (`mismatch.py`), the gm/ID tables and their lookup (`gmid.py`, tables in `tables/`) and the OTA's sizing (`ota.py`) |
+| `surebridge/blocks/` | the blocks' netlists and schematics from primitive cells (`ota.py`) |
+| `design/` | the OTA's design point, written by the sizing code |
 | `cells.toml` | every signed-off cell with its generator and parameters |
 | `xschem/` | generated symbols, committed and renewed by `make update-symbols`; the OTA's generated schematic `sb_ota.sch`, renewed by `make update-schematics`; and the `xschemrc` that finds them |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
-| `benches/` | ngspice benches of the specification's rows and of the project's own, the fet bench's generator (`fet_deck.py`), and under `benches/study/` the chopper's duty-cycle and the mirrors' output-voltage studies with the plot script |
-| `doc/` | user guide (`doc/index.rst`): the library's datasheet with its limit tables and plots (`doc/figures/`), the description of the planned ccia and the design review |
+| `benches/` | ngspice benches of the specification's rows and of the project's own, the fet bench's generator (`fet_deck.py`), under `benches/study/` the chopper's duty-cycle and the mirrors' output-voltage studies with the plot script, and under `benches/ota/` the OTA's benches with its studies in `benches/ota/study/` |
+| `doc/` | user guide (`doc/index.rst`): the library's datasheet with its limit tables and plots (`doc/figures/`), the OTA's design and schematic results, the description of the planned ccia and the design review |
 | `tests/` | pytest cases, with their own inputs in `tests/cases/`, deck headers taken from signoff in `tests/fixtures/` and planted-fault patches in `tests/faults/` |
 
 `.ci/run` installs what it uses, runs `make test`, builds every view from
