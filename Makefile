@@ -109,16 +109,25 @@ study-plots: views
 	signoff sim signoff/primitives_study.toml mirror_swing --corner tt
 	$(PY) benches/study/plots.py
 
-# The OTA's studies on the schematic (outside CI): the follower over the
-# input range at ss_cold, CMRR against common mode at ss_cold and over 40
-# samples at tt, and the offset's device shares against the sizing code's
+# The OTA's studies (outside CI): CMRR against common mode at ss_cold and
+# over 40 samples at tt on the extracted block; on the schematic, whose
+# device names the probes need, the follower's input pairs over the input
+# range at ss_cold and the offset's device shares against the sizing code's
 .PHONY: ota-study
 ota-study: views
+	signoff sim signoff/ota_study.toml cmrr_cm --corner ss_cold
+	signoff sim signoff/ota_study.toml cmrr_cm --corner tt --samples 40
 	signoff sim signoff/ota_study.toml follower --schematic --corner ss_cold
-	signoff sim signoff/ota_study.toml cmrr_cm --schematic --corner ss_cold
-	signoff sim signoff/ota_study.toml cmrr_cm --schematic --corner tt --samples 40
 	signoff sim signoff/ota_study.toml offset --schematic --corner tt
 	$(PY) -m surebridge.sizing.ota --shares build/signoff/ota-study.sim.offset/spec/offset/tt/run.log
+
+# The OTA datasheet's plots: the open loop at the three corners and the
+# follower at ss_cold (outside CI)
+.PHONY: ota-plots
+ota-plots: views
+	signoff sim signoff/ota.toml ac --corner tt,ss_cold,ff_hot --samples 0
+	signoff sim signoff/ota_study.toml follower --schematic --corner ss_cold
+	$(PY) benches/ota/study/plots.py
 
 # Every bench at the specification's other corner crossings (outside CI)
 .PHONY: crossings

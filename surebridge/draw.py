@@ -84,6 +84,16 @@ class Drawing:
             if port not in self.ports:
                 self.ports.append(port)
 
+    def instance(self, other, trans):
+        """Place another drawing's cell as a subcell under its own name, its
+        shapes merged as the GDS writer leaves them."""
+        cell = self.layout.cell(other.name)
+        if cell is None:
+            other.merge()
+            cell = self.layout.create_cell(other.name)
+            cell.copy_tree(other.cell)
+        self.cell.insert(db.CellInstArray(cell.cell_index(), trans))
+
     def region(self, layer):
         return db.Region(self.cell.begin_shapes_rec(self.layer(layer)))
 

@@ -47,6 +47,7 @@ PIN_LAYER = {
 # Drawing rules under the kit's rule names, in nm (areas in nm2)
 RULES = {
     "difftap.2": 420,     # transistor width
+    "nwell.2a": 1270,     # n-well spacing
     "difftap.8": 180,     # n-well enclosure of p diffusion
     "difftap.10": 180,    # n-well enclosure of n-tap
     "poly.1a": 150,       # poly width, the shortest gate
@@ -82,6 +83,7 @@ RULES = {
     "via2.4a": 85,        # met2 enclosure of via2, one direction
     "m3.2": 300,          # met3 spacing
     "m3.4": 65,           # met3 enclosure of via2
+    "m3.6": 240000,       # met3 area
     "nsd.5a": 125,        # implant enclosure of diffusion and tap
     "lvtn.4b": 180,       # lvtn enclosure of the gate
     "LU.2": 15000,        # diffusion to the nearest tap
@@ -98,6 +100,7 @@ RULES = {
     "capm.4": 140,        # capm enclosure of via3
     "capm.11": 500,       # capm to met3 that is no bottom plate
     "via3.1": 200,        # via3 size
+    "via3.2": 200,        # via3 spacing
     "m4.2": 300,          # met4 spacing
 }
 

@@ -45,7 +45,8 @@ def test_every_net_joins_two_pins_and_every_port_is_used(text):
 
 def test_built_netlist_is_the_written_one(text, tmp_path):
     out = tmp_path / "sb_ota.spice"
-    assert ota.main(["--out", str(out)]) == 0
+    assert ota.main(["--out", str(out), "--schematic", str(tmp_path / "sb_ota.sch"),
+                     "--gds", str(tmp_path / "sb_ota.gds")]) == 0
     assert out.read_text() == text
 
 

@@ -138,12 +138,12 @@ def test_every_part_of_the_design_is_a_listed_cell():
 
 
 def test_budget_sums_to_the_supply_row():
-    # 2 x 1.5 uA folding, 1 uA p tail, 8 uA output and five 0.25 uA bias legs
+    # 2 x 1.5 uA folding, 1 uA p tail, 9 uA output and five 0.25 uA bias legs
     point = ota.design()
     branches = ota.budget(point)
     print(branches, flush=True)
-    assert sum(branches.values()) == pytest.approx(13.25e-6, rel=1e-9)
-    assert ota.predict(point, models.TT)[0]["supply_current"] == pytest.approx(13.25, rel=1e-9)
+    assert sum(branches.values()) == pytest.approx(14.25e-6, rel=1e-9)
+    assert ota.predict(point, models.TT)[0]["supply_current"] == pytest.approx(14.25, rel=1e-9)
 
 
 def test_output_stage_need_by_hand():

@@ -8,6 +8,8 @@ from pathlib import Path
 from .. import cells
 from ..views import schematic as schematic_view
 from ..views import spice
+from . import route
+from .route import Row, stack
 
 ROOT = Path(__file__).resolve().parents[2]
 DESIGN_FILE = ROOT / "design" / "ota.toml"
@@ -73,6 +75,28 @@ GROUPS = (
 )
 
 
+# The layout's rows, top to bottom. The pairs sit centred on the axis, each
+# cascode beside its pair's drain and mirrored against its twin, so that the
+# folding nodes meet their pairs in the channel between the rows.
+FLOORPLAN = (
+    Row((stack("vcp_triode"), stack("vcp_diode"), stack("top_cas_a", mirrored=True), stack("sources"),
+         stack("top_cas_b"), stack("feed_vcp", mirrored=True)), centre=3),
+    Row((stack("vct_triode"), stack("vct_diode"), stack("tail_n"), stack("tail_cas"),
+         stack("n_pair", mirrored=True), stack("bias_n", mirrored=True), stack("feed_vbp", mirrored=True)),
+        centre=4),
+    Row((stack("ref_triode"), stack("ref_replica"), stack("switch"), stack("bot_cas_a", mirrored=True),
+         stack("p_pair", mirrored=True), stack("bot_cas_b"), stack("vcn_diode", mirrored=True),
+         stack("vcn_triode", mirrored=True)), centre=4),
+    Row((stack("sinks"),), centre=0),
+    Row((stack("bias_p", "feed_vcn", "feed_vct", "feed_ref"), stack("steer", "tail_p", "load"),
+         stack("cs", mirrored=True), stack("miller", mirrored=True), stack("nulling", mirrored=True))),
+)
+SUPPLIES = ("VDD", "VSS")
+
+# the Miller capacitor's top plate runs on met4
+METAL4 = ("cz",)
+
+
 class BlockError(ValueError):
     """A design point that the block cannot be built from."""
 
@@ -135,15 +159,26 @@ def schematic(parts):
     return schematic_view.schematic(NAME, [(port, DIRECTIONS[port]) for port in PORTS], groups, GENERATED)
 
 
+def layout(parts):
+    """The block's layout, every part an instance of its primitive's cell."""
+    found = {name: primitive for (name, _, _), (primitive, _) in zip(parts, instances(parts))}
+    try:
+        return route.build(NAME, FLOORPLAN, found, CONNECTIONS, SUPPLIES, METAL4, PORTS)
+    except route.RouteError as err:
+        raise BlockError(str(err)) from None
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m surebridge.blocks.ota")
     parser.add_argument("--design", type=Path, default=DESIGN_FILE)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "netlist" / f"{NAME}.spice")
     parser.add_argument("--schematic", type=Path, default=ROOT / "build" / "xschem" / f"{NAME}.sch")
+    parser.add_argument("--gds", type=Path, default=ROOT / "build" / "gds" / f"{NAME}.gds")
     args = parser.parse_args(argv)
     try:
         parts = load(args.design)
         texts = {args.out: netlist(parts), args.schematic: schematic(parts)}
+        block = layout(parts)
     except (BlockError, schematic_view.SchematicError) as err:
         print(f"error: {err}", file=sys.stderr)
         return 2
@@ -151,6 +186,11 @@ def main(argv=None):
         path.parent.mkdir(parents=True, exist_ok=True)
         path.write_text(text)
         print(f"wrote {path}", flush=True)
+    box = block.drawing.bbox()
+    args.gds.parent.mkdir(parents=True, exist_ok=True)
+    block.drawing.write(args.gds)
+    print(f"wrote {args.gds}: {box.width() / 1000:.3f} x {box.height() / 1000:.3f} um, "
+          f"{box.width() * box.height() / 1e6:.0f} um2", flush=True)
     return 0
 
 

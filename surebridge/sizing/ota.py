@@ -105,7 +105,7 @@ class Design:
 
 def design():
     """The design point of the OTA."""
-    tail_n, tail_p, fold, out = 1.0e-6, 1.0e-6, 1.5e-6, 8.0e-6
+    tail_n, tail_p, fold, out = 1.0e-6, 1.0e-6, 1.5e-6, 9.0e-6
     n_w, n_l = N_UNIT
     p_w, p_l = P_UNIT
     parts = [
@@ -143,7 +143,7 @@ def design():
         fet("vct_triode", "tail cascode bias triode device", "mos", NFET, 1.0, 8.0, 1),
         # second stage
         fet("cs", "second stage", "mos", NFET, 5.0, 1.0, 16, out, dummies=1),
-        fet("load", "second stage load", "mos", LVT, 4 * p_w, p_l, 8, out, dummies=1),
+        fet("load", "second stage load", "mos", LVT, 4 * p_w, p_l, 9, out, dummies=1),
     ]
     return Design(tail_n=tail_n, tail_p=tail_p, fold=fold, out=out,
                   parts={part.name: part for part in parts},
