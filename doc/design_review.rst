@@ -20,9 +20,9 @@ would.
 At present the repository holds the primitive library (fet arrays, guard
 rings, pairs, mirrors, the chopper, resistor strings and MIM arrays) with the
 benches of its own specification and the project's ring, symmetry and pin
-checks, the gm/ID tables and the OTA's sizing code, and the OTA's schematic
-with its benches. The OTA is not laid out yet, and the difference amplifier
-and the ccia do not exist, so every finding on them is still open.
+checks, the gm/ID tables and the OTA's sizing code, and the OTA with its
+schematic, layout and benches. The difference amplifier and the ccia do not
+exist, so every finding on them is still open.
 
 Findings R1 to R13
 ==================
@@ -131,8 +131,8 @@ each check.
        L = 8 um) against the 80 dB gain row.
      - Folded-cascode first stage, shared with the CCIA core.
      - ota ac bench at three corners on the schematic before layout.
-     - ota ac bench: 91.6 to 94.4 dB on the schematic (see "Two-stage
-       Miller OTA")
+     - ota ac bench: 92.6 to 95.1 dB on the extracted block (see
+       "Two-stage Miller OTA")
    * - R10
      - minor
      - The noise budget was about 40 % low. The pair alone gives 30 nV/rtHz
@@ -194,41 +194,42 @@ test that now carries each check.
        n-well on its source, summed in the folded cascode.
      - The sizing code prints the follower range, gm1, GBW and phase margin
        region by region. The follower study at ss_cold (make ota-study,
-       2d2e90b): the n pair turns off below 0.487 V, the p pair above 0.706 V,
-       and the follower tracks from 0.026 to 1.458 V.
+       13a302e): the n pair turns off below 0.487 V, the p pair above 0.706 V,
+       and the follower tracks from 0.027 to 1.477 V, as the extracted block's
+       tran bench does.
    * - R15
      - serious
      - Where both pairs conduct, the offset is the gm-weighted mean of the two
        pairs' offsets, and the weights move with the common mode: about 65 to
        69 dB of CMRR against the 80 dB row.
      - A current switch hands the p tail to the n pair below 0.9 V.
-     - CMRR against common mode at tt over 40 samples (make ota-study,
-       2d2e90b): the worst sample holds 82.6 dB at 0.9 V but 79.1 dB at 0.8 V
-       and 49.3 dB at 0.6 V, where both pairs conduct.
+     - CMRR against common mode on the extracted block at tt over 40 samples
+       (make ota-study, 13a302e): the least sample holds 81.9 dB at 0.9 V but
+       77.9 dB at 0.8 V and 44.0 dB at 0.6 V, where both pairs conduct.
    * - R16
      - serious
      - With 1 uA tails and 1.5 uA of folding current the folding devices alone
        give 1.7 to 1.9 mV of offset sigma.
      - Long folding devices at low gm/ID. The sizing code sums every device's
        share.
-     - Offset sigma of 469 uV over 40 samples against 685 uV from the sizing
-       code and 510 uV from the offset study's sensitivities (make ota-study,
-       2d2e90b).
+     - Offset sigma of 468 uV over 40 samples on the extracted block (signoff
+       run, 13a302e) against 685 uV from the sizing code and 510 uV from the
+       offset study's sensitivities (make ota-study, 13a302e).
    * - R17
      - serious
      - With a p common-source second stage the first stage's top stack has 0.1
        to 0.24 V at ff_hot and the gain falls below about 45 dB.
      - nfet_01v8 common-source second stage with a pfet_01v8_lvt load.
      - The sizing code prints each stack's headroom at both output extremes.
-       Gain at ff_hot is 91.6 dB on the schematic (signoff run, 2d2e90b).
+       Gain at ff_hot is 92.6 dB on the extracted block (signoff run, 13a302e).
    * - R18
      - serious
      - While slewing to 1.4 V a class-A load needs 8.5 uA, not 7, and the first
        stage slews at only 0.43 V/us at 1.0 MHz.
-     - The budget counts the slew current. Class A at 8 uA fits the 15 uA row.
-     - The sizing code prints the budget (13.25 uA) and the output stage's need
-       (7.84 to 7.95 uA). Slew of 0.93 to 0.98 V/us with the 0.4 to 1.4 V step
-       at three corners (signoff run, 2d2e90b).
+     - The budget counts the slew current. Class A at 9 uA fits the 15 uA row.
+     - The sizing code prints the budget (14.25 uA) and the output stage's need
+       (7.84 to 7.95 uA). Slew of 1.00 to 1.03 V/us with the 0.4 to 1.4 V step
+       at three corners on the extracted block (signoff run, 13a302e).
    * - R19
      - minor
      - The difference amplifier's mc bench subtracts the OTA input with the
@@ -250,9 +251,9 @@ test that now carries each check.
        samples at tt.
      - Hand-over below 0.9 V at every corner, a cascoded n tail, and larger
        cascodes and sinks (attempts 1 to 4 in "Two-stage Miller OTA").
-     - CMRR nominal at ss_cold of 122.1 dB and worst of 40 samples at tt of
-       82.6 dB (signoff run, 2d2e90b). The sizing code's mismatch model
-       predicts 77.4 dB at tt and reports it as a miss.
+     - On the extracted block, CMRR of 124.2 dB nominal at ss_cold and 81.9 dB
+       for the worst of 40 samples at tt (signoff run, 13a302e). The sizing
+       code's mismatch model predicts 77.4 dB at tt and reports it as a miss.
 
 Second review, cases S1 to S4
 =============================

@@ -15,8 +15,9 @@ the primitive library, and the block holds no ideal element.
 
 The specification is the OTA's part of the project's sign-off limits: the
 rows name the load (5 pF and 100 kOhm to 0.9 V), the bias current (1 uA into
-IBIAS) and the three CI corners. The block is not laid out yet, so every
-figure on this page is from the schematic.
+IBIAS) and the three CI corners. The block is laid out from the same cells
+and meets every row after extraction, at the three corners, over 40
+mismatch samples and at the six corner crossings outside CI.
 
 Ports
 =====
@@ -42,7 +43,7 @@ Ports
      - inverting input
    * - OUT
      - output
-     - class-A output with an 8 uA current source to VDD
+     - class-A output with a 9 uA current source to VDD
    * - IBIAS
      - input
      - 1 uA drawn from a current source at VDD into an nfet diode
@@ -61,7 +62,7 @@ Circuit
 The bias starts from the IBIAS diode (an nfet 1/8 um array of four fingers).
 Its mirror sets the n tail to 1 uA and feeds four 0.25 uA legs: one into the
 p reference diode (lvt 0.5/16 um), whose gate voltage vbp sets the p tail
-(1 uA), the two folding sources (1.5 uA each) and the output load (8 uA), and
+(1 uA), the two folding sources (1.5 uA each) and the output load (9 uA), and
 three into the cascode bias diodes. Each cascode bias is a diode of the
 cascode's own geometry on a long triode device, so the cascodes hold the
 devices below them just out of triode.
@@ -77,11 +78,310 @@ nearly constant across the hand-over and the n pair carries both tails at
 The folded branches are lvt current sources at the top, lvt cascodes, nfet
 cascodes and an nfet low-voltage cascode mirror at the bottom, whose sinks
 take their gate from the mirror side's drain. The second stage is an nfet
-5/1 um array of 16 fingers at 8 uA with an lvt 2/16 um load of eight
+5/1 um array of 16 fingers at 9 uA with an lvt 2/16 um load of nine
 fingers. The Miller capacitor (six 8 um MIM units of sb_mim_8x8_2_4, both
 capacitors in parallel) has its bottom plate on OUT, and the nulling
 resistor (two 6.5 um segments of res_xhigh_po, 0.35 um wide) joins its top
 plate to the first stage's output.
+
+Specification
+=============
+
+The figures in this section are from ``signoff run signoff/ota.toml`` at
+13a302e, on the netlist extracted from the layout by signoff. CMRR and offset
+are taken over 40 fixed-seed mismatch samples at tt; every other row at the
+three CI corners. Typical is the figure at tt, or the median of the samples
+(the mean for the offset).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 10 12 12 12 10
+
+   * - Row
+     - Limit
+     - Unit
+     - Least
+     - Typical
+     - Greatest
+     - Worst at
+   * - DC gain
+     - at least 80
+     - dB
+     - 92.6
+     - 94.5
+     - 95.1
+     - ff_hot
+   * - Unity-gain frequency (gbw)
+     - at least 1
+     - MHz
+     - 1.24
+     - 1.86
+     - 3.19
+     - ff_hot
+   * - Phase margin
+     - at least 60
+     - deg
+     - 60.7
+     - 66.0
+     - 66.6
+     - ff_hot
+   * - CMRR at 0.9 V, worst sample
+     - at least 80
+     - dB
+     - 81.9
+     - 93.4
+     - 123.1
+     - sample 8
+   * - PSRR at DC
+     - at least 70
+     - dB
+     - 119.2
+     - 125.6
+     - 126.4
+     - ss_cold
+   * - Offset, mean -129 uV, 3 sigma 1404 uV
+     - within 3000
+     - uV
+     - -1534
+     - -129
+     - 1275
+     - tt samples
+   * - Supply current, bias excluded
+     - at most 15
+     - uA
+     - 13.51
+     - 13.99
+     - 14.42
+     - ss_cold
+   * - Slew, 0.4 to 1.4 V step
+     - at least 0.5
+     - V/us
+     - 0.998
+     - 1.031
+     - 1.031
+     - ff_hot
+   * - Swing, tracked within 10 mV
+     - at least 1
+     - V
+     - 1.477
+     - 1.547
+     - 1.594
+     - ss_cold
+   * - Bridge error at dR/R = 1 %
+     - within 1
+     - %
+     - -0.0023
+     - -0.0019
+     - -0.0017
+     - ff_hot
+   * - Area (stretch)
+     - at most 6000
+     - um2
+     -
+     - 33412
+     -
+     - not met
+
+The phase margin at ff_hot has 0.7 deg of margin and is the row closest to
+its limit (see "Attempts"). The area row reads the figure ``ota.area_um2``,
+which names a cell that the project does not have, so signoff prints it as
+not measured; the block's own figure from LVS, ``sb_ota.area_um2``, is
+33412 um2 against the stretch limit of 6000 um2. The cells' own boxes take
+13008 um2, so the limit cannot be met with these cells.
+
+Without mismatch CMRR is 127.6 dB at tt, 124.2 dB at ss_cold and 121.2 dB at
+ff_hot.
+
+.. figure:: figures/ota_gain.svg
+
+   Open-loop gain of the extracted OTA at the three corners
+   (``make ota-plots`` at 13a302e).
+
+.. figure:: figures/ota_phase.svg
+
+   Open-loop phase of the extracted OTA at the three corners
+   (``make ota-plots`` at 13a302e).
+
+.. figure:: figures/ota_follower.svg
+
+   Tracking error of a unity-gain follower across its input range at
+   ss_cold, on the schematic (``make ota-plots`` at 13a302e).
+
+Schematic against layout
+------------------------
+
+The schematic figures are from ``signoff sim signoff/ota.toml BENCH
+--schematic`` for each bench at 13a302e, the layout's from the sign-off run
+above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 10 10 10 10 10 10 10
+
+   * - Row
+     - Unit
+     - tt schematic
+     - tt layout
+     - ss_cold schematic
+     - ss_cold layout
+     - ff_hot schematic
+     - ff_hot layout
+   * - DC gain
+     - dB
+     - 94.5
+     - 94.5
+     - 95.1
+     - 95.1
+     - 92.6
+     - 92.6
+   * - gbw
+     - MHz
+     - 2.16
+     - 1.86
+     - 3.45
+     - 3.19
+     - 1.33
+     - 1.24
+   * - Phase margin
+     - deg
+     - 70.3
+     - 66.0
+     - 70.6
+     - 66.6
+     - 66.0
+     - 60.7
+   * - PSRR
+     - dB
+     - 125.6
+     - 125.6
+     - 119.2
+     - 119.2
+     - 126.6
+     - 126.4
+   * - Supply current
+     - uA
+     - 13.99
+     - 13.99
+     - 14.42
+     - 14.42
+     - 13.51
+     - 13.51
+   * - Slew
+     - V/us
+     - 1.037
+     - 1.031
+     - 0.992
+     - 1.012
+     - 1.052
+     - 0.998
+   * - Swing
+     - V
+     - 1.568
+     - 1.547
+     - 1.477
+     - 1.477
+     - 1.596
+     - 1.594
+   * - Bridge
+     - %
+     - -0.0019
+     - -0.0019
+     - -0.0017
+     - -0.0017
+     - -0.0023
+     - -0.0023
+
+Over the 40 samples the schematic's worst CMRR is 82.6 dB (median 94.4 dB)
+and the layout's 81.9 dB (median 93.4 dB); the offset's 3 sigma is 1407 uV
+on the schematic and 1404 uV on the layout. The wiring costs 9 to 14 % of GBW
+and 4 to 5 deg of phase margin. A run at ff_hot with the wiring capacitance
+taken out net by net, made on the layout of attempt 6 (see "Attempts"),
+gave back 4.4 deg for fb, the output side's folding node, and 2.4 deg for
+o1, the first stage's output. fb's wiring lies mostly inside the n pair's
+and the sources' cells (62 of 72 fF), o1's mostly in the block's trunk from
+the cascodes down to the second stage (about 50 of 79 fF).
+
+Layout
+======
+
+``python -m surebridge.blocks.ota``, which ``make views`` runs, writes
+``build/gds/sb_ota.gds`` beside the netlist. Every part of the design point is
+one instance of its primitive's cell, drawn by the cell's own generator, and
+each cell appears once under its primitive's name. The block is 345.465 by
+96.715 um, 33412 um2, of which the cells' own boxes take 13008 um2. The MIM
+array alone is 43.4 um tall, and the sinks pair 328.55 um wide.
+
+The cells stand in five rows, top to bottom. A row places its cells left to
+right, or in stacks of cells one above the other, and centres one of them on
+the block's vertical axis:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 30 62
+
+   * - Row
+     - Centred
+     - Beside it
+   * - 1
+     - sources
+     - the top cascodes, mirrored about the axis; the top cascode bias
+       devices on the left and feed_vcp on the right
+   * - 2
+     - n_pair, flipped
+     - tail_cas, tail_n and the tail cascode bias devices on the left,
+       bias_n and feed_vbp on the right
+   * - 3
+     - p_pair, flipped
+     - the bottom cascodes, mirrored about the axis; the switch and the
+       replica on the left, the bottom cascode bias devices on the right
+   * - 4
+     - sinks
+     -
+   * - 5
+     - none, the row is centred
+     - a stack of bias_p and three p feeds, a stack of steer, tail_p and
+       load, then cs, the MIM array and the nulling resistor
+
+The n pair is flipped so that its drains lie on the side of the sources'
+drain of the same net, and the p pair so that its drains lie on the side of
+the sinks'. Each cascode stands beside its pair's drain.
+
+``surebridge/blocks/route.py`` routes the block. Every port of a cell ends on
+a met2 pin at the cell's left or right edge (see the primitives' drawing
+conventions), and the router reaches it only there:
+
+* a met2 run goes from each pin out to a vertical met3 track of its net
+  beside the cell, one track a net and side, with a via2 where they cross;
+* the tracks of a row run down to horizontal met2 trunks in the channel below
+  the row, one trunk a net;
+* a net in two neighbouring rows alone (fa, fb, ga, gb) meets in the channel
+  between them, where the lower row's tracks come up;
+* the trunks of every other net in several rows, and of each signal port,
+  run out to a met3 spine at the block's left or right side;
+* VDD and VSS run on met4 rails in each channel, cut to their tracks through
+  via3, and join on a met4 spine at the left (VDD) and the right (VSS);
+* the Miller capacitor's top plate (cz) joins the nulling resistor on a met4
+  rail in the channel below the array.
+
+No met3 of the block passes over the MIM array, and met3 keeps Magic's
+capm.11 distance from its capm. Two rows stand at least 1.27 um apart, and
+so do the cells of a row or a stack, so the n-wells of different cells keep
+nwell.2a. The ports are labelled on their spines: INP, INN, OUT and IBIAS on
+met3, VDD and VSS on met4.
+
+A test reads the routing back from the GDS, met2 to met4 with the cells' pin
+shapes, and finds every pin of each net of the Python netlist on one routed
+net and no two nets joined; a planted met3 bridge between two tracks fails
+it.
+
+Sign-off of the layout
+----------------------
+
+``signoff run signoff/ota.toml`` at 13a302e finds no violation in the kit's
+KLayout deck nor in Magic's full rules (19 s), matches 256 devices and the six
+ports with their sizes in LVS (6 s), and extracts the block in 6 s, with
+about 2600 fF of wiring capacitance. The benches then ran in 53 s on eight
+cores; the whole run took 4 min 28 s of CPU.
 
 Design point
 ============
@@ -95,7 +395,7 @@ outside a table and a length that the table does not hold.
 
 ``make sizing`` prints the design point from the gm/ID tables, every row's
 predicted figure at each corner and the studies below. The figures in this
-section are from ``make sizing`` at commit 7772552. Currents are at 0.9 V
+section are from ``make sizing`` at commit 13a302e. Currents are at 0.9 V
 common mode, for one side of a pair; gm/ID is at tt. The triode devices are
 left without gm/ID, since they sit far from the tables' drain voltage.
 
@@ -221,13 +521,13 @@ left without gm/ID, since they sit far from the tables' drain voltage.
      - sb_nfet_w5_l1_nf16_d1
      - 5/1
      - 16
-     - 8.00
-     - 22.6
+     - 9.00
+     - 22.5
    * - load
-     - sb_pfetlvt_w2_l16_nf8_d1
+     - sb_pfetlvt_w2_l16_nf9_d1
      - 2/16
-     - 8
-     - 8.00
+     - 9
+     - 9.00
      - 4.0
    * - miller
      - sb_mim_8x8_2_4
@@ -247,21 +547,21 @@ The design point is written to ``design/ota.toml`` by
 sign-off. Every cell it names is listed in ``cells.toml`` and signed off with
 the primitives, and each has a row in their benches.
 
-The supply current is 13.25 uA by the budget: 3.00 uA in the folding
-sources, 1.00 uA in the p tail, 8.00 uA in the output stage and five bias
+The supply current is 14.25 uA by the budget: 3.00 uA in the folding
+sources, 1.00 uA in the p tail, 9.00 uA in the output stage and five bias
 legs of 0.25 uA. The output stage must carry the 5 uA that 100 kOhm draws at
 1.4 V plus 0.5 V/us into the load and Miller capacitors, which is 7.90 uA at
-tt, 7.95 uA at ss_cold and 7.84 uA at ff_hot. Class A fits the 15 uA row, so
-the output stage is not class AB.
+tt, 7.95 uA at ss_cold and 7.84 uA at ff_hot. The ninth microampere buys
+phase margin through the second stage's gm (see "Attempts"). Class A fits
+the 15 uA row, so the output stage is not class AB.
 
 Predicted and simulated figures
 ===============================
 
-The predictions are from ``make sizing`` at 7772552. The schematic figures
-are from ``signoff run signoff/ota.toml`` at 2d2e90b, which differs from
-7772552 only in the sizing code's printing. CMRR and offset are taken over 40
-mismatch samples at tt. The CMRR row is the worst sample, and the offset row
-is the mean plus and minus three sigma.
+The predictions are from ``make sizing`` at 13a302e, the schematic figures
+from ``signoff sim signoff/ota.toml BENCH --schematic`` at 13a302e. CMRR and
+offset are taken over 40 mismatch samples at tt. The CMRR row is the worst
+sample, and the offset row is the mean plus and minus three sigma.
 
 .. list-table::
    :header-rows: 1
@@ -277,28 +577,28 @@ is the mean plus and minus three sigma.
      - ff_hot schematic
    * - dc_gain (at least 80)
      - dB
-     - 111
-     - 93.6
+     - 112
+     - 94.5
      - 115
-     - 94.4
-     - 102
-     - 91.6
+     - 95.1
+     - 103
+     - 92.6
    * - gbw (at least 1)
      - MHz
-     - 2.69
-     - 2.09
-     - 4.21
-     - 3.27
-     - 1.99
-     - 1.30
+     - 2.81
+     - 2.16
+     - 4.56
+     - 3.45
+     - 2.05
+     - 1.33
    * - phase_margin (at least 60)
      - deg
-     - 89.8
-     - 68.3
-     - 105
-     - 68.4
-     - 71.4
-     - 63.8
+     - 93.3
+     - 70.3
+     - 108
+     - 70.6
+     - 74.7
+     - 66.0
    * - cmrr (at least 80)
      - dB
      - 77.4
@@ -310,62 +610,57 @@ is the mean plus and minus three sigma.
    * - psrr (at least 70)
      - dB
      - 106
-     - 130
+     - 125.6
      - 114
-     - 115
+     - 119.2
      - 93.6
-     - 130
+     - 126.6
    * - offset (within 3000)
      - uV
      - 2060
-     - -1274 to 1539
+     - -1273 to 1541
      - 2040
      -
      - 2090
      -
    * - supply_current (at most 15)
      - uA
-     - 13.2
-     - 13.0
-     - 13.2
-     - 13.4
-     - 13.2
-     - 12.6
+     - 14.2
+     - 14.0
+     - 14.2
+     - 14.4
+     - 14.2
+     - 13.5
    * - slew (at least 0.5)
      - V/us
-     - 1.26
-     - 0.977
-     - 1.23
-     - 0.980
-     - 1.28
-     - 0.933
+     - 1.44
+     - 1.04
+     - 1.42
+     - 0.99
+     - 1.47
+     - 1.05
    * - swing (at least 1)
      - V
      - 1.20
-     - 1.54
+     - 1.57
      - 1.13
-     - 1.46
+     - 1.48
      - 1.24
-     - 1.55
+     - 1.60
    * - bridge (within 1)
      - %
      - 0.0004
-     - -0.0020
-     - 0.0004
-     - -0.0018
-     - 0.0010
-     - -0.0025
+     - -0.0019
+     - 0.0003
+     - -0.0017
+     - 0.0009
+     - -0.0023
 
-Every row is met on the schematic at the three corners and over the 40
-samples. The worst CMRR sample is sample 38 at 82.6 dB, and the median of the
-40 samples is 94.5 dB. Without mismatch, CMRR is 124.3 dB at tt, 122.1 dB at
-ss_cold and 119.0 dB at ff_hot. The offset sigma is 469 uV about a mean of
-132 uV. The sizing code's own rule reports its CMRR prediction as a miss at
-tt and ff_hot. The prediction is conservative, as explained below.
+The sizing code reports its own CMRR prediction as a miss at tt and ff_hot,
+while the schematic meets the row by 2.6 dB. These differences exceed 3 dB
+or 20 %:
 
-These differences exceed 3 dB or 20 %:
-
-* Gain (10 to 21 dB lower) and GBW (22 to 35 % lower). The top folding
+* Gain (10 to 20 dB lower) and GBW (23 to 35 % lower). The top folding
   sources run in triode on the schematic: at tt their source-drain voltage is
   0.33 V against a saturation voltage of 0.475 V. The top cascode bias puts
   the cascodes' sources at 1.47 V, and the sizing code checks the stack's
@@ -373,35 +668,39 @@ These differences exceed 3 dB or 20 %:
   output conductance lowers the first stage's output resistance, and it takes
   part of the signal current from the n pair before the cascode passes it on.
   gm1 itself is 20.7 uS on the schematic against 23.7 uS from the tables.
-* Phase margin (8 to 37 deg lower). The sizing model has the Miller pole, the
+* Phase margin (9 to 37 deg lower). The sizing model has the Miller pole, the
   second-stage pole, the nulling zero and the mirror's doublet. It leaves out
   the poles of the folding nodes and the cascode sources. At ss_cold it puts
-  the zero below the crossing, which is how it reaches 105 deg.
+  the zero below the crossing, which is how it reaches 108 deg.
 * CMRR over mismatch (5 dB pessimistic at tt). The model moves every load's
-  offset with the full body-effect slope of gm1. Nominal CMRR is 4 to 10 dB
-  above the model's 115 dB, whose fold asymmetry of one third is an estimate.
-* PSRR (24 to 36 dB higher at tt and ff_hot). The model counts only the
-  sources' output conductance, which the cascode bias partly cancels.
+  offset with the full body-effect slope of gm1. Nominal CMRR is 8 to 13 dB
+  above the model's 114 to 115 dB, whose fold asymmetry of one third is an
+  estimate.
+* PSRR (5 to 33 dB higher). The model counts only the sources' output
+  conductance, which the cascode bias partly cancels.
 * Offset (3 sigma of 1.41 mV against 2.06 mV). The sources in triode give
   half the share that the sizing code gives them (see "Offset shares").
-* Slew (22 to 27 % lower). The model charges the load and the Miller
-  capacitor with the load's full 8 uA. Above about 1.35 V at tt the load
+* Slew (28 to 30 % lower). The model charges the load and the Miller
+  capacitor with the load's full 9 uA. Above about 1.35 V at tt the load
   leaves saturation (the headroom study gives -0.05 V at 1.4 V), so the edge
   slows as it nears 1.4 V.
-* Swing (0.31 to 0.34 V wider). The model ends the range where an output
+* Swing (0.35 to 0.37 V wider). The model ends the range where an output
   device reaches its saturation voltage plus 50 mV. The follower still tracks
   within 10 mV further out, because the loop gain stays high with the output
   devices in triode.
 
-The sources in triode were tried out of triode in attempt 5 below. That raised
-gain and GBW but left CMRR with 0.2 dB of margin, so the design keeps them as
-they are.
+The sources in triode were tried out of triode in attempt 5 below. That
+raised gain and GBW but left CMRR with 0.2 dB of margin, so the design keeps
+them as they are.
 
 Studies
 =======
 
-The studies run on the schematic with ``make ota-study``, outside CI. The
-figures below are from ``make ota-study`` at 2d2e90b.
+The studies run with ``make ota-study``, outside CI. The CMRR study runs on
+the extracted block; the follower and offset studies probe device currents
+and alter thresholds by device name, which the extracted netlist renumbers,
+so they run on the schematic. The figures below are from ``make ota-study``
+at 13a302e.
 
 Input range (R14)
 -----------------
@@ -412,23 +711,25 @@ One finger of each pair is probed.
 * The n pair carries under a tenth of its tail below 0.487 V.
 * The p pair carries under a tenth of its tail above 0.706 V.
 * Between the two, both pairs conduct.
-* The follower tracks within 10 mV from 0.026 V to 1.458 V. The error is
-  -0.19 mV at 0.9 V and at most 9.9 mV inside the range.
+* The follower tracks within 10 mV from 0.027 V to 1.477 V. The error is
+  -0.19 mV at 0.9 V and at most 9.7 mV inside the range.
 
-The sizing code predicts the hand-over at 0.651 V at ss_cold, with the n pair
-on above 0.822 V. It therefore reports a gap in which neither pair has its
-whole tail. The schematic shows an overlap instead: the n tail and its
-cascode keep sinking their current down to 0.49 V with the cascode in triode,
-which the sizing code's sum of saturation voltages does not allow for. With
-the p pair alone the sizing code predicts a GBW of 1.07, 1.18 and 0.99 MHz at
-tt, ss_cold and ff_hot, and with the n pair on both tails 2.69, 4.21 and
-1.99 MHz.
+On the extracted block the tran bench's ramp at ss_cold gives the same
+tracked range, 1.477 V wide. The sizing code predicts the hand-over at
+0.651 V at ss_cold, with the n pair on above 0.822 V. It therefore reports a
+gap in which neither pair has its whole tail. The schematic shows an overlap
+instead: the n tail and its cascode keep sinking their current down to
+0.49 V with the cascode in triode, which the sizing code's sum of saturation
+voltages does not allow for. With the p pair alone the sizing code predicts a
+GBW of 1.08, 1.19 and 1.00 MHz at tt, ss_cold and ff_hot, and with the n pair
+on both tails 2.81, 4.56 and 2.05 MHz.
 
 Common-mode rejection against common mode (R15, R21)
 ----------------------------------------------------
 
-The open-loop bench is run with the input common mode stepped from 0.6 to
-1.2 V. Each step reads the differential and common-mode gains at 0.1 Hz.
+The open-loop bench is run on the extracted block with the input common mode
+stepped from 0.6 to 1.2 V. Each step reads the differential and common-mode
+gains at 0.1 Hz.
 
 .. list-table::
    :header-rows: 1
@@ -441,41 +742,41 @@ The open-loop bench is run with the input common mode stepped from 0.6 to
      - 0.9 V
      - 1.0 V
      - 1.2 V
-   * - tt, sample 38 (worst at 0.9 V)
-     - 49.3
-     - 65.5
-     - 79.1
-     - 82.6
-     - 83.9
-     - 85.5
+   * - tt, sample 8 (worst at 0.9 V)
+     - 69.9
+     - 78.8
+     - 85.8
+     - 81.9
+     - 82.7
+     - 84.4
    * - tt, least of 40 samples
-     - 43.6
-     - 59.0
-     - 76.3
-     - 82.6
-     - 83.9
-     - 85.5
+     - 44.0
+     - 58.9
+     - 77.9
+     - 81.9
+     - 82.7
+     - 84.4
    * - tt, median of 40 samples
-     - 52.4
-     - 68.5
-     - 87.7
-     - 94.5
-     - 96.0
-     - 98.1
+     - 54.8
+     - 70.3
+     - 85.8
+     - 93.4
+     - 94.9
+     - 96.8
    * - ss_cold, no mismatch
-     - 65.6
-     - 82.9
-     - 103.0
-     - 122.1
-     - 125.6
-     - 122.9
+     - 66.4
+     - 83.6
+     - 103.7
+     - 124.2
+     - 128.5
+     - 124.9
 
 Where both pairs conduct, the offset is the transconductance-weighted mean of
-the two pairs' offsets, so CMRR falls to 44 to 65 dB near 0.6 V, as R15 found.
-From 0.9 V up only the n pair works, and the worst sample holds 82.6 to
-85.5 dB. At 0.8 V the worst sample is already 79.1 dB. The hand-over lies
-close below the specification's 0.9 V, so a bench at a lower common mode
-would not meet the row.
+the two pairs' offsets, so CMRR falls to 44 to 66 dB near 0.6 V, as R15 found.
+From 0.9 V up only the n pair works, and the worst sample holds 81.9 to
+84.4 dB. At 0.8 V the least of the samples is already 77.9 dB. The hand-over
+lies close below the specification's 0.9 V, so a bench at a lower common
+mode would not meet the row.
 
 Offset shares (R16)
 -------------------
@@ -523,37 +824,39 @@ terms, times the square root of two where an equal side draws against it.
      - 685
      - 510
 
-The 40 samples give a sigma of 469 uV, 8 % under the study's 510 uV. With 40
-samples the sigma itself is uncertain by about 11 %. The sources in triode
-move the share from the sources to the top cascodes: a cascode's threshold
-sets the sources' drain voltage, and in triode that sets their current.
+The 40 samples give a sigma of 469 uV on the schematic and 468 uV on the
+layout, 8 % under the study's 510 uV. With 40 samples the sigma itself is
+uncertain by about 11 %. The sources in triode move the share from the
+sources to the top cascodes: a cascode's threshold sets the sources' drain
+voltage, and in triode that sets their current.
 
 Headroom and gain at ff_hot (R17)
 ---------------------------------
 
-By the sizing code the first stage's top stack has 0.73, 0.59 and 0.85 V of
+By the sizing code the first stage's top stack has 0.72, 0.58 and 0.84 V of
 room over its saturation voltages at tt, ss_cold and ff_hot, and the bottom
-stack 0.42, 0.52 and 0.29 V. On the schematic the first stage's output sits
-at 0.54 V at tt, and the gain row at ff_hot is 91.6 dB. The second stage's
-load reaches the edge of saturation at an output of 1.40 V, with -0.05 V of
-room at tt, -0.14 V at ss_cold and 0.00 V at ff_hot.
+stack 0.43, 0.52 and 0.30 V. On the schematic the first stage's output sits
+at 0.54 V at tt, and the gain row at ff_hot is 92.6 dB on the extracted
+block. The second stage's load reaches the edge of saturation at an output of
+1.40 V, with -0.05 V of room at tt, -0.14 V at ss_cold and 0.00 V at ff_hot.
 
 Slew and budget (R18)
 ---------------------
 
-With the 0.4 to 1.4 V step of the tran bench the follower slews at 0.977,
-0.980 and 0.933 V/us at tt, ss_cold and ff_hot. The first stage would slew
-both tails into Cc at 2.5 V/us at tt by the sizing code, so the output stage
-sets the rate. GBW with the p pair alone is 0.99 MHz at ff_hot by the sizing
-code, against R18's 1.16 MHz at ss_cold, where it predicts 1.18 MHz.
+With the 0.4 to 1.4 V step of the tran bench the extracted follower slews at
+1.031, 1.012 and 0.998 V/us at tt, ss_cold and ff_hot. The first stage
+would slew both tails into Cc at 2.5 V/us at tt by the sizing code, so the
+output stage sets the rate. GBW with the p pair alone is 1.00 MHz at ff_hot by
+the sizing code, against R18's 1.16 MHz at ss_cold, where it predicts
+1.19 MHz.
 
 Corner crossings
 ================
 
 ``make crossings`` runs every bench at the six crossings of supply,
 temperature, process and passives that CI leaves out. The figures below are
-from ``signoff run signoff/ota_crossings.toml`` at 2d2e90b, on the
-schematic. CMRR and offset are taken over the same 40 samples at tt as in CI.
+from ``signoff run signoff/ota_crossings.toml`` at 13a302e, on the extracted
+block. CMRR and offset are taken over the same 40 samples at tt as in CI.
 Every row is met.
 
 .. list-table::
@@ -570,62 +873,63 @@ Every row is met.
      - Swing (V)
      - Bridge (%)
    * - ss, 1.62 V, 125 C, high passives
-     - 90.7
-     - 1.38
-     - 78.5
-     - 127.1
-     - 13.6
-     - 0.920
-     - 1.39
-     - -0.0028
-   * - ff, 1.62 V, 125 C, low passives
-     - 90.8
-     - 1.28
-     - 63.6
-     - 125.2
-     - 12.4
-     - 0.810
-     - 1.39
-     - -0.0028
-   * - ss, 1.62 V, -40 C, low passives
-     - 94.4
-     - 2.64
-     - 63.1
-     - 115.2
-     - 13.4
-     - 1.03
-     - 1.46
-     - -0.0018
-   * - ff, 1.98 V, 125 C, high passives
      - 91.6
-     - 1.15
-     - 78.6
-     - 129.9
-     - 12.6
-     - 0.882
-     - 1.55
-     - -0.0025
+     - 1.29
+     - 73.7
+     - 127.9
+     - 14.7
+     - 0.942
+     - 1.41
+     - -0.0026
+   * - ff, 1.62 V, 125 C, low passives
+     - 91.7
+     - 1.22
+     - 60.5
+     - 139.4
+     - 13.3
+     - 0.875
+     - 1.39
+     - -0.0026
+   * - ss, 1.62 V, -40 C, low passives
+     - 95.2
+     - 2.35
+     - 63.0
+     - 119.2
+     - 14.4
+     - 1.107
+     - 1.48
+     - -0.0017
+   * - ff, 1.98 V, 125 C, high passives
+     - 92.6
+     - 1.13
+     - 75.5
+     - 126.5
+     - 13.5
+     - 0.945
+     - 1.59
+     - -0.0023
    * - sf, 1.8 V, 27 C
-     - 93.1
-     - 2.10
-     - 69.0
-     - 133.3
-     - 13.0
-     - 0.983
-     - 1.55
-     - -0.0022
+     - 94.0
+     - 1.87
+     - 66.7
+     - 128.2
+     - 14.0
+     - 1.016
+     - 1.56
+     - -0.0020
    * - fs, 1.8 V, 27 C
-     - 94.3
-     - 2.04
-     - 69.4
-     - 126.9
-     - 13.1
-     - 0.980
-     - 1.53
-     - -0.0019
+     - 95.1
+     - 1.84
+     - 66.4
+     - 123.2
+     - 14.1
+     - 1.050
+     - 1.54
+     - -0.0017
 
-The least phase margin is 63.1 deg (ss, -40 C, low passives), and the least
-GBW is 1.15 MHz (ff, 125 C, high passives).
+The least phase margin is 60.5 deg (ff, 1.62 V, 125 C, low passives), and
+the least GBW 1.13 MHz (ff, 1.98 V, 125 C, high passives). Both hot ff
+crossings meet the phase-margin row by under 1 deg.
 
 Attempts
 ========
@@ -633,7 +937,7 @@ Attempts
 Attempts 1 to 4 were simulated on a trial netlist of kit devices with a
 script that is not in the repository. Their figures are working notes, not
 runs of record. Attempts 5 and 6 were run through ``signoff sim`` on the
-schematic of sb_ota.
+schematic of sb_ota, and attempt 7 through ``signoff run`` on its layout.
 
 1. Both pairs on at 0.9 V, as in the plan's feasibility trial: CMRR 72.9 dB
    nominal at ss_cold and 77.4 dB for the worst sample at tt.
@@ -655,10 +959,17 @@ schematic of sb_ota.
    stepping. This attempt was dropped.
 6. Six Miller units instead of seven and 6.5 um nulling segments instead of
    5.6 um (commit 2d2e90b). GBW is at least 1.15 MHz at every corner and
-   crossing, and the phase margin at least 63.1 deg. This is the design
-   point above. Longer nulling resistors were tried on attempt 5's circuit
+   crossing on the schematic, and the phase margin at least 63.1 deg. Longer nulling resistors were tried on attempt 5's circuit
    first: three 5.6 um segments dropped the phase margin to 30 deg at
    ss_cold, because the zero then lies far below the crossing.
+7. Laid out, attempt 6 lost 4 to 5 deg of phase margin to the wiring and
+   read 58.4 deg at ff_hot. A ninth microampere in the output stage (a load
+   of nine fingers instead of eight, commit 13a302e) raises the second
+   pole: on the schematic the phase margin rose by 2.0 to 2.3 deg at the hot
+   ff corners, and the extracted block reads 60.7 deg at ff_hot and 60.5 deg
+   at the worst crossing. The supply current rose to 14.42 uA at ss_cold.
+   This is the design point above. A tenth microampere would have given
+   another 2 deg but 15.5 uA at ss_cold.
 
 Benches
 =======
@@ -705,16 +1016,21 @@ The swing is read from a slow ramp, not a DC sweep. Under the sign-off
 tool's HSPICE compatibility mode, ngspice fell back to gmin stepping at every
 point of the sweep, which took 240 s.
 
-The bench times are the CPU seconds of one run at tt on one core: ac 4.2 s,
-op 2.5 s, tran 15.2 s and bridge 4.2 s. CI runs ac and op at 3 corners and
-40 samples and tran and bridge at 3 corners, which is about 350 s of CPU.
+Each bench, run alone with ``signoff sim signoff/ota.toml BENCH`` on two
+cores at 13a302e, extraction included: ac (3 corners and 40 samples) 78 s,
+op (3 corners and 40 samples) 48 s, tran (3 corners) 37 s and bridge
+(3 corners) 14 s.
 
 Open items
 ==========
 
-* The layout is not drawn yet. Every row stands in the pending list as met
-  on the schematic, and the area row is not measured.
+* The area row is not met (33412 um2 against the stretch limit of
+  6000 um2) and is printed as not measured, because the specification names
+  its figure ``ota.area_um2``.
+* The phase margin meets its row by 0.7 deg at ff_hot and by 0.5 deg at the
+  worst crossing; most of the wiring's cost lies inside the n pair's and the
+  sources' cells.
 * The sizing code reports its own CMRR prediction as a miss at tt and ff_hot,
-  while the schematic meets the row by 2.6 dB.
-* The sizing code misses the bias that puts the folding sources in triode,
-  and its phase-margin model leaves out the folding nodes' poles.
+  while the extracted block meets the row by 1.9 dB. It misses the bias that
+  puts the folding sources in triode, and its phase-margin model leaves out
+  the folding nodes' poles.

@@ -902,10 +902,10 @@ only the fets' terms.
 Cells of the OTA
 ----------------
 
-The OTA's design point (see "Two-stage Miller OTA") added 27 cells to
+The OTA's design points (see "Two-stage Miller OTA") added 28 cells to
 ``cells.toml``: fet arrays and single fets of its bias, tails, cascodes and
-second stage, four pairs, an nfet 1:1 mirror, two MIM arrays and two nulling
-resistors. Each is signed off with the rest of the library and has a row in
+second stage (two loads among them, of eight and nine fingers), four pairs,
+an nfet 1:1 mirror, two MIM arrays and two nulling resistors. Each is signed off with the rest of the library and has a row in
 the bench of its family. The matched ones print these sigmas over 30 samples
 at tt, from the run of ``make`` on the tree of 2d2e90b:
 

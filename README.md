@@ -7,8 +7,9 @@ MIM capacitor arrays. Each cell comes with a SPICE subcircuit and an xschem
 symbol generated from the same source. Three blocks built only from these
 primitives prove them: a two-stage Miller OTA, a difference amplifier, and a
 duty-cycled chopper instrumentation amplifier for resistive bridges. The OTA
-is sized and benched on its schematic; its layout, the difference amplifier
-and the ccia are not built yet.
+is sized, laid out from the primitive cells and meets its specification on
+the extracted layout; the difference amplifier and the ccia are not built
+yet.
 
 ## Set-up
 
@@ -31,8 +32,8 @@ the OTA's committed schematic. `make tables` sweeps the gm/ID tables,
 predicted figures at every corner. Outside CI, `make rc-extraction` signs off
 the rows with the pairs and mirrors extracted with wire resistance,
 `make study-plots` runs the primitives' study benches and draws the
-datasheet's plots, and `make ota-study` runs the OTA's input-range, CMRR and
-offset studies.
+datasheet's plots, `make ota-study` runs the OTA's input-range, CMRR and
+offset studies, and `make ota-plots` draws the OTA's plots.
 
 The Python environment is a venv under `$HOME/.cache/surebridge-venv` (set
 `VENV` to move it) holding numpy, scipy, klayout, jinja2 and pytest from PyPI.
@@ -66,11 +67,11 @@ reason. Those rows are printed by every run and by CI.
 | `surebridge/build.py` | writes the GDS, SPICE netlist and symbol of every listed cell into `build/` |
 | `surebridge/models.py` | the deck lines that load the kit's combined model set at a corner, as signoff writes them, and the three CI corners |
 | `surebridge/views/` | the SPICE subcircuit and xschem symbol writers (`spice.py`, `xschem.py`, with jinja2 templates), the xschem schematic writer of the blocks (`schematic.py`) and the writer of the datasheet's limit tables (`limits.py`) |
-| `surebridge/checks/` | the guard-ring, symmetry and pin checks (`rings.py`, `symmetry.py`, `pins.py`) and the GDS and netlist reading that they share (`layout.py`) |
+| `surebridge/checks/` | the guard-ring, symmetry and pin checks (`rings.py`, `symmetry.py`, `pins.py`), the GDS and netlist reading that they share (`layout.py`) and a block's routed nets read back from its GDS (`routing.py`) |
 | `surebridge/views/plot.py` | line charts as small SVG files, for the datasheet |
 | `surebridge/measure/` | figures computed from simulation output (whole-period means in `periods.py`, the OTA benches' figures in `ota.py`, which runs on the system Python as a bench's post script) |
 | `surebridge/sizing/` | device mismatch read from the kit's own model files (`mismatch.py`), the gm/ID tables and their lookup (`gmid.py`, tables in `tables/`) and the OTA's sizing (`ota.py`) |
-| `surebridge/blocks/` | the blocks' netlists and schematics from primitive cells (`ota.py`) |
+| `surebridge/blocks/` | the blocks' netlists, schematics and layouts from primitive cells (`ota.py`), and the placement of cells in rows with the channel routing between them (`route.py`) |
 | `design/` | the OTA's design point, written by the sizing code |
 | `cells.toml` | every signed-off cell with its generator and parameters |
 | `xschem/` | generated symbols, committed and renewed by `make update-symbols`; the OTA's generated schematic `sb_ota.sch`, renewed by `make update-schematics`; and the `xschemrc` that finds them |
