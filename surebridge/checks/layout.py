@@ -121,8 +121,8 @@ def point_um(x, y):
     return f"({um(x)}, {um(y)})"
 
 
-def read_gds(path):
-    """The top cell of a GDS file, flattened."""
+def read_top(path):
+    """A GDS file's layout and its one top cell, as drawn."""
     path = Path(path)
     if not path.is_file():
         raise CheckError(f"{path}: no such file")
@@ -137,7 +137,12 @@ def read_gds(path):
     if len(tops) > 1:
         names = ", ".join(cell.name for cell in tops)
         raise CheckError(f"{path}: {len(tops)} top cells ({names}), expected one")
-    top = tops[0]
+    return layout, tops[0]
+
+
+def read_gds(path):
+    """The top cell of a GDS file, flattened."""
+    layout, top = read_top(path)
     top.flatten(-1, True)
     if top.bbox().empty():
         raise CheckError(f"{path}: empty layout (no shapes in {top.name})")

@@ -3,7 +3,7 @@
 import klayout.db as db
 
 from ..tech import LAYERS
-from .layout import CheckError
+from .layout import CheckError, read_top
 
 # the block's own conductors above the cells' pins, joined through their cuts
 ROUTING = ("met2", "via2", "met3", "via3", "met4")
@@ -15,15 +15,7 @@ def read(path):
     """The top cell's routing with each subcell's met2 pins, as one flat cell;
     the pins as (subcell, transformation, port, box) and the top cell's port
     labels as (text, metal, point)."""
-    layout = db.Layout()
-    try:
-        layout.read(str(path))
-    except (RuntimeError, OSError) as err:
-        raise CheckError(f"{path}: unreadable layout ({err})") from None
-    tops = layout.top_cells()
-    if len(tops) != 1:
-        raise CheckError(f"{path}: {len(tops)} top cells, expected one")
-    top = tops[0]
+    layout, top = read_top(path)
     flat = db.Layout()
     flat.dbu = layout.dbu
     cell = flat.create_cell(top.name)

@@ -202,18 +202,24 @@ def nulling_resistance(design, corner):
     return design.rz_segments * 2000 * l / w * factor
 
 
+def stage_points(design, corner):
+    """Operating points of the folding sources, the output side's cascodes,
+    the sinks, and the second stage's device and load."""
+    return (operating_point(design.part("sources"), corner, design.fold),
+            operating_point(design.part("top_cas_b"), corner, design.cascode),
+            operating_point(design.part("bot_cas_b"), corner, design.cascode),
+            operating_point(design.part("sinks"), corner, design.cascode),
+            operating_point(design.part("cs"), corner, design.out),
+            operating_point(design.part("load"), corner, design.out))
+
+
 # predictions
 def predict(design, corner):
     """Every row's predicted figure at one corner, with the quantities behind them."""
     half = (design.tail_n + design.tail_p) / 2
-    n_in = operating_point(design.part("n_pair"), corner, half / 1, vsb=0.3)
+    n_in = operating_point(design.part("n_pair"), corner, half, vsb=0.3)
     n_in_low = operating_point(design.part("n_pair"), corner, half, vsb=0.0)
-    source = operating_point(design.part("sources"), corner, design.fold)
-    top_cas = operating_point(design.part("top_cas_b"), corner, design.cascode)
-    bot_cas = operating_point(design.part("bot_cas_b"), corner, design.cascode)
-    sink = operating_point(design.part("sinks"), corner, design.cascode)
-    cs = operating_point(design.part("cs"), corner, design.out)
-    load = operating_point(design.part("load"), corner, design.out)
+    source, top_cas, bot_cas, sink, cs, load = stage_points(design, corner)
     tail = operating_point(design.part("tail_n"), corner, design.tail_n + design.tail_p)
     tail_cas = operating_point(design.part("tail_cas"), corner, design.tail_n + design.tail_p)
     cc = mim_capacitance(design, corner)
@@ -510,12 +516,7 @@ def handover(design, corner):
 def headroom(design, corner):
     """Each stack's room at both output extremes: the voltage left over the
     saturation voltages of its devices."""
-    source = operating_point(design.part("sources"), corner, design.fold)
-    top_cas = operating_point(design.part("top_cas_b"), corner, design.cascode)
-    bot_cas = operating_point(design.part("bot_cas_b"), corner, design.cascode)
-    sink = operating_point(design.part("sinks"), corner, design.cascode)
-    cs = operating_point(design.part("cs"), corner, design.out)
-    load = operating_point(design.part("load"), corner, design.out)
+    source, top_cas, bot_cas, sink, cs, load = stage_points(design, corner)
     first_out = cs.vgs
     rows = {}
     rows["first stage, top stack (source, cascode) to its output"] = \
