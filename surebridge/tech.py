@@ -84,6 +84,7 @@ RULES = {
     "m3.2": 300,          # met3 spacing
     "m3.4": 65,           # met3 enclosure of via2
     "m3.6": 240000,       # met3 area
+    "nsd.1": 380,         # implant spacing
     "nsd.5a": 125,        # implant enclosure of diffusion and tap
     "lvtn.4b": 180,       # lvtn enclosure of the gate
     "LU.2": 15000,        # diffusion to the nearest tap

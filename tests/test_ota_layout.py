@@ -4,7 +4,8 @@ import klayout.db as db
 import pytest
 
 from surebridge.blocks import ota, route
-from surebridge.checks import routing
+from surebridge.checks import rings, routing
+from surebridge.checks.layout import region
 from surebridge.tech import LAYERS, RULES
 
 
@@ -103,13 +104,77 @@ def test_matched_parts_sit_symmetric_about_the_axis(block):
         assert boxes[name].left == -boxes[name].right
 
 
-def test_wells_of_different_cells_keep_their_spacing(block):
+def test_wells_of_different_cells_keep_their_spacing(block, gds):
     wells = []
     for name, placed in block.placed.items():
         index = placed.primitive.drawing.layout.find_layer(*LAYERS["nwell"])
         if index is not None:
-            wells.append((name, db.Region(placed.primitive.drawing.cell.shapes(index)).transformed(placed.trans)))
+            wells.append(((name,), db.Region(placed.primitive.drawing.cell.shapes(index)).transformed(placed.trans)))
+
+    # an n-tap ring's well holds the wells of its own cells
+    layout, top = read(gds)
+    for ring in block.rings:
+        if ring.kind == "n":
+            well = db.Region(top.shapes(layout.find_layer(*LAYERS["nwell"]))).interacting(db.Region(ring.outer))
+            wells.append((ring.parts, well))
     close = [(a, b) for i, (a, first) in enumerate(wells) for b, second in wells[i + 1:]
-             if not first.separation_check(second, RULES["nwell.2a"]).is_empty()]
-    print(f"{len(wells)} cells with n-wells", flush=True)
+             if not set(a) & set(b) and not first.separation_check(second, RULES["nwell.2a"]).is_empty()]
+    print(f"{len(wells)} cells and rings with n-wells", flush=True)
     assert not close
+
+
+# Each bias mirror: its diode and every leg of the diode's own geometry, and
+# the output stage's load on vbp
+MIRROR_GROUPS = {
+    ("bias_n", "feed_vbp", "feed_vcp", "tail_n"): ("p", "VSS"),
+    ("bias_p", "feed_ref", "feed_vcn", "feed_vct", "load", "tail_p"): ("n", "VDD"),
+}
+
+
+def test_each_bias_mirror_stands_in_its_own_guard_ring(block, gds):
+    found = {tuple(sorted(ring.parts)): (ring.kind, ring.net) for ring in block.rings}
+    print(found, flush=True)
+    assert found == MIRROR_GROUPS
+    layout, top = read(gds)
+    loops = rings.find_rings(db.Region(top.shapes(layout.find_layer(*LAYERS["tap"]))).merged())
+    assert sorted(db.Region(loop).bbox().to_s() for loop in loops) == sorted(r.outer.to_s() for r in block.rings)
+    layers = {name: region(layout, top, name) for name in ("li1", "met1", "licon", "mcon")}
+    layers["guarded"] = rings.gates(layout, top)
+    for number, ring in enumerate(block.rings, 1):
+        loop = next(loop for loop in loops if db.Region(loop).bbox() == ring.outer)
+        problems, measured = rings.check_ring(number, loop, layers, ring.net, [], "gates")
+        print(measured, flush=True)
+        # the block labels no ring: its pin joins it to its net
+        assert problems == ["no met1 label on the ring"]
+        hole = db.Region(ring.inner)
+        inside = {name for name, placed in block.placed.items() if db.Region(placed.box).inside(hole).count()}
+        assert inside == set(ring.parts)
+        joined = routing.joined_to(gds, "met2", ring.pin.box.center())
+        assert {ota.CONNECTIONS[parts_of(block)[sub, str(trans)]][port] for sub, trans, port in joined} == {ring.net}
+
+
+def over_mim(block, gds):
+    """The block's own met3 within capm.11 of the Miller capacitor's capm."""
+    layout, top = read(gds)
+    placed = block.placed["miller"]
+    capm = route.capm_box(placed.primitive.drawing).transformed(placed.trans)
+    met3 = db.Region(top.shapes(layout.find_layer(*LAYERS["met3"])))
+    return met3 & db.Region(capm.enlarged(route.CAPM_CLEAR - 1, route.CAPM_CLEAR - 1))
+
+
+def test_no_met3_of_the_block_passes_over_the_mim_array(block, gds):
+    near = over_mim(block, gds)
+    print(f"{near.count()} met3 shapes of the block within capm.11 of the capm", flush=True)
+    assert near.is_empty()
+
+
+def test_planted_met3_track_over_the_mim_array_is_found(block, gds, tmp_path):
+    layout, top = read(gds)
+    placed = block.placed["miller"]
+    capm = route.capm_box(placed.primitive.drawing).transformed(placed.trans)
+    x = capm.center().x
+    top.shapes(layout.find_layer(*LAYERS["met3"])).insert(db.Box(x, capm.bottom - 2000, x + route.TRACK_W,
+                                                                 capm.top + 2000))
+    path = tmp_path / "over.gds"
+    layout.write(str(path))
+    assert over_mim(block, path).count() == 1

@@ -1,12 +1,16 @@
 """Rows of cells and their channel routing"""
 
+import klayout.db as db
 import pytest
 
 from surebridge.blocks import route
 from surebridge.blocks.route import Row, stack
-from surebridge.checks import routing
+from surebridge.checks import rings, routing
+from surebridge.checks.layout import read_top, region
 from surebridge.primitives.mos import mos
 from surebridge.primitives.pair import pair
+from surebridge.primitives.rstring import rstring
+from surebridge.tech import LAYERS
 
 # x joins the two upper rows alone, y the top and bottom rows, IN is a port
 NETS = {
@@ -91,3 +95,64 @@ def test_floorplan_must_place_every_part_once(tmp_path):
 def test_metal4_net_must_stay_in_one_row(tmp_path):
     with pytest.raises(route.RouteError, match=r"x runs on met4 within one row, but lies in rows \[0, 1\]"):
         routed(tmp_path, metal4=("x",))
+
+
+RINGED = (Row((stack("a", "b", ring=True),)),) + ROWS[1:]
+
+
+def test_ringed_stack_stands_in_one_ring_of_its_body(tmp_path):
+    block, path, parts = routed(tmp_path, RINGED)
+    assert routing.check(path, parts, NETS) == []
+    (ring,) = block.rings
+    print(ring, flush=True)
+    assert (ring.parts, ring.kind, ring.net) == (("a", "b"), "p", "VSS")
+    hole = ring.inner.enlarged(-route.RING_CLEAR, -route.RING_CLEAR)
+    for name in "ab":
+        assert hole.contains(block.placed[name].box.p1) and hole.contains(block.placed[name].box.p2)
+
+    # one closed, contacted loop of tap, drawn in the top cell without a label
+    layout, top = read_top(path)
+    (loop,) = rings.find_rings(db.Region(top.shapes(layout.find_layer(*LAYERS["tap"]))).merged())
+    layers = {name: region(layout, top, name) for name in ("li1", "met1", "licon", "mcon")}
+    layers["guarded"] = rings.gates(layout, top)
+    problems, measured = rings.check_ring(1, loop, layers, "VSS", [], "gates")
+    print(problems, measured, flush=True)
+    assert problems == ["no met1 label on the ring"]
+    assert db.Region(loop).bbox() == ring.outer
+
+
+def test_ring_pin_joins_the_body_net(tmp_path):
+    block, path, parts = routed(tmp_path, RINGED)
+    (ring,) = block.rings
+    joined = routing.joined_to(path, "met2", ring.pin.box.center())
+    found = {NETS[parts[sub, str(trans)]][port] for sub, trans, port in joined}
+    print(ring.pin, found, flush=True)
+    assert found == {"VSS"}
+
+
+def test_ring_is_found_open_when_its_pin_is_cut(tmp_path):
+    block, path, parts = routed(tmp_path, RINGED)
+    (ring,) = block.rings
+    layout, top = read_top(path)
+    cut = db.Region(ring.pin.box.enlarged(route.TRACK_PITCH * 4, 0))
+    met2 = top.shapes(layout.find_layer(*LAYERS["met2"]))
+    kept = db.Region(met2) - cut
+    met2.clear()
+    met2.insert(kept)
+    cut_path = tmp_path / "cut.gds"
+    layout.write(str(cut_path))
+    assert routing.joined_to(cut_path, "met2", ring.pin.box.center()) == []
+
+
+def test_ring_around_two_bodies_is_refused(tmp_path):
+    rows = (Row((stack("a", "c", ring=True), stack("b"))),) + (Row((stack("d"),)),)
+    with pytest.raises(route.RouteError, match=r"the ring around \('a', 'c'\) would hold bodies "
+                                               r"\[\('n', 'VDD'\), \('p', 'VSS'\)\]"):
+        routed(tmp_path, rows)
+
+
+def test_ring_around_a_cell_with_no_fet_is_refused():
+    cells = {"r": rstring(0.35, 6.5, [2]), "a": mos("nfet_01v8", 1, 1)}
+    nets = {"r": {"R1A": "x", "R1B": "y", "B": "VSS"}, "a": NETS["a"]}
+    with pytest.raises(route.RouteError, match="r: a guard ring holds only fets with a body port"):
+        route.build("ring", (Row((stack("r", "a", ring=True),)),), cells, nets, ("VDD", "VSS"))

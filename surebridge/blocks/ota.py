@@ -77,18 +77,21 @@ GROUPS = (
 
 # The layout's rows, top to bottom. The pairs sit centred on the axis, each
 # cascode beside its pair's drain and mirrored against its twin, so that the
-# folding nodes meet their pairs in the channel between the rows.
+# folding nodes meet their pairs in the channel between the rows. Each bias
+# mirror stands in one stack in a guard ring: the IBIAS diode with the n tail
+# and the two n feeds, and the vbp diode with the three p feeds, the p tail
+# and the output stage's load.
 FLOORPLAN = (
     Row((stack("vcp_triode"), stack("vcp_diode"), stack("top_cas_a", mirrored=True), stack("sources"),
-         stack("top_cas_b"), stack("feed_vcp", mirrored=True)), centre=3),
-    Row((stack("vct_triode"), stack("vct_diode"), stack("tail_n"), stack("tail_cas"),
-         stack("n_pair", mirrored=True), stack("bias_n", mirrored=True), stack("feed_vbp", mirrored=True)),
-        centre=4),
+         stack("top_cas_b")), centre=3),
+    Row((stack("steer"), stack("tail_cas"), stack("n_pair", mirrored=True),
+         stack("feed_vcp", "tail_n", "bias_n", "feed_vbp", mirrored=True, ring=True),
+         stack("vct_diode", mirrored=True), stack("vct_triode", mirrored=True)), centre=2),
     Row((stack("ref_triode"), stack("ref_replica"), stack("switch"), stack("bot_cas_a", mirrored=True),
          stack("p_pair", mirrored=True), stack("bot_cas_b"), stack("vcn_diode", mirrored=True),
          stack("vcn_triode", mirrored=True)), centre=4),
     Row((stack("sinks"),), centre=0),
-    Row((stack("bias_p", "feed_vcn", "feed_vct", "feed_ref"), stack("steer", "tail_p", "load"),
+    Row((stack("feed_vcn", "feed_vct", "bias_p", "feed_ref", "tail_p", "load", ring=True),
          stack("cs", mirrored=True), stack("miller", mirrored=True), stack("nulling", mirrored=True))),
 )
 SUPPLIES = ("VDD", "VSS")

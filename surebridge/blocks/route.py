@@ -5,8 +5,9 @@ from dataclasses import dataclass, field
 import klayout.db as db
 
 from ..draw import SPINE_W, Drawing, cuts, half_on_grid, snap_up
+from ..primitives import guard
 from ..primitives.mim import CAPM_CLEAR
-from ..tech import GRID, LAYERS, RULES
+from ..tech import GRID, LAYERS, RULES, body_kind
 
 R = RULES
 
@@ -41,6 +42,19 @@ VIA3_MARGIN = (TRACK_W - VIA3) // 2
 
 SIDES = ("left", "right")
 
+# A guard ring around a stack: the clearance that keeps the ring's implant
+# nsd.1 from the cells' own, a band wide enough for a via1 with met1's and
+# met2's enclosures, and the implant or the n-well beyond the tap
+RING_W = 500
+RING_CLEAR = R["nsd.5a"] + R["nsd.1"]
+RING_OUTSIDE = {"p": R["nsd.5a"], "n": R["difftap.10"]}
+VIA1 = R["via.1a"]
+
+
+def ring_margin(kind):
+    """From a ringed stack's cells to the edge of its footprint."""
+    return snap_up(RING_CLEAR + RING_W + RING_OUTSIDE[kind])
+
 
 class RouteError(ValueError):
     """A floorplan that the router cannot place or route."""
@@ -49,13 +63,15 @@ class RouteError(ValueError):
 @dataclass(frozen=True)
 class Stack:
     """Cells one above the other in one place of a row, bottom first; a
-    mirrored stack is flipped about its vertical axis."""
+    mirrored stack is flipped about its vertical axis, and a ringed one
+    stands in a guard ring of its cells' body."""
     parts: tuple
     mirrored: bool = False
+    ring: bool = False
 
 
-def stack(*parts, mirrored=False):
-    return Stack(tuple(parts), mirrored)
+def stack(*parts, mirrored=False, ring=False):
+    return Stack(tuple(parts), mirrored, ring)
 
 
 @dataclass(frozen=True)
@@ -72,6 +88,24 @@ class Pin:
     net: str
     box: db.Box
     side: str
+    row: int = 0
+
+
+@dataclass
+class Ring:
+    """A guard ring around a stack, joined to its net by a met2 pin on the
+    corner of its bottom side, through a via1."""
+    parts: tuple
+    kind: str
+    net: str
+    side: str
+    row: int
+    inner: db.Box = None
+    pin: Pin = None
+
+    @property
+    def outer(self):
+        return self.inner.enlarged(RING_W, RING_W)
 
 
 @dataclass
@@ -136,6 +170,7 @@ class Block:
     tracks: list
     trunks: list
     spines: list
+    rings: list = field(default_factory=list)
 
 
 def edge_pins(drawing):
@@ -258,6 +293,19 @@ class Router:
             ports = {port for port, _, _ in found}
             if ports != set(nets[part]):
                 raise RouteError(f"{part}: pins {sorted(ports)}, nets given for {sorted(nets[part])}")
+        self.ring_of = {item: self.ring_body(item) for row in rows for item in row.stacks if item.ring}
+
+    def ring_body(self, item):
+        """The tap kind and net of a ringed stack: one body for all its cells."""
+        bodies = set()
+        for part in item.parts:
+            device = self.cells[part].params.get("device")
+            if device is None or "B" not in self.nets[part]:
+                raise RouteError(f"{part}: a guard ring holds only fets with a body port")
+            bodies.add((body_kind(device), self.nets[part]["B"]))
+        if len(bodies) != 1:
+            raise RouteError(f"the ring around {item.parts} would hold bodies {sorted(bodies)}")
+        return bodies.pop()
 
     # placement
     def side_nets(self, item):
@@ -269,7 +317,19 @@ class Router:
                 net = self.nets[part][port]
                 if net not in found[side]:
                     found[side].append(net)
+        if item.ring:
+            net = self.ring_of[item][1]
+            if not any(net in nets for nets in found.values()):
+                found["left"].append(net)
         return found
+
+    def ring_side(self, item):
+        """The side of a ringed stack whose track of the ring's net takes its pin."""
+        found = self.side_nets(item)
+        return next(side for side in SIDES if self.ring_of[item][1] in found[side])
+
+    def margin(self, item):
+        return ring_margin(self.ring_of[item][0]) if item.ring else 0
 
     def edge_room(self, item, side):
         """From a stack's side to its first track: capm.11 in Magic's rules
@@ -287,8 +347,11 @@ class Router:
         return room
 
     def stack_size(self, item):
+        """A stack's footprint, its guard ring included."""
         boxes = [self.cells[part].drawing.bbox() for part in item.parts]
-        return max(box.width() for box in boxes), sum(box.height() for box in boxes) + STACK_GAP * (len(boxes) - 1)
+        edge = 2 * self.margin(item)
+        return (max(box.width() for box in boxes) + edge,
+                sum(box.height() for box in boxes) + STACK_GAP * (len(boxes) - 1) + edge)
 
     def row_spans(self, row):
         """Each stack's left edge and width, and the widths of its two channels."""
@@ -317,6 +380,7 @@ class Router:
     def place(self):
         """Every part's transformation, each row's bottom at y = 0 for now."""
         self.placed = {}
+        self.rings = []
         self.spans = []
         self.heights = []
         self.margins = []
@@ -325,7 +389,8 @@ class Router:
             self.spans.append((lefts, widths, channels))
             self.heights.append(max(self.stack_size(item)[1] for item in row.stacks))
             for position, (item, left, width) in enumerate(zip(row.stacks, lefts, widths)):
-                y = 0
+                edge = self.margin(item)
+                y = edge
                 for part in item.parts:
                     box = self.cells[part].drawing.bbox()
 
@@ -333,15 +398,22 @@ class Router:
                     if position == row.centre:
                         x = left + half_on_grid(width - box.width())
                     elif 2 * left + width < 0:
-                        x = left
+                        x = left + edge
                     else:
-                        x = left + width - box.width()
+                        x = left + width - edge - box.width()
                     if item.mirrored:
                         trans = db.Trans(2, True, x + box.right, y - box.bottom)
                     else:
                         trans = db.Trans(0, False, x - box.left, y - box.bottom)
                     self.placed[part] = Placed(self.cells[part], trans, box.transformed(trans), index)
                     y += box.height() + STACK_GAP
+                if item.ring:
+                    kind, net = self.ring_of[item]
+                    inner = db.Box()
+                    for part in item.parts:
+                        inner += self.placed[part].box
+                    self.rings.append(Ring(item.parts, kind, net, self.ring_side(item), index,
+                                           inner.enlarged(RING_CLEAR, RING_CLEAR)))
             self.margins.append(self.capm_margins(index))
 
     def capm_margins(self, index):
@@ -380,9 +452,19 @@ class Router:
                     placed = self.placed[part]
                     for port, box, side in self.pins_of[part]:
                         side = flipped(side) if item.mirrored else side
-                        pin = Pin(part, self.nets[part][port], box.transformed(placed.trans), side)
+                        pin = Pin(part, self.nets[part][port], box.transformed(placed.trans), side, index)
                         self.pins.append(pin)
                         own[side, pin.net].pins.append(pin)
+                if item.ring:
+                    ring = next(ring for ring in self.rings if ring.parts == item.parts)
+                    outer = ring.outer
+                    if ring.side == "left":
+                        box = db.Box(outer.left, outer.bottom, ring.inner.left, ring.inner.bottom)
+                    else:
+                        box = db.Box(ring.inner.right, outer.bottom, outer.right, ring.inner.bottom)
+                    ring.pin = Pin(f"ring of {item.parts[0]}", ring.net, box, ring.side, index)
+                    self.pins.append(ring.pin)
+                    own[ring.side, ring.net].pins.append(ring.pin)
 
     def classify(self):
         """Each net's rows: supplies, ports and nets of rows apart take a
@@ -506,7 +588,9 @@ class Router:
             part.trans = shift * part.trans
             part.box = part.box.transformed(shift)
         for pin in self.pins:
-            pin.box = pin.box.transformed(db.Trans(0, self.row_y[self.placed[pin.part].row]))
+            pin.box = pin.box.transformed(db.Trans(0, self.row_y[pin.row]))
+        for ring in self.rings:
+            ring.inner = ring.inner.transformed(db.Trans(0, self.row_y[ring.row]))
 
     def extend_tracks(self):
         """Each track from its pins' cuts to its trunk, below or, for the
@@ -548,6 +632,14 @@ class Router:
                 d.rect("via2", *centred(track.left, pin.box.bottom, track.right, pin.box.top, VIA2))
             d.rect("met3", track.left, track.bottom, track.right, track.top)
 
+        # guard rings, each joined to its track by a met2 pin on a via1
+        for ring in self.rings:
+            guard.draw_ring(d, ring.kind, (ring.inner.left, ring.inner.bottom, ring.inner.right, ring.inner.top),
+                            RING_W, ring.net, label=False)
+            box = ring.pin.box
+            d.rect("met2", box.left, box.bottom, box.right, box.top)
+            d.rect("via", *centred(box.left, box.bottom, box.right, box.top, VIA1))
+
         # trunks and rails, cut to their tracks and met3 spines
         for trunk in self.trunks:
             d.rect(trunk.layer, trunk.left, trunk.bottom, trunk.right, trunk.top)
@@ -579,7 +671,7 @@ class Router:
         self.stack_rows()
         self.extend_tracks()
         self.size_spines()
-        return Block(self.draw(), self.placed, self.tracks, self.trunks, list(self.spines.values()))
+        return Block(self.draw(), self.placed, self.tracks, self.trunks, list(self.spines.values()), self.rings)
 
 
 def build(name, rows, cells, nets, supplies, metal4=(), ports=()):

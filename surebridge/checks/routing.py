@@ -54,8 +54,8 @@ def read(path):
     return flat, cell, pins, labels
 
 
-def nets(path):
-    """The routed net of every subcell pin and top-cell label, by connectivity."""
+def extract(path):
+    """The routing's connectivity, its layers, and the read pins and labels."""
     flat, cell, pins, labels = read(path)
     l2n = db.LayoutToNetlist(db.RecursiveShapeIterator(flat, cell, []))
     layers = {name: l2n.make_polygon_layer(flat.layer(*LAYERS[name]), name) for name in ROUTING}
@@ -69,9 +69,25 @@ def nets(path):
         net = l2n.probe_net(layers[metal], point)
         return None if net is None else net.cluster_id
 
+    return probe, pins, labels
+
+
+def nets(path):
+    """The routed net of every subcell pin and top-cell label, by connectivity."""
+    probe, pins, labels = extract(path)
     found_pins = [(sub, trans, port, probe("met2", box.center())) for sub, trans, port, box in pins]
     found_labels = [(text, metal, probe(metal, point)) for text, metal, point in labels]
     return found_pins, found_labels
+
+
+def joined_to(path, metal, point):
+    """The subcell pins that the routing joins to a point on a metal, as
+    (subcell, transformation, port); none where the point lies on no routing."""
+    probe, pins, _ = extract(path)
+    cluster = probe(metal, point)
+    if cluster is None:
+        return []
+    return [(sub, trans, port) for sub, trans, port, box in pins if probe("met2", box.center()) == cluster]
 
 
 def check(path, parts, connections):

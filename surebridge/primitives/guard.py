@@ -60,8 +60,9 @@ def ring_bands(inner, width):
     ]
 
 
-def draw_ring(d, kind, inner, width, net):
-    """A tap ring of kind 'p' (substrate) or 'n' (n-well) around inner."""
+def draw_ring(d, kind, inner, width, net, label=True):
+    """A tap ring of kind 'p' (substrate) or 'n' (n-well) around inner; a
+    block that joins the ring to its net by routing draws it without label."""
     x1, y1, x2, y2 = inner
     outer = (x1 - width, y1 - width, x2 + width, y2 + width)
     bands = ring_bands(inner, width)
@@ -82,7 +83,8 @@ def draw_ring(d, kind, inner, width, net):
         encw = R["difftap.10"]
         d.rect("nwell", outer[0] - encw, outer[1] - encw, outer[2] + encw, outer[3] + encw)
 
-    d.label("met1", net, *bands[0])
+    if label:
+        d.label("met1", net, *bands[0])
     return {"kind": kind, "net": net, "outer": outer, "inner": inner}
 
 
