@@ -204,32 +204,34 @@ test that now carries each check.
        69 dB of CMRR against the 80 dB row.
      - A current switch hands the p tail to the n pair below 0.9 V.
      - CMRR against common mode on the extracted block at tt over 40 samples
-       (make ota-study, 13a302e): the least sample holds 81.9 dB at 0.9 V but
-       77.9 dB at 0.8 V and 44.0 dB at 0.6 V, where both pairs conduct.
+       (the cmrr_cm runs of make ota-study, f733c8f): the least sample holds
+       82.1 dB at 0.9 V but 77.9 dB at 0.8 V and 45.3 dB at 0.6 V, where both
+       pairs conduct.
    * - R16
      - serious
      - With 1 uA tails and 1.5 uA of folding current the folding devices alone
        give 1.7 to 1.9 mV of offset sigma.
      - Long folding devices at low gm/ID. The sizing code sums every device's
        share.
-     - Offset sigma of 468 uV over 40 samples on the extracted block (signoff
-       run, 13a302e) against 685 uV from the sizing code and 510 uV from the
-       offset study's sensitivities (make ota-study, 13a302e).
+     - Offset sigma of 541 uV over 40 samples on the extracted block (signoff
+       run, f733c8f) and 469 uV on the schematic (13a302e) against 685 uV from
+       the sizing code and 510 uV from the offset study's sensitivities (make
+       ota-study, 13a302e).
    * - R17
      - serious
      - With a p common-source second stage the first stage's top stack has 0.1
        to 0.24 V at ff_hot and the gain falls below about 45 dB.
      - nfet_01v8 common-source second stage with a pfet_01v8_lvt load.
      - The sizing code prints each stack's headroom at both output extremes.
-       Gain at ff_hot is 92.6 dB on the extracted block (signoff run, 13a302e).
+       Gain at ff_hot is 92.6 dB on the extracted block (signoff run, f733c8f).
    * - R18
      - serious
      - While slewing to 1.4 V a class-A load needs 8.5 uA, not 7, and the first
        stage slews at only 0.43 V/us at 1.0 MHz.
      - The budget counts the slew current. Class A at 9 uA fits the 15 uA row.
      - The sizing code prints the budget (14.25 uA) and the output stage's need
-       (7.84 to 7.95 uA). Slew of 1.00 to 1.03 V/us with the 0.4 to 1.4 V step
-       at three corners on the extracted block (signoff run, 13a302e).
+       (7.84 to 7.95 uA). Slew of 0.99 to 1.01 V/us with the 0.4 to 1.4 V step
+       at three corners on the extracted block (signoff run, f733c8f).
    * - R19
      - minor
      - The difference amplifier's mc bench subtracts the OTA input with the
@@ -251,8 +253,9 @@ test that now carries each check.
        samples at tt.
      - Hand-over below 0.9 V at every corner, a cascoded n tail, and larger
        cascodes and sinks (attempts 1 to 4 in "Two-stage Miller OTA").
-     - On the extracted block, CMRR of 124.2 dB nominal at ss_cold and 81.9 dB
-       for the worst of 40 samples at tt (signoff run, 13a302e). The sizing
+     - On the extracted block, CMRR of 124.3 dB nominal at ss_cold (make
+       ota-plots, f733c8f) and 82.1 dB for the worst of 40 samples at tt
+       (signoff run, f733c8f). The sizing
        code's mismatch model predicts 77.4 dB at tt and reports it as a miss.
 
 Second review, cases S1 to S4

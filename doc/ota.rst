@@ -88,7 +88,7 @@ Specification
 =============
 
 The figures in this section are from ``signoff run signoff/ota.toml`` at
-13a302e, on the netlist extracted from the layout by signoff. CMRR and offset
+f733c8f, on the netlist extracted from the layout by signoff. CMRR and offset
 are taken over 40 fixed-seed mismatch samples at tt; every other row at the
 three CI corners. Typical is the figure at tt, or the median of the samples
 (the mean for the offset).
@@ -114,37 +114,37 @@ three CI corners. Typical is the figure at tt, or the median of the samples
    * - Unity-gain frequency (gbw)
      - at least 1
      - MHz
-     - 1.24
-     - 1.86
-     - 3.19
+     - 1.23
+     - 1.84
+     - 3.23
      - ff_hot
    * - Phase margin
      - at least 60
      - deg
-     - 60.7
-     - 66.0
-     - 66.6
+     - 61.7
+     - 67.4
+     - 67.4
      - ff_hot
    * - CMRR at 0.9 V, worst sample
      - at least 80
      - dB
-     - 81.9
-     - 93.4
-     - 123.1
-     - sample 8
+     - 82.1
+     - 91.5
+     - 130.8
+     - sample 13
    * - PSRR at DC
      - at least 70
      - dB
      - 119.2
      - 125.6
-     - 126.4
+     - 126.6
      - ss_cold
-   * - Offset, mean -129 uV, 3 sigma 1404 uV
+   * - Offset, mean -17 uV, 3 sigma 1624 uV
      - within 3000
      - uV
-     - -1534
-     - -129
-     - 1275
+     - -1641
+     - -17
+     - 1607
      - tt samples
    * - Supply current, bias excluded
      - at most 15
@@ -156,10 +156,10 @@ three CI corners. Typical is the figure at tt, or the median of the samples
    * - Slew, 0.4 to 1.4 V step
      - at least 0.5
      - V/us
-     - 0.998
-     - 1.031
-     - 1.031
-     - ff_hot
+     - 0.989
+     - 1.008
+     - 1.008
+     - ss_cold
    * - Swing, tracked within 10 mV
      - at least 1
      - V
@@ -178,41 +178,43 @@ three CI corners. Typical is the figure at tt, or the median of the samples
      - at most 6000
      - um2
      -
-     - 33412
+     - 37092
      -
      - not met
 
-The phase margin at ff_hot has 0.7 deg of margin and is the row closest to
+The phase margin at ff_hot has 1.7 deg of margin and is the row closest to
 its limit (see "Attempts"). The area row reads the figure ``ota.area_um2``,
 which names a cell that the project does not have, so signoff prints it as
 not measured; the block's own figure from LVS, ``sb_ota.area_um2``, is
-33412 um2 against the stretch limit of 6000 um2. The cells' own boxes take
+37092 um2 against the stretch limit of 6000 um2. The cells' own boxes take
 13008 um2, so the limit cannot be met with these cells.
 
-Without mismatch CMRR is 127.6 dB at tt, 124.2 dB at ss_cold and 121.2 dB at
-ff_hot.
+Without mismatch CMRR is 127.6 dB at tt, 124.3 dB at ss_cold and 121.5 dB at
+ff_hot (``make ota-plots`` at f733c8f).
 
 .. figure:: figures/ota_gain.svg
 
    Open-loop gain of the extracted OTA at the three corners
-   (``make ota-plots`` at 13a302e).
+   (``make ota-plots`` at f733c8f).
 
 .. figure:: figures/ota_phase.svg
 
    Open-loop phase of the extracted OTA at the three corners
-   (``make ota-plots`` at 13a302e).
+   (``make ota-plots`` at f733c8f).
 
 .. figure:: figures/ota_follower.svg
 
    Tracking error of a unity-gain follower across its input range at
-   ss_cold, on the schematic (``make ota-plots`` at 13a302e).
+   ss_cold, on the schematic (``make ota-plots`` at 13a302e; the schematic
+   has not changed since, and ``make ota-plots`` at f733c8f drew the same
+   file).
 
 Schematic against layout
 ------------------------
 
 The schematic figures are from ``signoff sim signoff/ota.toml BENCH
---schematic`` for each bench at 13a302e, the layout's from the sign-off run
-above.
+--schematic`` for each bench at 13a302e, the last commit that changed the
+schematic; the layout's are from the sign-off run above, at f733c8f.
 
 .. list-table::
    :header-rows: 1
@@ -237,19 +239,19 @@ above.
    * - gbw
      - MHz
      - 2.16
-     - 1.86
+     - 1.84
      - 3.45
-     - 3.19
+     - 3.23
      - 1.33
-     - 1.24
+     - 1.23
    * - Phase margin
      - deg
      - 70.3
-     - 66.0
+     - 67.4
      - 70.6
-     - 66.6
+     - 66.1
      - 66.0
-     - 60.7
+     - 61.7
    * - PSRR
      - dB
      - 125.6
@@ -257,7 +259,7 @@ above.
      - 119.2
      - 119.2
      - 126.6
-     - 126.4
+     - 126.6
    * - Supply current
      - uA
      - 13.99
@@ -269,11 +271,11 @@ above.
    * - Slew
      - V/us
      - 1.037
-     - 1.031
+     - 1.008
      - 0.992
-     - 1.012
+     - 0.989
      - 1.052
-     - 0.998
+     - 0.994
    * - Swing
      - V
      - 1.568
@@ -292,14 +294,23 @@ above.
      - -0.0023
 
 Over the 40 samples the schematic's worst CMRR is 82.6 dB (median 94.4 dB)
-and the layout's 81.9 dB (median 93.4 dB); the offset's 3 sigma is 1407 uV
-on the schematic and 1404 uV on the layout. The wiring costs 9 to 14 % of GBW
-and 4 to 5 deg of phase margin. A run at ff_hot with the wiring capacitance
-taken out net by net, made on the layout of attempt 6 (see "Attempts"),
-gave back 4.4 deg for fb, the output side's folding node, and 2.4 deg for
-o1, the first stage's output. fb's wiring lies mostly inside the n pair's
-and the sources' cells (62 of 72 fF), o1's mostly in the block's trunk from
-the cascodes down to the second stage (about 50 of 79 fF).
+and the layout's 82.1 dB (median 91.5 dB); the offset's 3 sigma is 1407 uV
+on the schematic and 1624 uV on the layout. The mismatch draws follow the
+netlist's device order, which extraction renumbers, so the schematic's and
+the layout's samples are different draws. The wiring costs 6 to 15 % of GBW
+and 2.9 to 4.5 deg of phase margin. A run at ff_hot with the wiring
+capacitance taken out net by net, made on the layout of attempt 6 (see
+"Attempts"), gave back 4.4 deg for fb, the output side's folding node, and
+2.4 deg for o1, the first stage's output. fb's wiring lies mostly inside the
+n pair's and the sources' cells (62 of 72 fF), o1's mostly in the block's
+trunk from the cascodes down to the second stage (about 50 of 79 fF).
+
+The guard rings of the bias mirrors (commit f733c8f) moved the bias cells
+and raised the phase margin at ff_hot from 60.7 to 61.7 deg. In the
+extraction at f733c8f against the one at 091d926, the total wiring
+capacitance of o1, fa, fb and OUT grew by 3 to 7 fF, the coupling of vbp to
+IBIAS fell from 25.9 to 2.5 fF and that of vbp to vsw rose from 2.7 to
+31.9 fF. Which change raised the margin was not analysed.
 
 Layout
 ======
@@ -307,8 +318,8 @@ Layout
 ``python -m surebridge.blocks.ota``, which ``make views`` runs, writes
 ``build/gds/sb_ota.gds`` beside the netlist. Every part of the design point is
 one instance of its primitive's cell, drawn by the cell's own generator, and
-each cell appears once under its primitive's name. The block is 345.465 by
-96.715 um, 33412 um2, of which the cells' own boxes take 13008 um2. The MIM
+each cell appears once under its primitive's name. The block is 343.650 by
+107.935 um, 37092 um2, of which the cells' own boxes take 13008 um2. The MIM
 array alone is 43.4 um tall, and the sinks pair 328.55 um wide.
 
 The cells stand in five rows, top to bottom. A row places its cells left to
@@ -325,11 +336,11 @@ the block's vertical axis:
    * - 1
      - sources
      - the top cascodes, mirrored about the axis; the top cascode bias
-       devices on the left and feed_vcp on the right
+       devices on the left
    * - 2
      - n_pair, flipped
-     - tail_cas, tail_n and the tail cascode bias devices on the left,
-       bias_n and feed_vbp on the right
+     - steer and tail_cas on the left; the n bias mirror in its ring and
+       the tail cascode bias devices on the right
    * - 3
      - p_pair, flipped
      - the bottom cascodes, mirrored about the axis; the switch and the
@@ -339,12 +350,32 @@ the block's vertical axis:
      -
    * - 5
      - none, the row is centred
-     - a stack of bias_p and three p feeds, a stack of steer, tail_p and
-       load, then cs, the MIM array and the nulling resistor
+     - the p bias mirror in its ring, then cs, the MIM array and the
+       nulling resistor
 
 The n pair is flipped so that its drains lie on the side of the sources'
 drain of the same net, and the p pair so that its drains lie on the side of
 the sinks'. Each cascode stands beside its pair's drain.
+
+The two input pairs, the folding sources and sinks (pair cells) and the
+steering mirror are cells of the library, each in its own guard ring. Each
+bias mirror stands in one stack that the block surrounds with a guard ring
+of its body:
+
+* the n bias mirror, bottom to top feed_vcp, tail_n, bias_n and feed_vbp, in
+  a p-tap ring on VSS, 53.675 by 21.320 um;
+* the p bias mirror, bottom to top feed_vcn, feed_vct, bias_p, feed_ref,
+  tail_p and the output stage's load, in an n-tap ring on VDD, 183.185 by
+  30.770 um.
+
+A ring is 0.5 um wide, with licons and mcons along each side, and stands
+0.505 um from its cells, so that its implant keeps nsd.1 from theirs. A
+met2 pin on a via1 at the corner of its bottom side joins it to its net's
+track beside the stack. The cascodes, the cascode bias devices, the tail
+cascode, the switch, the replica and the second stage's cs are fet cells
+with tap bands of their own and no ring; the folding sources, though fed
+from vbp, keep the ring of their pair cell rather than join the p bias
+mirror's.
 
 ``surebridge/blocks/route.py`` routes the block. Every port of a cell ends on
 a met2 pin at the cell's left or right edge (see the primitives' drawing
@@ -366,22 +397,27 @@ conventions), and the router reaches it only there:
 No met3 of the block passes over the MIM array, and met3 keeps Magic's
 capm.11 distance from its capm. Two rows stand at least 1.27 um apart, and
 so do the cells of a row or a stack, so the n-wells of different cells keep
-nwell.2a. The ports are labelled on their spines: INP, INN, OUT and IBIAS on
-met3, VDD and VSS on met4.
+nwell.2a; an n-tap ring's well holds its cells' wells. The ports are
+labelled on their spines: INP, INN, OUT and IBIAS on met3, VDD and VSS on
+met4.
 
 A test reads the routing back from the GDS, met2 to met4 with the cells' pin
 shapes, and finds every pin of each net of the Python netlist on one routed
 net and no two nets joined; a planted met3 bridge between two tracks fails
-it.
+it. Another test finds each ring a closed, contacted loop of tap around its
+group and no other cell, with its pin on its body net, and a third finds no
+met3 of the block within capm.11 of the MIM array's capm, where a planted
+track over the array is found.
 
 Sign-off of the layout
 ----------------------
 
-``signoff run signoff/ota.toml`` at 13a302e finds no violation in the kit's
-KLayout deck nor in Magic's full rules (19 s), matches 256 devices and the six
-ports with their sizes in LVS (6 s), and extracts the block in 6 s, with
-about 2600 fF of wiring capacitance. The benches then ran in 53 s on eight
-cores; the whole run took 4 min 28 s of CPU.
+``signoff run signoff/ota.toml`` at f733c8f, on six cores, finds no
+violation in the kit's KLayout deck nor in Magic's full rules (20 s),
+matches 257 devices and the six ports with their sizes in LVS (7 s), and
+extracts the block in 6 s, with 3069 fF of wiring capacitance, 954 fF of
+it between VDD and VSS. The benches then ran in 57 s; the whole run took
+58 s and 4 min 17 s of CPU.
 
 Design point
 ============
@@ -699,8 +735,9 @@ Studies
 The studies run with ``make ota-study``, outside CI. The CMRR study runs on
 the extracted block; the follower and offset studies probe device currents
 and alter thresholds by device name, which the extracted netlist renumbers,
-so they run on the schematic. The figures below are from ``make ota-study``
-at 13a302e.
+so they run on the schematic. The follower and offset figures below are
+from ``make ota-study`` at 13a302e, the last commit that changed the
+schematic. The CMRR figures are from its two ``cmrr_cm`` runs at f733c8f.
 
 Input range (R14)
 -----------------
@@ -742,27 +779,27 @@ gains at 0.1 Hz.
      - 0.9 V
      - 1.0 V
      - 1.2 V
-   * - tt, sample 8 (worst at 0.9 V)
-     - 69.9
-     - 78.8
-     - 85.8
-     - 81.9
-     - 82.7
-     - 84.4
-   * - tt, least of 40 samples
-     - 44.0
-     - 58.9
+   * - tt, sample 13 (worst at 0.9 V)
+     - 46.7
+     - 62.9
      - 77.9
-     - 81.9
-     - 82.7
-     - 84.4
+     - 82.1
+     - 83.6
+     - 85.5
+   * - tt, least of 40 samples
+     - 45.3
+     - 61.1
+     - 77.9
+     - 82.1
+     - 83.6
+     - 85.5
    * - tt, median of 40 samples
-     - 54.8
-     - 70.3
-     - 85.8
-     - 93.4
-     - 94.9
-     - 96.8
+     - 53.3
+     - 69.6
+     - 85.5
+     - 91.5
+     - 92.9
+     - 94.7
    * - ss_cold, no mismatch
      - 66.4
      - 83.6
@@ -772,9 +809,9 @@ gains at 0.1 Hz.
      - 124.9
 
 Where both pairs conduct, the offset is the transconductance-weighted mean of
-the two pairs' offsets, so CMRR falls to 44 to 66 dB near 0.6 V, as R15 found.
-From 0.9 V up only the n pair works, and the worst sample holds 81.9 to
-84.4 dB. At 0.8 V the least of the samples is already 77.9 dB. The hand-over
+the two pairs' offsets, so CMRR falls to 45 to 66 dB near 0.6 V, as R15 found.
+From 0.9 V up only the n pair works, and the worst sample holds 82.1 to
+85.5 dB. At 0.8 V the least of the samples is already 77.9 dB. The hand-over
 lies close below the specification's 0.9 V, so a bench at a lower common
 mode would not meet the row.
 
@@ -824,9 +861,10 @@ terms, times the square root of two where an equal side draws against it.
      - 685
      - 510
 
-The 40 samples give a sigma of 469 uV on the schematic and 468 uV on the
-layout, 8 % under the study's 510 uV. With 40 samples the sigma itself is
-uncertain by about 11 %. The sources in triode move the share from the
+The 40 samples give a sigma of 469 uV on the schematic (13a302e) and
+541 uV on the layout (``signoff run`` at f733c8f), 8 % under and 6 % over
+the study's 510 uV. With 40 samples the sigma itself is uncertain by about
+11 %, and the two are different draws (see "Schematic against layout"). The sources in triode move the share from the
 sources to the top cascodes: a cascode's threshold sets the sources' drain
 voltage, and in triode that sets their current.
 
@@ -837,14 +875,15 @@ By the sizing code the first stage's top stack has 0.72, 0.58 and 0.84 V of
 room over its saturation voltages at tt, ss_cold and ff_hot, and the bottom
 stack 0.43, 0.52 and 0.30 V. On the schematic the first stage's output sits
 at 0.54 V at tt, and the gain row at ff_hot is 92.6 dB on the extracted
-block. The second stage's load reaches the edge of saturation at an output of
+block (``signoff run`` at f733c8f). The second stage's load reaches the edge of saturation at an output of
 1.40 V, with -0.05 V of room at tt, -0.14 V at ss_cold and 0.00 V at ff_hot.
 
 Slew and budget (R18)
 ---------------------
 
 With the 0.4 to 1.4 V step of the tran bench the extracted follower slews at
-1.031, 1.012 and 0.998 V/us at tt, ss_cold and ff_hot. The first stage
+1.008, 0.989 and 0.994 V/us at tt, ss_cold and ff_hot (``signoff run`` at
+f733c8f). The first stage
 would slew both tails into Cc at 2.5 V/us at tt by the sizing code, so the
 output stage sets the rate. GBW with the p pair alone is 1.00 MHz at ff_hot by
 the sizing code, against R18's 1.16 MHz at ss_cold, where it predicts
@@ -855,7 +894,7 @@ Corner crossings
 
 ``make crossings`` runs every bench at the six crossings of supply,
 temperature, process and passives that CI leaves out. The figures below are
-from ``signoff run signoff/ota_crossings.toml`` at 13a302e, on the extracted
+from ``signoff run signoff/ota_crossings.toml`` at f733c8f, on the extracted
 block. CMRR and offset are taken over the same 40 samples at tt as in CI.
 Every row is met.
 
@@ -874,62 +913,62 @@ Every row is met.
      - Bridge (%)
    * - ss, 1.62 V, 125 C, high passives
      - 91.6
-     - 1.29
-     - 73.7
+     - 1.27
+     - 74.9
      - 127.9
      - 14.7
-     - 0.942
+     - 0.926
      - 1.41
      - -0.0026
    * - ff, 1.62 V, 125 C, low passives
      - 91.7
-     - 1.22
-     - 60.5
-     - 139.4
+     - 1.21
+     - 61.5
+     - 141.4
      - 13.3
-     - 0.875
+     - 0.874
      - 1.39
      - -0.0026
    * - ss, 1.62 V, -40 C, low passives
-     - 95.2
-     - 2.35
-     - 63.0
+     - 95.1
+     - 2.34
+     - 64.3
      - 119.2
      - 14.4
-     - 1.107
+     - 1.110
      - 1.48
      - -0.0017
    * - ff, 1.98 V, 125 C, high passives
      - 92.6
-     - 1.13
-     - 75.5
+     - 1.12
+     - 76.3
      - 126.5
      - 13.5
-     - 0.945
+     - 0.930
      - 1.59
      - -0.0023
    * - sf, 1.8 V, 27 C
-     - 94.0
-     - 1.87
-     - 66.7
-     - 128.2
+     - 93.9
+     - 1.86
+     - 68.1
+     - 128.1
      - 14.0
-     - 1.016
+     - 0.989
      - 1.56
      - -0.0020
    * - fs, 1.8 V, 27 C
      - 95.1
-     - 1.84
-     - 66.4
+     - 1.82
+     - 67.7
      - 123.2
      - 14.1
-     - 1.050
+     - 1.048
      - 1.54
      - -0.0017
 
-The least phase margin is 60.5 deg (ff, 1.62 V, 125 C, low passives), and
-the least GBW 1.13 MHz (ff, 1.98 V, 125 C, high passives). Both hot ff
-crossings meet the phase-margin row by under 1 deg.
+The least phase margin is 61.5 deg (ff, 1.62 V, 125 C, low passives), and
+the least GBW 1.12 MHz (ff, 1.98 V, 125 C, high passives). The hot ff
+crossing at 1.62 V meets the phase-margin row by 1.5 deg.
 
 Attempts
 ========
@@ -959,17 +998,19 @@ schematic of sb_ota, and attempt 7 through ``signoff run`` on its layout.
    stepping. This attempt was dropped.
 6. Six Miller units instead of seven and 6.5 um nulling segments instead of
    5.6 um (commit 2d2e90b). GBW is at least 1.15 MHz at every corner and
-   crossing on the schematic, and the phase margin at least 63.1 deg. Longer nulling resistors were tried on attempt 5's circuit
-   first: three 5.6 um segments dropped the phase margin to 30 deg at
+   crossing on the schematic, and the phase margin at least 63.1 deg.
+   Longer nulling resistors were tried on attempt 5's circuit first: three 5.6 um segments dropped the phase margin to 30 deg at
    ss_cold, because the zero then lies far below the crossing.
 7. Laid out, attempt 6 lost 4 to 5 deg of phase margin to the wiring and
    read 58.4 deg at ff_hot. A ninth microampere in the output stage (a load
    of nine fingers instead of eight, commit 13a302e) raises the second
    pole: on the schematic the phase margin rose by 2.0 to 2.3 deg at the hot
-   ff corners, and the extracted block reads 60.7 deg at ff_hot and 60.5 deg
+   ff corners, and the extracted block read 60.7 deg at ff_hot and 60.5 deg
    at the worst crossing. The supply current rose to 14.42 uA at ss_cold.
    This is the design point above. A tenth microampere would have given
-   another 2 deg but 15.5 uA at ss_cold.
+   another 2 deg but 15.5 uA at ss_cold. With the bias mirrors in guard
+   rings (commit f733c8f, the layout above) the same design point reads
+   61.7 deg at ff_hot and 61.5 deg at the worst crossing.
 
 Benches
 =======
@@ -1017,20 +1058,21 @@ tool's HSPICE compatibility mode, ngspice fell back to gmin stepping at every
 point of the sweep, which took 240 s.
 
 Each bench, run alone with ``signoff sim signoff/ota.toml BENCH`` on two
-cores at 13a302e, extraction included: ac (3 corners and 40 samples) 78 s,
-op (3 corners and 40 samples) 48 s, tran (3 corners) 37 s and bridge
-(3 corners) 14 s.
+cores at f733c8f, extraction included: ac (3 corners and 40 samples) 61 s,
+op (3 corners and 40 samples) 41 s, tran (3 corners) 26 s and bridge
+(3 corners) 11 s.
 
 Open items
 ==========
 
-* The area row is not met (33412 um2 against the stretch limit of
+* The area row is not met (37092 um2 against the stretch limit of
   6000 um2) and is printed as not measured, because the specification names
   its figure ``ota.area_um2``.
-* The phase margin meets its row by 0.7 deg at ff_hot and by 0.5 deg at the
+* The phase margin meets its row by 1.7 deg at ff_hot and by 1.5 deg at the
   worst crossing; most of the wiring's cost lies inside the n pair's and the
-  sources' cells.
+  sources' cells. Why the guard rings of the bias mirrors raised it by 1 deg
+  was not analysed.
 * The sizing code reports its own CMRR prediction as a miss at tt and ff_hot,
-  while the extracted block meets the row by 1.9 dB. It misses the bias that
+  while the extracted block meets the row by 2.1 dB. It misses the bias that
   puts the folding sources in triode, and its phase-margin model leaves out
   the folding nodes' poles.

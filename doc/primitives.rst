@@ -136,6 +136,8 @@ met1, with licons and mcons along every side. ``guard.surround`` puts such a
 ring around a drawn row so that its bottom side is the row's body band. Pairs,
 mirrors, resistor strings and the ring arrays use it. A ring alone, with no
 device inside, is not a signed-off cell, because LVS has nothing to compare.
+A block draws a ring around a stack of cells without a label, and joins it to
+its net by its own routing (see "Two-stage Miller OTA", "Layout").
 
 .. list-table::
    :header-rows: 1

@@ -71,7 +71,7 @@ reason. Those rows are printed by every run and by CI.
 | `surebridge/views/plot.py` | line charts as small SVG files, for the datasheet |
 | `surebridge/measure/` | figures computed from simulation output (whole-period means in `periods.py`, the OTA benches' figures in `ota.py`, which runs on the system Python as a bench's post script) |
 | `surebridge/sizing/` | device mismatch read from the kit's own model files (`mismatch.py`), the gm/ID tables and their lookup (`gmid.py`, tables in `tables/`) and the OTA's sizing (`ota.py`) |
-| `surebridge/blocks/` | the blocks' netlists, schematics and layouts from primitive cells (`ota.py`), and the placement of cells in rows with the channel routing between them (`route.py`) |
+| `surebridge/blocks/` | the blocks' netlists, schematics and layouts from primitive cells (`ota.py`), and the placement of cells in rows, with guard rings around stacks of them and the channel routing between them (`route.py`) |
 | `design/` | the OTA's design point, written by the sizing code |
 | `cells.toml` | every signed-off cell with its generator and parameters |
 | `xschem/` | generated symbols, committed and renewed by `make update-symbols`; the OTA's generated schematic `sb_ota.sch`, renewed by `make update-schematics`; and the `xschemrc` that finds them |
