@@ -110,13 +110,15 @@ study-plots: views
 	$(PY) benches/study/plots.py
 
 # The OTA's studies (outside CI): CMRR against common mode at ss_cold and
-# over 40 samples at tt on the extracted block; on the schematic, whose
-# device names the probes need, the follower's input pairs over the input
-# range at ss_cold and the offset's device shares against the sizing code's
+# over 40 samples at tt on the extracted block; the follower's input pairs
+# over the input range at ss_cold on the extracted block and on the
+# schematic; on the schematic, whose device names the offset bench alters,
+# the offset's device shares against the sizing code's
 .PHONY: ota-study
 ota-study: views
 	signoff sim signoff/ota_study.toml cmrr_cm --corner ss_cold
 	signoff sim signoff/ota_study.toml cmrr_cm --corner tt --samples 40
+	signoff sim signoff/ota_study.toml follower_layout --corner ss_cold
 	signoff sim signoff/ota_study.toml follower --schematic --corner ss_cold
 	signoff sim signoff/ota_study.toml offset --schematic --corner tt
 	$(PY) -m surebridge.sizing.ota --shares build/signoff/ota-study.sim.offset/spec/offset/tt/run.log

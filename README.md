@@ -69,7 +69,7 @@ reason. Those rows are printed by every run and by CI.
 | `surebridge/views/` | the SPICE subcircuit and xschem symbol writers (`spice.py`, `xschem.py`, with jinja2 templates), the xschem schematic writer of the blocks (`schematic.py`) and the writer of the datasheet's limit tables (`limits.py`) |
 | `surebridge/checks/` | the guard-ring, symmetry and pin checks (`rings.py`, `symmetry.py`, `pins.py`), the GDS and netlist reading that they share (`layout.py`) and a block's routed nets read back from its GDS (`routing.py`) |
 | `surebridge/views/plot.py` | line charts as small SVG files, for the datasheet |
-| `surebridge/measure/` | figures computed from simulation output (whole-period means in `periods.py`, the OTA benches' figures in `ota.py`, which runs on the system Python as a bench's post script) |
+| `surebridge/measure/` | figures computed from simulation output (whole-period means in `periods.py`, the OTA benches' figures in `ota.py`, which runs on the system Python as a bench's post script, and in `extracted.py` the follower study on the extracted OTA, whose input pairs' fingers it finds by their nets) |
 | `surebridge/sizing/` | device mismatch read from the kit's own model files (`mismatch.py`), the gm/ID tables and their lookup (`gmid.py`, tables in `tables/`) and the OTA's sizing (`ota.py`) |
 | `surebridge/blocks/` | the blocks' netlists, schematics and layouts from primitive cells (`ota.py`), and the placement of cells in rows, with guard rings around stacks of them and the channel routing between them (`route.py`) |
 | `design/` | the OTA's design point, written by the sizing code |
