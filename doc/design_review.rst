@@ -193,10 +193,11 @@ test that now carries each check.
      - Complementary input: an nfet_01v8 pair and a pfet_01v8_lvt pair with its
        n-well on its source, summed in the folded cascode.
      - The sizing code prints the follower range, gm1, GBW and phase margin
-       region by region. The follower study at ss_cold (make ota-study,
-       13a302e): the n pair turns off below 0.487 V, the p pair above 0.706 V,
-       and the follower tracks from 0.027 to 1.477 V, as the extracted block's
-       tran bench does.
+       region by region. The follower study at ss_cold on the extracted block
+       (signoff sim follower_layout, 56e6e78): the n pair turns off below
+       0.488 V, the p pair above 0.706 V, and the follower tracks from 0.028
+       to 1.478 V; the schematic's run (make ota-study, 13a302e) gives 0.487,
+       0.706, and 0.027 to 1.477 V.
    * - R15
      - serious
      - Where both pairs conduct, the offset is the gm-weighted mean of the two

@@ -735,24 +735,59 @@ Studies
 The studies run with ``make ota-study``, outside CI. The CMRR study runs on
 the extracted block; the follower and offset studies probe device currents
 and alter thresholds by device name, which the extracted netlist renumbers,
-so they run on the schematic. The follower and offset figures below are
-from ``make ota-study`` at 13a302e, the last commit that changed the
-schematic. The CMRR figures are from its two ``cmrr_cm`` runs at f733c8f.
+so they run on the schematic; the follower runs on the extracted block too,
+with its devices found by their nets. The schematic's follower and offset
+figures below are from ``make ota-study`` at 13a302e, the last commit that
+changed the schematic. The CMRR figures are from its two ``cmrr_cm`` runs at
+f733c8f.
 
 Input range (R14)
 -----------------
 
 A unity-gain follower ramps its input from 0 V to VDD in 400 us at ss_cold.
-One finger of each pair is probed.
+The bench runs twice: on the schematic, where one finger of each pair is
+probed by name and counted 16 or 32 times, and on the extracted block, where
+``python -m surebridge.measure.extracted`` finds every finger of each pair by
+its nets (gate on INP or INN, source on the pair's tail node) and sums their
+currents. The layout's figures are from ``signoff sim signoff/ota_study.toml
+follower_layout --corner ss_cold`` at 56e6e78; the schematic's from
+``make ota-study`` at 13a302e.
 
-* The n pair carries under a tenth of its tail below 0.487 V.
-* The p pair carries under a tenth of its tail above 0.706 V.
-* Between the two, both pairs conduct.
-* The follower tracks within 10 mV from 0.027 V to 1.477 V. The error is
-  -0.19 mV at 0.9 V and at most 9.7 mV inside the range.
+.. list-table::
+   :header-rows: 1
+   :widths: 52 24 24
 
-On the extracted block the tran bench's ramp at ss_cold gives the same
-tracked range, 1.477 V wide. The sizing code predicts the hand-over at
+   * - At ss_cold
+     - Layout
+     - Schematic
+   * - The n pair carries under a tenth of its tail below
+     - 0.488 V
+     - 0.487 V
+   * - The p pair carries under a tenth of its tail above
+     - 0.706 V
+     - 0.706 V
+   * - The n pair's current at 0.9 V (both tails steered to it)
+     - 1.700 uA
+     - 1.704 uA
+   * - The p pair's current at 0.2 V
+     - 0.982 uA
+     - 0.979 uA
+   * - The follower tracks within 10 mV from
+     - 0.028 to 1.478 V
+     - 0.027 to 1.477 V
+   * - Error at 0.9 V
+     - -0.20 mV
+     - -0.19 mV
+   * - Greatest error inside the range
+     - 9.3 mV
+     - 9.7 mV
+
+Between 0.488 and 0.706 V both pairs conduct. The two runs sum the pairs'
+currents in different ways and agree within 0.4 %, which a count of one side
+of a pair only, or of one finger, would not.
+
+The tran bench's ramp at ss_cold on the extracted block gives a tracked
+range 1.477 V wide. The sizing code predicts the hand-over at
 0.651 V at ss_cold, with the n pair on above 0.822 V. It therefore reports a
 gap in which neither pair has its whole tail. The schematic shows an overlap
 instead: the n tail and its cascode keep sinking their current down to
