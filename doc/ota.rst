@@ -306,11 +306,18 @@ n pair's and the sources' cells (62 of 72 fF), o1's mostly in the block's
 trunk from the cascodes down to the second stage (about 50 of 79 fF).
 
 The guard rings of the bias mirrors (commit f733c8f) moved the bias cells
-and raised the phase margin at ff_hot from 60.7 to 61.7 deg. In the
-extraction at f733c8f against the one at 091d926, the total wiring
-capacitance of o1, fa, fb and OUT grew by 3 to 7 fF, the coupling of vbp to
-IBIAS fell from 25.9 to 2.5 fF and that of vbp to vsw rose from 2.7 to
-31.9 fF. Which change raised the margin was not analysed.
+and raised the phase margin at ff_hot from 60.7 to 61.7 deg, although the
+total wiring capacitance of o1, fa, fb and OUT grew by 3 to 7 fF. The
+coupling from INP to o1 fell from 9.9 to 0.9 fF: INP is driven, and o1 is
+the first stage's high-impedance output, so that coupling feeds the input
+forward past the first stage. The ac deck at ff_hot was run by hand on the
+extraction at f733c8f with the couplings of one net at a time put back as
+they were in the extraction at 091d926 (the layout of 13a302e). INP's alone
+took the margin to 60.6 deg, vct's to 61.2 deg, and fb's to 62.0 deg; the
+twelve couplings that changed most, vbp to vsw (2.7 to 31.9 fF) and IBIAS to
+vbp (25.9 to 2.5 fF) among them, each moved it by under 0.06 deg. The script
+that swapped the capacitors is not in the repository, so these figures are
+working notes, not runs of record.
 
 Layout
 ======
@@ -1105,8 +1112,9 @@ Open items
   its figure ``ota.area_um2``.
 * The phase margin meets its row by 1.7 deg at ff_hot and by 1.5 deg at the
   worst crossing; most of the wiring's cost lies inside the n pair's and the
-  sources' cells. Why the guard rings of the bias mirrors raised it by 1 deg
-  was not analysed.
+  sources' cells. The guard rings of the bias mirrors raised it by 1 deg,
+  mostly through a smaller coupling from INP to o1; no test holds that
+  coupling down, so a later change of the routing can give the degree back.
 * The sizing code reports its own CMRR prediction as a miss at tt and ff_hot,
   while the extracted block meets the row by 2.1 dB. It misses the bias that
   puts the folding sources in triode, and its phase-margin model leaves out
