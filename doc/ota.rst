@@ -426,6 +426,11 @@ extracts the block in 6 s, with 3069 fF of wiring capacitance, 954 fF of
 it between VDD and VSS. The benches then ran in 57 s; the whole run took
 58 s and 4 min 17 s of CPU.
 
+In CI, ``.ci/run`` on a clean clone at 8b31096 pinned to two cores, the
+OTA's run took 18 s for DRC, 6 s for LVS, 5 s for extraction and 106 s for
+the benches, 135 s in all against the 5 minutes that the plan allows; the
+whole of ``.ci/run`` took 904 s.
+
 Design point
 ============
 
