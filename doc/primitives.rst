@@ -935,9 +935,8 @@ at tt, from the run of ``make`` on the tree of 2d2e90b:
 
 By Pelgrom's law with the kit's terms the n input pair would read 384 uV,
 the p input pair 861 uV and the folding sinks 214 uV, within the band of 30
-samples. The folding sources
-would read 2.22 mV, so their 1.44 mV lies outside the band. The reason for
-the difference has not been found yet. ``sb_mim_8x8_3_4`` and
+samples. The folding sources would read 2.22 mV, so their 1.44 mV lies
+outside the band. The reason for the difference has not been found yet. ``sb_mim_8x8_3_4`` and
 ``sb_rstring_w0p35_l5p6_s2_d1`` were the first design point's and stay in
 the library.
 
