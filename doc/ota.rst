@@ -429,7 +429,10 @@ it between VDD and VSS. The benches then ran in 57 s; the whole run took
 In CI, ``.ci/run`` on a clean clone at 8b31096 pinned to two cores, the
 OTA's run took 18 s for DRC, 6 s for LVS, 5 s for extraction and 106 s for
 the benches, 135 s in all against the 5 minutes that the plan allows; the
-whole of ``.ci/run`` took 904 s.
+whole of ``.ci/run`` took 904 s. The same run at 83d2295, with the same
+layout and benches, took 23 s, 21 s, 20 s and 168 s, 232 s in all, and
+1024 s for the whole. The cause of the spread between the two runs was not
+looked for.
 
 Design point
 ============
