@@ -380,7 +380,7 @@ class Router:
     def place(self):
         """Every part's transformation, each row's bottom at y = 0 for now."""
         self.placed = {}
-        self.rings = []
+        self.rings = {}
         self.spans = []
         self.heights = []
         self.margins = []
@@ -412,8 +412,8 @@ class Router:
                     inner = db.Box()
                     for part in item.parts:
                         inner += self.placed[part].box
-                    self.rings.append(Ring(item.parts, kind, net, self.ring_side(item), index,
-                                           inner.enlarged(RING_CLEAR, RING_CLEAR)))
+                    self.rings[item] = Ring(item.parts, kind, net, self.ring_side(item), index,
+                                            inner.enlarged(RING_CLEAR, RING_CLEAR))
             self.margins.append(self.capm_margins(index))
 
     def capm_margins(self, index):
@@ -456,7 +456,7 @@ class Router:
                         self.pins.append(pin)
                         own[side, pin.net].pins.append(pin)
                 if item.ring:
-                    ring = next(ring for ring in self.rings if ring.parts == item.parts)
+                    ring = self.rings[item]
                     outer = ring.outer
                     if ring.side == "left":
                         box = db.Box(outer.left, outer.bottom, ring.inner.left, ring.inner.bottom)
@@ -589,7 +589,7 @@ class Router:
             part.box = part.box.transformed(shift)
         for pin in self.pins:
             pin.box = pin.box.transformed(db.Trans(0, self.row_y[pin.row]))
-        for ring in self.rings:
+        for ring in self.rings.values():
             ring.inner = ring.inner.transformed(db.Trans(0, self.row_y[ring.row]))
 
     def extend_tracks(self):
@@ -633,7 +633,7 @@ class Router:
             d.rect("met3", track.left, track.bottom, track.right, track.top)
 
         # guard rings, each joined to its track by a met2 pin on a via1
-        for ring in self.rings:
+        for ring in self.rings.values():
             guard.draw_ring(d, ring.kind, (ring.inner.left, ring.inner.bottom, ring.inner.right, ring.inner.top),
                             RING_W, ring.net, label=False)
             box = ring.pin.box
@@ -671,7 +671,8 @@ class Router:
         self.stack_rows()
         self.extend_tracks()
         self.size_spines()
-        return Block(self.draw(), self.placed, self.tracks, self.trunks, list(self.spines.values()), self.rings)
+        return Block(self.draw(), self.placed, self.tracks, self.trunks, list(self.spines.values()),
+                     list(self.rings.values()))
 
 
 def build(name, rows, cells, nets, supplies, metal4=(), ports=()):
