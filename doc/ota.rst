@@ -310,9 +310,10 @@ and raised the phase margin at ff_hot from 60.7 to 61.7 deg, although the
 total wiring capacitance of o1, fa, fb and OUT grew by 3 to 7 fF. The
 coupling from INP to o1 fell from 9.9 to 0.9 fF: INP is driven, and o1 is
 the first stage's high-impedance output, so that coupling feeds the input
-forward past the first stage. The ac deck at ff_hot was run by hand on the
-extraction at f733c8f with the couplings of one net at a time put back as
-they were in the extraction at 091d926 (the layout of 13a302e). INP's alone
+forward past the first stage. The ac deck at ff_hot was run outside
+signoff, with ngspice directly, on the extraction at f733c8f with the
+couplings of one net at a time put back as they were in the extraction at
+091d926 (the layout of 13a302e). INP's alone
 took the margin to 60.6 deg, vct's to 61.2 deg, and fb's to 62.0 deg; the
 twelve couplings that changed most, vbp to vsw (2.7 to 31.9 fF) and IBIAS to
 vbp (25.9 to 2.5 fF) among them, each moved it by under 0.06 deg. The script
