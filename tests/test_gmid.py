@@ -30,8 +30,9 @@ OPERATING_POINTS = [
 ]
 
 
-def operating_point(folder, device, corner, vsb, length, gate):
-    """gm/ID, gm/gds, fT and ID/W of one fet from an ngspice .op."""
+def simulate_operating_point(folder, device, corner, vsb, length, gate, saved):
+    """The named operating-point values of one fet from an ngspice .op;
+    saved maps each name to the device's own value."""
     folder.mkdir(parents=True, exist_ok=True)
     ngspice = shutil.which("ngspice")
     assert ngspice, "ngspice is not on PATH"
@@ -48,9 +49,8 @@ def operating_point(folder, device, corner, vsb, length, gate):
              *models.header(corner), *bias,
              f"Xm {terminals} {model} w=5 l={length:g}",
              ".control", "set numdgt=10", "op",
-             f"let current = {instance}[id]", f"let gm = {instance}[gm]",
-             f"let gds = {instance}[gds]", f"let cgg = {instance}[cgg]",
-             "print current gm gds cgg", ".endc", ".end"]
+             *(f"let {name} = {instance}[{value}]" for name, value in saved.items()),
+             "print " + " ".join(saved), ".endc", ".end"]
     (folder / "op.sp").write_text("\n".join(lines) + "\n")
 
     # keep ngspice to one thread
@@ -64,7 +64,15 @@ def operating_point(folder, device, corner, vsb, length, gate):
         match = FIGURE.match(line.strip())
         if match:
             figures[match.group(1)] = float(match.group(2))
-    assert set(figures) == {"current", "gm", "gds", "cgg"}, log[-3000:]
+    assert set(figures) == set(saved), log[-3000:]
+    return figures
+
+
+def operating_point(folder, device, corner, vsb, length, gate):
+    """gm/ID, gm/gds, fT and ID/W of one fet from an ngspice .op."""
+    saved = {"current": "id", "gm": "gm", "gds": "gds", "cgg": "cgg"}
+    figures = simulate_operating_point(folder, device, corner, vsb, length, gate, saved)
+    assert set(figures) == {"current", "gm", "gds", "cgg"}
     return {"gm_id": figures["gm"] / figures["current"], "gm_gds": figures["gm"] / figures["gds"],
             "ft": figures["gm"] / (2 * math.pi * figures["cgg"]), "id_w": figures["current"] / 5}
 
@@ -192,7 +200,7 @@ def test_hand_made_table_reads():
 
 @pytest.mark.parametrize("name, words", [
     ("gmid_no_generator.txt", [":1:", "not the generator line"]),
-    ("gmid_short_row.txt", [":8:", "8 fields where the header names 9"]),
+    ("gmid_short_row.txt", [":8:", "10 fields where the header names 11"]),
     ("gmid_not_number.txt", [":9:", "'1.9413e-O6' is not a number"]),
     ("gmid_empty.txt", ["is empty"]),
     ("gmid_no_rows.txt", ["holds no rows"]),
@@ -203,6 +211,23 @@ def test_unreadable_table_fails(name, words):
     print(f"{name}: {failure.value}", flush=True)
     for word in words:
         assert word in str(failure.value)
+
+
+def test_swapped_capacitance_columns_fail():
+    # gmid_good.txt with its cgs/w and cdg/w columns swapped
+    with pytest.raises(gmid.TableError) as failure:
+        gmid.read(CASES / "gmid_swapped_capacitances.txt")
+    print(f"gmid_swapped_capacitances.txt: {failure.value}", flush=True)
+    for word in ("l=1 um", "cdg/w -1.9222e-15 F/um at vgs 0.4 V", "half of cgg/w, 1.6121e-15 F/um"):
+        assert word in str(failure.value)
+
+
+@pytest.mark.parametrize("field, name", [("cgs_w", "cgs/w"), ("cdg_w", "cdg/w")])
+def test_positive_transcapacitance_fails(field, name, tmp_path):
+    path = planted(tmp_path, 1, 0.8, field, lambda value, *_: -value)
+    with pytest.raises(gmid.TableError, match=f"{name} .* at vgs 0.8 V is not negative") as failure:
+        gmid.read(path)
+    print(f"refused: {failure.value}", flush=True)
 
 
 def test_gm_id_past_weak_inversion_limit_fails(tmp_path):
@@ -248,6 +273,27 @@ def test_table_agrees_with_operating_point(device, corner, vsb, length, gate, tm
         assert abs(error) < AGREEMENT, field
     assert inverted.vgs == pytest.approx(gate, abs=0.002)
     assert inverted.id_w == pytest.approx(simulated["id_w"], rel=AGREEMENT)
+
+
+def test_capacitances_agree_with_operating_point(tmp_path):
+    # one finger in saturation in moderate inversion, off the 10 mV grid
+    length, gate = 1, 0.655
+    table = gmid.load("nfet_01v8", models.TT, 0)
+    saved = {"cgg": "cgg", "cgs": "cgs", "cdg": "cdg"}
+    simulated = simulate_operating_point(tmp_path, "nfet_01v8", models.TT, 0, length, gate, saved)
+    looked_up = table.at_vgs(length, gate)
+    print(f"nfet_01v8 tt vsb 0 V l={length:g} um at {gate:g} V, one {gmid.WIDTH:g} um finger: ngspice cgg "
+          f"{simulated['cgg']:.5g} F, cgs {simulated['cgs']:.5g} F, cdg {simulated['cdg']:.5g} F "
+          f"(-cdg/cgg {-simulated['cdg'] / simulated['cgg']:.3f})", flush=True)
+    print(f"  table: cgg/w {looked_up.cgg_w:.5g}, cgs/w {looked_up.cgs_w:.5g}, cdg/w {looked_up.cdg_w:.5g} F/um",
+          flush=True)
+    for field, name in (("cgg_w", "cgg"), ("cgs_w", "cgs"), ("cdg_w", "cdg")):
+        error = getattr(looked_up, field) * gmid.WIDTH / simulated[name] - 1
+        print(f"  {field}: {error * 100:+.3f} %", flush=True)
+        assert abs(error) < AGREEMENT, field
+
+    # ngspice's signs, which the table keeps
+    assert simulated["cgs"] < 0 and simulated["cdg"] < 0
 
 
 def test_committed_tables_equal_a_fresh_build(tmp_path):

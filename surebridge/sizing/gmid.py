@@ -58,12 +58,12 @@ DEVICES = {
 CORNERS = {corner.name: corner for corner in models.CI_CORNERS}
 
 # the device's own operating-point values that each sweep saves
-SAVED = ("id", "gm", "gds", "cgg", "cdd", "vdsat")
+SAVED = ("id", "gm", "gds", "cgg", "cdd", "cgs", "cdg", "vdsat")
 
 # table columns after the length and gate voltage, with their units
 QUANTITIES = (("id/w", "A/um"), ("gm/id", "1/V"), ("gm/gds", "1"), ("ft", "Hz"),
-              ("cgg/w", "F/um"), ("cdd/w", "F/um"), ("vdsat", "V"))
-FIELDS = ("id_w", "gm_id", "gm_gds", "ft", "cgg_w", "cdd_w", "vdsat")
+              ("cgg/w", "F/um"), ("cdd/w", "F/um"), ("cgs/w", "F/um"), ("cdg/w", "F/um"), ("vdsat", "V"))
+FIELDS = ("id_w", "gm_id", "gm_gds", "ft", "cgg_w", "cdd_w", "cgs_w", "cdg_w", "vdsat")
 
 # quantities that grow exponentially in weak inversion interpolate in their logarithm
 LOGARITHMIC = ("id_w", "ft")
@@ -212,7 +212,8 @@ def rows(device, gates, results):
         ft = saved["gm"] / (2 * math.pi * saved["cgg"])
         for point, gate in enumerate(gates):
             values = (saved["id"][point] / WIDTH, gm_id[point], gain[point], ft[point],
-                      saved["cgg"][point] / WIDTH, saved["cdd"][point] / WIDTH, saved["vdsat"][point])
+                      saved["cgg"][point] / WIDTH, saved["cdd"][point] / WIDTH, saved["cgs"][point] / WIDTH,
+                      saved["cdg"][point] / WIDTH, saved["vdsat"][point])
             table.append(" ".join([f"{length:g}", f"{gate:g}", *map(significant, values)]))
     return table
 
@@ -251,8 +252,8 @@ class Point:
     """One operating point of a table, normalised by the width.
 
     vgs is the gate voltage's magnitude, VSG for a pfet, and vdsat is a
-    magnitude too. cgg_w and cdd_w are ngspice's BSIM4 values as it gives
-    them (see read).
+    magnitude too. cgg_w, cdd_w, cgs_w and cdg_w are ngspice's BSIM4
+    values as it gives them, signs included (see read).
     """
     length: float
     vgs: float
@@ -262,6 +263,8 @@ class Point:
     ft: float
     cgg_w: float
     cdd_w: float
+    cgs_w: float
+    cdg_w: float
     vdsat: float
 
 
@@ -453,6 +456,20 @@ def check_curve(path, device, temp, length, gate, values):
             raise TableError(f"{where}: {field} {values[field][index]:g} at {gate_name} {gate[index]:g} V "
                              "is not positive")
 
+    # check the transcapacitances against cgg
+    for field, name in (("cgs_w", "cgs/w"), ("cdg_w", "cdg/w")):
+        if np.any(values[field] >= 0):
+            index = int(np.argmax(values[field] >= 0))
+            raise TableError(f"{where}: {name} {values[field][index]:g} F/um at {gate_name} {gate[index]:g} V "
+                             "is not negative")
+    cgg = values["cgg_w"]
+    for field, name, share, bound in (("cgs_w", "cgs/w", 1, "cgg/w"), ("cdg_w", "cdg/w", 0.5, "half of cgg/w")):
+        over = np.nonzero(-values[field] >= share * cgg)[0]
+        if len(over):
+            index = over[0]
+            raise TableError(f"{where}: {name} {values[field][index]:.5g} F/um at {gate_name} {gate[index]:g} V "
+                             f"is larger in magnitude than {bound}, {share * cgg[index]:.5g} F/um")
+
     # check the drain current rises with the gate
     falls = np.nonzero(np.diff(values["id_w"]) <= 0)[0]
     if len(falls):
@@ -487,14 +504,29 @@ def check_curve(path, device, temp, length, gate, values):
 def read(path):
     """A table, checked line by line and against the physics of a fet.
 
-    The capacitances are ngspice's BSIM4 values as it gives them, and both
-    are intrinsic, from the charge model alone. cgg is dQg/dVg with drain,
-    source and body held, positive for both polarities; the overlaps cgso,
-    cgdo and cgbo come on top (an ac run's gate capacitance is cgg + cgso +
-    cgdo). cdd is dQd/dVd with gate, source and body held; it is up to
+    The capacitances are ngspice's BSIM4 values as it gives them, and all
+    four are intrinsic, from the charge model alone. cgg is dQg/dVg with
+    drain, source and body held, positive for both polarities; the overlaps
+    cgso, cgdo and cgbo come on top (an ac run's gate capacitance is cgg +
+    cgso + cgdo). cdd is dQd/dVd with gate, source and body held; it is up to
     2 aF/um negative for the nfet of l = 0.5 um and shorter from weak into
     moderate inversion (gm/ID down to about 6 /V), and positive elsewhere. The
     overlap cgdo and the drain junction capbd come on top of it.
+
+    cgs is dQg/dVs with gate, drain and body held, and cdg is dQd/dVg with
+    drain, source and body held. The tables keep ngspice's signs: both are
+    negative on every row, for both polarities. -cgs is cgg less the drain's
+    and the body's shares, not the textbook 2/3 of the oxide's: 0.72 to 0.97
+    of cgg in saturation at gm/ID below 8 /V, and a small part of it in weak
+    inversion, where the gate couples mostly to the body. The kit's models
+    split the channel's charge 40/60 between drain and source (xpart = 0), so
+    -cdg is 0.28 to 0.38 of cgg in saturation at gm/ID below 8 /V, less
+    towards weak inversion, and up to 0.49 of it in the triode region (vdsat
+    above vds). The overlaps cgso and cgdo add to their magnitudes.
+
+    A length is refused unless cgs and cdg are negative on every row, -cgs
+    stays below cgg and -cdg below half of cgg; the committed tables reach
+    99.5 % and 97 % of these bounds.
     """
     path = Path(path)
     if not path.is_file():
