@@ -13,12 +13,22 @@ from pathlib import Path
 import pytest
 
 from checkrun import CASES, ROOT
-from surebridge.measure.ota import (RAMP_START_S, STEP_END_S, STEP_HIGH_V, STEP_LOW_V, MeasureError, open_loop,
-                                    read_wrdata, slew, tracked_range, turn_off)
+from surebridge.measure.ota import (RAMP_START_S, SMALL_STEP_S, STEP_END_S, STEP_HIGH_V, STEP_LOW_V, MeasureError,
+                                    loop_gain, open_loop, overshoot, probed_loop, read_wrdata, slew, tracked_range,
+                                    turn_off)
 
 SYSTEM_PYTHON = Path("/usr/bin/python3")
 TRAN_BENCH = ROOT / "benches" / "ota" / "tran.sp"
 TRAN_RUNS = ("fast_rise", "slow_rise", "short", "named")
+
+# measure_loop_probe.sp: the loops past the rows' limits as (gain, p1, p2), its
+# amplifier's input and output resistances, and the names the ac bench prints
+LOOP_CASES = {"pm_above": (17235, 100, 2.6508e6), "pm_below": (17410, 100, 2.5461e6),
+              "gbw_below": (10536, 100, 2.7191e6)}
+PROBE_RIN = 10e3
+PROBE_ROUT = 5e3
+AC_FIGURES = ["gain_db", "gbw_mhz", "pm_deg", "loop_db", "gbw_inp_mhz", "pm_inp_deg", "gbw_inn_mhz", "pm_inn_deg",
+              "overshoot_pct"]
 
 # SPICE scale suffixes as powers of ten
 EXPONENTS = {"t": 12, "g": 9, "meg": 6, "k": 3, "m": -3, "u": -6, "n": -9, "p": -12, "f": -15}
@@ -66,9 +76,20 @@ def two_pole(gain, pole_low, pole_high):
     return unity, margin
 
 
+def closed_loop_overshoot(gain, pole_low, pole_high):
+    """Step overshoot in percent of a unity-gain follower round the two-pole
+    loop, a second-order system of damping (p1 + p2) / (2 sqrt((1 + A) p1 p2))."""
+    damping = (pole_low + pole_high) / (2 * math.sqrt((1 + gain) * pole_low * pole_high))
+    if damping >= 1:
+        return 0.0
+    return 100 * math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2))
+
+
 @pytest.fixture(scope="module")
 def loop_run(tmp_path_factory):
-    return simulate("measure_two_pole.sp", tmp_path_factory.mktemp("two_pole"))
+    # ac.txt, then the other three
+    folder = simulate("measure_two_pole.sp", tmp_path_factory.mktemp("two_pole"))
+    return simulate("measure_loop_probe.sp", folder, LOOP_CASES)
 
 
 @pytest.fixture(scope="module")
@@ -367,16 +388,36 @@ def test_tracked_range_refuses(vin, errors, words):
 
 # ngspice decks through the program
 
+def test_loop_figures_read_the_probe_alone(loop_run, tmp_path):
+    # the load study's kind reads probe.txt and nothing else, and gives the ac kind's loop figures
+    shutil.copy(loop_run / "probe.txt", tmp_path / "probe.txt")
+    unity, margin = two_pole(1e4, 100, 2e6)
+    status, figures, errors = measure("loop", tmp_path)
+    assert status == 0, errors
+    assert list(figures) == ["gbw_mhz", "pm_deg", "loop_db"]
+    assert figures["gbw_mhz"] == pytest.approx(unity / 1e6, rel=1e-4)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=0.01)
+    (tmp_path / "probe.txt").unlink()
+    status, figures, errors = measure("loop", tmp_path)
+    assert status == 1 and not figures and "probe.txt: no such file" in errors
+
+
 def test_ac_figures_of_a_two_pole_loop(loop_run):
     unity, margin = two_pole(1e4, 100, 2e6)
     gain = 80 - 10 * math.log10(1 + (1 / 100) ** 2) - 10 * math.log10(1 + (1 / 2e6) ** 2)
     status, figures, errors = measure("ac", loop_run)
     print(f"hand: gain {gain:.6g} dB, unity {unity / 1e6:.6g} MHz, margin {margin:.4f} deg", flush=True)
     assert status == 0, errors
-    assert list(figures) == ["gain_db", "gbw_mhz", "pm_deg"]
+    assert list(figures)[:3] == ["gain_db", "gbw_mhz", "pm_deg"]
+    assert list(figures) == AC_FIGURES
     assert figures["gain_db"] == pytest.approx(gain, abs=1e-3)
     assert figures["gbw_mhz"] == pytest.approx(unity / 1e6, rel=1e-4)
     assert figures["pm_deg"] == pytest.approx(margin, abs=0.01)
+    assert figures["loop_db"] == pytest.approx(gain, abs=1e-3)
+    for side in ("inp", "inn"):
+        assert figures[f"gbw_{side}_mhz"] == pytest.approx(unity / 1e6, rel=1e-4)
+        assert figures[f"pm_{side}_deg"] == pytest.approx(margin, abs=0.01)
+    assert figures["overshoot_pct"] == pytest.approx(closed_loop_overshoot(1e4, 100, 2e6), abs=0.05)
 
 
 def test_every_layout_of_the_loop_reads_alike(loop_run):
@@ -632,3 +673,369 @@ def test_follower_figures_of_a_known_run(tmp_path):
     assert figures["follow_low_v"] == pytest.approx(0.0, abs=1e-9)
     assert 1.5 < figures["follow_high_v"] < 1.51
     assert figures["err_centre_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+# loop gain through the probe
+
+def amplifier_gain(freq, gain, pole_low, pole_high):
+    """Amplifier gain A of measure_loop_probe.sp, whose loop gain is A rin / (rin + rout)."""
+    loaded = gain / ((1 + 1j * freq / pole_low) * (1 + 1j * freq / pole_high))
+    return loaded * (PROBE_RIN + PROBE_ROUT) / PROBE_RIN
+
+
+def test_probe_injections_of_a_loaded_loop(loop_run):
+    # Tv = A + r and Ti = (A + 1) / r with r = rout / rin, as the deck's header derives
+    columns = read_wrdata(loop_run / "probe.txt", ["v_fb", "v_out", "i_fb"], complex_vectors={"v_fb", "v_out", "i_fb"})
+    ratio = PROBE_ROUT / PROBE_RIN
+    for freq, forward, back, current in zip(columns["scale"], columns["v_fb"], columns["v_out"], columns["i_fb"]):
+        gain = amplifier_gain(freq, 1e4, 100, 2e6)
+        assert forward - back == pytest.approx(1, abs=1e-6)
+        assert -back / forward == pytest.approx(gain + ratio, rel=1e-5)
+        assert (1 - current) / current == pytest.approx((gain + 1) / ratio, rel=1e-5)
+    print(f"{len(columns['scale'])} points from {columns['scale'][0]:g} to {columns['scale'][-1]:g} Hz", flush=True)
+
+
+def test_probe_loop_of_a_loaded_two_pole(loop_run):
+    unity, margin = two_pole(1e4, 100, 2e6)
+    columns = read_wrdata(loop_run / "probe.txt", ["v_fb", "v_out", "i_fb"], complex_vectors={"v_fb", "v_out", "i_fb"})
+    freq = columns["scale"]
+
+    # both injections
+    gain, found_unity, found_margin = probed_loop(freq, columns["v_fb"], columns["v_out"], columns["i_fb"])
+    print(f"probe: unity {found_unity:.6g} Hz, margin {found_margin:.4f} deg; "
+          f"analytic {unity:.6g} Hz, {margin:.4f} deg", flush=True)
+    assert gain == pytest.approx(80, abs=1e-3)
+    assert found_unity == pytest.approx(unity, rel=1e-4)
+    assert found_margin == pytest.approx(margin, abs=0.01)
+
+    # voltage injection alone
+    # Tv = T (1 + r) + r has a zero that lifts the margin
+    voltage_ratio = [-back / forward for forward, back in zip(columns["v_fb"], columns["v_out"])]
+    _, voltage_unity, voltage_margin = open_loop(freq, [20 * math.log10(abs(value)) for value in voltage_ratio],
+                                                 [math.degrees(cmath.phase(value)) for value in voltage_ratio])
+    print(f"voltage injection alone: unity {voltage_unity:.6g} Hz, margin {voltage_margin:.4f} deg", flush=True)
+    assert voltage_unity > 1.2 * unity
+    assert voltage_margin > margin + 15
+
+    # current injection alone
+    # Ti is about T (1 + 1 / r), three times T here
+    current_ratio = [(1 - current) / current for current in columns["i_fb"]]
+    assert 20 * math.log10(abs(current_ratio[0])) == pytest.approx(80 + 20 * math.log10(3), abs=1e-3)
+
+
+def test_every_layout_of_the_probe_reads_alike(loop_run):
+    # one scale and a names row, which names each complex vector twice
+    vectors = ["v_fb", "v_out", "i_fb"]
+    named = read_wrdata(loop_run / "probe_named.txt", vectors, complex_vectors=set(vectors))
+    assert named == read_wrdata(loop_run / "probe.txt", vectors, complex_vectors=set(vectors))
+    assert (loop_run / "probe_named.txt").read_text().split()[:7] == \
+        ["frequency", "v_fb", "v_fb", "v_out", "v_out", "i_fb", "i_fb"]
+
+
+@pytest.mark.parametrize("case", list(LOOP_CASES))
+def test_ac_figures_just_past_the_row_limits(loop_run, case):
+    gain, pole_low, pole_high = LOOP_CASES[case]
+    unity, margin = two_pole(gain, pole_low, pole_high)
+    status, figures, errors = measure("ac", loop_run / case)
+    print(f"analytic: unity {unity / 1e6:.6g} MHz, margin {margin:.4f} deg", flush=True)
+    assert status == 0, errors
+    assert list(figures) == AC_FIGURES
+
+    # on the named side of the limit
+    if case == "pm_above":
+        assert margin > 60.4 and figures["pm_deg"] > 60
+    elif case == "pm_below":
+        assert margin < 59.6 and figures["pm_deg"] < 60
+    else:
+        assert unity < 0.995e6 and figures["gbw_mhz"] < 1.0 and figures["pm_deg"] > 60
+
+    for suffix in ("", "_inp", "_inn"):
+        assert figures[f"gbw{suffix}_mhz"] == pytest.approx(unity / 1e6, rel=0.005)
+        assert figures[f"pm{suffix}_deg"] == pytest.approx(margin, abs=0.2)
+    assert figures["loop_db"] == pytest.approx(20 * math.log10(gain), abs=1e-3)
+    assert figures["overshoot_pct"] == pytest.approx(closed_loop_overshoot(gain, pole_low, pole_high), abs=0.5)
+
+
+def probe_vectors(loop, ratio=PROBE_ROUT / PROBE_RIN):
+    """v_fb, v_out and i_fb of loop gains T read through the probe, the
+    amplifier's output resistance being ratio times its input resistance."""
+    v_fb, v_out, i_fb = [], [], []
+    for value in loop:
+        gain = value * (1 + ratio)
+        forward = 1 / (1 + gain + ratio)
+        v_fb.append(forward)
+        v_out.append(forward - 1)
+        i_fb.append(1 / (1 + (gain + 1) / ratio))
+    return v_fb, v_out, i_fb
+
+
+def probe_text(freq, loop):
+    """probe.txt of loop gains T, in wrdata's default layout."""
+    rows = []
+    for point, *values in zip(freq, *probe_vectors(loop)):
+        rows.append("".join(f" {point:.10e}  {value.real:.10e}  {value.imag:.10e} " for value in values))
+    return "\n".join(rows) + "\n"
+
+
+def test_probe_vectors_give_back_the_loop():
+    loop = [1e4 / ((1 + 1j * f / 100) * (1 + 1j * f / 2e6)) for f in (1, 1e3, 1e6, 1e9)]
+    found = loop_gain([1, 1e3, 1e6, 1e9], *probe_vectors(loop))
+    print(f"loop {loop}, from the probe {found}", flush=True)
+    assert found == pytest.approx(loop, rel=1e-9)
+
+
+@pytest.mark.parametrize("phase, margin", [
+    ([0, -60, -90, -170, -180], 180 - 0.8 * 60),
+    ([0, -150, -100, -110, -120], 180 - 0.8 * 150),
+], ids=["first_better", "first_worse"])
+def test_probe_loop_takes_the_first_of_two_crossings(tmp_path, phase, margin):
+    # 20 -> -5 dB over a decade crosses at 10^0.8 Hz; 5 -> -10 dB crosses again later
+    freq = [1, 10, 100, 1000, 1e4]
+    loop = [10 ** (gain / 20) * cmath.exp(1j * math.radians(angle))
+            for gain, angle in zip([20, -5, 5, -10, -20], phase)]
+    write_ac_folder(tmp_path, probe=probe_text(freq, loop))
+    status, figures, errors = measure("ac", tmp_path)
+    assert status == 0, errors
+    assert figures["gbw_mhz"] == pytest.approx(10 ** 0.8 / 1e6, rel=1e-5)
+    assert figures["pm_deg"] == pytest.approx(margin, abs=1e-4)
+    assert figures["loop_db"] == pytest.approx(20, abs=1e-5)
+
+    # open loops cross once
+    unity, _ = two_pole(1e4, 100, 2e6)
+    assert figures["gbw_inp_mhz"] == figures["gbw_inn_mhz"] == pytest.approx(unity / 1e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("freq, v_fb, v_out, i_fb, words", [
+    ([1, 10], [1, 1], [-2, -2], [0.5], "2 frequencies but 1 values of i_fb"),
+    ([1, 10], [1], [-2, -2], [0.5, 0.5], "2 frequencies but 1 values of v_fb"),
+    ([1, 10], [1, complex(math.nan, 0)], [-2, -2], [0.5, 0.5], "v_fb is (nan+0j) at 10 Hz, not a finite number"),
+    ([1, 10], [1, 1], [-2, complex(0, math.inf)], [0.5, 0.5], "v_out is infj at 10 Hz"),
+    ([1, 10], [1, 0], [-2, -1], [0.5, 0.5], "v_fb is zero at 10 Hz"),
+    ([1, 10], [1, 1], [-2, -2], [0.5, 0], "i_fb is zero at 10 Hz"),
+    ([1, 10], [1, 1e-320], [-2, -1], [0.5, 0.5], "ratios at 10 Hz are not finite"),
+    ([1, 10], [1, 1], [-2, 3], [0.5, 0.5], "Tv + Ti + 2 is zero at 10 Hz"),
+])
+def test_loop_gain_refuses(freq, v_fb, v_out, i_fb, words):
+    with pytest.raises(MeasureError, match=re.escape(words)) as refused:
+        loop_gain(freq, v_fb, v_out, i_fb)
+    print(refused.value, flush=True)
+
+
+def test_probed_loop_refuses_a_zero_loop_gain():
+    # Tv = Ti = 9 give T = 4, and Tv = Ti = 1 give T = 0
+    assert loop_gain([1], [0.1], [-0.9], [0.1]) == pytest.approx([4])
+    with pytest.raises(MeasureError, match="the loop gain is zero at 10 Hz") as refused:
+        probed_loop([1, 10], [0.1, 0.5], [-0.9, -0.5], [0.1, 0.5])
+    print(refused.value, flush=True)
+
+
+# overshoot of the follower step
+
+def second_order(damping, times, start=SMALL_STEP_S, natural=2 * math.pi * 1e6):
+    """Unit step response at times of a second-order system stepped at start,
+    from its poles s1 and s2: 1 + (s2 exp(s1 t) - s1 exp(s2 t)) / (s1 - s2)."""
+    root = cmath.sqrt(damping ** 2 - 1)
+    first, second = natural * (-damping + root), natural * (-damping - root)
+    values = []
+    for time in times:
+        t = max(0.0, time - start)
+        values.append((1 + (second * cmath.exp(first * t) - first * cmath.exp(second * t)) / (first - second)).real)
+    return values
+
+
+def step_run(damping, end=10e-6, gain=1.0, natural=2 * math.pi * 1e6, size=0.01):
+    """Times, input and output of a follower stepped from 0.9 V by size
+    at 1 us with a 10 ns edge, sampled every 2 ns."""
+    times = [k * 2e-9 for k in range(round(end / 2e-9) + 1)]
+    vin = [0.9 + size * min(1.0, max(0.0, (time - SMALL_STEP_S) / 10e-9)) for time in times]
+    vout = [0.9 + size * gain * value for value in second_order(damping, times, natural=natural)]
+    return times, vin, vout
+
+
+def step_text(times, vin, vout):
+    """step.txt of v(out) and v(inp), in wrdata's default layout."""
+    return "".join(f" {time:.8e}  {output:.10e}  {time:.8e}  {given:.10e} \n"
+                   for time, given, output in zip(times, vin, vout))
+
+
+@pytest.mark.parametrize("damping, gain, size, expected", [
+    (0.5, 1.0, 0.01, 16.3033), (1 / math.sqrt(2), 1.0, 0.01, 4.3214), (2.0, 1.0, 0.01, 0.0),
+    (0.5, 0.9, 0.01, 16.3033), (0.5, 1.0, -0.01, 16.3033), (2.0, 1.0, -0.01, 0.0),
+], ids=["zeta_0.5", "zeta_0.707", "overdamped", "output_0.9", "falling", "falling_overdamped"])
+def test_overshoot_of_a_second_order_step(damping, gain, size, expected):
+    # analytic overshoot
+    assert expected == pytest.approx(100 * math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2))
+                                     if damping < 1 else 0.0, abs=1e-4)
+    found = overshoot(*step_run(damping, gain=gain, size=size))
+    print(f"zeta {damping:.4f}, gain {gain}, step {size * 1e3:g} mV: overshoot {found:.4f} %, "
+          f"expected {expected} %", flush=True)
+    assert found == pytest.approx(expected, abs=0.5)
+    assert found == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("run, words", [
+    (step_run(0.05), "has not settled"),
+    (step_run(0.5, end=0.9e-6), "the run ends at 9e-07 s and does not reach past the step at 1e-06 s"),
+    (step_run(0.5, end=1.08e-6), "the run's last 10 % starts at 9.72e-07 s, not after the step at 1e-06 s"),
+    (step_run(0.5, gain=0.5), "moves by 5 mV on a 10 mV step, not within 20 % of it: it does not follow"),
+    (step_run(0.5, gain=0.0), "moves by 0 mV on a 10 mV step"),
+    (step_run(0.5, natural=2 * math.pi * 1e4), "has not settled"),
+])
+def test_overshoot_refuses(run, words):
+    with pytest.raises(MeasureError, match=re.escape(words)) as refused:
+        overshoot(*run)
+    print(refused.value, flush=True)
+
+
+def test_overshoot_refuses_an_input_that_does_not_step_and_falling_time():
+    times, vin, vout = step_run(0.5)
+    with pytest.raises(MeasureError, match="the input ends at the level it starts from, 0.9 V"):
+        overshoot(times, [0.9] * len(times), vout)
+    times[2], times[3] = times[3], times[2]
+    with pytest.raises(MeasureError, match="times must rise"):
+        overshoot(times, vin, vout)
+    with pytest.raises(MeasureError, match="not before the step"):
+        overshoot([1e-6, 5e-6, 10e-6], [0.9, 0.91, 0.91], [0.9, 0.91, 0.91])
+
+
+def flat_step(change, spread):
+    """A 10 mV input step at 1 us whose output moves by change at once and
+    wobbles by spread after 9 us, sampled every 0.1 us.
+
+    The sample at 9 us, on the edge of the run's last tenth, does not
+    wobble, and the ten after it take turns above and below, so the tail's
+    mean is the level after the step whether it takes that sample or not.
+    """
+    times = [k * 0.1e-6 for k in range(101)]
+    vin = [0.9 if time < SMALL_STEP_S else 0.91 for time in times]
+    vout = []
+    for k, time in enumerate(times):
+        wobble = 0.0 if k <= 90 else (spread / 2 if k % 2 else -spread / 2)
+        vout.append(0.9 if time < SMALL_STEP_S else 0.9 + change + wobble)
+    return times, vin, vout
+
+
+@pytest.mark.parametrize("change, spread, refused", [
+    (0.0119, 0.0, False), (0.0121, 0.0, True), (0.0081, 0.0, False), (0.0079, 0.0, True),
+    (0.01, 0.00019, False), (0.01, 0.00021, True),
+])
+def test_overshoot_follow_and_settle_limits(change, spread, refused):
+    # 20 % of the 10 mV step is 2 mV, 2 % of it 0.2 mV
+    run = flat_step(change, spread)
+    if refused:
+        with pytest.raises(MeasureError, match="does not follow" if spread == 0 else "has not settled"):
+            overshoot(*run)
+    else:
+        found = overshoot(*run)
+        print(f"change {change * 1e3:g} mV, spread {spread * 1e3:g} mV: overshoot {found:.4f} %", flush=True)
+        # the peak is the upper wobble, half a spread over the final level
+        assert found == pytest.approx(spread / 2 / change * 100, abs=1e-6)
+
+
+# the ac bench's program failures
+
+def loop_text(freq, gain, pole_low, pole_high, negate=False):
+    """ac.txt or inn.txt of a two-pole loop, in wrdata's default layout."""
+    rows = []
+    for point in freq:
+        value = gain / ((1 + 1j * point / pole_low) * (1 + 1j * point / pole_high))
+        rows.append(f" {point:.10e}  {20 * math.log10(abs(value)):.10e}  {point:.10e}  "
+                    f"{math.degrees(cmath.phase(value)):.10e} ")
+    return "\n".join(rows) + "\n"
+
+
+def write_ac_folder(folder, probe=None, step=None):
+    """The ac bench's four files: measure_two_pole.sp's loop for every loop,
+    unless probe is given, and a step of damping 0.5 unless step is."""
+    freq = [10 ** (k / 20) for k in range(181)]
+    write(folder, loop_text(freq, 1e4, 100, 2e6), "ac.txt")
+    write(folder, loop_text(freq, 1e4, 100, 2e6), "inn.txt")
+    loop = [1e4 / ((1 + 1j * point / 100) * (1 + 1j * point / 2e6)) for point in freq]
+    write(folder, probe or probe_text(freq, loop), "probe.txt")
+    write(folder, step or step_text(*step_run(0.5)), "step.txt")
+    return folder
+
+
+def test_program_takes_a_written_ac_folder(tmp_path):
+    unity, margin = two_pole(1e4, 100, 2e6)
+    write_ac_folder(tmp_path)
+    status, figures, errors = measure("ac", tmp_path)
+    assert status == 0, errors
+    assert list(figures) == AC_FIGURES
+    for suffix in ("", "_inp", "_inn"):
+        assert figures[f"gbw{suffix}_mhz"] == pytest.approx(unity / 1e6, rel=1e-3)
+        assert figures[f"pm{suffix}_deg"] == pytest.approx(margin, abs=0.05)
+    assert figures["overshoot_pct"] == pytest.approx(16.3033, abs=0.01)
+
+    # on the system Python
+    assert SYSTEM_PYTHON.exists(), f"{SYSTEM_PYTHON} is missing"
+    assert measure("ac", tmp_path, SYSTEM_PYTHON) == (status, figures, errors)
+
+
+def probe_lines(folder):
+    return (folder / "probe.txt").read_text().splitlines()
+
+
+def garble(folder):
+    lines = probe_lines(folder)
+    lines[1] = lines[1].replace(lines[1].split()[4], "garbled", 1)
+    return "\n".join(lines) + "\n"
+
+
+def drop_column(folder):
+    lines = probe_lines(folder)
+    lines[1] = " ".join(lines[1].split()[:-1])
+    return "\n".join(lines) + "\n"
+
+
+def rename(folder):
+    names = " frequency v_out v_out frequency v_fb v_fb frequency i_fb i_fb"
+    return names + "\n" + "\n".join(probe_lines(folder)) + "\n"
+
+
+def zero_current(folder):
+    lines = []
+    for line in probe_lines(folder):
+        fields = line.split()
+        lines.append(" ".join(fields[:7] + ["0.0", "0.0"]))
+    return "\n".join(lines) + "\n"
+
+
+@pytest.mark.parametrize("change, words", [
+    (None, "probe.txt: no such file"),
+    (garble, "probe.txt: line 2: 'garbled' is not a number"),
+    (drop_column, "probe.txt: line 2 has 8 fields, not 9"),
+    (rename, "does not name v_fb, v_out, i_fb in that order"),
+    (zero_current, "probe.txt: i_fb is zero at 1 Hz"),
+], ids=["missing", "garbled", "missing_column", "other_order", "zero_current"])
+def test_program_fails_on_a_bad_probe(tmp_path, change, words):
+    write_ac_folder(tmp_path)
+    if change is None:
+        (tmp_path / "probe.txt").unlink()
+    else:
+        write(tmp_path, change(tmp_path), "probe.txt")
+    status, figures, errors = measure("ac", tmp_path)
+    assert status == 1
+    assert figures == {}
+    assert words in errors
+
+
+@pytest.mark.parametrize("name, text, words", [
+    ("inn.txt", None, "inn.txt: no such file"),
+    ("step.txt", None, "step.txt: no such file"),
+    ("inn.txt", " 1 80 1 -1 \n 10 79 10 \n", "inn.txt: line 2 has 3 fields, not 4"),
+    ("inn.txt", " 1 -1 1 -1 \n 10 -2 10 -5 \n", "inn.txt: the gain is already -1 dB at the first point"),
+    ("step.txt", step_text(*step_run(0.5, gain=0.5)), "step.txt: the output moves by 5 mV"),
+    ("step.txt", step_text(*step_run(0.05)), "step.txt: the output spreads over"),
+], ids=["missing_inn", "missing_step", "short_inn_line", "inn_below_0_db", "step_not_followed",
+        "step_not_settled"])
+def test_program_fails_on_a_bad_inn_or_step(tmp_path, name, text, words):
+    write_ac_folder(tmp_path)
+    if text is None:
+        (tmp_path / name).unlink()
+    else:
+        write(tmp_path, text, name)
+    status, figures, errors = measure("ac", tmp_path)
+    assert status == 1
+    assert figures == {}
+    assert words in errors

@@ -9,17 +9,28 @@ import re
 import sys
 from pathlib import Path
 
-# file and vectors each kind reads, in wrdata order
+# files each kind reads, with their vectors in wrdata order and the complex ones among them
 RUNS = {
-    "ac": ("ac.txt", ("loop_db", "loop_deg")),
-    "tran": ("tran.txt", ("v(out)", "v(inp)")),
-    "swing": ("tran.txt", ("v(out)", "v(inp)")),
-    "follower": ("follower.txt", ("v(out)", "v(inp)", "n_pair_ua", "p_pair_ua")),
+    "ac": (("ac.txt", ("loop_db", "loop_deg"), ()),
+           ("inn.txt", ("inn_db", "inn_deg"), ()),
+           ("probe.txt", ("v_fb", "v_out", "i_fb"), ("v_fb", "v_out", "i_fb")),
+           ("step.txt", ("v(out)", "v(inp)"), ())),
+    "loop": (("probe.txt", ("v_fb", "v_out", "i_fb"), ("v_fb", "v_out", "i_fb")),),
+    "tran": (("tran.txt", ("v(out)", "v(inp)"), ()),),
+    "swing": (("tran.txt", ("v(out)", "v(inp)"), ()),),
+    "follower": (("follower.txt", ("v(out)", "v(inp)", "n_pair_ua", "p_pair_ua"), ()),),
 }
 
 # tran bench: steps end, slow ramp starts
 STEP_END_S = 24e-6
 RAMP_START_S = 30e-6
+
+# ac bench's 10 mV follower step: its time, the run's tail that gives the final
+# level, and the output's limits on following the input and on settling
+SMALL_STEP_S = 1e-6
+TAIL_FRACTION = 0.1
+FOLLOW_TOLERANCE = 0.2
+SETTLED_FRACTION = 0.02
 
 # follower study: ramp start, and a pair is off under a tenth of its 1 uA tail
 FOLLOWER_START_S = 10e-6
@@ -197,6 +208,108 @@ def open_loop(freq, gain_db, phase_deg):
                        f"where it is {gain_db[-1]:g} dB")
 
 
+def loop_gain(freq, v_fb, v_out, i_fb):
+    """Loop gain at each frequency of a loop broken by a series voltage
+    source and a shunt current source, by Middlebrook's general formula.
+
+    v_fb and v_out are the forward and return sides' voltages with 1 V
+    injected between them; i_fb is the current into the forward side with
+    1 A injected into the node. The voltage ratio Tv = -v_out / v_fb and the
+    current ratio Ti = -i_ret / i_fb, where i_ret = i_fb - 1 comes from the
+    return side, each hold the loop gain T loaded by the other side's
+    impedance; T = (Tv Ti - 1) / (Tv + Ti + 2) takes both loadings out.
+    """
+    # same sweep, finite values
+    for name, column in (("v_fb", v_fb), ("v_out", v_out), ("i_fb", i_fb)):
+        if len(column) != len(freq):
+            raise MeasureError(f"{len(freq)} frequencies but {len(column)} values of {name}")
+        for point, value in zip(freq, column):
+            if not cmath.isfinite(value):
+                raise MeasureError(f"{name} is {value} at {point:g} Hz, not a finite number")
+
+    # both ratios, then T
+    loop = []
+    for point, forward, back, current in zip(freq, v_fb, v_out, i_fb):
+        if forward == 0:
+            raise MeasureError(f"v_fb is zero at {point:g} Hz, so the voltage injection gives no ratio")
+        if current == 0:
+            raise MeasureError(f"i_fb is zero at {point:g} Hz, so the current injection gives no ratio")
+        voltage_ratio = -back / forward
+        current_ratio = -(current - 1) / current
+        denominator = voltage_ratio + current_ratio + 2
+        if not (cmath.isfinite(voltage_ratio) and cmath.isfinite(current_ratio) and cmath.isfinite(denominator)):
+            raise MeasureError(f"the injection ratios at {point:g} Hz are not finite numbers")
+        if denominator == 0:
+            raise MeasureError(f"Tv + Ti + 2 is zero at {point:g} Hz")
+        value = (voltage_ratio * current_ratio - 1) / denominator
+        if not cmath.isfinite(value):
+            raise MeasureError(f"the loop gain at {point:g} Hz is not a finite number")
+        loop.append(value)
+    return loop
+
+
+def probed_loop(freq, v_fb, v_out, i_fb):
+    """Low-frequency gain in dB, unity-gain frequency in Hz and phase margin
+    in degrees of the loop gain from the probe's three vectors."""
+    loop = loop_gain(freq, v_fb, v_out, i_fb)
+    for point, value in zip(freq, loop):
+        if value == 0:
+            raise MeasureError(f"the loop gain is zero at {point:g} Hz")
+    gain_db = [20 * math.log10(abs(value)) for value in loop]
+    phase_deg = [math.degrees(cmath.phase(value)) for value in loop]
+    return open_loop(freq, gain_db, phase_deg)
+
+
+def mean(values):
+    return sum(values) / len(values)
+
+
+def overshoot(times, vin, vout, step_time=SMALL_STEP_S):
+    """Overshoot in percent of a follower's output on an input step at
+    step_time.
+
+    The initial levels are the means of the samples before step_time, the
+    final levels the means over the last TAIL_FRACTION of the run. The peak
+    is the output's extreme after step_time in the direction of the step.
+    The output must change by the input's change within FOLLOW_TOLERANCE of
+    it, and spread over the tail by no more than SETTLED_FRACTION of the
+    input's change.
+    """
+    check_sweep(times, [vin, vout], "times")
+    if not times[-1] > step_time:
+        raise MeasureError(f"the run ends at {times[-1]:g} s and does not reach past the step at {step_time:g} s")
+    before = bisect.bisect_left(times, step_time)
+    if before == 0:
+        raise MeasureError(f"the run starts at {times[0]:g} s, not before the step at {step_time:g} s")
+    tail_start = times[-1] - TAIL_FRACTION * (times[-1] - times[0])
+    if not tail_start > step_time:
+        raise MeasureError(f"the run's last {TAIL_FRACTION * 100:g} % starts at {tail_start:g} s, "
+                           f"not after the step at {step_time:g} s")
+    tail = bisect.bisect_left(times, tail_start)
+
+    # levels before and after
+    step = mean(vin[tail:]) - mean(vin[:before])
+    if step == 0:
+        raise MeasureError(f"the input ends at the level it starts from, {mean(vin[:before]):g} V")
+    initial = mean(vout[:before])
+    final = mean(vout[tail:])
+    change = final - initial
+
+    # settled and following
+    spread = max(vout[tail:]) - min(vout[tail:])
+    if spread > SETTLED_FRACTION * abs(step):
+        raise MeasureError(f"the output spreads over {spread * 1e3:g} mV from {times[tail]:g} s on, more than "
+                           f"{SETTLED_FRACTION * 100:g} % of the {step * 1e3:g} mV step: it has not settled")
+    if abs(change - step) > FOLLOW_TOLERANCE * abs(step):
+        raise MeasureError(f"the output moves by {change * 1e3:g} mV on a {step * 1e3:g} mV step, not within "
+                           f"{FOLLOW_TOLERANCE * 100:g} % of it: it does not follow the input")
+
+    # peak after the step
+    after = vout[bisect.bisect_right(times, step_time):]
+    peak = max(after) if change > 0 else min(after)
+    return max(0.0, (peak - final) / change * 100)
+
+
 def crossing(times, values, level, rising, start):
     """Segment and interpolated time of the first crossing of level from
     segment start on, or None."""
@@ -329,19 +442,51 @@ def follower_figures(times, vin, vout, n_pair, p_pair):
             ("err_centre_mv", (vout[middle] - vin[middle]) * 1e3), ("err_worst_mv", max(inside) * 1e3)]
 
 
+def named(name, measure, *args):
+    """measure(*args), with a refusal naming the file it read."""
+    try:
+        return measure(*args)
+    except MeasureError as error:
+        raise MeasureError(f"{name}: {error}") from None
+
+
+def ac_figures(runs):
+    """The ac bench's figures from its four files, by file name.
+
+    gbw_mhz and pm_deg, and the low-frequency loop_db, are the follower's
+    loop gain from probe.txt; the open loops driven at INP and at INN give
+    the _inp and _inn figures, and the INP loop the DC gain.
+    """
+    inp, inn, probe, step = (runs[name] for name in ("ac.txt", "inn.txt", "probe.txt", "step.txt"))
+    gain, unity_inp, margin_inp = named("ac.txt", open_loop, inp["scale"], inp["loop_db"], inp["loop_deg"])
+    _, unity_inn, margin_inn = named("inn.txt", open_loop, inn["scale"], inn["inn_db"], inn["inn_deg"])
+    loop, unity, margin = named("probe.txt", probed_loop, probe["scale"], probe["v_fb"], probe["v_out"],
+                                probe["i_fb"])
+    peak = named("step.txt", overshoot, step["scale"], step["v(inp)"], step["v(out)"])
+    return [("gain_db", gain), ("gbw_mhz", unity / 1e6), ("pm_deg", margin), ("loop_db", loop),
+            ("gbw_inp_mhz", unity_inp / 1e6), ("pm_inp_deg", margin_inp),
+            ("gbw_inn_mhz", unity_inn / 1e6), ("pm_inn_deg", margin_inn), ("overshoot_pct", peak)]
+
+
 def figures(kind, folder):
     """Named figures of one bench's run folder, in print order.
 
-    The tran bench's file holds the step, whose samples up to STEP_END_S give
-    the slew, and the slow ramp, whose samples from RAMP_START_S give the
-    swing over the input.
+    Every file of the kind is read before any figure is computed, so that a
+    missing or garbled one fails the kind. The tran bench's file holds the
+    step, whose samples up to STEP_END_S give the slew, and the slow ramp,
+    whose samples from RAMP_START_S give the swing over the input.
     """
-    name, vectors = RUNS[kind]
-    columns = read_wrdata(Path(folder) / name, vectors)
-    scale = columns["scale"]
+    runs = {name: read_wrdata(Path(folder) / name, vectors, complex_vectors)
+            for name, vectors, complex_vectors in RUNS[kind]}
     if kind == "ac":
-        gain, unity, margin = open_loop(scale, columns["loop_db"], columns["loop_deg"])
-        return [("gain_db", gain), ("gbw_mhz", unity / 1e6), ("pm_deg", margin)]
+        return ac_figures(runs)
+    if kind == "loop":
+        probe = runs["probe.txt"]
+        loop, unity, margin = named("probe.txt", probed_loop, probe["scale"], probe["v_fb"], probe["v_out"],
+                                    probe["i_fb"])
+        return [("gbw_mhz", unity / 1e6), ("pm_deg", margin), ("loop_db", loop)]
+    columns = runs[RUNS[kind][0][0]]
+    scale = columns["scale"]
     vout, vin = columns["v(out)"], columns["v(inp)"]
     check_sweep(scale, [vout, vin], "times")
     if kind == "follower":
