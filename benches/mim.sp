@@ -46,12 +46,19 @@ Vt2e mid t2e 0
 Vb1e b1e 0 pwl(0 0 1n 0 {1n + tr} {vdd})
 Vb2e b2e 0 pwl(0 0 11n 0 {11n + tr} {vdd})
 
-* 2 + 4 units, the OTA's Miller capacitor
+* 2 + 4 units, the OTA's second Miller capacitor
 X6 t1f b1f t2f b2f 0 sb_mim_8x8_2_4
 Vt1f mid t1f 0
 Vt2f mid t2f 0
 Vb1f b1f 0 pwl(0 0 1n 0 {1n + tr} {vdd})
 Vb2f b2f 0 pwl(0 0 11n 0 {11n + tr} {vdd})
+
+* 2 + 3 units of 7.5 by 7.5 um, the resized OTA's Miller capacitor
+X7 t1g b1g t2g b2g 0 sb_mim_7p5x7p5_2_3
+Vt1g mid t1g 0
+Vt2g mid t2g 0
+Vb1g b1g 0 pwl(0 0 1n 0 {1n + tr} {vdd})
+Vb2g b2g 0 pwl(0 0 11n 0 {11n + tr} {vdd})
 
 .control
 * steps of 10 ps or more let the integrated charge drift by 0.01 %
@@ -70,6 +77,8 @@ meas tran q1e integ i(Vt1e) from=0.5n to=5n
 meas tran q2e integ i(Vt2e) from=10.5n to=15n
 meas tran q1f integ i(Vt1f) from=0.5n to=5n
 meas tran q2f integ i(Vt2f) from=10.5n to=15n
+meas tran q1g integ i(Vt1g) from=0.5n to=5n
+meas tran q2g integ i(Vt2g) from=10.5n to=15n
 
 * error of the charge ratio against the drawn unit ratio
 let ratio_err_pct = ((q1a / q2a) / (4 / 4) - 1) * 100
@@ -85,6 +94,8 @@ print ratio_err_pct
 let ratio_err_pct = ((q1e / q2e) / (3 / 4) - 1) * 100
 print ratio_err_pct
 let ratio_err_pct = ((q1f / q2f) / (2 / 4) - 1) * 100
+print ratio_err_pct
+let ratio_err_pct = ((q1g / q2g) / (2 / 3) - 1) * 100
 print ratio_err_pct
 .endc
 .end

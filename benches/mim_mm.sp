@@ -51,6 +51,13 @@ Vt2f mid t2f 0
 Vb1f b1f 0 0 ac 0
 Vb2f b2f 0 0 ac 0
 
+* 2 + 3 units of 7.5 by 7.5 um
+X7 t1g b1g t2g b2g 0 sb_mim_7p5x7p5_2_3
+Vt1g mid t1g 0
+Vt2g mid t2g 0
+Vb1g b1g 0 0 ac 0
+Vb2g b2g 0 0 ac 0
+
 .control
 * drive the first bottom plates
 alter Vb1a ac = 1
@@ -60,6 +67,7 @@ alter Vb3c ac = 1
 alter Vb1d ac = 1
 alter Vb1e ac = 1
 alter Vb1f ac = 1
+alter Vb1g ac = 1
 ac lin 1 1meg 1meg
 let c1a = mag(i(Vt1a))
 let c1b = mag(i(Vt1b))
@@ -68,6 +76,7 @@ let c3c = mag(i(Vt3c))
 let c1d = mag(i(Vt1d))
 let c1e = mag(i(Vt1e))
 let c1f = mag(i(Vt1f))
+let c1g = mag(i(Vt1g))
 
 * then the second
 alter Vb1a ac = 0
@@ -77,6 +86,7 @@ alter Vb3c ac = 0
 alter Vb1d ac = 0
 alter Vb1e ac = 0
 alter Vb1f ac = 0
+alter Vb1g ac = 0
 alter Vb2a ac = 1
 alter Vb2b ac = 1
 alter Vb2c ac = 1
@@ -84,6 +94,7 @@ alter Vb4c ac = 1
 alter Vb2d ac = 1
 alter Vb2e ac = 1
 alter Vb2f ac = 1
+alter Vb2g ac = 1
 ac lin 1 1meg 1meg
 let ratio_4_4_pct = ((ac1.c1a / mag(i(Vt2a))) / (4 / 4) - 1) * 100
 print ratio_4_4_pct
@@ -99,5 +110,7 @@ let ratio_3_4_pct = ((ac1.c1e / mag(i(Vt2e))) / (3 / 4) - 1) * 100
 print ratio_3_4_pct
 let ratio_2_4_pct = ((ac1.c1f / mag(i(Vt2f))) / (2 / 4) - 1) * 100
 print ratio_2_4_pct
+let ratio_2_3_pct = ((ac1.c1g / mag(i(Vt2g))) / (2 / 3) - 1) * 100
+print ratio_2_3_pct
 .endc
 .end

@@ -21,11 +21,17 @@ Vz5 z5 z5r 0
 Xr5a z5r z5m vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=5.6
 Xr5b z5m vss vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=5.6
 
-* the OTA's nulling resistor of 6.5 um segments, against two of the kit's own
+* the OTA's second nulling resistor, of 6.5 um segments, against two of the kit's own
 X6 vdd z6 vss sb_rstring_w0p35_l6p5_s2_d1
 Vz6 z6 z6r 0
 Xr6a z6r z6m vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=6.5
 Xr6b z6m vss vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=6.5
+
+* the resized OTA's nulling resistor of 6 um segments, against two of the kit's own
+X7 vdd z7 vss sb_rstring_w0p35_l6_s2_d1
+Vz7 z7 z7r 0
+Xr7a z7r z7m vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=6
+Xr7b z7m vss vss sky130_fd_pr__res_xhigh_po_0p35 w=0.35 l=6
 
 .control
 op
@@ -45,6 +51,8 @@ let ratio_err_pct = (v(z5) / (v(vdd) - v(z5)) - 1) * 100
 print ratio_err_pct
 let ratio_err_pct = (v(z6) / (v(vdd) - v(z6)) - 1) * 100
 print ratio_err_pct
+let ratio_err_pct = (v(z7) / (v(vdd) - v(z7)) - 1) * 100
+print ratio_err_pct
 
 * each ratio once more under its own name, for its sigma over samples
 let ratio_r1_r2_pct = (v(n1) / (v(vdd) - v(n1)) / 10 - 1) * 100
@@ -63,5 +71,7 @@ let ratio_nulling_pct = (v(z5) / (v(vdd) - v(z5)) - 1) * 100
 print ratio_nulling_pct
 let ratio_nulling_l6p5_pct = (v(z6) / (v(vdd) - v(z6)) - 1) * 100
 print ratio_nulling_l6p5_pct
+let ratio_nulling_l6_pct = (v(z7) / (v(vdd) - v(z7)) - 1) * 100
+print ratio_nulling_l6_pct
 .endc
 .end

@@ -904,12 +904,13 @@ only the fets' terms.
 Cells of the OTA
 ----------------
 
-The OTA's design points (see "Two-stage Miller OTA") added 28 cells to
+The OTA's design points (see "Two-stage Miller OTA") added 35 cells to
 ``cells.toml``: fet arrays and single fets of its bias, tails, cascodes and
-second stage (two loads among them, of eight and nine fingers), four pairs,
-an nfet 1:1 mirror, two MIM arrays and two nulling resistors. Each is signed off with the rest of the library and has a row in
-the bench of its family. The matched ones print these sigmas over 30 samples
-at tt, from the run of ``make`` on the tree of 2d2e90b:
+second stage (two loads among them, of eight and nine fingers), seven pairs,
+an nfet 1:1 mirror, three MIM arrays and three nulling resistors. Each is
+signed off with the rest of the library and has a row in the bench of its
+family. The matched cells of the earlier design points print these sigmas
+over 30 samples at tt, from the run of ``make`` on the tree of 2d2e90b:
 
 .. list-table::
    :header-rows: 1
@@ -939,6 +940,116 @@ samples. The folding sources would read 2.22 mV, so their 1.44 mV lies
 outside the band. The reason for the difference has not been found yet. ``sb_mim_8x8_3_4`` and
 ``sb_rstring_w0p35_l5p6_s2_d1`` were the first design point's and stay in
 the library.
+
+The resized design point added the last seven cells, and the cells of the
+earlier points stay in the library. The figures below are from
+``signoff run signoff/primitives.toml`` on the working tree of 2026-12-24
+based on commit 189c528. Each of the seven passed DRC in the kit's KLayout
+deck and in Magic's full rules, LVS and extraction, and the ring, symmetry
+and pin checks of ``make checks`` that apply to it (a MIM array has no
+ring). Their rows read, against the limits of the tables above
+(pair_offset 50 uV, fet_current 1 %, mim_ratio and rstring_ratio 0.5 %):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 18 14 14 14
+
+   * - Cell
+     - Row
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ``sb_pair_nfet_w5_l2_nf8_d2``, the n input pair
+     - pair_offset, uV
+     - -1.2e-07
+     - 3.8e-08
+     - -5.6e-07
+   * - ``sb_pair_pfetlvt_w5_l2_nf8_d2``, the p input pair
+     - pair_offset, uV
+     - 4.2e-08
+     - -2.1e-08
+     - -1.3e-08
+   * - ``sb_pair_nfet_w12_l16_nf8_d2``, the folding sinks
+     - pair_offset, uV
+     - -2.1e-06
+     - 3.1e-07
+     - 3.3e-06
+   * - ``sb_pfetlvt_w4_l2_nf4_d1``, the top cascodes
+     - fet_current, %
+     - -1.0e-07
+     - -2.5e-07
+     - 2.6e-06
+   * - ``sb_nfet_w2p5_l0p5_nf16_d1``, the second stage
+     - fet_current, %
+     - -2.0e-08
+     - -2.9e-08
+     - 1.5e-05
+   * - ``sb_mim_7p5x7p5_2_3``, the Miller capacitor
+     - mim_ratio, %
+     - 0.025
+     - 0.022
+     - 0.029
+   * - ``sb_rstring_w0p35_l6_s2_d1``, the nulling resistor
+     - rstring_ratio, %
+     - 0.059
+     - 0.053
+     - 0.065
+
+The matched ones print these sigmas over 30 samples at tt in the same run,
+with Pelgrom's law from ``surebridge.sizing.mismatch``:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Cell
+     - Gate area a device, um2
+     - Offset or ratio sigma
+     - Predicted
+   * - ``sb_pair_nfet_w5_l2_nf8_d2``, the n input pair
+     - 80
+     - 626 uV
+     - 554 uV
+   * - ``sb_pair_pfetlvt_w5_l2_nf8_d2``, the p input pair
+     - 80
+     - 1769 uV
+     - 1722 uV
+   * - ``sb_pair_nfet_w12_l16_nf8_d2``, the folding sinks
+     - 1536
+     - 157 uV
+     - 119 uV
+   * - ``sb_mim_7p5x7p5_2_3``
+     -
+     - 0.050 %
+     -
+   * - ``sb_rstring_w0p35_l6_s2_d1`` against two of the kit's own segments
+     -
+     - 3.20 %
+     -
+
+The input pairs lie within the band of 30 samples. The folding sinks read
+1.32 times their prediction, just outside it; the reason has not been
+looked for.
+
+The folding sinks take a tail of 20 uA in ``pair.sp`` and ``pair_mm.sp``,
+twice the other pairs'. With 10 uA, in the same command on the working tree
+based on c75a226, their extracted pair needed gmin stepping at every point
+of both sweeps at ff_hot, and the pair bench took 558 s on four cores
+against 78 s with 20 uA in the run above.
+
+A cell added to a bench changes the mismatch draws of every other cell in
+it, because each sample draws the whole deck from one seed. In this run the
+earlier cells of the pair and string benches read other sigmas than in the
+table above: the p input pair of 5 by 4 um, for example, reads 569 uV against
+839 uV, and the nulling resistor of 6.5 um segments 2.76 % against 3.45 %.
+``signoff run signoff/primitives.toml`` on 189c528 itself, without the
+seven cells, reads 839 uV and 3.45 %.
+
+The seven cells lengthen the sign-off. Pinned to two cores with
+``taskset -c 4-5``, ``signoff run signoff/primitives.toml`` took 290 s on the
+working tree above against 231 s on 189c528 (541 s against 429 s of CPU).
+On four cores it took 158 s against 129 s. These runs were made on the
+development machine, not on CI's.
 
 Wire resistance
 ---------------

@@ -9,12 +9,13 @@ from surebridge.primitives.mim import mim
 from surebridge.views import spice
 
 ARRAYS = {
-    "sb_mim_8x8_4_4": [4, 4],
-    "sb_mim_8x8_40_40": [40, 40],
-    "sb_mim_8x8_64_2_64_2": [64, 2, 64, 2],
-    "sb_mim_8x8_6_7": [6, 7],
-    "sb_mim_8x8_3_4": [3, 4],
-    "sb_mim_8x8_2_4": [2, 4],
+    "sb_mim_8x8_4_4": {"w": 8.0, "l": 8.0, "counts": [4, 4]},
+    "sb_mim_8x8_40_40": {"w": 8.0, "l": 8.0, "counts": [40, 40]},
+    "sb_mim_8x8_64_2_64_2": {"w": 8.0, "l": 8.0, "counts": [64, 2, 64, 2]},
+    "sb_mim_8x8_6_7": {"w": 8.0, "l": 8.0, "counts": [6, 7]},
+    "sb_mim_8x8_3_4": {"w": 8.0, "l": 8.0, "counts": [3, 4]},
+    "sb_mim_8x8_2_4": {"w": 8.0, "l": 8.0, "counts": [2, 4]},
+    "sb_mim_7p5x7p5_2_3": {"w": 7.5, "l": 7.5, "counts": [2, 3]},
 }
 
 
@@ -32,8 +33,8 @@ def mim_deck(tmp_path):
     """
     title, body = deck("mim.sp").split("\n", 1)
     includes = []
-    for name, counts in ARRAYS.items():
-        primitive = mim(w=8.0, l=8.0, counts=counts)
+    for name, params in ARRAYS.items():
+        primitive = mim(**params)
         assert primitive.name == name
         path = tmp_path / "arrays" / f"{name}.spice"
         spice.write(primitive, path)
@@ -59,7 +60,7 @@ def test_bench_reads_a_planted_capacitor(mim_deck, tmp_path):
     figures = run(text, [], tmp_path)
     print("ratio_err_pct:", figures["ratio_err_pct"], flush=True)
     assert figures["ratio_err_pct"][1] == pytest.approx(1.0, abs=0.002)
-    for index in (0, 2, 3, 4, 5, 6):
+    for index in (0, 2, 3, 4, 5, 6, 7):
         assert abs(figures["ratio_err_pct"][index]) < 1e-3
 
 

@@ -6,20 +6,23 @@ from benchdeck import deck, run
 
 PAIRS = ["sb_pair_nfet_w1_l0p5_nf4_d2", "sb_pair_nfet_w5_l1_nf12_d2", "sb_pair_nfet_w1_l0p5_nf4_d2_x2",
          "sb_pair_nfet_w26p04_l0p5_nf4_d2", "sb_pair_nfet_w5_l4_nf8_d2", "sb_pair_nfet_w4_l16_nf8_d2",
+         "sb_pair_nfet_w5_l2_nf8_d2", "sb_pair_nfet_w12_l16_nf8_d2",
          "sb_pair_pfetlvt_w2_l0p5_nf4_d2", "sb_pair_pfetlvt_w5_l1_nf12_d2", "sb_pair_pfetlvt_w5_l1_nf16_d2_x2",
-         "sb_pair_pfetlvt_w25p77_l0p5_nf4_d2_x2", "sb_pair_pfetlvt_w5_l4_nf16_d2", "sb_pair_pfetlvt_w0p75_l16_nf4_d2"]
+         "sb_pair_pfetlvt_w25p77_l0p5_nf4_d2_x2", "sb_pair_pfetlvt_w5_l4_nf16_d2", "sb_pair_pfetlvt_w0p75_l16_nf4_d2",
+         "sb_pair_pfetlvt_w5_l2_nf8_d2"]
 PAIR_NAMES = ["vos_nfet_w1_l0p5_uv", "vos_nfet_w5_l1_uv", "vos_nfet_w1_l0p5_x2_uv", "vos_nfet_w26_l0p5_uv",
-              "vos_nfet_w5_l4_uv", "vos_nfet_w4_l16_uv", "vos_lvt_w2_l0p5_uv", "vos_lvt_w5_l1_uv",
-              "vos_lvt_w5_l1_x2_uv", "vos_lvt_w26_l0p5_x2_uv", "vos_lvt_w5_l4_uv", "vos_lvt_w0p75_l16_uv"]
+              "vos_nfet_w5_l4_uv", "vos_nfet_w4_l16_uv", "vos_nfet_w5_l2_uv", "vos_nfet_w12_l16_uv",
+              "vos_lvt_w2_l0p5_uv", "vos_lvt_w5_l1_uv", "vos_lvt_w5_l1_x2_uv", "vos_lvt_w26_l0p5_x2_uv",
+              "vos_lvt_w5_l4_uv", "vos_lvt_w0p75_l16_uv", "vos_lvt_w5_l2_uv"]
 MIRRORS = ["sb_mirror_nfet_w1_l1_nf2_r4_d2", "sb_mirror_nfet_w5_l2_nf12_r1_d2", "sb_mirror_pfetlvt_w2_l1_nf4_r1_1_d2",
            "sb_mirror_pfetlvt_w5_l2_nf12_r1_d2", "sb_mirror_pfetlvt_w27p015_l1_nf4_r1_d2",
            "sb_mirror_nfet_w1_l8_nf4_r1_d2"]
 MIRROR_NAMES = ["ratio_n14_pct", "ratio_n11_pct", "ratio_lvt111a_pct", "ratio_lvt111b_pct", "ratio_lvt11_pct",
                 "ratio_lvt11_w27_pct", "ratio_n11_l8_pct"]
 ARRAYS = ["sb_mim_8x8_4_4", "sb_mim_8x8_40_40", "sb_mim_8x8_64_2_64_2", "sb_mim_8x8_6_7", "sb_mim_8x8_3_4",
-          "sb_mim_8x8_2_4"]
+          "sb_mim_8x8_2_4", "sb_mim_7p5x7p5_2_3"]
 ARRAY_NAMES = ["ratio_4_4_pct", "ratio_40_40_pct", "ratio_64_2a_pct", "ratio_64_2b_pct", "ratio_6_7_pct",
-               "ratio_3_4_pct", "ratio_2_4_pct"]
+               "ratio_3_4_pct", "ratio_2_4_pct", "ratio_2_3_pct"]
 SEED = 3
 
 

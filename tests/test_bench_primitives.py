@@ -12,8 +12,10 @@ from benchdeck import ROOT, deck, run
 
 PAIRS = ["sb_pair_nfet_w1_l0p5_nf4_d2", "sb_pair_nfet_w5_l1_nf12_d2", "sb_pair_nfet_w1_l0p5_nf4_d2_x2",
          "sb_pair_nfet_w26p04_l0p5_nf4_d2", "sb_pair_nfet_w5_l4_nf8_d2", "sb_pair_nfet_w4_l16_nf8_d2",
+         "sb_pair_nfet_w5_l2_nf8_d2", "sb_pair_nfet_w12_l16_nf8_d2",
          "sb_pair_pfetlvt_w2_l0p5_nf4_d2", "sb_pair_pfetlvt_w5_l1_nf12_d2", "sb_pair_pfetlvt_w5_l1_nf16_d2_x2",
-         "sb_pair_pfetlvt_w25p77_l0p5_nf4_d2_x2", "sb_pair_pfetlvt_w5_l4_nf16_d2", "sb_pair_pfetlvt_w0p75_l16_nf4_d2"]
+         "sb_pair_pfetlvt_w25p77_l0p5_nf4_d2_x2", "sb_pair_pfetlvt_w5_l4_nf16_d2", "sb_pair_pfetlvt_w0p75_l16_nf4_d2",
+         "sb_pair_pfetlvt_w5_l2_nf8_d2"]
 MIRRORS = ["sb_mirror_nfet_w1_l1_nf2_r4_d2", "sb_mirror_nfet_w5_l2_nf12_r1_d2",
            "sb_mirror_pfetlvt_w2_l1_nf4_r1_1_d2", "sb_mirror_pfetlvt_w5_l2_nf12_r1_d2",
            "sb_mirror_pfetlvt_w27p015_l1_nf4_r1_d2", "sb_mirror_nfet_w1_l8_nf4_r1_d2"]

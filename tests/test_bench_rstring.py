@@ -13,11 +13,12 @@ BENCHED = {
     "sb_rstring_w5p73_l0p51_s1_d1": {"w": 5.73, "l": 0.51, "segments": [1]},
     "sb_rstring_w0p35_l5p6_s2_d1": {"w": 0.35, "l": 5.6, "segments": [2]},
     "sb_rstring_w0p35_l6p5_s2_d1": {"w": 0.35, "l": 6.5, "segments": [2]},
+    "sb_rstring_w0p35_l6_s2_d1": {"w": 0.35, "l": 6.0, "segments": [2]},
 }
 # each ratio's own figure, in the bench's order
 NAMES = ["ratio_r1_r2_pct", "ratio_r3_r4_pct", "ratio_divider_pct", "ratio_tap_pct", "ratio_short_pct",
          "ratio_single_pct", "ratio_nulling_pct",
-         "ratio_nulling_l6p5_pct"]
+         "ratio_nulling_l6p5_pct", "ratio_nulling_l6_pct"]
 
 
 def segment_ohms(w, l):
