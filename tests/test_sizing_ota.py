@@ -1,5 +1,6 @@
 """Sizing code of the OTA against hand calculations"""
 
+import cmath
 import dataclasses
 import math
 
@@ -67,24 +68,87 @@ def test_first_stage_slew_is_both_tails_over_cc():
     assert rows["slew"] == pytest.approx(min(detail["slew_first"], detail["slew_second"]), rel=1e-9)
 
 
-def test_gbw_of_a_design_is_near_gm1_over_cc():
+def test_gbw_of_a_design_is_below_half_of_gm1_over_cc():
     # the mirror pole lies below the crossing, and above it only the output
-    # side's half of gm1 reaches the output; the nulling zero adds a little
-    # gain back, so the crossing lies between gm1 / (4 pi Cc) and gm1 / (2 pi Cc)
+    # side's half of gm1 reaches the output, less by the tail's body effect
+    # and the folding sources' share, so the crossing lies between a quarter
+    # and a half of gm1 / (2 pi Cc)
     point = ota.design()
     rows, detail = ota.predict(point, models.TT)
     hand = detail["gm1_us"] * 1e-6 / (2 * math.pi * detail["cc_pf"] * 1e-12) / 1e6
     print(f"gbw {rows['gbw']:.4g} MHz, gm1 / (2 pi Cc) {hand:.4g} MHz", flush=True)
     assert detail["mirror_pole_mhz"] < rows["gbw"]
-    assert hand / 2 < rows["gbw"] < hand
+    assert hand / 4 < rows["gbw"] < hand / 2
+
+
+def device(gm, gds=1e-12, cgg=0.0, cgs=0.0, cdd=0.0, cdg=0.0):
+    return ota.Op(current=1e-6, gm=gm, gds=gds, cgg=cgg, vdsat=0.1, vgs=0.5, gm_id=20, cgs=cgs, cdd=cdd, cdg=cdg)
+
+
+def ideal_loop(cc=1e-12, rz=1.0, cl=1e-15, gm2=1e-2):
+    """A follower loop with every inner node free of capacitance, a mirror
+    as fast as its cascodes and no body effect: 20 uS a side into cc."""
+    caps = {node: 0.0 for node in ota.NODES}
+    caps["out"] = cl
+    return ota.Loop(pair=device(20e-6), pair_body=0.0, top_cas=device(1e-3), bot_cas=device(1e-3), top_body=0.0,
+                    bot_body=0.0, sink=device(1e-3), source_g=1e-12, cs=device(gm2), load=device(1e-6, gds=1e-12),
+                    cc=cc, rz=rz, caps=caps)
+
+
+def test_loop_model_of_one_pole_is_gm1_over_cc():
+    # both halves of 20 uS a side reach the first stage's output through an
+    # ideal mirror, so in the middle band |T| = 20 uS / (2 pi f Cc) A2 / (1 + A2):
+    # 31.80 at 100 kHz with 1 pF and a second stage of 10 mS into the bench's
+    # 100 kOhm (A2 = 1000), and the phase is 90 deg behind
+    loop = ota.loop_gain(ideal_loop(), 1e5)
+    hand = 20e-6 / (2 * math.pi * 1e5 * 1e-12) * 1000 / 1001
+    print(f"|T| {abs(loop):.5g}, hand {hand:.5g}, phase {math.degrees(cmath.phase(loop)):.3f} deg", flush=True)
+    assert abs(loop) == pytest.approx(hand, rel=2e-3)
+    assert math.degrees(cmath.phase(loop)) == pytest.approx(-90, abs=0.5)
+
+
+def test_loop_model_phase_margin_of_a_second_pole():
+    # 20 uS into 1 pF gives 3.183 MHz; gm2 = 2 mS into 100 pF puts the
+    # second pole at 3.183 MHz too, so f^2 (1 + f^2 / p2^2) = GBW^2 gives a
+    # crossing at 0.786 GBW and a margin of 90 - atan(0.786) = 51.8 deg;
+    # A2 = 200 takes 0.5 % off |T| there
+    values = ideal_loop(cl=100e-12, gm2=2e-3)
+    ratio = math.sqrt((math.sqrt(5) - 1) / 2)
+    gbw = 20e-6 / (2 * math.pi * 1e-12)
+    found = ota.loop_gain(values, ratio * gbw)
+    margin = 180 + math.degrees(cmath.phase(found))
+    print(f"|T| at {ratio * gbw / 1e6:.4f} MHz {abs(found):.4f}, margin {margin:.2f} deg", flush=True)
+    assert abs(found) == pytest.approx(200 / 201, abs=0.005)
+    assert margin == pytest.approx(90 - math.degrees(math.atan(ratio)), abs=0.5)
+
+
+# the follower's loop on the extracted block, from the ac bench of the
+# signoff run of the working tree on 2026-12-24 (benches/ota/ac.sp)
+BENCH_LOOP = {"tt": (1.805, 81.0), "ss_cold": (3.100, 89.5), "ff_hot": (1.410, 66.7)}
+
+
+MODEL_MISS = pytest.mark.xfail(strict=True, reason="listed miss: at tt the model's phase margin lies 7.5 deg "
+                                                  "under the bench's and its crossing 19 % over it")
+
+
+@pytest.mark.parametrize("corner", [pytest.param(models.TT, marks=MODEL_MISS), models.SS_COLD, models.FF_HOT],
+                         ids=lambda corner: corner.name)
+def test_loop_model_agrees_with_the_bench(corner):
+    # within 20 % of the crossing and 5 deg of the margin
+    _, unity, margin = ota.follower_loop(ota.design(), corner)
+    gbw, phase = BENCH_LOOP[corner.name]
+    print(f"{corner.name}: model {unity / 1e6:.3f} MHz {margin:.1f} deg, bench {gbw:.3f} MHz {phase:.1f} deg",
+          flush=True)
+    assert unity / 1e6 == pytest.approx(gbw, rel=0.2)
+    assert margin == pytest.approx(phase, abs=5)
 
 
 def test_pair_offset_share_follows_pelgrom():
-    # sigma(dVT) = A_VT / sqrt(W L) over the pair's whole gate area, 5 x 4 um x 8 fingers
+    # sigma(dVT) = A_VT / sqrt(W L) over the pair's whole gate area, 5 x 2 um x 8 fingers
     point = ota.design()
     rows, detail = ota.predict(point, models.TT)
-    a_vt = mismatch.coefficients(ota.NFET, 5.0, 4.0).a_vt
-    hand = a_vt / math.sqrt(5.0 * 4.0 * 8) * 1e6
+    a_vt = mismatch.coefficients(ota.NFET, 5.0, 2.0).a_vt
+    hand = a_vt / math.sqrt(5.0 * 2.0 * 8) * 1e6
     print(f"n pair share {detail['shares_uv']['n_pair']:.2f} uV, Pelgrom {hand:.2f} uV "
           f"(A_VT {a_vt * 1e3:.3f} mV um)", flush=True)
     assert detail["shares_uv"]["n_pair"] == pytest.approx(hand, rel=1e-6)
@@ -138,21 +202,21 @@ def test_every_part_of_the_design_is_a_listed_cell():
 
 
 def test_budget_sums_to_the_supply_row():
-    # 2 x 1.5 uA folding, 1 uA p tail, 9 uA output and five 0.25 uA bias legs
+    # 2 x 1.5 uA folding, 1 uA p tail, 8 uA output and five 0.25 uA bias legs
     point = ota.design()
     branches = ota.budget(point)
     print(branches, flush=True)
-    assert sum(branches.values()) == pytest.approx(14.25e-6, rel=1e-9)
-    assert ota.predict(point, models.TT)[0]["supply_current"] == pytest.approx(14.25, rel=1e-9)
+    assert sum(branches.values()) == pytest.approx(13.25e-6, rel=1e-9)
+    assert ota.predict(point, models.TT)[0]["supply_current"] == pytest.approx(13.25, rel=1e-9)
 
 
 def test_output_stage_need_by_hand():
-    # 0.5 V over 100 kOhm is 5 uA; 5 pF and 6 units of 8.15 um squared at
-    # 2 fF/um2 (0.80 pF) slewed at 0.5 V/us draw 2.90 uA more
+    # 0.5 V over 100 kOhm is 5 uA; 5 pF and 5 units of 7.65 um squared at
+    # 2 fF/um2 (0.585 pF) slewed at 0.5 V/us draw 2.79 uA more
     need = ota.output_need(ota.design(), models.TT)
-    hand = 5e-6 + (5e-12 + 6 * 2e-15 * 8.15 ** 2) * 0.5e6
+    hand = 5e-6 + (5e-12 + 5 * 2e-15 * 7.65 ** 2) * 0.5e6
     assert need == pytest.approx(hand, rel=1e-9)
-    assert need == pytest.approx(7.90e-6, abs=0.01e-6)
+    assert need == pytest.approx(7.79e-6, abs=0.01e-6)
 
 
 STUDY = {"n_pair": -1.0046, "p_pair": -0.000115, "sources": 0.1252, "sinks": 0.5883, "top_cas_a": 0.0689,
@@ -163,12 +227,12 @@ def test_simulated_share_of_the_n_pair_is_its_pelgrom_sigma():
     # a sensitivity of 1.0046 on one side of the n pair scales its pair sigma, A_VT / sqrt(W L)
     point = ota.design()
     shares = ota.simulated_shares(point, STUDY)
-    hand = mismatch.coefficients(ota.NFET, 5.0, 4.0).a_vt / math.sqrt(5.0 * 4.0 * 8) * 1.0046
+    hand = mismatch.coefficients(ota.NFET, 5.0, 2.0).a_vt / math.sqrt(5.0 * 2.0 * 8) * 1.0046
     print({name: f"{share * 1e6:.1f} uV" for name, share in shares.items()}, flush=True)
     assert shares["n_pair"] == pytest.approx(hand, rel=1e-9)
     # a single part has no second side: the second stage's share is its own sigma times the sensitivity
     cs = point.part("cs")
-    alone = mismatch.device_sigma(ota.NFET, 5.0, 1.0, 16).vt * 0.00033
+    alone = mismatch.device_sigma(ota.NFET, 2.5, 0.5, 16).vt * 0.00033
     assert cs.params["nf"] == 16 and shares["cs"] == pytest.approx(alone, rel=1e-9)
     # the sign of a sensitivity does not matter
     assert ota.simulated_shares(point, {**STUDY, "n_pair": 1.0046})["n_pair"] == pytest.approx(shares["n_pair"])

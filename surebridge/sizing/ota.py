@@ -8,6 +8,8 @@ import tomllib
 from dataclasses import dataclass, field
 from pathlib import Path
 
+import numpy as np
+
 from .. import models
 from . import gmid, mismatch
 
@@ -40,6 +42,17 @@ FOLD_ASYMMETRY = 1 / 3
 
 # worst of 40 Gaussian samples lies about this many sigma out
 WORST_OF_40 = 2.5
+
+# Capacitance of each inner node that the devices' intrinsic charge leaves
+# out: the wiring from the C lines of the extracted block and the drain and
+# source junctions from its diffusion areas at the kit's junction terms, read
+# off the layout of this design point (signoff run of the working tree on
+# 2026-12-24) and rounded
+PARASITIC = {"tn": 0.12e-12, "fa": 0.11e-12, "fb": 0.11e-12, "x": 0.26e-12, "ga": 0.17e-12,
+             "gb": 0.17e-12, "o1": 0.09e-12, "cz": 0.075e-12, "out": 0.16e-12}
+
+# the follower's loop is swept over this range, 50 points a decade
+LOOP_SWEEP_HZ = (1e2, 1e9)
 
 
 class SizingError(ValueError):
@@ -105,17 +118,17 @@ class Design:
 
 def design():
     """The design point of the OTA."""
-    tail_n, tail_p, fold, out = 1.0e-6, 1.0e-6, 1.5e-6, 9.0e-6
+    tail_n, tail_p, fold, out = 1.0e-6, 1.0e-6, 1.5e-6, 8.0e-6
     n_w, n_l = N_UNIT
     p_w, p_l = P_UNIT
     parts = [
         # input pairs and the folding pairs of sources and sinks
-        fet("n_pair", "n input pair", "pair", NFET, 5.0, 4.0, 8),
-        fet("p_pair", "lvt input pair, n-well on its source", "pair", LVT, 5.0, 4.0, 16),
+        fet("n_pair", "n input pair", "pair", NFET, 5.0, 2.0, 8),
+        fet("p_pair", "lvt input pair, n-well on its source", "pair", LVT, 5.0, 2.0, 8),
         fet("sources", "top folding sources", "pair", LVT, 0.75, p_l, 4, fold),
-        fet("sinks", "bottom folding sinks, a low-voltage cascode mirror", "pair", NFET, 4.0, 16.0, 8),
-        fet("top_cas_a", "top cascode, mirror side", "mos", LVT, 4.0, 4.0, 4, dummies=1),
-        fet("top_cas_b", "top cascode, output side", "mos", LVT, 4.0, 4.0, 4, dummies=1),
+        fet("sinks", "bottom folding sinks, a low-voltage cascode mirror", "pair", NFET, 12.0, 16.0, 8),
+        fet("top_cas_a", "top cascode, mirror side", "mos", LVT, 4.0, 2.0, 4, dummies=1),
+        fet("top_cas_b", "top cascode, output side", "mos", LVT, 4.0, 2.0, 4, dummies=1),
         fet("bot_cas_a", "bottom cascode, mirror side", "mos", NFET, 2.0, 2.0, 2, dummies=1),
         fet("bot_cas_b", "bottom cascode, output side", "mos", NFET, 2.0, 2.0, 2, dummies=1),
         # tails and the current switch that steers the p tail into the n tail
@@ -142,18 +155,20 @@ def design():
         fet("vct_diode", "tail cascode bias diode", "mos", NFET, 4.0, 1.0, 1),
         fet("vct_triode", "tail cascode bias triode device", "mos", NFET, 1.0, 8.0, 1),
         # second stage
-        fet("cs", "second stage", "mos", NFET, 5.0, 1.0, 16, out, dummies=1),
-        fet("load", "second stage load", "mos", LVT, 4 * p_w, p_l, 9, out, dummies=1),
+        fet("cs", "second stage", "mos", NFET, 2.5, 0.5, 16, out, dummies=1),
+        fet("load", "second stage load", "mos", LVT, 4 * p_w, p_l, 8, out, dummies=1),
     ]
     return Design(tail_n=tail_n, tail_p=tail_p, fold=fold, out=out,
                   parts={part.name: part for part in parts},
-                  cc_units=(2, 4), cc_unit=(8.0, 8.0), rz_segments=2, rz_segment=(0.35, 6.5))
+                  cc_units=(2, 3), cc_unit=(7.5, 7.5), rz_segments=2, rz_segment=(0.35, 6.0))
 
 
 # device tables
 @dataclass
 class Op:
-    """A device's operating point: current, gm, gds, Cgg, vdsat and gate voltage."""
+    """A device's operating point: current, gm, gds, the intrinsic Cgg, Cgs,
+    Cdd and Cdg (the drain's transcapacitance to the gate, negative in
+    saturation), vdsat and gate voltage."""
     current: float
     gm: float
     gds: float
@@ -161,6 +176,9 @@ class Op:
     vdsat: float
     vgs: float
     gm_id: float
+    cgs: float = 0.0
+    cdd: float = 0.0
+    cdg: float = 0.0
 
 
 def operating_point(part, corner, current, vsb=0.0):
@@ -168,13 +186,122 @@ def operating_point(part, corner, current, vsb=0.0):
     table = gmid.load(part.device, corner, 0.3 if vsb >= 0.15 else 0)
     point = table.at_id_w(part.length, current / part.width)
     gm = point.gm_id * current
-    return Op(current, gm, gm / point.gm_gds, point.cgg_w * part.width, point.vdsat, point.vgs, point.gm_id)
+    return Op(current, gm, gm / point.gm_gds, point.cgg_w * part.width, point.vdsat, point.vgs, point.gm_id,
+              abs(point.cgs_w) * part.width, abs(point.cdd_w) * part.width, point.cdg_w * part.width)
 
 
-def gate_voltage(part, corner, current):
+def body_factor(part, corner, current):
+    """gmb / gm of a device: the shift of its gate voltage at a fixed current
+    between the tables at 0 and 0.3 V of source-body bias, per volt."""
+    density = current / part.width
+    low = gmid.load(part.device, corner, 0).at_id_w(part.length, density).vgs
+    high = gmid.load(part.device, corner, 0.3).at_id_w(part.length, density).vgs
+    return (high - low) / 0.3
+
+
+def triode_current(part, corner, vgs, vds):
+    """Current of a device at a gate and a drain voltage: the table's
+    saturated current at the gate voltage times the square law's share
+    1 - (1 - vds / vdsat)^2 below the saturation voltage."""
+    point = gmid.load(part.device, corner, 0).at_vgs(part.length, vgs)
+    share = 1 - (1 - vds / point.vdsat) ** 2 if vds < point.vdsat else 1.0
+    return point.id_w * part.width * share
+
+
+def bias_drop(diode, triode, corner, leg):
+    """Drop across the triode device of a cascode bias, whose gate rides on
+    the diode stacked over it: found by bisection where the triode device
+    carries the leg's current. The diode's source sits the drop off its
+    body."""
+    low, high = 0.0, corner.vdd / 2
+    for _ in range(60):
+        drop = (low + high) / 2
+        gate = drop + gate_voltage(diode, corner, leg, vsb=drop)
+        if triode_current(triode, corner, gate, drop) < leg:
+            low = drop
+        else:
+            high = drop
+    return (low + high) / 2
+
+
+def tail_drop(design, corner):
+    """Drain voltage of the n tail and the steering mirror's output, under
+    the tail cascode: the tail bias's drop and diode, less the cascode's
+    gate voltage at both tails."""
+    leg = design.part("feed_vct").current
+    drop = bias_drop(design.part("vct_diode"), design.part("vct_triode"), corner, leg)
+    diode = gate_voltage(design.part("vct_diode"), corner, leg, vsb=drop)
+    return drop + diode - gate_voltage(design.part("tail_cas"), corner, design.tail_n + design.tail_p, vsb=drop)
+
+
+def source_drop(design, corner):
+    """Voltage across the folding sources, set by the top cascode's bias: the
+    triode device's drop and the bias diode's gate voltage, less the
+    cascode's own. The cascode's source sits about this drop below its
+    n-well on VDD, so it takes the body effect as the diode does."""
+    leg = design.part("feed_vcp").current
+    drop = bias_drop(design.part("vcp_diode"), design.part("vcp_triode"), corner, leg)
+    diode = gate_voltage(design.part("vcp_diode"), corner, leg, vsb=drop)
+    return drop + diode - gate_voltage(design.part("top_cas_b"), corner, design.cascode, vsb=0.3)
+
+
+def inversion(part, corner, current):
+    """Inversion coefficient and slope factor of a device at a current, from
+    its table's gm/ID in saturation: gm/ID n Ut = 2 / (1 + sqrt(1 + 4 IC)),
+    with n = 1 + gmb/gm."""
+    slope = 1 + body_factor(part, corner, current)
+    ut = gmid.thermal_voltage(corner.temp)
+    ratio = 2 / (operating_point(part, corner, current).gm_id * slope * ut) - 1
+    return max(ratio ** 2 - 1, 0.0) / 4, slope, ut
+
+
+def pinch(coefficient):
+    """ln^2(1 + e^(x/2)) of the EKV model, and its derivative."""
+    soft = math.log1p(math.exp(coefficient / 2))
+    return soft ** 2, soft / (1 + math.exp(-coefficient / 2))
+
+
+def drain_share(part, corner, current, vds, reference):
+    """The share of its saturated current that a device carries at a low
+    drain voltage, and its output conductance there. The EKV model's
+    reverse current takes the first part, from the inversion coefficient
+    at the current; channel-length modulation the rest, over the drop
+    from the drain voltage of the diode that it mirrors (reference)."""
+    coefficient, slope, ut = inversion(part, corner, current)
+    forward = 2 * math.log(math.expm1(math.sqrt(coefficient)))
+    reverse, derivative = pinch(forward - vds / ut)
+    point = operating_point(part, corner, current)
+    modulation = point.gds / current * max(reference - vds, 0.0)
+    share = (1 - reverse / coefficient) * (1 - modulation)
+    return share, current / coefficient * derivative / ut + point.gds
+
+
+def operating_currents(design, corner):
+    """The n pair's current a side, the cascodes' and the folding sources'
+    at 0.9 V, where the tails and the sources lose the share that their low
+    drain voltages take: the n tail and the steering mirror sit under the
+    tail cascode, the sources under the top cascodes."""
+    reference = gate_voltage(design.part("bias_n"), corner, design.part("bias_n").current)
+    tail, _ = drain_share(design.part("tail_n"), corner, design.tail_n, tail_drop(design, corner), reference)
+    reference = gate_voltage(design.part("bias_p"), corner, design.part("bias_p").current)
+    source, _ = drain_share(design.part("sources"), corner, design.fold, source_drop(design, corner), reference)
+    half = (design.tail_n + design.tail_p) / 2 * tail
+    fold = design.fold * source
+    return half, fold - half, fold
+
+
+def source_conductance(design, corner, source):
+    """Output conductance of one folding source at the drop that the top
+    cascode's bias leaves it."""
+    reference = gate_voltage(design.part("bias_p"), corner, design.part("bias_p").current)
+    return drain_share(design.part("sources"), corner, design.fold, source_drop(design, corner), reference)[1]
+
+
+def gate_voltage(part, corner, current, vsb=0.0):
     """A part's gate-source voltage at a current, carried below the table's
-    least current density along the weak-inversion slope of its first point."""
-    table = gmid.load(part.device, corner, 0)
+    least current density along the weak-inversion slope of its first point;
+    from the 0.3 V table where its source sits 0.15 V or more off its body."""
+    table = gmid.load(part.device, corner, 0.3 if vsb >= 0.15 else 0)
     density = current / part.width
     least = table.at_vgs(part.length, table.vgs_range(part.length)[0])
     if density >= least.id_w:
@@ -239,7 +366,7 @@ def predict(design, corner):
     zero = 1 / (2 * math.pi * cc * (rz - 1 / cs.gm)) if rz > 1 / cs.gm else math.inf
     mirror_pole = sink.gm / (2 * math.pi * 2 * sink.cgg)
     p1 = 1 / (2 * math.pi * r1 * cc * a2)
-    gbw, phase = crossing(gain, p1, p2, zero, mirror_pole)
+    loop_db, gbw, phase = follower_loop(design, corner)
 
     # common-mode and supply rejection, nominal: common currents at the folding nodes
     g_tail = tail.gds * tail_cas.gds / tail_cas.gm
@@ -279,6 +406,7 @@ def predict(design, corner):
     detail = {
         "gm1_us": gm1 * 1e6, "a1_db": 20 * math.log10(gm1 * r1), "a2_db": 20 * math.log10(a2),
         "p1_hz": p1, "p2_mhz": p2 / 1e6, "zero_mhz": zero / 1e6, "mirror_pole_mhz": mirror_pole / 1e6,
+        "loop_db": loop_db,
         "cc_pf": cc * 1e12, "rz_kohm": rz / 1e3, "cmrr_nominal_db": cmrr,
         "cmrr_mismatch_db": cmrr_mismatch, "cm_slope_uv_per_v": cm_slope * 1e6,
         "body_per_v": body, "offset_sigma_uv": sigma * 1e6,
@@ -287,6 +415,150 @@ def predict(design, corner):
         "loop": {"r1": r1, "a2": a2, "p1": p1, "p2": p2, "zero": zero, "mirror_pole": mirror_pole},
     }
     return rows, detail
+
+
+# the follower's loop, node by node
+NODES = ("tn", "fa", "fb", "x", "ga", "gb", "o1", "cz", "out")
+
+
+@dataclass
+class Loop:
+    """Small-signal values of the follower's loop at one corner: each
+    device's operating point, the Miller capacitor and the nulling
+    resistor, and each node's capacitance to ground."""
+    pair: Op
+    pair_body: float
+    top_cas: Op
+    bot_cas: Op
+    top_body: float
+    bot_body: float
+    sink: Op
+    source_g: float
+    cs: Op
+    load: Op
+    cc: float
+    rz: float
+    caps: dict
+
+
+def loop_values(design, corner):
+    """The follower's small-signal values at 0.9 V, where the n pair carries
+    both tails, at the currents that the tails and sources really carry."""
+    half, cascode, fold = operating_currents(design, corner)
+    pair = operating_point(design.part("n_pair"), corner, half, vsb=0.3)
+    source = operating_point(design.part("sources"), corner, fold)
+    top_cas = operating_point(design.part("top_cas_b"), corner, cascode)
+    bot_cas = operating_point(design.part("bot_cas_b"), corner, cascode)
+    sink = operating_point(design.part("sinks"), corner, cascode)
+    cs = operating_point(design.part("cs"), corner, design.out)
+    load = operating_point(design.part("load"), corner, design.out)
+    caps = {
+        "tn": PARASITIC["tn"],
+        "fa": PARASITIC["fa"] + top_cas.cgs + pair.cdd + source.cdd,
+        "fb": PARASITIC["fb"] + top_cas.cgs + pair.cdd + source.cdd,
+        "x": PARASITIC["x"] + 2 * sink.cgg + top_cas.cdd + bot_cas.cdd,
+        "ga": PARASITIC["ga"] + sink.cdd + bot_cas.cgs,
+        "gb": PARASITIC["gb"] + sink.cdd + bot_cas.cgs,
+        "o1": PARASITIC["o1"] + cs.cgg + top_cas.cdd + bot_cas.cdd,
+        "cz": PARASITIC["cz"],
+        "out": PARASITIC["out"] + LOAD_C + cs.cdd + load.cdd,
+    }
+    return Loop(pair, body_factor(design.part("n_pair"), corner, half), top_cas, bot_cas,
+                body_factor(design.part("top_cas_b"), corner, cascode),
+                body_factor(design.part("bot_cas_b"), corner, cascode), sink,
+                source_conductance(design, corner, source), cs, load, mim_capacitance(design, corner),
+                nulling_resistance(design, corner), caps)
+
+
+def loop_gain(values, frequency):
+    """The follower's loop gain at one frequency, broken at INN with INP
+    held: -v(OUT) / v(INN) of the nodal equations.
+
+    The n pair splits the input between its two halves through the tail
+    node, whose own capacitance and the pair's body effect hold it below
+    half the input. The INP half folds through the output side's cascode
+    straight into the first stage's output; the INN half folds into the
+    mirror's diode node and returns through the sinks. A long device's
+    drain answers its gate late: its transcapacitance Cdg takes current
+    against gm, a right-half-plane zero at gm / |Cdg|, which is what turns
+    the slow mirror's rest against the direct half near the crossing.
+    """
+    index = {node: number for number, node in enumerate(NODES)}
+    matrix = np.zeros((len(NODES), len(NODES)), dtype=complex)
+    drive = np.zeros(len(NODES), dtype=complex)
+    s = 2j * math.pi * frequency
+
+    def admittance(a, b, value):
+        for node in (a, b):
+            if node is not None:
+                matrix[index[node], index[node]] += value
+        if a is not None and b is not None:
+            matrix[index[a], index[b]] -= value
+            matrix[index[b], index[a]] -= value
+
+    def transconductance(out_of, into, control, value):
+        # value * v(control) leaves node out_of and enters node into
+        for node, sign in ((out_of, 1), (into, -1)):
+            if node is not None and control is not None:
+                matrix[index[node], index[control]] += sign * value
+
+    for node, capacitance in values.caps.items():
+        admittance(node, None, s * capacitance)
+
+    # n pair: INN (driven, 1 V) on the fa half, INP (held) on the fb half
+    pair = values.pair
+    through = pair.gm + s * pair.cdg
+    for drain, gate in (("fa", 1.0), ("fb", 0.0)):
+        transconductance(drain, "tn", "tn", -(through + pair.gm * values.pair_body))
+        drive[index[drain]] -= through * gate
+        drive[index["tn"]] += through * gate
+        admittance(drain, "tn", pair.gds)
+        admittance("tn", None, s * pair.cgs)
+        drive[index["tn"]] += s * pair.cgs * gate
+
+    # folding sources and top cascodes, gates held, bodies on VDD
+    for fold, drain in (("fa", "x"), ("fb", "o1")):
+        admittance(fold, None, values.source_g)
+        transconductance(fold, drain, fold, values.top_cas.gm * (1 + values.top_body))
+        admittance(fold, drain, values.top_cas.gds)
+
+    # bottom cascodes, gates held, bodies on VSS, and the sinks on the diode node x
+    for drain, source in (("x", "ga"), ("o1", "gb")):
+        transconductance(drain, source, source, -values.bot_cas.gm * (1 + values.bot_body))
+        admittance(drain, source, values.bot_cas.gds)
+        transconductance(source, None, "x", values.sink.gm + s * values.sink.cdg)
+        admittance(source, None, values.sink.gds)
+
+    # second stage with the bench's load, the nulling resistor and the Miller capacitor
+    transconductance("out", None, "o1", values.cs.gm + s * values.cs.cdg)
+    admittance("out", None, values.cs.gds + values.load.gds + 1 / LOAD_R)
+    admittance("o1", "cz", 1 / values.rz)
+    admittance("cz", "out", s * values.cc)
+
+    voltages = np.linalg.solve(matrix, drive)
+    return -voltages[index["out"]]
+
+
+def follower_loop(design, corner):
+    """DC loop gain in dB, unity-gain frequency in Hz and phase margin in
+    degrees of the follower's loop, on a sweep of 50 points a decade
+    interpolated in log f, from the first fall through 0 dB."""
+    values = loop_values(design, corner)
+    low, high = LOOP_SWEEP_HZ
+    frequencies = np.logspace(math.log10(low), math.log10(high), int(50 * math.log10(high / low)) + 1)
+    loop = np.array([loop_gain(values, frequency) for frequency in frequencies])
+    gain = 20 * np.log10(np.abs(loop))
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if abs(phase[0]) >= 90:
+        raise SizingError(f"the loop's phase at {low:g} Hz is {phase[0]:.1f} deg: the loop is not negative")
+    falls = np.nonzero((gain[:-1] >= 0) & (gain[1:] < 0))[0]
+    if not len(falls):
+        raise SizingError(f"the loop gain never falls through 0 dB up to {high:g} Hz")
+    k = falls[0]
+    fraction = gain[k] / (gain[k] - gain[k + 1])
+    unity = math.exp(math.log(frequencies[k]) + fraction * math.log(frequencies[k + 1] / frequencies[k]))
+    margin = 180 + phase[k] + fraction * (phase[k + 1] - phase[k])
+    return float(gain[0]), unity, float(margin)
 
 
 def second_pole(gm2, cc, c1, cl):
@@ -347,20 +619,24 @@ def crossing(gain, p1, p2, zero, mirror_pole):
 def offset_shares(design, corner, n_in, source, sink, top_cas, bot_cas):
     """Each device's share of the input offset sigma in V: its threshold
     sigma from the kit's mismatch terms, times its gm over gm1 (once for a
-    pair, whose two halves each draw)."""
+    pair, whose two halves each draw). A folding source below its saturation
+    voltage draws the square law's share of its gm, vsd / vdsat, and passes
+    a cascode's threshold on through its triode conductance."""
     gm1 = n_in.gm
+    drop = source_drop(design, corner)
+    below = {"top_cas": source_conductance(design, corner, source), "bot_cas": sink.gds}
     shares = {}
     for name, op in (("n_pair", n_in), ("sources", source), ("sinks", sink)):
         part = design.part(name)
         sigma = mismatch.device_sigma(part.device, part.params["w"], part.length, part.params["nf"]).vt
-        shares[name] = math.sqrt(2) * sigma * (op.gm / gm1 if name != "n_pair" else 1)
-    for name, op in (("top_cas", top_cas), ("bot_cas", bot_cas)):
+        gm = op.gm * min(1.0, drop / op.vdsat) if name == "sources" else op.gm
+        shares[name] = math.sqrt(2) * sigma * (gm / gm1 if name != "n_pair" else 1)
+    for name in ("top_cas", "bot_cas"):
         part = design.part(name + "_b")
         sigma = mismatch.device_sigma(part.device, part.params["w"], part.length, part.params["nf"]).vt
         # a cascode's threshold moves its source, and with it the current of
         # the device below it through that device's output conductance
-        below = source if name == "top_cas" else sink
-        shares[name] = math.sqrt(2) * sigma * below.gds / gm1
+        shares[name] = math.sqrt(2) * sigma * below[name] / gm1
     return shares
 
 
