@@ -123,11 +123,13 @@ ota-study: views
 	signoff sim signoff/ota_study.toml offset --schematic --corner tt
 	$(PY) -m surebridge.sizing.ota --shares build/signoff/ota-study.sim.offset/spec/offset/tt/run.log
 
-# The OTA datasheet's plots: the open loop at the three corners and the
-# follower at ss_cold (outside CI)
+# The OTA datasheet's plots: the open loop, the follower's loop and its
+# 10 mV step at the three corners, the follower's phase margin against the
+# load capacitance, and the follower at ss_cold (outside CI)
 .PHONY: ota-plots
 ota-plots: views
 	signoff sim signoff/ota.toml ac --corner tt,ss_cold,ff_hot --samples 0
+	signoff sim signoff/ota_study.toml loop_load --corner tt,ss_cold,ff_hot --at cload=1p,2p,3p,5p,7p,10p,15p,20p
 	signoff sim signoff/ota_study.toml follower --schematic --corner ss_cold
 	$(PY) benches/ota/study/plots.py
 
