@@ -11,18 +11,21 @@ test or run that must catch the failure again, with where that check lives
 and whether it exists yet. The limits quoted are rows of each design's
 specification.
 
-The findings have three sources. R1 to R13 come from a review of the
-architecture before any block was designed. S1 to S4 come from a second
-reading of the chopper amplifier's rules. The P rows come from random-size
-sweeps of the generators and from reading the layouts as a block router
-would.
+The findings have four sources. R1 to R13 come from a review of the
+architecture before any block was designed, and R14 to R21 from studies of
+the OTA before it was sized. S1 to S4 come from a second reading of the
+chopper amplifier's rules. The P rows come from random-size sweeps of the
+generators and from reading the layouts as a block router would. R26 was
+found after the OTA's sign-off, in the loop that its users close. R22 to R25
+are reserved for the findings on the difference amplifier.
 
 At present the repository holds the primitive library (fet arrays, guard
 rings, pairs, mirrors, the chopper, resistor strings and MIM arrays) with the
 benches of its own specification and the project's ring, symmetry and pin
-checks, the gm/ID tables and the OTA's sizing code, and the OTA with its
-schematic, layout and benches. The difference amplifier and the ccia do not
-exist, so every finding on them is still open.
+checks, the gm/ID tables and the OTA's sizing code with its model of the
+follower's loop, and the OTA with its schematic, layout, benches and
+studies. The difference amplifier and the ccia do not exist, so every
+finding on them is still open.
 
 Findings R1 to R13
 ==================
@@ -131,8 +134,8 @@ each check.
        L = 8 um) against the 80 dB gain row.
      - Folded-cascode first stage, shared with the CCIA core.
      - ota ac bench at three corners on the schematic before layout.
-     - ota ac bench: 92.6 to 95.1 dB on the extracted block (see
-       "Two-stage Miller OTA")
+     - ota ac bench: 87.1 to 90.2 dB on the extracted block (signoff run,
+       9ee7f97, see "Two-stage Miller OTA")
    * - R10
      - minor
      - The noise budget was about 40 % low. The pair alone gives 30 nV/rtHz
@@ -194,10 +197,11 @@ test that now carries each check.
        n-well on its source, summed in the folded cascode.
      - The sizing code prints the follower range, gm1, GBW and phase margin
        region by region. The follower study at ss_cold on the extracted block
-       (signoff sim follower_layout, 56e6e78): the n pair turns off below
-       0.488 V, the p pair above 0.706 V, and the follower tracks from 0.028
-       to 1.478 V; the schematic's run (make ota-study, 13a302e) gives 0.487,
-       0.706, and 0.027 to 1.477 V.
+       (make ota-study, 9ee7f97): the n pair turns off below 0.482 V, the p
+       pair above 0.716 V, and the follower tracks from 0.020 to 1.459 V.
+       The schematic's run gives 0.482 V, 0.716 V and 0.017 to 1.458 V (with
+       the deck's p finger count corrected to the resized pair's 16 fingers;
+       a test now compares the deck's counts with the design point).
    * - R15
      - serious
      - Where both pairs conduct, the offset is the gm-weighted mean of the two
@@ -205,8 +209,8 @@ test that now carries each check.
        69 dB of CMRR against the 80 dB row.
      - A current switch hands the p tail to the n pair below 0.9 V.
      - CMRR against common mode on the extracted block at tt over 40 samples
-       (the cmrr_cm runs of make ota-study, f733c8f): the least sample holds
-       82.1 dB at 0.9 V but 77.9 dB at 0.8 V and 45.3 dB at 0.6 V, where both
+       (the cmrr_cm runs of make ota-study, 9ee7f97): the least sample holds
+       82.7 dB at 0.9 V but 71.9 dB at 0.8 V and 40.1 dB at 0.6 V, where both
        pairs conduct.
    * - R16
      - serious
@@ -214,25 +218,26 @@ test that now carries each check.
        give 1.7 to 1.9 mV of offset sigma.
      - Long folding devices at low gm/ID. The sizing code sums every device's
        share.
-     - Offset sigma of 541 uV over 40 samples on the extracted block (signoff
-       run, f733c8f) and 469 uV on the schematic (13a302e) against 685 uV from
-       the sizing code and 510 uV from the offset study's sensitivities (make
-       ota-study, 13a302e).
+     - Offset sigma of 744 uV over 40 samples on the extracted block (signoff
+       run, 9ee7f97) against 727 uV from the sizing code (make sizing,
+       9ee7f97) and 654 uV from the offset study's sensitivities (make
+       ota-study, 9ee7f97).
    * - R17
      - serious
      - With a p common-source second stage the first stage's top stack has 0.1
        to 0.24 V at ff_hot and the gain falls below about 45 dB.
      - nfet_01v8 common-source second stage with a pfet_01v8_lvt load.
      - The sizing code prints each stack's headroom at both output extremes.
-       Gain at ff_hot is 92.6 dB on the extracted block (signoff run, f733c8f).
+       Gain at ff_hot is 87.1 dB on the extracted block (signoff run, 9ee7f97).
    * - R18
      - serious
      - While slewing to 1.4 V a class-A load needs 8.5 uA, not 7, and the first
        stage slews at only 0.43 V/us at 1.0 MHz.
-     - The budget counts the slew current. Class A at 9 uA fits the 15 uA row.
-     - The sizing code prints the budget (14.25 uA) and the output stage's need
-       (7.84 to 7.95 uA). Slew of 0.99 to 1.01 V/us with the 0.4 to 1.4 V step
-       at three corners on the extracted block (signoff run, f733c8f).
+     - The budget counts the slew current. Class A at 8 uA fits the 15 uA row.
+     - The sizing code prints the budget (13.25 uA) and the output stage's need
+       (7.75 to 7.83 uA, make sizing, 9ee7f97). Slew of 1.02 to 1.08 V/us with
+       the 0.4 to 1.4 V step at three corners on the extracted block (signoff
+       run, 9ee7f97).
    * - R19
      - minor
      - The difference amplifier's mc bench subtracts the OTA input with the
@@ -254,10 +259,59 @@ test that now carries each check.
        samples at tt.
      - Hand-over below 0.9 V at every corner, a cascoded n tail, and larger
        cascodes and sinks (attempts 1 to 4 in "Two-stage Miller OTA").
-     - On the extracted block, CMRR of 124.3 dB nominal at ss_cold (make
-       ota-plots, f733c8f) and 82.1 dB for the worst of 40 samples at tt
-       (signoff run, f733c8f). The sizing
-       code's mismatch model predicts 77.4 dB at tt and reports it as a miss.
+     - On the extracted block, CMRR of 108.9 dB nominal at ss_cold (make
+       ota-plots, 9ee7f97) and 82.7 dB for the worst of 40 samples at tt
+       (signoff run, 9ee7f97). The sizing code's mismatch model predicts
+       77.2 dB at tt (make sizing, 9ee7f97) and reports it as a miss.
+
+Findings after sign-off
+=======================
+
+R26 was found after the OTA had been signed off. The last column gives the
+runs and tests that now carry the check.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 25 32
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix in the design
+     - Test or run
+   * - R26
+     - serious
+     - The gbw and phase_margin rows were read from the open loop driven at
+       INP, while every circuit that uses the OTA closes its loop through
+       INN. On the extracted block of c75a226 the follower's loop crossed at
+       1.15 MHz with 54.5 deg of margin at tt and at 0.96 MHz with 45.0 deg
+       at ff_hot, where the open loop from INP read 1.84 MHz and 67.4 deg
+       and 1.23 MHz and 61.7 deg (working notes, scratch decks outside
+       signoff). The off p pair's gate couples the common mode into the
+       folded cascode, and the mirror's pole lay near the crossing, so the
+       common-mode gain adds to the gain from INP and subtracts from the
+       gain from INN.
+     - The ac bench breaks a unity-gain follower between OUT and INN with
+       Middlebrook's double injection and reads gbw and phase_margin from
+       that loop gain. The p pair shrinks to 5/2 um x 8 a side, the sinks
+       grow to 12/16 um x 8 a side, the n pair and the top cascodes go to
+       L = 2 um, the second stage to 2.5/0.5 um at 8 uA, the Miller
+       capacitor to five 7.5 um units and the nulling resistor to two 6 um
+       segments. The sizing code solves the follower's loop node by node.
+     - The ac bench's follower loop on the extracted block (signoff run,
+       9ee7f97): 1.41 to 3.10 MHz and 66.7 to 89.5 deg at three corners.
+       The project's own rows over 40 samples at tt, ss_cold and ff_hot in
+       the same run: least margin 65.6 deg, least unity-gain frequency
+       1.351 MHz, greatest supply current 14.19 uA. The open loops from INP
+       and INN are printed beside, and the 10 mV step overshoots 3.5 to
+       11.3 % (make ota-plots, 9ee7f97). The sizing code's tests compare
+       its loop model with two closed-form cases and with the bench
+       (tests/test_sizing_ota.py). By make sizing at 9ee7f97 the model lies
+       within 20 % and 5 deg of the bench at ss_cold and ff_hot, and tt is a
+       listed miss. The load study (make ota-plots, 9ee7f97) holds 60 deg at
+       ff_hot up to between 5 pF (66.7 deg) and 7 pF (59.4 deg). See "Two-stage Miller OTA",
+       sections "The follower's loop" and "Cause of the gap between INP and
+       INN".
 
 Second review, cases S1 to S4
 =============================

@@ -76,3 +76,15 @@ def test_part_of_another_generator_fails():
              else (name, generator, params) for name, generator, params in ota.load()]
     with pytest.raises(ota.BlockError, match="tail_n: sb_pair_nfet_w1_l8_nf4_d2 has ports DA DB G1 G2 S B"):
         ota.instances(parts)
+
+
+def test_follower_study_counts_every_input_finger():
+    # the study probes one finger of each input pair and scales it by the
+    # pair's finger count, which the design point sets
+    deck = (ota.ROOT / "benches" / "ota" / "study" / "follower.sp").read_text()
+    parts = {name: params for name, _, params in ota.load()}
+    for pair, model in (("n_pair", "nfet_01v8"), ("p_pair", "pfet_01v8_lvt")):
+        found = re.search(rf"@m\.xdut\.x{pair}\.xm\d+\.msky130_fd_pr__{model}\[id\]\) \* (\d+) \* 1e6", deck)
+        assert found, f"no scaled probe of {pair} in follower.sp"
+        print(f"{pair}: scaled by {found.group(1)}, {parts[pair]['nf']} fingers a side", flush=True)
+        assert int(found.group(1)) == 2 * parts[pair]["nf"]

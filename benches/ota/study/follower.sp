@@ -14,7 +14,7 @@ Vm mid 0 0.9
 save v(out) v(inp) @m.xdut.xn_pair.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xp_pair.xm3.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 100n 410u 0 200n
 let n_pair_ua = abs(@m.xdut.xn_pair.xm3.msky130_fd_pr__nfet_01v8[id]) * 16 * 1e6
-let p_pair_ua = abs(@m.xdut.xp_pair.xm3.msky130_fd_pr__pfet_01v8_lvt[id]) * 32 * 1e6
+let p_pair_ua = abs(@m.xdut.xp_pair.xm3.msky130_fd_pr__pfet_01v8_lvt[id]) * 16 * 1e6
 wrdata follower.txt v(out) v(inp) n_pair_ua p_pair_ua
 .endc
 .end

@@ -33,7 +33,10 @@ predicted figures at every corner. Outside CI, `make rc-extraction` signs off
 the rows with the pairs and mirrors extracted with wire resistance,
 `make study-plots` runs the primitives' study benches and draws the
 datasheet's plots, `make ota-study` runs the OTA's input-range, CMRR and
-offset studies, and `make ota-plots` draws the OTA's plots.
+offset studies, and `make ota-plots` runs the OTA's ac bench and its
+load-capacitance study at the three CI corners and draws the OTA's plots,
+among them the loop gain, phase and 10 mV step of a unity-gain follower and
+its phase margin against the load.
 
 The Python environment is a venv under `$HOME/.cache/surebridge-venv` (set
 `VENV` to move it) holding numpy, scipy, klayout, jinja2 and pytest from PyPI.
@@ -76,7 +79,7 @@ reason. Those rows are printed by every run and by CI.
 | `cells.toml` | every signed-off cell with its generator and parameters |
 | `xschem/` | generated symbols, committed and renewed by `make update-symbols`; the OTA's generated schematic `sb_ota.sch`, renewed by `make update-schematics`; and the `xschemrc` that finds them |
 | `signoff/` | sign-off configurations, the locked limits and `pending` |
-| `benches/` | ngspice benches of the specification's rows and of the project's own, the fet bench's generator (`fet_deck.py`), under `benches/study/` the chopper's duty-cycle and the mirrors' output-voltage studies with the plot script, and under `benches/ota/` the OTA's benches with its studies in `benches/ota/study/` |
+| `benches/` | ngspice benches of the specification's rows and of the project's own, the fet bench's generator (`fet_deck.py`), under `benches/study/` the chopper's duty-cycle and the mirrors' output-voltage studies with the plot script, and under `benches/ota/` the OTA's benches, whose ac bench reads the loop of a unity-gain follower, with its studies in `benches/ota/study/`, the follower's loop against the load capacitance among them |
 | `doc/` | user guide (`doc/index.rst`): the library's datasheet with its limit tables and plots (`doc/figures/`), the OTA's design and schematic results, the description of the planned ccia and the design review |
 | `tests/` | pytest cases, with their own inputs in `tests/cases/`, deck headers taken from signoff in `tests/fixtures/` and planted-fault patches in `tests/faults/` |
 
