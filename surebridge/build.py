@@ -37,11 +37,12 @@ def main(argv=None):
              ((args.gds, "gds", ".gds"), (args.netlist, "netlist", ".spice"),
               (args.symbols, "xschem", ".sym")) if flag]
 
-    # drop views of cells that are no longer listed; the blocks' own are kept
+    # drop views and stamps of cells that are no longer listed; the blocks' own are kept
     if not args.only:
         listed = {e["name"] for e in entries} | set(blocks.NAMES)
         for _, folder, suffix in views:
-            for path in (out / folder).glob(f"*{suffix}"):
+            endings = (suffix, cells.STAMP_SUFFIX) if folder in cells.STAMPED else (suffix,)
+            for path in sorted(found for ending in endings for found in (out / folder).glob(f"*{ending}")):
                 if path.stem not in listed:
                     path.unlink()
                     print(f"removed {path}", flush=True)
@@ -52,13 +53,18 @@ def main(argv=None):
         except cells.CellsError as err:
             print(f"error: {err}", file=sys.stderr)
             return 2
-        if args.gds:
-            (out / "gds").mkdir(parents=True, exist_ok=True)
-            primitive.drawing.write(out / "gds" / f"{primitive.name}.gds")
-        if args.netlist:
-            spice.write(primitive, out / "netlist" / f"{primitive.name}.spice")
-        if args.symbols:
-            xschem.write(primitive, out / "xschem" / f"{primitive.name}.sym")
+        writers = {"gds": primitive.drawing.write,
+                   "netlist": lambda path: spice.write(primitive, path),
+                   "xschem": lambda path: xschem.write(primitive, path)}
+        for _, folder, suffix in views:
+            # write each view and its stamp
+            where = out / folder
+            where.mkdir(parents=True, exist_ok=True)
+            if folder in cells.STAMPED:
+                cells.clear_stamp(entry, where)
+            writers[folder](where / f"{primitive.name}{suffix}")
+            if folder in cells.STAMPED:
+                cells.write_stamp(entry, where)
         print(f"built {primitive.name}", flush=True)
     return 0
 

@@ -1,5 +1,6 @@
 """The cell list and its generators"""
 
+import json
 import tomllib
 from pathlib import Path
 
@@ -21,6 +22,13 @@ GENERATORS = {
     "rstring": rstring_module.rstring,
     "mim": mim_module.mim,
 }
+
+
+# Views built with a stamp of their entry beside each cell: the ones that
+# the layout checks read
+STAMPED = ("gds", "netlist")
+STAMP_SUFFIX = ".entry"
+STAMP_KEYS = ("name", "generator", "params")
 
 
 class CellsError(ValueError):
@@ -82,3 +90,67 @@ def build(entry):
 
 def names(path="cells.toml"):
     return [entry["name"] for entry in load(path)]
+
+
+# Build stamps
+def canonical(value):
+    """One line of JSON with sorted keys.
+
+    Numbers keep their type, so 4 and 4.0 differ: a count takes 4 and
+    refuses 4.0. Dates and times, which no generator takes, become text.
+    """
+    return json.dumps(value, sort_keys=True, separators=(",", ":"),
+                      default=lambda other: f"{type(other).__name__} {other.isoformat()}")
+
+
+def stamp(entry):
+    """The stamp of an entry: its name, generator and parameters, as canonical JSON."""
+    return canonical({key: entry[key] for key in STAMP_KEYS})
+
+
+def stamp_path(folder, name):
+    return Path(folder) / f"{name}{STAMP_SUFFIX}"
+
+
+def clear_stamp(entry, folder):
+    # a view cut short by a failed write is then left with no stamp
+    stamp_path(folder, entry["name"]).unlink(missing_ok=True)
+
+
+def write_stamp(entry, folder):
+    path = stamp_path(folder, entry["name"])
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(stamp(entry) + "\n")
+
+
+def differences(built, entry):
+    """What the built entry and the listed one hold differently, key by key."""
+    found = []
+    for key in ("name", "generator"):
+        if canonical(built[key]) != canonical(entry[key]):
+            found.append(f"{key} built {canonical(built[key])}, listed {canonical(entry[key])}")
+    params = entry["params"]
+    for key in sorted(set(built["params"]) | set(params)):
+        old = canonical(built["params"][key]) if key in built["params"] else "unset"
+        new = canonical(params[key]) if key in params else "unset"
+        if old != new:
+            found.append(f"{key} built {old}, listed {new}")
+    return ", ".join(found)
+
+
+def stamp_problem(entry, folder):
+    """None where folder holds the stamp of this entry; else why its view
+    cannot be judged against it."""
+    path = stamp_path(folder, entry["name"])
+    if not path.is_file():
+        return f"{path}: no such file, so the entry that the view was built from is unknown"
+    try:
+        built = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, ValueError) as err:
+        return f"{path}: unreadable stamp ({err})"
+    if (not isinstance(built, dict) or sorted(built) != sorted(STAMP_KEYS)
+            or not isinstance(built["params"], dict)):
+        return f"{path}: garbled stamp, not one table of {', '.join(STAMP_KEYS)}"
+    if canonical(built) == stamp(entry):
+        return None
+    return f"{path}: built from another entry ({differences(built, entry)})"

@@ -77,6 +77,8 @@ def test_limit_builds(params, tmp_path):
     assert build.main(["--cells", str(listing), "--out", str(out)]) == 0
     expected = [out / "gds" / f"{name}.gds", out / "netlist" / f"{name}.spice",
                 out / "xschem" / f"{name}.sym"]
-    assert written_files(out) == sorted(expected)
+    # each layout and netlist carries the stamp of the entry it was built from
+    stamps = [out / "gds" / f"{name}.entry", out / "netlist" / f"{name}.entry"]
+    assert written_files(out) == sorted(expected + stamps)
     for path in expected:
         assert path.stat().st_size > 0, f"{path.name} is empty"

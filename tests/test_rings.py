@@ -33,7 +33,8 @@ def run(argv, capsys):
 def run_listed(tmp_path, capsys, generator, gds, netlist):
     """Run the check over a cell list of one cell of generator, its views drawn here.
 
-    The check reads only the views, so the listed parameters stay empty.
+    The check reads only the views, so the listed parameters stay empty;
+    both views get the stamp of that entry.
     """
     folder = tmp_path / "build"
     (folder / "gds").mkdir(parents=True)
@@ -44,6 +45,8 @@ def run_listed(tmp_path, capsys, generator, gds, netlist):
         netlist.rename(folder / "netlist" / netlist.name)
     listed = tmp_path / "cells.toml"
     listed.write_text(f'[[cell]]\nname = "{gds.stem}"\ngenerator = "{generator}"\nparams = {{}}\n')
+    for view in cells.STAMPED:
+        cells.write_stamp({"name": gds.stem, "generator": generator, "params": {}}, folder / view)
     return run(["--cells", listed, "--build", folder], capsys)
 
 

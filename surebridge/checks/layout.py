@@ -325,11 +325,20 @@ def run_cell(check, label, gds, netlist, **options):
         return [Line(False, f"{label}: check crashed ({type(err).__name__}: {err})")]
 
 
+def built_from(entry, build):
+    """Problems of the stamps beside a listed cell's views: a view built from
+    another entry, or from one that nothing records, is not judged."""
+    problems = [cells.stamp_problem(entry, Path(build) / folder) for folder in cells.STAMPED]
+    return [problem for problem in problems if problem]
+
+
 def main(argv, prog, check, generators, options=None):
     """Command line shared by the checks: --cells and --build, or GDS NETLIST.
 
     generators maps each generator the check applies to onto the keyword
-    arguments that its cells are checked with.
+    arguments that its cells are checked with. With --cells, a cell's views
+    are judged only where their stamps say that they were built from its
+    entry as listed now.
     """
     parser = argparse.ArgumentParser(prog=prog)
     parser.add_argument("files", nargs="*", metavar="GDS NETLIST", help="one cell's layout and netlist")
@@ -363,6 +372,10 @@ def main(argv, prog, check, generators, options=None):
     status = 0
     for entry in chosen:
         name = entry["name"]
+        stale = built_from(entry, build)
+        if stale:
+            status |= report([Line(False, f"{name}: {'; '.join(stale)}: run make views")])
+            continue
         keywords = dict(generators[entry["generator"]], **extra)
         lines = run_cell(check, name, build / "gds" / f"{name}.gds",
                          build / "netlist" / f"{name}.spice", **keywords)

@@ -1,0 +1,5 @@
+# A pair that the ring, symmetry and pin checks all judge, as cells.toml lists it
+[[cell]]
+name = "sb_pair_nfet_w1_l0p5_nf4_d2"
+generator = "pair"
+params = { device = "nfet_01v8", w = 1.0, l = 0.5, nf = 4 }
