@@ -17,10 +17,10 @@ Vhi hi 0 {vmid + dv / 2}
 * sense source
 Vs1 hi s1 0
 Vs2 hi s2 0
-X1 lo lo s1 s2 on off off on vdd vss sb_chopper_wn2_wp4_l0p35
+X1 lo lo s1 s2 on off off on vdd vss sb_chopper_wn3p67_wp7p335_l0p35
 Vs3 hi s3 0
 Vs4 hi s4 0
-X2 lo lo s3 s4 off on on off vdd vss sb_chopper_wn2_wp4_l0p35
+X2 lo lo s3 s4 off on on off vdd vss sb_chopper_wn3p67_wp7p335_l0p35
 Vs5 hi s5 0
 Vs6 hi s6 0
 X3 lo lo s5 s6 on off off on vdd vss sb_chopper_wn4_wp8_l0p35

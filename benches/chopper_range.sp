@@ -17,10 +17,10 @@ Vhi hi cm 0.5m
 * each cell twice: phase 1 on, then phase 2 on; every output has its own sense source
 Vs1 hi s1 0
 Vs2 hi s2 0
-X1 lo lo s1 s2 on off off on vdd vss sb_chopper_wn2_wp4_l0p35
+X1 lo lo s1 s2 on off off on vdd vss sb_chopper_wn3p67_wp7p335_l0p35
 Vs3 hi s3 0
 Vs4 hi s4 0
-X2 lo lo s3 s4 off on on off vdd vss sb_chopper_wn2_wp4_l0p35
+X2 lo lo s3 s4 off on on off vdd vss sb_chopper_wn3p67_wp7p335_l0p35
 Vs5 hi s5 0
 Vs6 hi s6 0
 X3 lo lo s5 s6 on off off on vdd vss sb_chopper_wn4_wp8_l0p35
@@ -41,7 +41,7 @@ let vcm = v(cm)
 * worst switch of each cell along the range
 let ra = (1m / i(Vs1) + 1m / i(Vs2) + abs(1m / i(Vs1) - 1m / i(Vs2))) / 2
 let rb = (1m / i(Vs3) + 1m / i(Vs4) + abs(1m / i(Vs3) - 1m / i(Vs4))) / 2
-let wn2 = (ra + rb + abs(ra - rb)) / 2
+let wn3p67 = (ra + rb + abs(ra - rb)) / 2
 let ra = (1m / i(Vs5) + 1m / i(Vs6) + abs(1m / i(Vs5) - 1m / i(Vs6))) / 2
 let rb = (1m / i(Vs7) + 1m / i(Vs8) + abs(1m / i(Vs7) - 1m / i(Vs8))) / 2
 let wn4 = (ra + rb + abs(ra - rb)) / 2
@@ -50,15 +50,15 @@ let rb = (1m / i(Vs11) + 1m / i(Vs12) + abs(1m / i(Vs11) - 1m / i(Vs12))) / 2
 let wn13 = (ra + rb + abs(ra - rb)) / 2
 
 * peak over the range
-meas dc peak_wn2 max wn2
+meas dc peak_wn3p67 max wn3p67
 meas dc peak_wn4 max wn4
 meas dc peak_wn13 max wn13
-let ron_range_wn2_ohm = peak_wn2
-print ron_range_wn2_ohm
+let ron_range_wn3p67_ohm = peak_wn3p67
+print ron_range_wn3p67_ohm
 let ron_range_wn4_ohm = peak_wn4
 print ron_range_wn4_ohm
 let ron_range_wn13_ohm = peak_wn13
 print ron_range_wn13_ohm
-wrdata chopper_range.txt wn2 wn4 wn13
+wrdata chopper_range.txt wn3p67 wn4 wn13
 .endc
 .end

@@ -228,8 +228,11 @@ Chopper
 the chopper amplifier. In phase 1 it passes IP to OP and IN to ON, in phase 2
 IP to ON and IN to OP. Each switch is an ``nfet_01v8`` of width ``wn`` in
 parallel with a ``pfet_01v8_lvt`` of width ``wp``. Both have the length ``l``,
-at least 0.35 um. The lvt device is used because a ``pfet_01v8`` switch is
-nearly off at mid-supply at the slow, cold, low-supply corner.
+0.35 um, the length at which the on-resistance rule below is measured. The
+lvt device is used because a ``pfet_01v8`` switch is nearly off at
+mid-supply at the slow, cold, low-supply corner. The generator refuses a
+switch whose peak on-resistance would miss 10 kOhm (see "On-resistance
+rule" below); the smallest switch it takes at ``wp = 2 wn`` is 3.67/7.335 um.
 
 Each device row holds two diffusion islands, OP -PH1- IP -PH2- ON and
 OP -PH2- IN -PH1- ON, so the row is its own mirror image with IP and IN, and
@@ -241,7 +244,8 @@ output has one near and one far strap of nearly the same length. The p row is
 the n row turned over above it, and the OP and ON straps of the two rows meet
 on met3 spines at the left and right.
 
-In the extracted 2/4 um chopper (``signoff run`` at commit 60363a2) the
+In the extracted 2/4 um chopper that the library held before the
+on-resistance rule (``signoff run`` at commit 60363a2) the
 wiring capacitance of IP and IN is 2.624 and 2.619 fF and that of OP and ON
 7.48 and 7.36 fF, and each clock couples to OP and ON within 0.8 % (for
 example PH2B: 0.490 and 0.492 fF). These figures grew from 2.18 and 6.8 fF
@@ -252,8 +256,9 @@ couplings of 0.189 against 0.297 fF. With both inputs at 0.9 V, a 100 kHz
 clock of 50 % duty and 0.2 pF on each output, the whole-period mean of the
 differential output (``benches/study/chopper_duty.sp`` with ``vos=0`` on the
 extracted netlist, tt) fell from -2.58 uV with that layout (commit 73e07b3)
-to -0.016 uV at commit 4675d17. It has not been run again since the pins
-were added.
+to -0.016 uV at commit 4675d17. It has not been run on the extracted cell
+again since the pins were added, nor on the 3.67/7.335 um cell that the deck
+now holds.
 
 .. list-table:: Ports of the chopper
    :header-rows: 1
@@ -286,6 +291,219 @@ were added.
    * - VSS
      - left and right
      - p-tap band of the n row
+
+On-resistance rule
+------------------
+
+Every chopper cell must meet the project's rows chopper_ron_range_*: each
+switch's peak on-resistance, with both terminals swept from 0.2 V to
+VDD - 0.2 V, is at most 10 kOhm (``benches/chopper_range.sp``). The peak is
+highest at ss, 1.62 V, -40 C, near 0.78 V, where the nfet has lost most of
+its drive and the lvt pfet has not yet taken over. The generator computes a
+switch's conductance from the on-resistance per square of each device at
+that corner,
+
+.. code-block:: text
+
+   G(Vcm) = (wn / l) / Rsq_n(Vcm) + (wp / l) / Rsq_p(Vcm)
+
+and refuses a switch whose peak 1 / min G over the range exceeds
+10 kOhm / 1.19 = 8.40 kOhm. Its message names the row and the corner
+(``chopper_ron_range: peak on-resistance 10 kOhm from 0.2 V to VDD - 0.2 V at
+ss, 1.62 V, -40 C``) and gives the least ``wn`` for the ``wp`` you asked and
+the least ``wp`` for the ``wn``:
+
+.. code-block:: text
+
+   >>> chopper(3.665, 7.335)
+   ParameterError: wn = 3.665 um and wp = 7.335 um peak at 8.41 kOhm near 0.78 V,
+   above 8.40 kOhm; the least is wn = 3.67 um at wp = 7.335 um or wp = 7.345 um
+   at wn = 3.665 um (rule chopper_ron_range: peak on-resistance 10 kOhm from
+   0.2 V to VDD - 0.2 V at ss, 1.62 V, -40 C)
+
+The curves ``RSQ_N`` and ``RSQ_P`` in ``surebridge/primitives/chopper.py``
+come from ``benches/study/chopper_rsq.sp``. The deck holds the kit's
+``nfet_01v8`` and ``pfet_01v8_lvt`` at 21 widths from 0.42 to 13.085 um, each
+at l = 0.35 um with the chopper's gate drive (the nfet's gate at VDD, the
+pfet's at VSS, each body at its rail), both terminals at the common mode
+within 0.5 mV, in 61 steps of 20 mV from 0.2 V to 1.42 V at 1.62 V. Beside
+them it holds each chopper cell of the library with its nfet alone on and
+with its pfet alone on, and the smallest cell's four switches. You run it on
+the extracted cells, and print the curves and the figures below, with::
+
+    signoff sim signoff/primitives_study.toml chopper_rsq --corner tt,ss_cold,ss_cold_low_passives,ff_hot
+    python benches/study/chopper_rsq.py --curves
+    python benches/study/chopper_rsq.py
+
+Each ``signoff sim`` empties the bench's folder first, so to read the
+mismatch spread you keep a copy of that run, here ``nominal``, and then::
+
+    signoff sim signoff/primitives_study.toml chopper_rsq --corner ss_cold --samples 30
+    python benches/study/chopper_rsq.py --run nominal --samples build/signoff/primitives-study.sim.chopper_rsq/spec/chopper_rsq
+
+The figures in this section are from those runs on commit 0f9e787 with the
+on-resistance rule applied, on 2026-12-24, with one more with
+``--schematic`` at ss_cold and one with wire resistance, described below.
+
+ss_cold and ss at -40 C with low passives read the same to every printed
+digit, the smallest cell's peak included (7783 ohm on the study's 20 mV
+grid), so the curves are those of ss_cold; the rule takes the worse of the
+two point by point. tt and ff_hot are far lower (1428 and 942 ohm). The
+resistance a square depends on the width, since the kit's models are binned
+in width. At ss_cold, in kOhm a square:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Device
+     - 0.70 V
+     - 0.76 V
+     - 0.78 V
+     - 0.80 V
+     - 0.90 V
+   * - nfet, 1 um
+     - 59.75
+     - 181.0
+     - 287.1
+     - 477.4
+     - 12660
+   * - nfet, 2 um
+     - 48.12
+     - 141.8
+     - 226.0
+     - 380.3
+     - 11230
+   * - nfet, 3.67 um
+     - 42.01
+     - 120.0
+     - 189.9
+     - 318.2
+     - 9422
+   * - nfet, 13.085 um
+     - 35.67
+     - 97.13
+     - 151.6
+     - 251.1
+     - 7224
+   * - nfet, the rule's curve
+     - 48.12
+     - 141.8
+     - 226.0
+     - 380.3
+     - 11230
+   * - pfet_01v8_lvt, 1 um
+     - 845.1
+     - 289.3
+     - 219.1
+     - 172.1
+     - 75.05
+   * - pfet_01v8_lvt, 3.67 um
+     - 1111
+     - 349.6
+     - 255.1
+     - 193.1
+     - 73.94
+   * - pfet_01v8_lvt, 7 um
+     - 1443
+     - 408.6
+     - 286.8
+     - 209.5
+     - 72.33
+   * - pfet_01v8_lvt, 7.335 um
+     - 1438
+     - 407.5
+     - 286.1
+     - 209.0
+     - 72.23
+   * - pfet_01v8_lvt, 13.085 um
+     - 1395
+     - 397.4
+     - 279.6
+     - 204.8
+     - 71.39
+   * - pfet_01v8_lvt, the rule's curve
+     - 1443
+     - 408.6
+     - 286.8
+     - 209.5
+     - 83.11
+
+Each of the rule's curves is its device's worst over the measured widths, so
+the rule holds at every width. Near the peak the nfet is worse a square the
+narrower it is from 13.085 um down to 1 um, by 26 % at 0.8 V from 2 um to
+1 um, so the nfet's curve is its worst from 2 um up and the generator
+refuses a narrower ``wn``. The pfet's curve is its worst over every width: near the peak that is
+7 um, at 0.9 V and above the narrowest. Since the curves are measured at
+l = 0.35 um only, the generator refuses any other ``l``. Between the grid's
+points the rule interpolates each curve in log R and reads the peak every
+2 mV.
+
+The wiring of a cell adds no resistance in the extraction of CI, which holds
+wiring capacitance only: each cell's device reads within 0.002 % of the kit's
+device of its width at ss_cold, and ``--schematic`` gives the same figures.
+With the three chopper cells extracted with wire resistance (a configuration
+that adds ``parasitics = "rc"`` to them over
+``signoff/primitives_study.toml``, run once and not committed), the smallest
+cell's peak grows from 7783 to 7841 ohm (+0.7 %). The rule reads that cell
+at 8403 ohm, 8.0 % above the study, mostly because its 3.67 um nfet is
+better a square than the 2 um nfet of the rule's curve; that covers the
+wiring's 0.7 %.
+
+The rule keeps a margin of 19 % for the mismatch of the two devices. Over 30
+mismatch samples at ss_cold (``--samples 30``) the 120 switch peaks of the
+smallest cell have a mean of 7766 ohm and a sigma of 443 ohm, 5.69 % of the
+nominal 7783 ohm, from 6745 to 8789 ohm. The mean plus 3 sigma lies 16.9 %
+above the nominal peak. A sigma read from 120 peaks is known to about 6.5 %
+of itself; one such error more on 3 sigma gives 18.0 %, and the rule keeps
+19 %. A switch 3 sigma slow therefore stays under 10 kOhm, and wider cells,
+whose sigma is smaller, keep more.
+
+The smallest legal switch at the ratio ``wp = 2 wn`` of the library's cells,
+on the 5 nm grid, is 3.67/7.335 um: 3.665 um of nfet at 7.335 um of pfet, and
+7.33 um of pfet at 3.67 um of nfet, are refused. Its cell,
+``sb_chopper_wn3p67_wp7p335_l0p35``, replaces the 2/4 um cell, which peaked
+at 14.5 kOhm at ss_cold. The pair of least area on the rule's boundary at any
+ratio, 4.05/6.87 um, covers 127.37 um2 against 127.99 um2 (0.5 % less; the
+bounding boxes of both cells as the generator draws them), so the library
+keeps the ratio 2. In ``signoff run signoff/primitives.toml`` and
+``signoff run signoff/primitives_crossings.toml`` on commit 0f9e787 with the
+on-resistance rule applied, the smallest cell peaked at:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Corner
+     - Peak, ohm
+     - Peak x 1.19, ohm
+   * - tt
+     - 1429
+     - 1700
+   * - ss_cold
+     - 7795
+     - 9276
+   * - ff_hot
+     - 942
+     - 1121
+   * - ss at -40 C, low passives
+     - 7795
+     - 9276
+   * - ss at 125 C
+     - 2259
+     - 2688
+   * - ff at 125 C, 1.62 V
+     - 1466
+     - 1745
+   * - ff at 125 C, high passives
+     - 942
+     - 1121
+   * - sf
+     - 1824
+     - 2170
+   * - fs
+     - 1232
+     - 1466
 
 Resistor strings
 ================
@@ -397,7 +615,9 @@ edges lie from the contacted tap bands that face them, above and below, and
 refuses a width whose farthest point lies beyond that reach. The figures in
 the tables are read from cells drawn at the least width, since those
 distances do not change with the width, nor with ``l``, ``nf`` or
-``dummies`` (a test holds them equal over both). The widest cell of each row
+``dummies`` (a test holds them equal over both). The chopper's are read from
+its smallest legal switch, 3.67/7.335 um, since its on-resistance rule
+refuses the least width. The widest cell of each row
 geometry is signed off.
 
 .. include:: primitive_limits.rst
@@ -500,7 +720,9 @@ extracted netlist at the three corners of CI: tt (1.8 V, 27 C), ss_cold (ss,
 1.62 V, -40 C, passives high) and ff_hot (ff, 1.98 V, 125 C, passives low).
 The figures below are from ``signoff run signoff/primitives.toml`` at commit
 c3c59cd, on 2026-12-24, and the tables of rows are that run's
-``spec/table.md``.
+``spec/table.md``, except the chopper rows, which are from the same command
+on commit 0f9e787 with the chopper's on-resistance rule applied, on
+2026-12-24.
 
 Rows of the specification
 -------------------------
@@ -518,10 +740,10 @@ Rows of the specification
    * - chopper_ron: on-resistance of one chopper switch with both terminals
        at 0.9 V
      - at most 10000
-     - 6439.9
+     - 3433.5
      - ohm
      - ss_cold
-     - 297.3 to 6439.9
+     - 297.3 to 3433.5
    * - pair_offset: systematic input offset of the pair into matched loads,
        without mismatch
      - -50 to 50
@@ -563,13 +785,13 @@ Rows of the project's own
      - Unit
      - Where
      - Range over the run
-   * - chopper_ron_range_wn2: peak on-resistance of a switch of
-       ``sb_chopper_wn2_wp4_l0p35`` from 0.2 V to VDD - 0.2 V
+   * - chopper_ron_range_wn3p67: peak on-resistance of a switch of
+       ``sb_chopper_wn3p67_wp7p335_l0p35`` from 0.2 V to VDD - 0.2 V
      - at most 10000
-     - 14505, missed
+     - 7795
      - ohm
      - ss_cold
-     - 1807 to 14505
+     - 942.4 to 7795
    * - chopper_ron_range_wn4: the same for ``sb_chopper_wn4_wp8_l0p35``
      - at most 10000
      - 7022
@@ -598,10 +820,10 @@ Rows of the project's own
      - ss_cold
      - -2.5e-04 to 1.3e-04
 
-The row chopper_ron_range_wn2 is missed and listed in ``signoff/pending``.
-The 2/4 um cell stays in the library for places where the common mode stays
-near mid-supply. Where a chopper sees common modes from 0.2 V to VDD - 0.2 V,
-use the 4/8 um cell or a wider one.
+Every chopper cell meets its range row, since the generator refuses a
+switch that the on-resistance rule does not hold under it (see
+"On-resistance rule" under "Chopper"). The 2/4 um cell, which peaked at
+14505 ohm at ss_cold, has left the library for the 3.67/7.335 um cell.
 
 How to read these figures:
 
@@ -633,7 +855,9 @@ The chopper row is read with both terminals at 0.9 V, but a switch is worst
 below mid-supply, where the nfet has lost its drive and the lvt pfet has not
 yet taken over. ``benches/chopper_range.sp`` sweeps both terminals of every
 switch from 0.2 V to VDD - 0.2 V and prints the peak of the worst switch of
-each cell:
+each cell. The figures below and the plot are from ``signoff sim
+signoff/primitives.toml chopper_range --corner tt,ss_cold,ff_hot`` on commit
+0f9e787 with the on-resistance rule applied, on 2026-12-24:
 
 .. list-table::
    :header-rows: 1
@@ -643,10 +867,10 @@ each cell:
      - tt, ohm
      - ss_cold, ohm
      - ff_hot, ohm
-   * - ``sb_chopper_wn2_wp4_l0p35``
-     - 2768
-     - 14505
-     - 1807
+   * - ``sb_chopper_wn3p67_wp7p335_l0p35``
+     - 1429
+     - 7795
+     - 942
    * - ``sb_chopper_wn4_wp8_l0p35``
      - 1305
      - 7022
@@ -658,11 +882,13 @@ each cell:
 
 .. figure:: figures/chopper_ron.svg
 
-   On-resistance of the worst switch of the 2/4 and 4/8 um cells against the
-   common mode, extracted, from ``make study-plots`` at commit c3c59cd.
+   On-resistance of the worst switch of the 3.67/7.335 um cell (wn 3.67) and
+   of the 4/8 um cell (wn 4) against the common mode, extracted, drawn by
+   ``chopper_ron()`` of ``benches/study/plots.py`` from the run above; of
+   ``make study-plots`` only that sim and that plot were run.
 
-At ss_cold the peak lies near 0.78 V, where the 2/4 um cell reaches
-14.5 kOhm against 6.4 kOhm at 0.9 V.
+At ss_cold the peak lies near 0.78 V, where the 3.67/7.335 um cell reaches
+7.79 kOhm against 3.43 kOhm at 0.9 V.
 
 Mirrors at the drain voltages of a block
 ----------------------------------------
@@ -1126,13 +1352,30 @@ with ``make crossings``, outside CI: ss at 125 C and 1.62 V, ff at 125 C and
 ``make crossings`` at commit c3c59cd every row held at all nine corners but
 the project's own chopper_ron_range_wn2, which reads the same 14.5 kOhm at
 ss with low passives as at ss_cold (4.4 kOhm at ss, 125 C), and which
-``signoff/pending`` lists for ``primitives-crossings`` too. The chopper row
+``signoff/pending`` listed for ``primitives-crossings`` too. The chopper row
 at 0.9 V stayed worst at ss_cold (6440 Ohm), the string's worst moved to ff
 with high passives (0.069 %), and the MIM array's to ff at 1.62 V
 (-0.049 %).
 
+With the chopper's on-resistance rule, ``signoff run
+signoff/primitives_crossings.toml`` on commit 0f9e787 with the rule applied,
+on 2026-12-24, ended ``SIGNOFF PASS primitives-crossings``. The new cell's
+chopper_ron_range_wn3p67 reads 7795 ohm at ss with low passives, as at
+ss_cold, and at most 2259 ohm at the other crossings (table under
+"On-resistance rule"), so neither chopper row is pending any more. That run
+was started alone, not by ``make crossings``, so the OTA's crossings were
+not run with it.
+
 Sign-off report
 ===============
+
+The latest run, ``signoff run signoff/primitives.toml`` on commit 0f9e787
+with the chopper's on-resistance rule applied, on 2026-12-24, ended
+``SIGNOFF PASS primitives: 7 passed; not applicable: lef, goals`` for all 72
+cells: every row met, the chopper rows included. In it the new cell
+``sb_chopper_wn3p67_wp7p335_l0p35`` covers 127.99 um2 with 32.95 fF of
+wiring. The record below is of the earlier run at commit c3c59cd, whose
+2/4 um chopper has since left the library.
 
 ``signoff run signoff/primitives.toml`` at commit c3c59cd, on 2026-12-24,
 ended ``SIGNOFF OPEN primitives``: drc, lvs, pex, rebuilt and faults passed

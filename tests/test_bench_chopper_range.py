@@ -4,9 +4,11 @@ import pytest
 
 from benchdeck import ROOT, deck, run
 from surebridge import cells
+from surebridge.models import CI_CORNERS
+from surebridge.primitives import chopper
 
-CHOPPERS = ["sb_chopper_wn2_wp4_l0p35", "sb_chopper_wn4_wp8_l0p35", "sb_chopper_wn13p085_wp13p085_l0p35"]
-RANGE = ["ron_range_wn2_ohm", "ron_range_wn4_ohm", "ron_range_wn13_ohm"]
+CHOPPERS = ["sb_chopper_wn3p67_wp7p335_l0p35", "sb_chopper_wn4_wp8_l0p35", "sb_chopper_wn13p085_wp13p085_l0p35"]
+RANGE = ["ron_range_wn3p67_ohm", "ron_range_wn4_ohm", "ron_range_wn13_ohm"]
 FETS = [entry["name"] for entry in cells.load(ROOT / "cells.toml") if entry["generator"] in ("mos", "mos_ring")]
 
 
@@ -43,7 +45,19 @@ def test_range_reads_a_planted_resistor(range_figures, tmp_path):
     figures = run(text, CHOPPERS, tmp_path)
     print("planted:", {name: figures[name] for name in RANGE}, flush=True)
     assert figures["ron_range_wn4_ohm"][0] == pytest.approx(range_figures["ron_range_wn4_ohm"][0] + 1000, rel=1e-3)
-    assert figures["ron_range_wn2_ohm"][0] == pytest.approx(range_figures["ron_range_wn2_ohm"][0], rel=1e-6)
+    assert figures["ron_range_wn3p67_ohm"][0] == pytest.approx(range_figures["ron_range_wn3p67_ohm"][0], rel=1e-6)
+
+
+@pytest.mark.parametrize("corner", CI_CORNERS, ids=[corner.name for corner in CI_CORNERS])
+def test_smallest_cell_meets_its_row(corner, tmp_path):
+    # the smallest cell that the on-resistance rule takes meets the row's
+    # 10 kOhm at every corner of CI, and at ss_cold by the rule's margin too
+    figures = run(deck("chopper_range.sp"), CHOPPERS, tmp_path, corner=corner.process, vdd=corner.vdd,
+                  temp=corner.temp)
+    peak = figures["ron_range_wn3p67_ohm"][0]
+    print(f"{corner.name}: {CHOPPERS[0]} peaks at {peak:.1f} ohm", flush=True)
+    assert peak <= chopper.RON_MAX
+    assert peak * (1 + chopper.RON_MARGIN) <= chopper.RON_MAX
 
 
 def test_fet_deck_is_current():

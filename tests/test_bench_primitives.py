@@ -182,7 +182,7 @@ def test_mirror_bench_reads_gates_on_dout_far_off(mirror_figures, tmp_path):
         assert swapped["ratio_hi_pct"][index] < -90 and swapped["ratio_lo_pct"][index] > 500
 
 
-CHOPPERS = ["sb_chopper_wn2_wp4_l0p35", "sb_chopper_wn4_wp8_l0p35", "sb_chopper_wn13p085_wp13p085_l0p35"]
+CHOPPERS = ["sb_chopper_wn3p67_wp7p335_l0p35", "sb_chopper_wn4_wp8_l0p35", "sb_chopper_wn13p085_wp13p085_l0p35"]
 
 
 def test_chopper_bench_against_device_conductances(tmp_path):
@@ -198,8 +198,8 @@ print hand_ohm
     print("ron_ohm:", figures["ron_ohm"], "hand_ohm:", figures["hand_ohm"], flush=True)
     assert len(figures["ron_ohm"]) == 4 * len(CHOPPERS)
     assert figures["ron_ohm"][0] == pytest.approx(figures["hand_ohm"][0], rel=0.03)
-    # the cell of twice the width has about half the resistance
-    assert figures["ron_ohm"][4] == pytest.approx(figures["ron_ohm"][0] / 2, rel=0.1)
+    # the 4/8 um cell has about 3.67/4 of the resistance of the 3.67/7.335 um cell
+    assert figures["ron_ohm"][4] == pytest.approx(figures["ron_ohm"][0] * 3.67 / 4, rel=0.1)
 
 
 def test_chopper_bench_reads_a_planted_series_resistor(tmp_path):

@@ -23,11 +23,16 @@ BASES = {
     "mirror": (mirror.mirror, mirror.LIMITS,
                [{"device": "nfet_01v8", "w": 1.0, "l": 0.5, "nf": 4, "ratios": [1], "dummies": 1},
                 {"device": "pfet_01v8_lvt", "w": 1.0, "l": 0.5, "nf": 2, "ratios": [2], "dummies": 1}]),
-    "chopper": (chopper.chopper, chopper.LIMITS, [{"wn": 1.0, "wp": 2.0, "l": 0.35}]),
+    "chopper": (chopper.chopper, chopper.LIMITS, [{"wn": 2.0, "wp": 13.085, "l": 0.35}]),
     "rstring": (rstring.rstring, rstring.LIMITS, [{"w": 0.35, "l": 2.0, "segments": [2], "taps": [], "dummies": 1}]),
     "mim": (mim.mim, mim.LIMITS, [{"w": 4.0, "l": 4.0, "counts": [2, 2], "dummies": True}]),
     "guard": (guard.guard, guard.LIMITS, [{"kind": "p", "inner_w": 1.0, "inner_h": 1.0, "width": 0.29}]),
 }
+
+
+# bounds inside which a later row of the same table refuses every cell: the
+# chopper's on-resistance rule takes no switch at the kit's least width
+SHADOWED = {("chopper", "difftap.2")}
 
 
 def bounds():
@@ -63,6 +68,18 @@ def edge(generator, table, index, which, base):
 def test_bound_inside_builds_and_past_is_refused(name, index, which):
     generator, table, bases = BASES[name]
     limit = table[index]
+    if (name, limit.rule) in SHADOWED:
+        # the bound refuses the value past it, and a later row the value inside it
+        value, past_value = edge(generator, table, index, which, bases[0])
+        with pytest.raises(ParameterError) as inside:
+            generator(**at(bases[0], limit.param, value, limit.unit))
+        print(f"{name}: {limit.param} = {value} refused by a later row: {inside.value}", flush=True)
+        assert f"(rule {limit.rule})" not in str(inside.value)
+        with pytest.raises(ParameterError) as caught:
+            generator(**at(bases[0], limit.param, past_value, limit.unit))
+        print(f"{name}: {limit.param} = {past_value} refused: {caught.value}", flush=True)
+        assert f"(rule {limit.rule})" in str(caught.value)
+        return
     tried = []
     for base in bases:
         value, past_value = edge(generator, table, index, which, base)
@@ -108,8 +125,8 @@ ONE_BAND = [
                  id="mirror_three_legs"),
     pytest.param(mirror.mirror, {"device": "nfet_01v8", "l": 0.35, "nf": 8, "ratios": [2, 2, 2, 2]}, "w", 25455,
                  id="mirror_four_legs"),
-    pytest.param(chopper.chopper, {"wn": 1.0, "wp": 1.0}, "wn", 13085, id="chopper_wn"),
-    pytest.param(chopper.chopper, {"wn": 1.0, "wp": 1.0}, "wp", 13085, id="chopper_wp"),
+    pytest.param(chopper.chopper, {"wn": 3.67, "wp": 7.335}, "wn", 13085, id="chopper_wn"),
+    pytest.param(chopper.chopper, {"wn": 3.67, "wp": 7.335}, "wp", 13085, id="chopper_wp"),
 ]
 
 
@@ -150,7 +167,7 @@ def test_reach_gap_sides():
 
 
 def test_island_with_no_band_is_refused():
-    cell = chopper.chopper(1.0, 1.0)
+    cell = chopper.chopper(3.67, 7.335)
     cell.drawing.cell.shapes(cell.drawing.layer("tap")).clear()
     with pytest.raises(taps.ReachError, match="faces no p-tap strip"):
         taps.tallest(cell.drawing, "n")

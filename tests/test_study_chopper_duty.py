@@ -5,7 +5,7 @@ import pytest
 from benchdeck import deck, run, waveform
 from surebridge.measure.periods import whole_period_mean
 
-CELL = "sb_chopper_wn2_wp4_l0p35"
+CELL = "sb_chopper_wn3p67_wp7p335_l0p35"
 
 
 def demodulated_mean(tmp_path, duty):

@@ -17,7 +17,7 @@ Vph1b ph1b 0 pulse({vdd} 0 {tdead} {tedge} {tedge} {thigh1} {tper})
 Vph2 ph2 0 pulse(0 {vdd} {duty * tper + tdead} {tedge} {tedge} {thigh2} {tper})
 Vph2b ph2b 0 pulse({vdd} 0 {duty * tper + tdead} {tedge} {tedge} {thigh2} {tper})
 
-X1 ip in op on ph1 ph1b ph2 ph2b vdd vss sb_chopper_wn2_wp4_l0p35
+X1 ip in op on ph1 ph1b ph2 ph2b vdd vss sb_chopper_wn3p67_wp7p335_l0p35
 
 * light load to the common mode
 Vcm cm 0 0.9

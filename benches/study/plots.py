@@ -32,10 +32,10 @@ def chopper_ron():
     """Worst switch of each chopper cell against the common mode, at each corner."""
     series = []
     for corner in CI_CORNERS:
-        x, (wn2, wn4, wn13) = columns(run_file("primitives", "chopper_range", corner.name, "chopper_range.txt"), 3)
+        x, (smallest, wn4, wn13) = columns(run_file("primitives", "chopper_range", corner.name, "chopper_range.txt"), 3)
         vcm = 0.2 + x * (corner.vdd - 0.4)
-        for label, ron in (("2/4", wn2), ("4/8", wn4)):
-            series.append((f"{label} um, {corner.name}", list(vcm), list(ron / 1000)))
+        for label, ron in (("wn 3.67", smallest), ("wn 4", wn4)):
+            series.append((f"{label}, {corner.name}", list(vcm), list(ron / 1000)))
     return line_chart(series, "common mode, V", "on-resistance, kOhm", "Chopper switch on-resistance, extracted cells")
 
 

@@ -13,12 +13,126 @@ from .row import (BAR_GAP, BAR_H, EXIT_REACH, HALF_COLUMN, NPC_OVER_BAR, STRAP_G
 
 R = RULES
 
+# The on-resistance rule of the project's rows chopper_ron_range_*: a
+# switch's peak over the common modes from 0.2 V to VDD - 0.2 V stays below
+# RON_MAX at ss, 1.62 V, -40 C, less a margin for mismatch (doc/primitives.rst)
+RON_ROW = "chopper_ron_range: peak on-resistance 10 kOhm from 0.2 V to VDD - 0.2 V at ss, 1.62 V, -40 C"
+RON_MAX = 10000
+# 3 sigma of one switch's peak over mismatch samples, with room for sigma's own error
+RON_MARGIN = 0.19
+RON_LIMIT = RON_MAX / (1 + RON_MARGIN)
+
+# On-resistance a square (R W / L, kOhm) of each device at l = 0.35 um, gate
+# at VDD or VSS, every 20 mV from 0.2 V to 1.42 V at ss, 1.62 V, -40 C: the
+# worst of the nfet_01v8 from 2 um wide up and of the pfet_01v8_lvt at every
+# width, and the worse of high and low passives; None is a device that is
+# off. Printed by `python benches/study/chopper_rsq.py --curves` from
+# `signoff sim signoff/primitives_study.toml chopper_rsq`; doc/primitives.rst
+# names the run
+RSQ_VCM = (0.2, 0.02)
+RSQ_N = (
+    5.078, 5.239, 5.415, 5.605, 5.813, 6.04, 6.29, 6.566,
+    6.872, 7.213, 7.596, 8.029, 8.522, 9.087, 9.742, 10.51,
+    11.42, 12.51, 13.85, 15.52, 17.65, 20.43, 24.18, 29.39,
+    36.89, 48.12, 65.61, 93.97, 141.8, 226, 380.3, 676,
+    1269, 2509, 5203, 1.123e+04, 2.499e+04, 5.684e+04, 1.306e+05, 2.988e+05,
+    6.743e+05, None, None, None, None, None, None, None,
+    None, None, None, None, None, None, None, None,
+    None, None, None, None, None, None,
+)
+RSQ_P = (
+    None, None, None, None, None, None, None, None,
+    None, None, None, None, None, None, None, 5.346e+05,
+    2.44e+05, 1.175e+05, 5.957e+04, 3.176e+04, 1.771e+04, 1.025e+04, 6105, 3714,
+    2297, 1443, 922.7, 604.4, 408.6, 286.8, 209.5, 159.1,
+    130.6, 110.4, 95.06, 83.11, 73.59, 65.88, 59.52, 54.21,
+    49.73, 45.89, 42.58, 39.71, 37.19, 34.96, 32.99, 31.23,
+    29.65, 28.23, 26.95, 25.79, 24.73, 23.76, 22.88, 22.07,
+    21.32, 20.64, 20, 19.41, 18.87, 18.36,
+)
+# nfets narrower than 2 um are worse a square
+RSQ_WN_FLOOR = 2000
+RSQ_L = 350
+# points between grid points, log R linear
+SUBSTEPS = 10
+
+
+def conductance(curve, position):
+    """Conductance a square in mS at a fractional grid position."""
+    index = min(int(position), len(curve) - 2)
+    fraction = position - index
+    low, high = curve[index], curve[index + 1]
+    if low is None or high is None:
+        return 0.0
+    return 1 / (low ** (1 - fraction) * high ** fraction)
+
+
+def ron_at(wn_nm, wp_nm, l_nm, position):
+    """A switch's on-resistance in ohm on the curves at a fractional grid position."""
+    return 1000 / (wn_nm / l_nm * conductance(RSQ_N, position) + wp_nm / l_nm * conductance(RSQ_P, position))
+
+
+def peak_ron(wn_nm, wp_nm, l_nm):
+    """A switch's peak on-resistance in ohm on the curves, and its common mode in V."""
+    worst = (0.0, None)
+    for step in range((len(RSQ_N) - 1) * SUBSTEPS + 1):
+        position = step / SUBSTEPS
+        ron = ron_at(wn_nm, wp_nm, l_nm, position)
+        if ron > worst[0]:
+            worst = (ron, RSQ_VCM[0] + position * RSQ_VCM[1])
+    return worst
+
+
+def least(param, params):
+    """The least width in nm of param ("wn" or "wp") on the 5 nm grid that
+    meets the rule with the other parameters as given; None above 30 um."""
+    trial = dict(params)
+
+    def meets(value):
+        trial[param + "_nm"] = value
+        return peak_ron(trial["wn_nm"], trial["wp_nm"], trial["l_nm"])[0] <= RON_LIMIT
+
+    low = RSQ_WN_FLOOR if param == "wn" else R["difftap.2"]
+    high = 30000
+    if meets(low):
+        return low
+    if not meets(high):
+        return None
+    while high - low > 5:
+        middle = low + (high - low) // 10 * 5
+        if meets(middle):
+            high = middle
+        else:
+            low = middle
+    return high
+
+
+def check_ron(params):
+    """Refuse a switch whose peak on the curves lies above RON_LIMIT."""
+    ron, at = peak_ron(params["wn_nm"], params["wp_nm"], params["l_nm"])
+    if ron <= RON_LIMIT:
+        return None
+    hints = []
+    for param, other in (("wn", "wp"), ("wp", "wn")):
+        value = least(param, params)
+        if value is not None:
+            hints.append(f"{param} = {value / 1000:g} um at {other} = {params[other + '_nm'] / 1000:g} um")
+    advice = f"; the least is {' or '.join(hints)}" if hints else ""
+    return (f"wn = {params['wn_nm'] / 1000:g} um and wp = {params['wp_nm'] / 1000:g} um peak at "
+            f"{ron / 1000:.2f} kOhm near {at:.2f} V, above {RON_LIMIT / 1000:.2f} kOhm{advice}")
+
+
 LIMITS = (
     Limit("wn", "difftap.2", low=R["difftap.2"]),
     Limit("wn", REACH_RULE, high=DRAWN),
     Limit("wp", "difftap.2", low=R["difftap.2"]),
     Limit("wp", REACH_RULE, high=DRAWN),
     Limit("l", "poly.1b, for the pfet_01v8_lvt switch", low=R["poly.1b"]),
+    Limit("l", "chopper_ron_range: the per-square curves are measured at 0.35 um", high=RSQ_L),
+    Limit("wn", "chopper_ron_range: the nfet's per-square curve starts at 2 um", low=RSQ_WN_FLOOR),
+    Limit("wn", RON_ROW, test=check_ron,
+          text=f"with wp, a peak on-resistance on the per-square curves of at most 10 kOhm / "
+               f"{1 + RON_MARGIN:g} = {RON_LIMIT / 1000:.2f} kOhm, a margin for mismatch"),
 )
 
 # The n and p bar zones stand apart by npc.2 between their npc at least,
@@ -99,7 +213,8 @@ def outputs(d, drawn, spine_left, spine_right):
 def chopper(wn, wp, l=0.35, name=None, kit="sky130"):
     """A differential chopper: PH1 passes IP to OP and IN to ON, PH2 crosses
     them. Each switch is an nfet_01v8 of wn and a pfet_01v8_lvt of wp, both
-    of length l; PH1B and PH2B are the complements."""
+    of length l, which the on-resistance rule holds at 0.35 um; PH1B and
+    PH2B are the complements."""
     check_kit(kit)
     params = check_limits(LIMITS, {"wn": wn, "wp": wp, "l": l})
     wn_nm, wp_nm, l_nm = params["wn_nm"], params["wp_nm"], params["l_nm"]

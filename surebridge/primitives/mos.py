@@ -127,11 +127,12 @@ def mos_ring(device, w, l, nf=1, dummies=0, name=None, kit="sky130"):
 def widest(generator, params, param="w"):
     """The widest legal value of a drawn bound, in nm, for these parameters.
 
-    The row is drawn at the kit's least width, since the distance from the
-    diffusion's edges to the tap bands does not change with the width.
+    The row is drawn at the width that params give, or else at the kit's
+    least width, since the distance from the diffusion's edges to the tap
+    bands does not change with the width.
     """
     trial = dict(params)
-    trial[param] = RULES["difftap.2"] / 1000
+    trial.setdefault(param, RULES["difftap.2"] / 1000)
     try:
         return generator(**trial).limits[param]
     except ParameterError as err:

@@ -19,7 +19,7 @@ GENERATORS = [
     ("mirror", mirror.mirror, mirror.LIMITS,
      [{"device": device, "l": 0.5, "nf": 4, "ratios": [1] * legs} for legs in range(1, mirror.MAX_LEGS + 1)
       for device in mirror.MIRROR_DEVICES]),
-    ("chopper", chopper.chopper, chopper.LIMITS, [{"wn": 1.0, "wp": 1.0}]),
+    ("chopper", chopper.chopper, chopper.LIMITS, [{"wn": 3.67, "wp": 7.335}]),
     ("rstring", rstring.rstring, rstring.LIMITS, []),
     ("mim", mim.mim, mim.LIMITS, []),
     ("guard", guard.guard, guard.LIMITS, []),
