@@ -10,6 +10,11 @@ from .row import BODY_GAP, BODY_H, Row, draw_row, implants, tap_frame
 NAME_PARTS = {"nfet_01v8": "nfet", "pfet_01v8": "pfet", "pfet_01v8_lvt": "pfetlvt"}
 REACH_RULE = "LU.2 and LU.3: every point of the diffusion within 15 um of a tap licon's centre"
 
+# The kit's combined models bin each of the three fets up to l = 20.2 um,
+# and ngspice finds no model for a longer gate
+MODEL_RULE = "the kit's models: no bin longer than 20.2 um"
+MODEL_LONGEST_NM = 20000
+
 
 def device_limit(allowed):
     """The device must be one of allowed."""
@@ -29,6 +34,7 @@ def finger_limits(allowed):
         Limit("l", "poly.1a", low=RULES["poly.1a"]),
         Limit("l", "poly.1b", text="at least 0.35 um for pfet_01v8_lvt",
               low=lambda params: DEVICES[params["device"]]["min_l"] if "implant" in DEVICES[params["device"]] else None),
+        Limit("l", MODEL_RULE, high=MODEL_LONGEST_NM),
     )
 
 
