@@ -38,7 +38,10 @@ def test_coarse_offset_equals_the_fine_one(tmp_path):
 
 def test_coarse_sweep_reads_a_planted_offset(tmp_path):
     # +100 uV before G1 of the large nfet pair, -100 uV before G1 of the large two-row lvt pair
-    text = deck("pair_mm.sp").replace("Xn2 dan2 dbn2 gn1 gn2", "Vplant gn1 gx 100u\nXn2 dan2 dbn2 gx gn2")
+    # gmin at 1e-15 S, as test_bench_primitives.with_low_gmin gives the reason for
+    title, body = deck("pair_mm.sp").split("\n", 1)
+    text = f"{title}\n.option gmin=1e-15\n{body}"
+    text = text.replace("Xn2 dan2 dbn2 gn1 gn2", "Vplant gn1 gx 100u\nXn2 dan2 dbn2 gx gn2")
     text = text.replace("Xp3 dap3 dbp3 gp1 gp2", "Vplant2 gp1 gy -100u\nXp3 dap3 dbp3 gy gp2")
     figures = run(text, PAIRS, tmp_path)
     print({name: figures[name] for name in PAIR_NAMES}, flush=True)

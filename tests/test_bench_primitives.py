@@ -21,10 +21,19 @@ MIRRORS = ["sb_mirror_nfet_w1_l1_nf2_r4_d2", "sb_mirror_nfet_w5_l2_nf12_r1_d2",
            "sb_mirror_pfetlvt_w27p015_l1_nf4_r1_d2", "sb_mirror_nfet_w1_l8_nf4_r1_d2"]
 
 
+def with_low_gmin(text):
+    """The deck with ngspice's gmin at 1e-15 S. A one-row pair's end dummies
+    continue DA, and the default 1e-12 S across each of their junctions
+    draws current from DA alone: 2.1 uV of offset on the long lvt pair at
+    tt, which is the simulator's, not the layout's."""
+    title, body = text.split("\n", 1)
+    return f"{title}\n.option gmin=1e-15\n{body}"
+
+
 def test_pair_bench_reads_a_planted_offset(tmp_path):
     # a 100 uV source in series with G1 of the large nfet pair lowers its
     # gate, so the drains are equal at G1 - G2 = +100 uV
-    text = deck("pair.sp")
+    text = with_low_gmin(deck("pair.sp"))
     text = text.replace("Xn2 dan2 dbn2 gn1 gn2", "Vplant gn1 gn1x 100u\nXn2 dan2 dbn2 gn1x gn2")
     figures = run(text, PAIRS, tmp_path)
     print("vos_uv:", figures["vos_uv"], flush=True)

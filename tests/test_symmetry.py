@@ -545,8 +545,8 @@ def test_fault_patch_says_it_is_a_test_bug(fault):
 
 
 @pytest.mark.parametrize("fault, generator, words", [
-    pytest.param("dummies_on_g1", "pair", ["dummy finger at (0.285, ", "from S to S has its gate on G1, not on the "
-                                           "body net B", "gates: DA on G1, DB on G2; ", " dummy gates on B ("],
+    pytest.param("dummies_on_g1", "pair", ["dummy finger at (0.285, ", " has its gate on G1, not on the body net B",
+                                           "gates: DA on G1, DB on G2; ", " dummy gates on B ("],
                  id="dummies_on_g1"),
     pytest.param("mirror_gates_on_dout", "mirror", ["has its gate on DOUT", ", not DIN; ", "fingers with a wrong gate",
                                                     "gates: DIN on DOUT"], id="mirror_gates_on_dout"),

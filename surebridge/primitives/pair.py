@@ -24,33 +24,58 @@ LIMITS = finger_limits(PAIR_DEVICES) + (
 ROW_GAP = 400
 SPINE_PITCH = SPINE_W + R["m3.2"] + 100
 NETS = {"A": ("G1", "DA"), "B": ("G2", "DB")}
+GATES = {drain: gate for gate, drain in NETS.values()}
 EXITS = {"G1": "left", "G2": "right"}
 
 
-def unit_order(units):
-    """ABBA repeated: a palindrome, so both centroids fall on the middle."""
-    return list("ABBA" * (units // 2))
+def drain_order(nf):
+    """Drains of one row from the left, A and B in turn with A at both ends.
+
+    Every source region then lies between one finger of A and one of B, so
+    both sides share each source region's current and wiring alike. With
+    sources at the row's ends, as ABBA has them, the end regions carry one
+    finger's current and the others two, and A alone owns the ends, so A's
+    sources sit nearer the S port under wire resistance. The order reads
+    the same both ways, so both centroids fall on the middle. The end
+    dummies continue DA, which gives DA more drain diffusion than DB.
+    """
+    return list("AB" * (nf // 2) + "A")
 
 
-def row_of(order, dummies):
-    """Two fingers a unit around its drain; sources shared between units."""
-    regions = ["S"] * dummies + ["S"]
-    gates = ["B"] * dummies
+def shared_drains(order):
+    """Regions of one row: drains in order with a source between each two."""
+    regions = [NETS[order[0]][1]]
+    for unit in order[1:]:
+        regions += ["S", NETS[unit][1]]
+    return regions
+
+
+def shared_sources(order):
+    """Regions of a row of units of two fingers around a drain, with the
+    sources shared between units."""
+    regions = ["S"]
     for unit in order:
-        gate, drain = NETS[unit]
-        regions += [drain, "S"]
-        gates += [gate, gate]
-    regions += ["S"] * dummies
-    gates += ["B"] * dummies
-    return regions, gates
+        regions += [NETS[unit][1], "S"]
+    return regions
+
+
+def row_of(regions, dummies):
+    """Each finger takes its drain's gate; the dummies at each end continue
+    the end region's net, so their source and drain are one net."""
+    gates = [GATES[right if left == "S" else left] for left, right in zip(regions, regions[1:])]
+    return ([regions[0]] * dummies + regions + [regions[-1]] * dummies,
+            ["B"] * dummies + gates + ["B"] * dummies)
 
 
 def pair(device, w, l, nf, dummies=2, rows=1, name=None, kit="sky130"):
     """A differential pair of two devices of nf fingers each, in a guard ring.
 
-    Units of two fingers share a drain and are placed ABBA; the drains leave
-    on met2 straps on opposite sides, DA above and DB below, so both see the
-    same wiring. G1 is the bar above the row and G2 the bar below it.
+    In one row the drains alternate A, B, ..., A, each between two fingers
+    but the end ones, so that every source region serves one finger of each
+    device. Two rows hold units of two fingers around a drain, AB... above
+    BA... The drains leave on met2 straps on opposite sides, DA above and DB
+    below, so both see the same wiring. G1 is the bar above the row and G2
+    the bar below it.
     """
     check_kit(kit)
     params = check_limits(LIMITS, {"device": device, "w": w, "l": l, "nf": nf, "dummies": dummies,
@@ -63,7 +88,7 @@ def pair(device, w, l, nf, dummies=2, rows=1, name=None, kit="sky130"):
     d = Drawing(name)
     kind = body_kind(device)
     if rows == 1:
-        drawn = draw_row(d, pair_row(device, w_nm, l_nm, unit_order(nf // 2), dummies, EXITS))
+        drawn = draw_row(d, pair_row(device, w_nm, l_nm, shared_drains(drain_order(nf)), dummies, EXITS))
         implants(d, device, drawn.diff_right, w_nm, drawn.body)
         devices = drawn.devices
 
@@ -90,8 +115,8 @@ def pair(device, w, l, nf, dummies=2, rows=1, name=None, kit="sky130"):
                              "dummies": dummies, "rows": rows})
 
 
-def pair_row(device, w_nm, l_nm, order, dummies, exits=None):
-    regions, gates = row_of(order, dummies)
+def pair_row(device, w_nm, l_nm, regions, dummies, exits=None):
+    regions, gates = row_of(regions, dummies)
     return Row(device=device, w=w_nm, l=l_nm, regions=regions, gates=gates,
                region_side={"S": "both", "DA": "top", "DB": "bottom"},
                gate_side={"G1": "top", "G2": "bottom", "B": "dummy"},
@@ -107,13 +132,13 @@ def draw_cross(d, device, w_nm, l_nm, nf, dummies):
     the rows and the pins, one from each net's join in the lower row.
     """
     lower_order, upper_order = cross_orders(nf // 2)
-    lower = draw_row(d, pair_row(device, w_nm, l_nm, lower_order, dummies, EXITS))
+    lower = draw_row(d, pair_row(device, w_nm, l_nm, shared_sources(lower_order), dummies, EXITS))
     implants(d, device, lower.diff_right, w_nm, lower.body)
 
     # upper row with its own tap strip under it
     kind = body_kind(device)
     upper_drawing = Drawing(d.name + "_upper")
-    upper = draw_row(upper_drawing, pair_row(device, w_nm, l_nm, upper_order, dummies, EXITS))
+    upper = draw_row(upper_drawing, pair_row(device, w_nm, l_nm, shared_sources(upper_order), dummies, EXITS))
     guard.tap_band(upper_drawing, kind, *upper.x, *upper.body)
     implants(upper_drawing, device, upper.diff_right, w_nm, upper.body)
     pitch = snap_up(lower.top + BODY_GAP + ROW_GAP - upper.body[0])
