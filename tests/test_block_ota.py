@@ -88,3 +88,14 @@ def test_follower_study_counts_every_input_finger():
         assert found, f"no scaled probe of {pair} in follower.sp"
         print(f"{pair}: scaled by {found.group(1)}, {parts[pair]['nf']} fingers a side", flush=True)
         assert int(found.group(1)) == 2 * parts[pair]["nf"]
+
+
+def test_offset_study_deck_is_the_generated_one():
+    # the deck names each pair's fingers by instance, so it must follow the cells' own order
+    import importlib.util
+    path = ota.ROOT / "benches" / "ota" / "study" / "offset_deck.py"
+    spec = importlib.util.spec_from_file_location("offset_deck", path)
+    module = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(module)
+    print(f"comparing {module.OUT.name} with its generator", flush=True)
+    assert module.OUT.read_text() == module.deck()

@@ -122,12 +122,12 @@ def test_loop_model_phase_margin_of_a_second_pole():
     assert margin == pytest.approx(90 - math.degrees(math.atan(ratio)), abs=0.5)
 
 
-# the follower's loop on the extracted block, from the ac bench of the
-# signoff run of the working tree on 2026-12-24 (benches/ota/ac.sp)
-BENCH_LOOP = {"tt": (1.805, 81.0), "ss_cold": (3.100, 89.5), "ff_hot": (1.410, 66.7)}
+# the follower's loop on the extracted block, from the ac bench of make
+# ota-plots at 5bcceac (benches/ota/ac.sp)
+BENCH_LOOP = {"tt": (1.8054, 80.6), "ss_cold": (3.085, 88.5), "ff_hot": (1.4165, 66.6)}
 
 
-MODEL_MISS = pytest.mark.xfail(strict=True, reason="listed miss: at tt the model's phase margin lies 7.5 deg "
+MODEL_MISS = pytest.mark.xfail(strict=True, reason="listed miss: at tt the model's phase margin lies 7.1 deg "
                                                   "under the bench's and its crossing 19 % over it")
 
 
