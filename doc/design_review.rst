@@ -15,9 +15,9 @@ The findings have four sources. R1 to R13 come from a review of the
 architecture before any block was designed, and R14 to R21 from studies of
 the OTA before it was sized. S1 to S4 come from a second reading of the
 chopper amplifier's rules. The P rows come from random-size sweeps of the
-generators and from reading the layouts as a block router would. R26 was
-found after the OTA's sign-off, in the loop that its users close. R22 to R25
-are reserved for the findings on the difference amplifier.
+generators and from reading the layouts as a block router would. R26 and
+R27 were found after the OTA's sign-off, in the loop that its users close.
+R22 to R25 are reserved for the findings on the difference amplifier.
 
 At present the repository holds the primitive library (fet arrays, guard
 rings, pairs, mirrors, the chopper, resistor strings and MIM arrays) with the
@@ -267,8 +267,8 @@ test that now carries each check.
 Findings after sign-off
 =======================
 
-R26 was found after the OTA had been signed off. The last column gives the
-runs and tests that now carry the check.
+R26 and R27 were found after the OTA had been signed off. The last column
+gives the runs and tests that now carry the check.
 
 .. list-table::
    :header-rows: 1
@@ -312,6 +312,13 @@ runs and tests that now carry the check.
        ff_hot up to between 5 pF (66.7 deg) and 7 pF (59.4 deg). See "Two-stage Miller OTA",
        sections "The follower's loop" and "Cause of the gap between INP and
        INN".
+   * - R27
+     - minor
+     - Where the p pair carries the tail, the follower's loop misses the
+       phase-margin and gbw limits, and at 0.4 V the offset exceeds its
+       bound.
+     - The datasheet states that its rows hold at 0.9 V.
+     - No bench yet.
 
 Second review, cases S1 to S4
 =============================

@@ -77,9 +77,8 @@ The n pair (5/2 um, eight fingers a side) sits on a cascoded n tail. The
 p pair (5/2 um, eight fingers a side) sits on the p tail beside the current
 switch, a wide lvt device whose gate is held at the voltage an n input finger
 needs over a triode device. When the common mode rises, the switch takes the
-p tail, and an nfet mirror adds that current to the n tail, so gm1 stays
-nearly constant across the hand-over and the n pair carries both tails at
-0.9 V.
+p tail, and an nfet mirror adds that current to the n tail, so the n pair
+carries both tails at 0.9 V.
 
 The folded branches are lvt current sources at the top, lvt cascodes, nfet
 cascodes and an nfet low-voltage cascode mirror at the bottom, whose sinks
@@ -98,6 +97,13 @@ The figures in this section are from ``signoff run signoff/ota.toml`` at
 ``SIGNOFF PASS``. CMRR and offset are taken over 40 fixed-seed mismatch
 samples at tt, and every other row at the three CI corners. Typical is the
 figure at tt, or the median of the samples (the mean for the offset).
+
+Every row except slew and swing is read with the input at 0.9 V. The
+phase-margin, unity-gain-frequency and offset rows do not hold over the
+whole range that the follower tracks. Where the p pair carries the tail, the
+follower's loop misses both the phase-margin and the unity-gain-frequency
+limits, and with the input at 0.4 V the offset's mean plus three sigma
+exceeds the row's bound (see "Input range (R14)").
 
 .. list-table::
    :header-rows: 1
@@ -565,6 +571,10 @@ mismatch.
      - 54.4
      - 0.96
      - 33.8
+
+The table and the guidance that follows it hold with the follower's input
+at 0.9 V. Where the p pair carries the tail, the margin at every load is far
+lower (see "Input range (R14)").
 
 If you need 60 deg of margin, the OTA drives up to 10 pF at tt, 15 pF at
 ss_cold and 5 pF at ff_hot, where 7 pF leaves 59.4 deg. With 45 deg it
@@ -1104,11 +1114,12 @@ figure above is from ``signoff sim signoff/ota_study.toml follower
 Between 0.482 and 0.716 V both pairs conduct. The sizing code predicts the
 hand-over at 0.658 V at ss_cold, with the n pair on above 0.816 V, and so
 reports a gap in which neither pair has its whole tail, where the
-simulation shows an overlap. By the sizing code's simpler model of poles and
-zeros, which the node-by-node loop model has replaced at 0.9 V only, the
-follower with the p pair alone crosses at 1.27, 1.35 and 1.22 MHz at tt,
-ss_cold and ff_hot with 85.3, 93.5 and 77.1 deg of margin. No bench reads
-the loop in that part of the range.
+simulation shows an overlap.
+
+The rows read the follower's loop with the input at 0.9 V, and they do not
+hold over the whole range. Where the p pair carries the tail, the loop misses both the phase-margin and the
+unity-gain-frequency limits at every CI corner. Toward the top of the
+follower's range the margin falls under 60 deg.
 
 Common-mode rejection against common mode (R15, R21)
 ----------------------------------------------------

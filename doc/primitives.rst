@@ -722,7 +722,8 @@ The figures below are from ``signoff run signoff/primitives.toml`` at commit
 c3c59cd, on 2026-12-24, and the tables of rows are that run's
 ``spec/table.md``, except the chopper rows, which are from the same command
 on commit 0f9e787 with the chopper's on-resistance rule applied, on
-2026-12-24.
+2026-12-24, and the pair_offset row, which is from the same command on
+commit b0f6abf, on 2026-12-25. That run ended ``SIGNOFF PASS``.
 
 Rows of the specification
 -------------------------
@@ -747,10 +748,10 @@ Rows of the specification
    * - pair_offset: systematic input offset of the pair into matched loads,
        without mismatch
      - -50 to 50
-     - 2.5e-07
+     - -32.5
      - uV
-     - ss_cold
-     - -1.8e-07 to 2.5e-07
+     - ff_hot
+     - -32.5 to 6.8
    * - mirror_ratio: output current against the drawn ratio at equal drain
        voltages, without mismatch
      - -0.5 to 0.5
@@ -830,11 +831,14 @@ How to read these figures:
 * The chopper is worst at ss_cold, where the nfet is weak at mid-supply and
   the lvt pfet carries most of the current. The four switches of a cell read
   the same to the fourth digit.
-* Without mismatch the extracted pairs and mirrors are symmetric to the
-  solver's precision, because the extraction of CI holds wiring capacitance
-  and no wire resistance. So pair_offset and mirror_ratio show that
-  extraction finds no asymmetry in their wiring, and say nothing of device
-  matching or of the wiring's resistance (see below).
+* A one-row pair's offset without mismatch comes from its end dummies'
+  diffusions, which lie on DA and give it more junction area, and so more
+  leakage, than DB, and it shows at ff_hot.
+* Without mismatch the extracted mirrors are symmetric to the solver's
+  precision, because the extraction of CI holds wiring capacitance and no
+  wire resistance. So mirror_ratio shows that extraction finds no asymmetry
+  in their wiring, and says nothing of device matching or of the wiring's
+  resistance (see below).
 * The MIM error is the top-plate wiring's own capacitance to each
   capacitor's bottom plate.
 * ngspice applies no temperature coefficient to the res_xhigh_po body, and a
@@ -897,8 +901,10 @@ The mirror row holds every output at its input's drain voltage, where a
 block rarely holds it. ``benches/study/mirror_swing.sp`` sweeps the output
 from 0.2 V to VDD - 0.2 V with the input at its bias current. The ratio
 errors below are from ``signoff sim signoff/primitives_study.toml
-mirror_swing`` at commit c3c59cd, on the extracted cells. The n outputs are
-referred to VSS and the p outputs to VDD, so 0.9 V is mid-supply for both.
+mirror_swing`` at commit c3c59cd, on the extracted cells. Every output, n
+and p, is held at one node referred to VSS, so "Error at 0.9 V" is read
+0.9 V above VSS. That is mid-supply at tt only, and at ss_cold and ff_hot a
+p output there has 0.72 V and 1.08 V between it and VDD.
 
 .. list-table::
    :header-rows: 1

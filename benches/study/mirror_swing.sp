@@ -3,7 +3,7 @@
 Vdd vdd 0 {vdd}
 Vss vss 0 0
 
-* the output voltage, swept by x; n outputs from VSS and p outputs from VDD
+* the output voltage, swept by x and referred to VSS, on node on for every output, n and p
 Vx x 0 0
 Bn on 0 V = 0.2 + v(x) * ({vdd} - 0.4)
 
