@@ -1116,10 +1116,9 @@ hand-over at 0.658 V at ss_cold, with the n pair on above 0.816 V, and so
 reports a gap in which neither pair has its whole tail, where the
 simulation shows an overlap.
 
-The rows read the follower's loop with the input at 0.9 V, and they do not
-hold over the whole range. Where the p pair carries the tail, the loop misses both the phase-margin and the
-unity-gain-frequency limits at every CI corner. Toward the top of the
-follower's range the margin falls under 60 deg.
+Where the p pair carries the tail, the follower's loop misses both the
+phase-margin and the unity-gain-frequency limits at every CI corner. Toward
+the top of the follower's range the margin falls under 60 deg.
 
 Common-mode rejection against common mode (R15, R21)
 ----------------------------------------------------
